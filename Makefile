@@ -4,12 +4,15 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
+CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist clean
+.PHONY: all netlist rtl test signoff receiver clean
 
-all: netlist
+all: netlist rtl receiver
 
 netlist: $(NETLISTS)
+
+rtl: build/rtl/cal_fsm.vvp
 
 # xschem exits 0 even when it writes nothing, so the subckt line is checked
 build/sch/%.spice: xschem/%.sch
@@ -17,6 +20,24 @@ build/sch/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/sch -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# receiver bench at the typical corner, figures printed
+receiver: netlist rtl
+	signoff sim signoff/orrery.toml receiver --corner tt
+
+test: netlist rtl
+	tclsh tests/run.tcl build/tests
+
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff: netlist rtl
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ if {$argc < 1 || $argc > 2} {
     waveform::fail "usage: receiver_extract.tcl RECORD [LOG]"
 }
 if {$argc == 2} {
-    set log_path [lindex $argv 1]
+    set log_path [waveform::locate [lindex $argv 1]]
     if {![file readable $log_path]} {
         waveform::fail "no run log at $log_path"
     }

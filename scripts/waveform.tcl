@@ -7,8 +7,17 @@ proc waveform::fail {message} {
     exit 1
 }
 
+# A relative path names a file of the current simulation run where signoff sets SIGNOFF_DIR
+proc waveform::locate {path} {
+    if {[file pathtype $path] eq "relative" && [info exists ::env(SIGNOFF_DIR)]} {
+        return [file join $::env(SIGNOFF_DIR) $path]
+    }
+    return $path
+}
+
 # Returns a dict from column name to a list of values; every named column must be present.
 proc waveform::read {path required} {
+    set path [locate $path]
     if {![file readable $path]} {
         fail "no waveform record at $path"
     }

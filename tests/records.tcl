@@ -69,7 +69,6 @@ proc records::receiver {path case} {
     set done 0
     set out 0
     set code $trim
-    set events {}
     set level [expr {$offset + ($code - 31.5) * $lsb}]
     set decision 0
     set spikes {}
@@ -162,4 +161,22 @@ proc records::receiver {path case} {
         }
     }
     write $path {time vdiff vcmp clk cal_en done swap dout d5 d4 d3 d2 d1 d0} $rows
+}
+
+# A first-order step of the baseband with LO-rate ripple
+proc records::step {path case} {
+    set pi [expr {acos(-1)}]
+    set tau [expr {1.0 / (2.0 * $pi * [dict get $case pole])}]
+    set start [dict get $case start]
+    set height [dict get $case height]
+    set ripple [dict get $case ripple]
+    set period [dict get $case period]
+    set stop [dict get $case end]
+    set rows {}
+    for {set index 0} {$index * 10e-12 <= $stop} {incr index} {
+        set time [expr {$index * 10e-12}]
+        set level [expr {$time < $start ? 0.0 : $height * (1.0 - exp(-($time - $start) / $tau))}]
+        lappend rows [list $time [expr {0.01 + $level + $ripple * sin(2.0 * $pi * $time / $period)}]]
+    }
+    write $path {time vdiff} $rows
 }

@@ -1,0 +1,29 @@
+* Bench environment of the receiver: supplies, reference, LO, clock and package
+
+* supplies
+vsupply vdd 0 {vdd}
+vdigital dvdd 0 {dvdd}
+
+* 50 uA reference with its source impedance
+ireference iref_src 0 50u
+rreference iref_src 0 1Meg
+creference iref_src 0 1p
+vreference_probe iref_src iref 0
+
+* LO, 2.43 GHz in antiphase, 40 ps edges, each through 50 ohm
+.param lo_period={1/2.43e9}
+vlo_plus lo_plus 0 pulse(0 {vdd} 0 40p 40p {lo_period/2-40p} {lo_period})
+vlo_minus lo_minus 0 pulse({vdd} 0 0 40p 40p {lo_period/2-40p} {lo_period})
+rlo_plus lo_plus lop 50
+rlo_minus lo_minus lon 50
+
+* calibration clock, 50 MHz, 100 ps edges, through 50 ohm; first rising edge at 5 ns
+vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
+rclock clock_src clk 50
+
+* package: bond wire 1.0 nH with 0.3 ohm, pad and ESD 150 fF
+.subckt package PORT PAD
+lbond PORT wire 1n
+rbond wire PAD 0.3
+cpad PAD 0 150f
+.ends package
