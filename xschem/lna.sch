@@ -1,0 +1,106 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Inductively degenerated cascode LNA, coils outside} -100 -640 0 0 0.4 0.4 {}
+T {DC block} 130 -330 0 0 0.25 0.25 {}
+T {input device, 6 mA at tt
+126 fingers of 1.33 um} 340 -200 0 0 0.25 0.25 {}
+T {cascode, gate at VDD} 340 -320 0 0 0.25 0.25 {}
+T {gate-source extra C
+lowers the input Q} 530 -210 0 0 0.25 0.25 {}
+T {one M1 finger, 1:126
+equal finger width keeps one model bin} 740 -210 0 0 0.25 0.25 {}
+T {gate feed, about 10 kohm} 930 -210 0 0 0.25 0.25 {}
+T {tank damping, about 100 ohm
+sets the gain near 19 dB} 530 -410 0 0 0.25 0.25 {}
+T {tank C, tunes Ld near 2.44 GHz} 730 -410 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -80 -560 0 0 {name=p1 lab=RFG}
+C {devices/iopin.sym} -80 -530 0 0 {name=p2 lab=SRC}
+C {devices/iopin.sym} -80 -500 0 0 {name=p3 lab=DRN}
+C {devices/iopin.sym} -80 -470 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -80 -440 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -80 -410 0 0 {name=p6 lab=IBLNA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -300 0 0 {name=Cblock model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -330 0 0 {name=l1 sig_type=std_logic lab=RFG}
+C {devices/lab_pin.sym} 100 -270 0 0 {name=l2 sig_type=std_logic lab=gate}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M1
+L=0.15
+W=167.58
+nf=126
+mult=1
+ad=24.2991
+as=24.6848
+pd=204.12
+ps=207.36
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -230 0 0 {name=l3 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l4 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 320 -170 0 0 {name=l5 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M2
+L=0.15
+W=160
+nf=32
+mult=1
+ad=23.2
+as=24.65
+pd=169.28
+ps=179.86
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l7 sig_type=std_logic lab=DRN}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l9 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=Cex model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -230 0 0 {name=l11 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 500 -170 0 0 {name=l12 sig_type=std_logic lab=SRC}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=Mbias
+L=0.15
+W=1.33
+nf=1
+mult=1
+ad=0.3857
+as=0.3857
+pd=3.24
+ps=3.24
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -230 0 0 {name=l13 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l14 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 720 -170 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=Rbias
+W=0.35
+L=9.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -230 0 0 {name=l17 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 900 -170 0 0 {name=l18 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 -400 0 0 {name=Rdamp
+W=10
+L=1.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -430 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 -370 0 0 {name=l21 sig_type=std_logic lab=DRN}
+C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=Ctank model=cap_mim_m3_1 W=21.9 L=21.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -430 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 -370 0 0 {name=l24 sig_type=std_logic lab=DRN}
