@@ -3,9 +3,9 @@
 .subckt orrery_rx RFIN LOP LON BBP BBN CLK D5 D4 D3 D2 D1 D0 SWAP DOUT IREF VDD VSS
 
 * off-core coils, Q of 10
-xlg RFIN RFG coil l=LG_VALUE
-xls SRC VSS coil l=LS_VALUE
-xld VDD DRN coil l=LD_VALUE
+xlg RFIN RFG coil l=9n
+xls SRC VSS coil l=0.5n
+xld VDD DRN coil l=3n
 
 xlna RFG SRC DRN VDD VSS IBLNA lna
 xcore DRN LOP LON BBP BBN D5 D4 D3 D2 D1 D0 VCM VBN VBP VDD VSS IBMIX IBCM IBDAC core

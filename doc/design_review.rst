@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the product
+specification and the plan. They worked cases by hand and with small numeric checks; nothing was
+simulated in the review. A second reading of the plan later added case SR1. Every finding below was
+accepted and the plan was changed before design started. The last column says which bench or test
+covers the finding today and which part of the cover is still to come; the pending list in
+``signoff/pending`` carries the parts that are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A PMOS-input StrongARM resets both outputs low. Into a NAND SR latch that forces both latch
+       outputs high for the whole low half of CLK, so a logic block reading DOUT at the falling edge
+       sees 1 every time. The searches end at 63 and 0 and the average is 32 whatever the offset.
+     - fatal
+     - NOR SR latch after the StrongARM, so DOUT holds from about 1 ns after each rising edge to
+       the next one. The logic reads DOUT on the falling edge, about 9 ns from either edge.
+     - Now: ``comparator`` bench at tt (hold errors before each falling and rising edge, both SWAP
+       states, +-0.2 and +-1 mV), and the ``receiver`` bench, whose extraction fails when a search
+       ends at code 0 or 63. Later: the comparator bench at ss_cold and ff_cold, and a receiver run
+       with the clock latency of the routed logic.
+   * - DR2
+     - With the LO on, Cy commutated at 2.43 GHz is a switched-capacitor resistor of about
+       1/(fLO Cy) across BBP and BBN, so the LO-on differential resistance is a few hundred ohm,
+       not 2 RL. A unit current sized for 2 RL gives a 0.4 mV step and too little range. LSB times
+       pole equals Iu/(pi C) whatever the resistances, so the step and the pole cannot be set apart.
+     - fatal
+     - The unit current is set from the LO-on differential resistance measured on the core. Step
+       1.27 to 2.5 mV and half range 40 mV or more at every corner, pole of 100 MHz or more.
+     - Now: ``baseband_pole`` prints the pole, the trim step of a +-1 code change from the same run
+       and pi pole step C / Iu; ``mixer_gain`` prints the LO-on differential resistance;
+       ``trim_coverage`` at tt with 20 mismatch samples. Later: ``trim_coverage_corners`` and the
+       LO-off comparison of a 16 to 48 code step.
+   * - DR3
+     - LO-rate ripple of about +-1.6 mV reaches the StrongARM gates, and the sampling phase moves
+       between decisions, so the two searches see different errors that the average keeps. The
+       residual budget came to 6.2 to 6.9 mV.
+     - serious
+     - An RC low-pass per comparator input (2.5 kohm, 0.2 pF) ahead of the swap network. Ripple is
+       budgeted at 0.3 mV.
+     - Now: the ``receiver`` bench prints the comparator input difference at each decision against
+       its mean over the following 10 ns (``ripple_spread_mv``, under 0.25 LSB wanted). Later: the
+       same at ss_hot and ff_cold.
+   * - DR4
+     - With a DC-coupled LO and VCM at 0.3 VDD the PMOS halves never conduct, so the composite
+       switch is an NMOS switch. At ss_cold no common mode lets both halves conduct.
+     - serious
+     - LO AC-coupled into the switch gates through about 1 pF, NMOS gates biased at VBN near
+       VCM + 0.4 V and PMOS gates at VBP near VCM - 0.4 V, PMOS wells at VCM.
+     - Now: ``switch_bench`` at tt prints the NMOS and PMOS current shares and the on-resistance
+       spread over VCM +- 0.2 V. Later: the same at the four corners and crossings, and a
+       compression sweep against the model.
+   * - DR5
+     - Two zero-IF runs give two equations for three unknowns (gain, phase, offset), so a 4 mV offset
+       moves the gain read by -4.4 to +2.9 dB.
+     - serious
+     - Each of the two runs flips the tone's phase by 180 degrees halfway; half of each DC
+       difference is the signal and the offset cancels.
+     - Now: ``conversion_gain``, and the tests of ``scripts/gain_extract.tcl``: known gain and offset
+       recovered, halves in either order, a record without the flip and a lagging second run both
+       refused, truncated, garbled and missing records refused.
+   * - DR6
+     - Both searches truncate, so the rounded average is off by up to 1 LSB, not 0.75 LSB.
+     - minor
+     - Quantisation budgeted at 1 LSB, with the step held at 2.5 mV or less.
+     - Later: the logic's own bench sweeping the null across a code with comparator offsets up to
+       +-20 codes, and a model calibration case with the null 0.99 LSB above a code.
+   * - DR7
+     - A whole run makes about 110 simulator runs, not one. The planted MSB fault of the trim DAC
+       converges at every corner without mismatch, so only sampled model runs could catch it.
+     - serious
+     - Bit weights taken as DC currents, with one LO-on transient for the differential resistance.
+       The calibration bench checks that each weight is within 25% of twice the one below.
+     - Now: ``trim_dac_dc`` prints each bit weight as a DC current; the CPU table of the first whole
+       run is in the README. Later: the MSB fault against the model's calibration bench.
+   * - DR8
+     - The plan said Cex holds the input resonance over process; the MIM moves 11.5% and Cgs about
+       4%. S11 holds because the input Q is about 1.3.
+     - minor
+     - Reason restated as the low input Q.
+     - Now: ``input_match`` at tt, and the planted fault that returns Ls to VSS. Later: the four
+       corners.
+   * - SR1
+     - The switch gates are AC-coupled, so in any operating point they sit at VBN and VBP and both
+       switches are off. A plain AC analysis of the common-mode loop sees 2 x 3 pF and misses the
+       4 pF of Cy that the running LO adds, about 10 pF in all, and overstates the phase margin.
+     - serious
+     - ``cm_loop`` loads the baseband with Cy in series with the follower's output resistance and
+       the switch on-resistance, and the result is checked once against a common-mode step with
+       the LO running.
+     - Now: ``cm_loop`` at tt with that load, and the transient step check recorded in the design
+       notes.
