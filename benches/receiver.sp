@@ -6,16 +6,18 @@ orrery-downmix receiver: start-up calibration on transistors, logic in d_cosim
 .include benches/common/environment.spice
 
 * antenna port: a zero-IF tone that stands for LO leakage reflected from the antenna
-.param leak_amplitude=3m leak_phase=0
+.param leak_amplitude=3.7m leak_phase=242
 vantenna antenna 0 sin(0 {leak_amplitude} 2.43e9 0 0 {leak_phase})
 rantenna antenna port 50
 xpackage port pad package
 
 xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* logic pins: reset released at 2 ns, calibration enabled at 60 ns, static trim at mid-scale
-vreset reset 0 pwl(0 0 2n 0 2.1n {dvdd})
-venable cal_en 0 pwl(0 0 60n 0 60.1n {dvdd})
+* Logic pins: reset pulsed low from 1 to 3 ns, calibration enabled at 40 ns, static trim at
+* mid-scale. The co-simulator does not pass a level held from time zero as an edge, so the reset
+* must fall after the start.
+vreset reset 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 3n 0 3.1n {dvdd})
+venable cal_en 0 pwl(0 0 40n 0 40.1n {dvdd})
 vtrim_high trim_high 0 {dvdd}
 vtrim_low trim_low 0 0
 
@@ -41,12 +43,12 @@ rswap swap_drive swap 1k
 
 .control
 set num_threads=1
-save v(bbp) v(bbn) v(xrx.xcmp.inp_filtered) v(xrx.xcmp.inn_filtered) v(clk) v(cal_en) v(done)
+save v(bbp) v(bbn) v(xrx.xcmp.fp) v(xrx.xcmp.fn) v(clk) v(cal_en) v(done)
 + v(swap) v(dout) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 10p 450n 0 10p
+tran 10p 420n 0 10p
 linearize
 let vdiff = v(bbp) - v(bbn)
-let vcmp = v(xrx.xcmp.inp_filtered) - v(xrx.xcmp.inn_filtered)
+let vcmp = v(xrx.xcmp.fp) - v(xrx.xcmp.fn)
 let clk = v(clk)
 let cal_en = v(cal_en)
 let done = v(done)

@@ -2,7 +2,7 @@
 // A rising cal_en, synchronised by two flops, starts a binary search on the trim code, MSB first,
 // with one comparator decision per clock. The search is then repeated with the comparator inputs
 // swapped, and the two codes are averaged with rounding, so the comparator's own offset cancels.
-// While cal_en is low the code follows trim_static.
+// While cal_en is low the code follows trim_static, one clock later.
 `timescale 1ns / 1ps
 
 module cal_fsm (
@@ -58,6 +58,7 @@ module cal_fsm (
       done       <= 1'b0;
     end else if (!enable_sync) begin
       state <= IDLE;
+      trial <= trim_static;
       swap  <= 1'b0;
       done  <= 1'b0;
     end else begin
@@ -97,6 +98,7 @@ module cal_fsm (
     end
   end
 
-  assign code = (state == IDLE) ? trim_static : trial;
+  // registered, so the DAC sees one clean change a cycle
+  assign code = trial;
 
 endmodule

@@ -7,8 +7,8 @@
 
 source [file join [file dirname [info script]] waveform.tcl]
 
-set settle 20e-9
-set window 40e-9
+set settle 10e-9
+set window 30e-9
 
 if {$argc < 1 || $argc > 2} {
     waveform::fail "usage: receiver_extract.tcl RECORD [LOG]"
