@@ -27,7 +27,7 @@ rcode0 code0 d0 1k
 rswap 0 swap 1k
 
 * Unit current from a second DAC at full code with its outputs held at the common mode
-ireference_side iref_side_src 0 50u
+ireference_side 0 iref_side_src 50u
 rreference_side iref_side_src 0 1Meg
 xbias_side iref_side_src vdd 0 side_lna side_mix side_cm side_dac side_vcm side_vbn side_vbp bias
 xdac_side dvdd dvdd dvdd dvdd dvdd dvdd side_p side_n vdd 0 side_dac trim_dac

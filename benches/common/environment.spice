@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vdigital dvdd 0 {dvdd}
 
 * 50 uA reference with its source impedance
-ireference iref_src 0 50u
+ireference 0 iref_src 50u
 rreference iref_src 0 1Meg
 creference iref_src 0 1p
 vreference_probe iref_src iref 0
