@@ -10,10 +10,10 @@ rreference iref_src 0 1Meg
 creference iref_src 0 1p
 vreference_probe iref_src iref 0
 
-* LO, 2.43 GHz in antiphase, 40 ps edges, each through 50 ohm
-.param lo_period={1/2.43e9}
-vlo_plus lo_plus 0 pulse(0 {vdd} 0 40p 40p {lo_period/2-40p} {lo_period})
-vlo_minus lo_minus 0 pulse({vdd} 0 0 40p 40p {lo_period/2-40p} {lo_period})
+* LO, 2.43 GHz in antiphase, 40 ps edges, each through 50 ohm; lo_swing 0 holds it
+.param lo_period={1/2.43e9} lo_swing={vdd}
+vlo_plus lo_plus 0 pulse(0 {lo_swing} 0 40p 40p {lo_period/2-40p} {lo_period})
+vlo_minus lo_minus 0 pulse({lo_swing} 0 0 40p 40p {lo_period/2-40p} {lo_period})
 rlo_plus lo_plus lop 50
 rlo_minus lo_minus lon 50
 
