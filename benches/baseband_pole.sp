@@ -40,8 +40,9 @@ set wr_singlescale
 set wr_vecnames
 save v(bbp) v(bbn) i(vside_p) i(vside_n)
 tran 10p 100n 0 10p
-meas tran step_high avg v(bbp,bbn) from=70n to=80n
-meas tran step_low avg v(bbp,bbn) from=90n to=100n
+let vdiff = v(bbp) - v(bbn)
+meas tran step_high avg vdiff from=70n to=80n
+meas tran step_low avg vdiff from=90n to=100n
 meas tran side_p avg i(vside_p) from=90n to=100n
 meas tran side_n avg i(vside_n) from=90n to=100n
 let lsb = 1e3 * (step_high - step_low) / 2
