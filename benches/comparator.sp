@@ -26,12 +26,14 @@ xcmp inp inn swap clk dout vdd 0 comparator
 .control
 set num_threads=1
 save v(dout) v(vdd) i(vvdd)
+setplot const
+let samples = 0
 tran 10p 650n
 
 * resample on a 10 ps grid so that samples can be taken by index
 linearize v(dout) v(vdd) i(vvdd)
 let samples = length(v(dout))
-if samples < 65000
+if samples lt 65000
   echo "ERROR: transient stopped at sample $&samples"
   quit 1
 end
@@ -55,9 +57,9 @@ let expect[7] = 1
 let hold_errors = 0
 let checks = 0
 let segment = 0
-while segment < 8
+while segment lt 8
   let k = 0
-  while k < 8
+  while k lt 8
     let index = 8000 * segment + 2000 + 1000 * k - 30
     let level = dout[index]
     if expect[segment] eq 1
@@ -78,7 +80,7 @@ end
 * slowest DOUT change, rising edge to 10 or 90 percent
 let decision_ns = 0
 let segment = 1
-while segment < 8
+while segment lt 8
   if expect[segment] ne expect[segment - 1]
     let start = 8000 * segment + 1000
     let index = start

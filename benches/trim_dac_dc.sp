@@ -33,20 +33,20 @@ xdac d5 d4 d3 d2 d1 d0 bbp bbn vdd 0 ibdac trim_dac
 
 .control
 set num_threads=1
-save i(vbp) i(vbn) i(vvdd) v(dig)
+save i(vbp) i(vbn) i(vvdd) v(dig) v(ibdac)
 
 * results live in the const plot, which every op plot can see
 setplot const
 let idiff = vector(64)
-let idd = vector(64)
+let idd = vector(64) * 0 - 1
 let icm = vector(64)
 let level = vector(2)
-let ok = 0
+let bias = vector(2)
 let code = 0
 
 op
 let level[0] = v(dig)
-while code < 64
+while code lt 64
   let rest = code
   let b0 = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
@@ -64,16 +64,20 @@ while code < 64
   alter vd3 dc = b3 * level[0]
   alter vd4 dc = b4 * level[0]
   alter vd5 dc = b5 * level[0]
+
+* a failed op leaves const current, where i(vvdd) is missing and idd keeps -1
+  setplot const
   op
   let idiff[code] = i(vbp) - i(vbn)
   let idd[code] = -i(vvdd)
   let icm[code] = i(vbp) + i(vbn)
-  let ok = ok + 1
+  let bias[0] = v(ibdac)
   let code = code + 1
 end
 setplot const
 
-if ok < 64
+let ok = 64 * mean(idd gt 0)
+if ok lt 64
   echo "ERROR: only $&ok of 64 operating points ran"
   quit 1
 end
@@ -91,19 +95,19 @@ let idiff_low = idiff[0] / 1e-6
 let idiff_high = idiff[63] / 1e-6
 
 let weight_errors = 0
-if abs(w1 / (2 * w0) - 1) > 0.25
+if abs(w1 / (2 * w0) - 1) gt 0.25
   let weight_errors = weight_errors + 1
 end
-if abs(w2 / (2 * w1) - 1) > 0.25
+if abs(w2 / (2 * w1) - 1) gt 0.25
   let weight_errors = weight_errors + 1
 end
-if abs(w3 / (2 * w2) - 1) > 0.25
+if abs(w3 / (2 * w2) - 1) gt 0.25
   let weight_errors = weight_errors + 1
 end
-if abs(w4 / (2 * w3) - 1) > 0.25
+if abs(w4 / (2 * w3) - 1) gt 0.25
   let weight_errors = weight_errors + 1
 end
-if abs(w5 / (2 * w4) - 1) > 0.25
+if abs(w5 / (2 * w4) - 1) gt 0.25
   let weight_errors = weight_errors + 1
 end
 
@@ -111,24 +115,25 @@ end
 let falls = 0
 let dnl_max = 0
 let code = 1
-while code < 64
+while code lt 64
   let dnl = (idiff[code] - idiff[code - 1]) / (2e-6 * iu) - 1
-  if dnl < -1
+  if dnl lt -1
     let falls = falls + 1
   end
-  if abs(dnl) > dnl_max
+  if abs(dnl) gt dnl_max
     let dnl_max = abs(dnl)
   end
   let code = code + 1
 end
 let monotonic = 0
-if falls = 0
-  if weight_errors = 0
+if falls eq 0
+  if weight_errors eq 0
     let monotonic = 1
   end
 end
 let idd_ma = mean(idd) / 1e-3
 let icm_ua = mean(icm) / 1e-6
+let ibdac_v = bias[0]
 
 echo "w0_ua = $&w0"
 echo "w1_ua = $&w1"
@@ -144,6 +149,7 @@ echo "dnl_max_lsb = $&dnl_max"
 echo "weight_errors = $&weight_errors"
 echo "monotonic = $&monotonic"
 echo "icm_ua = $&icm_ua"
+echo "ibdac_v = $&ibdac_v"
 echo "idd_ma = $&idd_ma"
 quit 0
 .endc
