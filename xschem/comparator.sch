@@ -95,29 +95,29 @@ C {lab_pin.sym} -20 500 0 0 {name=l63 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 530 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l65 sig_type=std_logic lab=VSS}
 T {StrongARM} 700 250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MT W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MT W=16 L=0.15 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 430 0 1 {name=l66 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 400 0 0 {name=l67 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 820 370 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 400 0 1 {name=l69 sig_type=std_logic lab=VDD}
 T {tail, on while CLK is high} 870 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 550 0 0 {name=M1 W=8 L=0.15 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 550 0 0 {name=M1 W=16 L=0.15 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 580 0 1 {name=l70 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 680 550 0 0 {name=l71 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 720 520 0 1 {name=l72 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 720 550 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {input pair, short for a low Vt} 770 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=M2 W=8 L=0.15 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair, short for a low Vt, wide for offset} 770 525 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=M2 W=16 L=0.15 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 580 0 1 {name=l74 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 880 550 0 0 {name=l75 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 920 520 0 1 {name=l76 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 550 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 730 0 1 {name=l78 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 680 700 0 0 {name=l79 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 720 670 0 1 {name=l80 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 720 700 0 1 {name=l81 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 730 0 1 {name=l82 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 880 700 0 0 {name=l83 sig_type=std_logic lab=O1}
 C {lab_pin.sym} 920 670 0 1 {name=l84 sig_type=std_logic lab=X2}
