@@ -22,7 +22,8 @@ rcode2 code d2 1k
 rcode1 code d1 1k
 rcode0 code d0 1k
 
-* Second run, LO held and tone off: the baseband is forced through 1 ohm to a differential ramp of
+* Second run, LO held and tone off (a held pulse source still breaks the time step at every edge,
+* so its period is stretched too): the baseband is forced through 1 ohm to a differential ramp of
 * -40 to +40 mV about the common mode, 2.5 mV a clock cycle, once with SWAP low and once with SWAP
 * high. The comparator's input is read back from BBP and BBN, so the DAC and load currents through
 * the forcing resistors do not matter. The forcing resistors are 1 Gohm in the first run.
@@ -48,6 +49,7 @@ wrdata coverage_range.dat vdiff
 
 alterparam force=1
 alterparam lo_swing=0
+alterparam lo_period=1
 alterparam leak_amplitude=0
 reset
 save v(bbp) v(bbn) v(clk) v(swap) v(dout)
