@@ -1,57 +1,34 @@
-lna_noise: LNA noise figure at 2.44 GHz with package, coils and the mixer stand-in
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/sch/lna.spice
+lna_noise: LNA noise figure at 2.44 GHz, loaded by the mixer, with the package and coils
+
 .include spice/coil.spice
+.include spice/core.spice
+.include spice/orrery_rx.spice
+.include benches/common/environment.spice
 
-* Mixer stand-in
-* Replace with the real mixer once it is merged. The ports match the mixer's, and only RF, VDD,
-* VSS and IBMIX are used: Cc into a PMOS follower whose gate sits at VSS through Rb, with its
-* current source. Cy is taken to VSS because the switches are not modelled.
-.subckt mixer_standin RF LOP LON BBP BBN VBN VBP VCM VDD VSS IBMIX
-XCc RF follower_gate sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1
-XRb follower_gate VSS VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XMfollow VSS follower_gate follower_source follower_source sky130_fd_pr__pfet_01v8 L=0.15 W=150 nf=30
-+ ad=21.75 as=23.2 pd=158.7 ps=169.28
-XMsource follower_source IBMIX VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=60 nf=12
-+ ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMmirror IBMIX IBMIX VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCy follower_source VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 MF=1
-.ends mixer_standin
-
-* Supplies and bias currents
-Vlna vdd_lna 0 {vdd}
-Vmix vdd_mix 0 {vdd}
-Ilna vdd_lna iblna 50u
-Rlna vdd_lna iblna 1Meg
-Clna vdd_lna iblna 1p
-Imix ibmix 0 50u
-Rmix ibmix 0 1Meg
-Cmix ibmix 0 1p
-
-* Port and package
 * The port resistor is noiseless, and its noise is added back at 290 K in the noise factor,
 * so the figure keeps the standard reference temperature while the circuit runs at the corner's.
-Vport source 0 dc 0 ac 1
-Rport source port 50 noisy=0
-Lbond port bond 1n
-Rbond bond pad 0.3
-Cpad pad 0 150f
+vport source 0 dc 0 ac 1
+rport source port 50 noisy=0
+xpackage port pad package
 
-* LNA with its coils
-XLg pad rfg coil l=9n
-XLs src 0 coil l=0.5n
-XLd vdd_lna drn coil l=3n
-Xlna rfg src drn vdd_lna 0 iblna lna
-Xmixer drn 0 0 0 0 0 0 0 vdd_mix 0 ibmix mixer_standin
+xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
+
+* trim at mid-scale, calibration idle
+rcode5 dvdd d5 1k
+rcode4 0 d4 1k
+rcode3 0 d3 1k
+rcode2 0 d2 1k
+rcode1 0 d1 1k
+rcode0 0 d0 1k
+rswap 0 swap 1k
 
 .control
 set num_threads=1
 * KLU breaks .noise, so Sparse 1.3 is forced
 option sparse
 
-* Schematic estimate from .noise
-noise v(drn) Vport lin 1 2.44e9 2.44e9 1
+* Schematic estimate from .noise at the LNA drain
+noise v(xrx.drn) vport lin 1 2.44e9 2.44e9 1
 let input_noise = inoise_spectrum
 if length(input_noise) <> 1
   echo "lna_noise: no noise point"
@@ -61,7 +38,7 @@ let source_noise = 4*1.380649e-23*290*50
 let nf = 10*log10(1 + input_noise^2/source_noise)
 
 * Poly resistors must make noise, so the damping resistor's share is checked
-if onoise_r.xlna.xrdamp.rbody <= 0
+if onoise_r.xrx.xlna.xrdamp.rbody <= 0
   echo "lna_noise: poly resistors are silent"
   quit 1
 end
