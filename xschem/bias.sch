@@ -1,0 +1,170 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=IREF}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VDD}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=VSS}
+C {opin.sym} -400 -280 0 0 {name=p4 lab=IBLNA}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=IBMIX}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=IBCM}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=IBDAC}
+C {opin.sym} -400 -120 0 0 {name=p8 lab=VCM}
+C {opin.sym} -400 -80 0 0 {name=p9 lab=VBN}
+C {opin.sym} -400 -40 0 0 {name=p10 lab=VBP}
+T {reference mirror} -200 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -400 0 0 {name=MREF L=1 W=10 nf=5 mult=1 ad=1.74 pd=13.74 as=1.74 ps=13.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -430 0 0 {name=l11 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -220 -400 0 0 {name=l12 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -180 -370 0 0 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 -400 0 0 {name=l14 sig_type=std_logic lab=VSS}
+T {five 2 um units} -160 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MMIX L=1 W=10 nf=5 mult=1 ad=1.74 pd=13.74 as=1.74 ps=13.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l15 sig_type=std_logic lab=IBMIX}
+C {lab_pin.sym} -20 -400 0 0 {name=l16 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 -370 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MCM L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l19 sig_type=std_logic lab=IBCM}
+C {lab_pin.sym} 180 -400 0 0 {name=l20 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 -370 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MDAC L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l23 sig_type=std_logic lab=IBDAC}
+C {lab_pin.sym} 380 -400 0 0 {name=l24 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 420 -370 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -400 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MLNA L=1 W=10 nf=5 mult=1 ad=1.74 pd=13.74 as=1.74 ps=13.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l27 sig_type=std_logic lab=PDIODE}
+C {lab_pin.sym} 580 -400 0 0 {name=l28 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 620 -370 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -400 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {LNA source} 600 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=MPD L=0.25 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -280 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -250 0 0 {name=l32 sig_type=std_logic lab=PDIODE}
+C {lab_pin.sym} 620 -220 0 0 {name=l33 sig_type=std_logic lab=PDIODE}
+C {lab_pin.sym} 620 -250 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=MPL L=0.25 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -280 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 -250 0 0 {name=l36 sig_type=std_logic lab=PDIODE}
+C {lab_pin.sym} 820 -220 0 0 {name=l37 sig_type=std_logic lab=IBLNA}
+C {lab_pin.sym} 820 -250 0 0 {name=l38 sig_type=std_logic lab=VDD}
+T {divider, 26 units} -200 -150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -50 0 0 {name=RD0 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 -80 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -200 -20 0 0 {name=l40 sig_type=std_logic lab=T1}
+C {lab_pin.sym} -220 -50 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -120 -50 0 0 {name=RD1 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -120 -80 0 0 {name=l42 sig_type=std_logic lab=T1}
+C {lab_pin.sym} -120 -20 0 0 {name=l43 sig_type=std_logic lab=T2}
+C {lab_pin.sym} -140 -50 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -40 -50 0 0 {name=RD2 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -40 -80 0 0 {name=l45 sig_type=std_logic lab=T2}
+C {lab_pin.sym} -40 -20 0 0 {name=l46 sig_type=std_logic lab=T3}
+C {lab_pin.sym} -60 -50 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 40 -50 0 0 {name=RD3 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 40 -80 0 0 {name=l48 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 40 -20 0 0 {name=l49 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 20 -50 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 -50 0 0 {name=RD4 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 120 -80 0 0 {name=l51 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 120 -20 0 0 {name=l52 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 100 -50 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 -50 0 0 {name=RD5 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -80 0 0 {name=l54 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 200 -20 0 0 {name=l55 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 180 -50 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 280 -50 0 0 {name=RD6 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 -80 0 0 {name=l57 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 280 -20 0 0 {name=l58 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 260 -50 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 -50 0 0 {name=RD7 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 -80 0 0 {name=l60 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 360 -20 0 0 {name=l61 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 340 -50 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 440 -50 0 0 {name=RD8 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 440 -80 0 0 {name=l63 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 440 -20 0 0 {name=l64 sig_type=std_logic lab=T9}
+C {lab_pin.sym} 420 -50 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 520 -50 0 0 {name=RD9 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 -80 0 0 {name=l66 sig_type=std_logic lab=T9}
+C {lab_pin.sym} 520 -20 0 0 {name=l67 sig_type=std_logic lab=T10}
+C {lab_pin.sym} 500 -50 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -50 0 0 {name=RD10 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -80 0 0 {name=l69 sig_type=std_logic lab=T10}
+C {lab_pin.sym} 600 -20 0 0 {name=l70 sig_type=std_logic lab=T11}
+C {lab_pin.sym} 580 -50 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 680 -50 0 0 {name=RD11 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 -80 0 0 {name=l72 sig_type=std_logic lab=T11}
+C {lab_pin.sym} 680 -20 0 0 {name=l73 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 660 -50 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 760 -50 0 0 {name=RD12 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 760 -80 0 0 {name=l75 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 760 -20 0 0 {name=l76 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 740 -50 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 -50 0 0 {name=RD13 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -80 0 0 {name=l78 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 840 -20 0 0 {name=l79 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 820 -50 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 920 -50 0 0 {name=RD14 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 920 -80 0 0 {name=l81 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 920 -20 0 0 {name=l82 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 900 -50 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 -50 0 0 {name=RD15 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -80 0 0 {name=l84 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1000 -20 0 0 {name=l85 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 980 -50 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1080 -50 0 0 {name=RD16 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1080 -80 0 0 {name=l87 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 1080 -20 0 0 {name=l88 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 1060 -50 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1160 -50 0 0 {name=RD17 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1160 -80 0 0 {name=l90 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 1160 -20 0 0 {name=l91 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1140 -50 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1240 -50 0 0 {name=RD18 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1240 -80 0 0 {name=l93 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1240 -20 0 0 {name=l94 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1220 -50 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1320 -50 0 0 {name=RD19 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 -80 0 0 {name=l96 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1320 -20 0 0 {name=l97 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1300 -50 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1400 -50 0 0 {name=RD20 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -80 0 0 {name=l99 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1400 -20 0 0 {name=l100 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 1380 -50 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1480 -50 0 0 {name=RD21 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 -80 0 0 {name=l102 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 1480 -20 0 0 {name=l103 sig_type=std_logic lab=P4}
+C {lab_pin.sym} 1460 -50 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1560 -50 0 0 {name=RD22 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 -80 0 0 {name=l105 sig_type=std_logic lab=P4}
+C {lab_pin.sym} 1560 -20 0 0 {name=l106 sig_type=std_logic lab=P5}
+C {lab_pin.sym} 1540 -50 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1640 -50 0 0 {name=RD23 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1640 -80 0 0 {name=l108 sig_type=std_logic lab=P5}
+C {lab_pin.sym} 1640 -20 0 0 {name=l109 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1620 -50 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1720 -50 0 0 {name=RD24 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1720 -80 0 0 {name=l111 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1720 -20 0 0 {name=l112 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1700 -50 0 0 {name=l113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 -50 0 0 {name=RD25 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -80 0 0 {name=l114 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 1800 -20 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 -50 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {decoupling} -200 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=CVCM model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 170 0 0 {name=l117 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -200 230 0 0 {name=l118 sig_type=std_logic lab=VSS}
+T {2 pF} -180 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CVBN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l119 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 0 230 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CVBP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 170 0 0 {name=l121 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 200 230 0 0 {name=l122 sig_type=std_logic lab=VSS}
