@@ -5,9 +5,9 @@
 .include build/sch/bb_load.spice
 
 .param flo=2.43g period={1/flo} tstep=150n dstep=20m
-.param rfollow=25 rswitch=30
+.param rfollow=35 rswitch=27
 
-* trim DAC stand-in at mid code and comparator input RC
+* trim DAC stand-in at mid code (output resistance only) and comparator input RC
 .subckt loads bbp bbn vdd
 rdacpu vdd bbp 100k
 rdacpd bbp 0 100k
@@ -22,7 +22,8 @@ ccmpn cmpn 0 0.2p
 .ends
 
 * Cy as the running LO shows it to the common mode. In an operating point both switches are
-* off, so Cy is added here through the follower and switch resistances, each switch on half the time.
+* off, so Cy is added here through the follower and switch resistances, each switch on half the
+* time. The resistances are the tt values of the follower (1/gm) and of switch_bench.
 .subckt cylo bbp bbn
 rswp bbp sw {2*rswitch}
 rswn bbn sw {2*rswitch}
@@ -70,7 +71,7 @@ vlop lopsrc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 vlon lonsrc 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
 rlop lopsrc lop 50
 rlon lonsrc lon 50
-vref refsrc 0 pwl(0 {0.3*vdd} {tstep} {0.3*vdd} {tstep+100p} {0.3*vdd+dstep})
+vref refsrc 0 pwl(0 {vdd*8/26} {tstep} {vdd*8/26} {tstep+100p} {vdd*8/26+dstep})
 rref refsrc ref 100
 cref ref 0 2p
 xmix 0 lop lon bbp bbn vbn vbp vcm vdd 0 ibmix mixer

@@ -26,19 +26,21 @@ rrf rfsrc rf 200
 idm bbn bbp pwl(0 0 {tflip} 0 {tflip+10p} {idm})
 ridm bbn bbp 1meg
 
+* blocks, with resistors for the LNA and trim DAC bias diodes
 xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
 rlna iblna 0 10k
+rdacbias ibdac vdd 20k
 xmix rf lop lon bbp bbn vbn vbp vcm vdd 0 ibmix mixer
 xload bbp bbn vcm vdd 0 ibcm ct ct bb_load
 
-* trim DAC stand-in, balanced unit currents at mid code
+* trim DAC stand-in at mid code. Its sources and sinks balance there, so only their output
+* resistance is modelled (an estimate of 100 kohm to each rail).
 rdacpu vdd bbp 100k
 rdacpd bbp 0 100k
 rdacnu vdd bbn 100k
 rdacnd bbn 0 100k
 cdacp bbp 0 0.3p
 cdacn bbn 0 0.3p
-rdacbias ibdac vdd 20k
 
 * comparator input RC stand-in
 rcmpp bbp cmpp 2.5k
@@ -48,7 +50,7 @@ ccmpn cmpn 0 0.2p
 
 .control
 set num_threads=1
-save v(bbp) v(bbn) v(rf) v(vcm)
+save v(bbp) v(bbn) v(rf) v(vcm) v(vdd) v(xmix.follow) vdd#branch
 let fail = 0
 let fl = 2.43e9
 let tper = 1/fl
@@ -63,6 +65,19 @@ let rfamp = 0
 let k = 0
 let gain = 0
 let rdm = 0
+let tau = 0
+let target = 0
+let follow = 0
+let followma = 0
+let sourcemv = 0
+let iddma = 0
+
+* follower bias
+op
+let follow = v(xmix.follow)
+let followma = abs(@m.xmix.xmbs.msky130_fd_pr__pfet_01v8[id])*1000
+let sourcemv = (v(vdd) - follow)*1000
+let iddma = abs(i(vdd))*1000
 foreach ph 0 90
   alterparam phi=$ph
   reset
@@ -104,6 +119,23 @@ if doff gt 1e29 or don gt 1e29
   let fail = 1
 end
 let rdm = (don - doff)/10u
+let target = doff + 0.632*(don - doff)
+
+* pole from the 63 percent point of the step, LO ripple removed by a one-period running mean
+linearize v(bbp) v(bbn)
+let vdl = v(bbp) - v(bbn)
+let n = floor(1/(2.43e9*5p) + 0.5)
+let area = integ(vdl)
+let stop = length(vdl) - 1
+let top = stop - n
+let runmean = (area[n,stop] - area[0,top])/(n*5p)
+let tmid = time[0,top] + n*5p/2
+let crossed = (runmean gt target)*(tmid gt 70n)
+let tcross = vecmin(tmid + 1 - crossed)
+if tcross gt 99n
+  let fail = 1
+end
+let tau = tcross - 70n
 
 if fail gt 0
   echo "ERROR: a measurement failed"
@@ -113,7 +145,13 @@ let rfmv = rfamp*1000
 let gaindb = 20*log10(gain)
 echo "rf_amplitude_mv = $&rfmv"
 echo "gain_db = $&gaindb"
+let polemhz = 1/(2*pi*tau)/1e6
 echo "rdm_ohm = $&rdm"
+echo "step_pole_mhz = $&polemhz"
+echo "follower_source_v = $&follow"
+echo "follower_ma = $&followma"
+echo "current_source_vsd_mv = $&sourcemv"
+echo "idd_ma = $&iddma"
 quit 0
 .endc
 .end

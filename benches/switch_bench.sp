@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 vcm vcmsrc 0 {vdd*8/26}
 rvcm vcmsrc vcm 100
-vbn vbnsrc 0 {vdd*14/26}
+vbn vbnsrc 0 {vdd*13/26}
 rvbn vbnsrc vbn 100
 vbp vbpsrc 0 {vdd*2/26}
 rvbp vbpsrc vbp 100
@@ -32,9 +32,9 @@ vnode node 0 0.5
 xa 0 0 0 bbpa bbna vbn vbp vcm vdd 0 ibmixa mixer
 ia ibmixa 0 50u
 ria ibmixa 0 1meg
-vgnpa xa.gnp 0 {vdd*14/26 + swingn}
+vgnpa xa.gnp 0 {vdd*13/26 + swingn}
 vgppa xa.gpp 0 {vdd*2/26 - swingp}
-vgnna xa.gnn 0 {vdd*14/26 - swingn}
+vgnna xa.gnn 0 {vdd*13/26 - swingn}
 vgpna xa.gpn 0 {vdd*2/26 + swingp}
 vnodea xa.switch node 0
 vtesta bbpa node 10m
@@ -42,9 +42,9 @@ rholda bbna vcm 1k
 xb 0 0 0 bbpb bbnb vbn vbp vcm vdd 0 ibmixb mixer
 ib ibmixb 0 50u
 rib ibmixb 0 1meg
-vgnpb xb.gnp 0 {vdd*14/26 - swingn}
+vgnpb xb.gnp 0 {vdd*13/26 - swingn}
 vgppb xb.gpp 0 {vdd*2/26 + swingp}
-vgnnb xb.gnn 0 {vdd*14/26 + swingn}
+vgnnb xb.gnn 0 {vdd*13/26 + swingn}
 vgpnb xb.gpn 0 {vdd*2/26 - swingp}
 vnodeb xb.switch node 0
 vtestb bbnb node 10m

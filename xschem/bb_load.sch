@@ -17,7 +17,7 @@ C {sky130_fd_pr/res_high_po.sym} -200 -400 0 0 {name=RLP W=1.41 L=8 model=res_hi
 C {lab_pin.sym} -200 -430 0 0 {name=l9 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} -200 -370 0 0 {name=l10 sig_type=std_logic lab=CT}
 C {lab_pin.sym} -220 -400 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {2 kohm} -180 -420 0 0 0.3 0.3 {}
+T {2 kohm, well above the switched Cy} -180 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -400 0 0 {name=RLN W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -430 0 0 {name=l12 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} -100 -370 0 0 {name=l13 sig_type=std_logic lab=CT}
@@ -34,7 +34,7 @@ C {sky130_fd_pr/res_high_po.sym} -200 -50 0 0 {name=RSP W=0.69 L=40 model=res_hi
 C {lab_pin.sym} -200 -80 0 0 {name=l19 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} -200 -20 0 0 {name=l20 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -220 -50 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {19 kohm} -180 -70 0 0 0.3 0.3 {}
+T {19 kohm, light differential load} -180 -70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -50 0 0 {name=RSN W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -80 0 0 {name=l22 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} -100 -20 0 0 {name=l23 sig_type=std_logic lab=SENSE}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 120 -510 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -480 0 0 {name=l26 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 120 -450 0 0 {name=l27 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 120 -480 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {L of 0.25 keeps VSD low} 140 -500 0 0 0.3 0.3 {}
+T {L of 0.25: less DIBL than 0.15, lower Vt than 0.5} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MT L=0.25 W=100 nf=20 mult=1 ad=14.5 pd=105.8 as=15.95 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l30 sig_type=std_logic lab=IBCM}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 220 -390 0 0 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -360 0 0 {name=l34 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 220 -330 0 0 {name=l35 sig_type=std_logic lab=CASS}
 C {lab_pin.sym} 220 -360 0 0 {name=l36 sig_type=std_logic lab=TAIL}
-T {wells at source for headroom} 240 -380 0 0 0.3 0.3 {}
+T {weak inversion, wells at source for headroom} 240 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -360 0 0 {name=MIR L=0.15 W=160 nf=32 mult=1 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -390 0 0 {name=l37 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 430 -360 0 0 {name=l38 sig_type=std_logic lab=VCM}
@@ -79,6 +79,7 @@ C {lab_pin.sym} 220 -190 0 0 {name=l49 sig_type=std_logic lab=CMO}
 C {lab_pin.sym} 180 -160 0 0 {name=l50 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 220 -130 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -160 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {L of 1 for output resistance} 240 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -160 0 0 {name=MLD L=1 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -190 0 0 {name=l53 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 430 -160 0 0 {name=l54 sig_type=std_logic lab=MIRROR}

@@ -26,11 +26,13 @@ C {lab_pin.sym} 20 -430 0 0 {name=l15 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} -20 -400 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -370 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {50 uA} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MCM L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l19 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 180 -400 0 0 {name=l20 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 220 -370 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {20 uA} 240 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MDAC L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l23 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 380 -400 0 0 {name=l24 sig_type=std_logic lab=IREF}
@@ -47,12 +49,13 @@ C {lab_pin.sym} 620 -280 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -250 0 0 {name=l32 sig_type=std_logic lab=PDIODE}
 C {lab_pin.sym} 620 -220 0 0 {name=l33 sig_type=std_logic lab=PDIODE}
 C {lab_pin.sym} 620 -250 0 0 {name=l34 sig_type=std_logic lab=VDD}
+T {L of 0.25 for headroom at ss_cold} 640 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=MPL L=0.25 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -250 0 0 {name=l36 sig_type=std_logic lab=PDIODE}
 C {lab_pin.sym} 820 -220 0 0 {name=l37 sig_type=std_logic lab=IBLNA}
 C {lab_pin.sym} 820 -250 0 0 {name=l38 sig_type=std_logic lab=VDD}
-T {divider, 26 units} -200 -150 0 0 0.3 0.3 {}
+T {divider, 26 units of 1.1 kohm: VBP at 2, VCM at 8, VBN at 13} -200 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -200 -50 0 0 {name=RD0 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -80 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -200 -20 0 0 {name=l40 sig_type=std_logic lab=T1}
@@ -99,30 +102,30 @@ C {lab_pin.sym} 600 -20 0 0 {name=l70 sig_type=std_logic lab=T11}
 C {lab_pin.sym} 580 -50 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 680 -50 0 0 {name=RD11 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 680 -80 0 0 {name=l72 sig_type=std_logic lab=T11}
-C {lab_pin.sym} 680 -20 0 0 {name=l73 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 680 -20 0 0 {name=l73 sig_type=std_logic lab=T12}
 C {lab_pin.sym} 660 -50 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 760 -50 0 0 {name=RD12 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 760 -80 0 0 {name=l75 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 760 -20 0 0 {name=l76 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 760 -80 0 0 {name=l75 sig_type=std_logic lab=T12}
+C {lab_pin.sym} 760 -20 0 0 {name=l76 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 -50 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 840 -50 0 0 {name=RD13 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 840 -80 0 0 {name=l78 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 840 -20 0 0 {name=l79 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 840 -80 0 0 {name=l78 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 840 -20 0 0 {name=l79 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 820 -50 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 920 -50 0 0 {name=RD14 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 920 -80 0 0 {name=l81 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 920 -20 0 0 {name=l82 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 920 -80 0 0 {name=l81 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 920 -20 0 0 {name=l82 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 900 -50 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 -50 0 0 {name=RD15 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -80 0 0 {name=l84 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1000 -20 0 0 {name=l85 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 1000 -80 0 0 {name=l84 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1000 -20 0 0 {name=l85 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 980 -50 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1080 -50 0 0 {name=RD16 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1080 -80 0 0 {name=l87 sig_type=std_logic lab=N4}
-C {lab_pin.sym} 1080 -20 0 0 {name=l88 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 1080 -80 0 0 {name=l87 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1080 -20 0 0 {name=l88 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1060 -50 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1160 -50 0 0 {name=RD17 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1160 -80 0 0 {name=l90 sig_type=std_logic lab=N5}
+C {lab_pin.sym} 1160 -80 0 0 {name=l90 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 1160 -20 0 0 {name=l91 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1140 -50 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1240 -50 0 0 {name=RD18 W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}

@@ -24,14 +24,14 @@ C {sky130_fd_pr/res_high_po.sym} -200 -250 0 0 {name=RB W=0.69 L=40 model=res_hi
 C {lab_pin.sym} -200 -280 0 0 {name=l14 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} -200 -220 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -220 -250 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {about 19 kohm} -180 -270 0 0 0.3 0.3 {}
+T {19 kohm, gate bias at VSS} -180 -270 0 0 0.3 0.3 {}
 T {follower and its source} 100 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MBD L=0.25 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -480 0 0 {name=l18 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 120 -450 0 0 {name=l19 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 120 -480 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {unit finger} 140 -500 0 0 0.3 0.3 {}
+T {L of 0.25: less DIBL than 0.15, lower Vt than 0.5} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MBS L=0.25 W=300 nf=60 mult=1 ad=43.5 pd=317.4 as=44.95 ps=327.98 nrd=0.001 nrs=0.001 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l22 sig_type=std_logic lab=IBMIX}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 320 -330 0 0 {name=l25 sig_type=std_logic lab=FOLLOW}
 C {lab_pin.sym} 280 -300 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 320 -270 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -300 0 0 {name=l28 sig_type=std_logic lab=FOLLOW}
-T {well at source, no body effect} 340 -320 0 0 0.3 0.3 {}
+T {width keeps the source near 1.0 V at ss_cold} 340 -320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=CY model=cap_mim_m3_1 W=44 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -330 0 0 {name=l29 sig_type=std_logic lab=FOLLOW}
 C {lab_pin.sym} 500 -270 0 0 {name=l30 sig_type=std_logic lab=SWITCH}
@@ -54,18 +54,19 @@ C {lab_pin.sym} 720 -430 0 0 {name=l31 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 680 -400 0 0 {name=l32 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 720 -370 0 0 {name=l33 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 720 -400 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=MPP L=0.15 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {35 ohm with its PMOS at tt} 740 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=MPP L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 0 {name=l35 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 680 -250 0 0 {name=l36 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 720 -220 0 0 {name=l37 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 720 -250 0 0 {name=l38 sig_type=std_logic lab=VCM}
-T {well at VCM} 740 -270 0 0 0.3 0.3 {}
+T {well at VCM, 4x NMOS for a flat on-resistance} 740 -270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MNN L=0.15 W=30 nf=6 mult=1 ad=4.35 pd=31.74 as=5.8 ps=42.32 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l39 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 980 -400 0 0 {name=l40 sig_type=std_logic lab=GNN}
 C {lab_pin.sym} 1020 -370 0 0 {name=l41 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 1020 -400 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=MPN L=0.15 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=MPN L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l43 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 980 -250 0 0 {name=l44 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 1020 -220 0 0 {name=l45 sig_type=std_logic lab=BBN}
@@ -75,12 +76,12 @@ T {LO coupling and gate bias} 700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CNP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l47 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 700 30 0 0 {name=l48 sig_type=std_logic lab=GNP}
-T {1 pF} 720 -20 0 0 0.3 0.3 {}
+T {1 pF, about 0.85 V of gate swing} 720 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 700 150 0 0 {name=RGNP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 120 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 700 180 0 0 {name=l50 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 680 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {10 ns with CNP} 720 130 0 0 0.3 0.3 {}
+T {10 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 850 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 850 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
