@@ -46,12 +46,12 @@ C {lab_pin.sym} 80 -480 0 0 {name=l26 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 120 -450 0 0 {name=l27 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 120 -480 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {L of 0.25: less DIBL than 0.15, lower Vt than 0.5} 140 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MT L=0.25 W=100 nf=20 mult=1 ad=14.5 pd=105.8 as=15.95 ps=116.38 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MT L=0.25 W=150 nf=30 mult=1 ad=21.75 pd=158.7 as=23.2 ps=169.28 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l30 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 320 -450 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -480 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {200 uA} 340 -500 0 0 0.3 0.3 {}
+T {300 uA, sets the error from DAC current} 340 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=MIS L=0.15 W=160 nf=32 mult=1 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 0 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -360 0 0 {name=l34 sig_type=std_logic lab=SENSE}

@@ -32,12 +32,12 @@ C {lab_pin.sym} 80 -480 0 0 {name=l18 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 120 -450 0 0 {name=l19 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 120 -480 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {L of 0.25: less DIBL than 0.15, lower Vt than 0.5} 140 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MBS L=0.25 W=300 nf=60 mult=1 ad=43.5 pd=317.4 as=44.95 ps=327.98 nrd=0.001 nrs=0.001 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MBS L=0.25 W=310 nf=62 mult=1 ad=44.95 pd=327.98 as=46.4 ps=338.56 nrd=0.0009 nrs=0.0009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l22 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 320 -450 0 0 {name=l23 sig_type=std_logic lab=FOLLOW}
 C {lab_pin.sym} 320 -480 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {60 units, 3 mA} 340 -500 0 0 0.3 0.3 {}
+T {62 units, 3 mA at tt} 340 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MF L=0.15 W=400 nf=40 mult=1 ad=58 pd=411.6 as=60.9 ps=432.18 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l25 sig_type=std_logic lab=FOLLOW}
 C {lab_pin.sym} 280 -300 0 0 {name=l26 sig_type=std_logic lab=GATE}
@@ -54,24 +54,24 @@ C {lab_pin.sym} 720 -430 0 0 {name=l31 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 680 -400 0 0 {name=l32 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 720 -370 0 0 {name=l33 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 720 -400 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {35 ohm with its PMOS at tt} 740 -420 0 0 0.3 0.3 {}
+T {28 ohm with its PMOS at tt} 740 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -250 0 0 {name=MPP L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 0 {name=l35 sig_type=std_logic lab=SWITCH}
 C {lab_pin.sym} 680 -250 0 0 {name=l36 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 720 -220 0 0 {name=l37 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 720 -250 0 0 {name=l38 sig_type=std_logic lab=VCM}
 T {well at VCM, 4x NMOS for a flat on-resistance} 740 -270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MNN L=0.15 W=30 nf=6 mult=1 ad=4.35 pd=31.74 as=5.8 ps=42.32 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 0 {name=l39 sig_type=std_logic lab=BBN}
-C {lab_pin.sym} 980 -400 0 0 {name=l40 sig_type=std_logic lab=GNN}
-C {lab_pin.sym} 1020 -370 0 0 {name=l41 sig_type=std_logic lab=SWITCH}
-C {lab_pin.sym} 1020 -400 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -250 0 0 {name=MPN L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -280 0 0 {name=l43 sig_type=std_logic lab=SWITCH}
-C {lab_pin.sym} 980 -250 0 0 {name=l44 sig_type=std_logic lab=GPN}
-C {lab_pin.sym} 1020 -220 0 0 {name=l45 sig_type=std_logic lab=BBN}
-C {lab_pin.sym} 1020 -250 0 0 {name=l46 sig_type=std_logic lab=VCM}
-T {well at VCM} 1040 -270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=MNN L=0.15 W=30 nf=6 mult=1 ad=4.35 pd=31.74 as=5.8 ps=42.32 nrd=0.0097 nrs=0.0097 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 0 {name=l39 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 1280 -400 0 0 {name=l40 sig_type=std_logic lab=GNN}
+C {lab_pin.sym} 1320 -370 0 0 {name=l41 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1320 -400 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=MPN L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -280 0 0 {name=l43 sig_type=std_logic lab=SWITCH}
+C {lab_pin.sym} 1280 -250 0 0 {name=l44 sig_type=std_logic lab=GPN}
+C {lab_pin.sym} 1320 -220 0 0 {name=l45 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 1320 -250 0 0 {name=l46 sig_type=std_logic lab=VCM}
+T {well at VCM} 1340 -270 0 0 0.3 0.3 {}
 T {LO coupling and gate bias} 700 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CNP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l47 sig_type=std_logic lab=LOP}
@@ -82,24 +82,24 @@ C {lab_pin.sym} 700 120 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 700 180 0 0 {name=l50 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 680 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {10 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 850 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 850 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
-C {lab_pin.sym} 850 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
-C {sky130_fd_pr/res_high_po.sym} 850 150 0 0 {name=RGPN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 850 120 0 0 {name=l54 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 850 180 0 0 {name=l55 sig_type=std_logic lab=GPN}
-C {lab_pin.sym} 830 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CPP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l57 sig_type=std_logic lab=LON}
-C {lab_pin.sym} 1000 30 0 0 {name=l58 sig_type=std_logic lab=GPP}
-C {sky130_fd_pr/res_high_po.sym} 1000 150 0 0 {name=RGPP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 120 0 0 {name=l59 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1000 180 0 0 {name=l60 sig_type=std_logic lab=GPP}
-C {lab_pin.sym} 980 150 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 0 0 0 {name=CNN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1150 -30 0 0 {name=l62 sig_type=std_logic lab=LON}
-C {lab_pin.sym} 1150 30 0 0 {name=l63 sig_type=std_logic lab=GNN}
-C {sky130_fd_pr/res_high_po.sym} 1150 150 0 0 {name=RGNN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1150 120 0 0 {name=l64 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1150 180 0 0 {name=l65 sig_type=std_logic lab=GNN}
-C {lab_pin.sym} 1130 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 950 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
+C {lab_pin.sym} 950 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
+C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RGPN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 950 120 0 0 {name=l54 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 950 180 0 0 {name=l55 sig_type=std_logic lab=GPN}
+C {lab_pin.sym} 930 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CPP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l57 sig_type=std_logic lab=LON}
+C {lab_pin.sym} 1200 30 0 0 {name=l58 sig_type=std_logic lab=GPP}
+C {sky130_fd_pr/res_high_po.sym} 1200 150 0 0 {name=RGPP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 120 0 0 {name=l59 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1200 180 0 0 {name=l60 sig_type=std_logic lab=GPP}
+C {lab_pin.sym} 1180 150 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=CNN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1450 -30 0 0 {name=l62 sig_type=std_logic lab=LON}
+C {lab_pin.sym} 1450 30 0 0 {name=l63 sig_type=std_logic lab=GNN}
+C {sky130_fd_pr/res_high_po.sym} 1450 150 0 0 {name=RGNN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1450 120 0 0 {name=l64 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1450 180 0 0 {name=l65 sig_type=std_logic lab=GNN}
+C {lab_pin.sym} 1430 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
