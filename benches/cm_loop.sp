@@ -85,9 +85,11 @@ let dcgain = 0
 let fumhz = 0
 let f180mhz = 0
 let pm = 0
-let gm = 0
+let margin = 0
 
 * loop gain from both injections
+* The output resistance of the amplifier and the load at CT are both high at low frequency, so
+* neither injection alone is exact. Middlebrook's combination of the two is.
 save v(cmov) v(ctv) i(vprobe)
 ac dec 40 10k 100g
 let tv = -v(cmov)/v(ctv)
@@ -111,7 +113,7 @@ meas ac g180 find tdb at=$&f180
 if f180 gt 1e29 or g180 gt 1e29
   let fail = 1
 end
-let gm = -g180
+let margin = -g180
 let fumhz = fu/1e6
 let f180mhz = f180/1e6
 
@@ -148,7 +150,7 @@ echo "dc_loop_gain_db = $&dcgain"
 echo "unity_gain_mhz = $&fumhz"
 echo "phase_crossover_mhz = $&f180mhz"
 echo "phase_margin_deg = $&pm"
-echo "gain_margin_db = $&gm"
+echo "gain_margin_db = $&margin"
 echo "step_rise_mv = $&risemv"
 echo "step_overshoot_pct = $&overshoot"
 echo "step_settle_2pct_ns = $&settle"

@@ -71,6 +71,7 @@ let follow = 0
 let followma = 0
 let sourcemv = 0
 let iddma = 0
+let rdmoff = 0
 
 * follower bias
 op
@@ -78,6 +79,11 @@ let follow = v(xmix.follow)
 let followma = abs(@m.xmix.xmbs.msky130_fd_pr__pfet_01v8[id])*1000
 let sourcemv = (v(vdd) - follow)*1000
 let iddma = abs(i(vdd))*1000
+
+* Rdm with the LO stopped, for comparison
+dc idm 0 10u 10u
+let vdoff = v(bbp) - v(bbn)
+let rdmoff = (vdoff[1] - vdoff[0])/10u
 foreach ph 0 90
   alterparam phi=$ph
   reset
@@ -147,6 +153,7 @@ echo "rf_amplitude_mv = $&rfmv"
 echo "gain_db = $&gaindb"
 let polemhz = 1/(2*pi*tau)/1e6
 echo "rdm_ohm = $&rdm"
+echo "rdm_lo_stopped_ohm = $&rdmoff"
 echo "step_pole_mhz = $&polemhz"
 echo "follower_source_v = $&follow"
 echo "follower_ma = $&followma"

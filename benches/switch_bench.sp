@@ -52,7 +52,6 @@ rholdb bbpb vcm 1k
 
 .control
 set num_threads=1
-let fail = 0
 let swn = 0
 let swp = 0
 let vc = 0
