@@ -1,7 +1,7 @@
 # Receiver calibration extraction
 
 set receiver_tolerances {precal_mv 0.05 c1 0 c2 0 code 0 cal_time_ns 0.5 lsb_mv 0.01 margin_mv 0.1
-    residual_mv 0.05 residual_signed_mv 0.05 ripple_spread_mv 0.02}
+    residual_mv 0.05 residual_signed_mv 0.05 ripple_spread_mv 0.02 ripple_spread_lsb 0.01}
 
 foreach path [lsort [glob [file join $here cases receiver_*.case]]] {
     set name [file rootname [file tail $path]]
