@@ -50,10 +50,19 @@ foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
     dict lappend decisions $swapped [list $input $out]
 }
 
-# With SWAP low DOUT rises once as the ramp rises; with SWAP high it falls once
-proc threshold {decisions swapped} {
+# With SWAP low DOUT rises as the ramp rises; with SWAP high it falls. A comparator that remembers
+# its last decision can change back near its threshold, so the threshold is the band from the first
+# change to the last one, and the end of the band farther from the mid-scale offset counts.
+proc threshold {decisions swapped midscale} {
     set ordered [lsort -real -index 0 $decisions]
     set expected_first [expr {$swapped ? 1 : 0}]
+    set state [expr {$swapped ? "high" : "low"}]
+    if {[lindex $ordered 0 1] != $expected_first || [lindex $ordered end 1] == $expected_first} {
+        if {[lindex $ordered 0 1] != [lindex $ordered end 1]} {
+            waveform::fail "with SWAP $state DOUT changes the wrong way: the comparator polarity is reversed"
+        }
+        waveform::fail "with SWAP $state DOUT never changes over the ramp: no threshold within it"
+    }
     set changes {}
     set step 0.0
     foreach previous [lrange $ordered 0 end-1] current [lrange $ordered 1 end] {
@@ -61,21 +70,13 @@ proc threshold {decisions swapped} {
         lassign $current input_after out_after
         set step [expr {max($step, $input_after - $input_before)}]
         if {$out_after != $out_before} {
-            lappend changes [list [expr {0.5 * ($input_before + $input_after)}] $out_before]
+            lappend changes [expr {0.5 * ($input_before + $input_after)}]
         }
     }
-    set state [expr {$swapped ? "high" : "low"}]
-    if {[llength $changes] == 0} {
-        waveform::fail "with SWAP $state DOUT never changes over the ramp: no threshold within it"
-    }
-    if {[llength $changes] > 1} {
-        waveform::fail "with SWAP $state DOUT changes [llength $changes] times over the ramp"
-    }
-    lassign [lindex $changes 0] value before
-    if {$before != $expected_first} {
-        waveform::fail "with SWAP $state DOUT changes the wrong way: the comparator polarity is reversed"
-    }
-    return [list $value $step]
+    set first [lindex $changes 0]
+    set last [lindex $changes end]
+    set far [expr {abs($first - $midscale) > abs($last - $midscale) ? $first : $last}]
+    return [list $far [expr {$last - $first}] $step]
 }
 
 foreach swapped {0 1} {
@@ -83,8 +84,8 @@ foreach swapped {0 1} {
         waveform::fail "$threshold_path holds [llength [dict get $decisions $swapped]] decisions with SWAP at $swapped: truncated"
     }
 }
-lassign [threshold [dict get $decisions 0] 0] plain plain_step
-lassign [threshold [dict get $decisions 1] 1] swapped swapped_step
+lassign [threshold [dict get $decisions 0] 0 $midscale] plain plain_band plain_step
+lassign [threshold [dict get $decisions 1] 1 $midscale] swapped swapped_band swapped_step
 set resolution [expr {max($plain_step, $swapped_step)}]
 
 set reach [expr {max(abs($plain - $midscale), abs($swapped - $midscale))}]
@@ -95,4 +96,5 @@ puts [format "midscale_offset_mv = %.3f" [expr {1e3 * $midscale}]]
 puts [format "threshold_plain_mv = %.3f" [expr {1e3 * $plain}]]
 puts [format "threshold_swapped_mv = %.3f" [expr {1e3 * $swapped}]]
 puts [format "comparator_offset_mv = %.3f" [expr {0.5e3 * ($plain - $swapped)}]]
+puts [format "threshold_band_mv = %.3f" [expr {1e3 * max($plain_band, $swapped_band)}]]
 puts [format "margin_mv = %.3f" [expr {1e3 * $margin}]]

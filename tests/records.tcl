@@ -213,7 +213,12 @@ proc records::coverage_thresholds {path case} {
         if {$time >= 5e-9 && $rise != $last_rise} {
             set last_rise $rise
             set seen [expr {$swap ? -$input : $input}]
-            set out [expr {$polarity * ($seen - $offset) > 0 ? 1 : 0}]
+            # within the band a comparator with memory flips its last decision
+            if {[dict exists $case hysteresis] && abs($seen - $offset) < [dict get $case hysteresis]} {
+                set out [expr {!$out}]
+            } else {
+                set out [expr {$polarity * ($seen - $offset) > 0 ? 1 : 0}]
+            }
         }
         lappend rows [list $time $input $clock [expr {1.8 * $swap}] [expr {1.8 * $out}]]
     }

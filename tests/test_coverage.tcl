@@ -1,7 +1,7 @@
 # Trim coverage extraction
 
 set coverage_tolerances {half_range_mv 0.1 midscale_offset_mv 0.1 threshold_plain_mv 1.3
-    threshold_swapped_mv 1.3 comparator_offset_mv 1.3 margin_mv 1.3}
+    threshold_swapped_mv 1.3 comparator_offset_mv 1.3 threshold_band_mv 0.1 margin_mv 1.3}
 
 foreach path [lsort [glob [file join $here cases coverage_*.case]]] {
     set name [file rootname [file tail $path]]
