@@ -24,7 +24,45 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
 
 ## Results
 
-RESULTS_TABLE
+All figures are from one whole run, `signoff run signoff/orrery.toml`, on the schematic netlists
+(no block is drawn yet), at the commit of 2026-12-22 that added the pending list. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). The
+trim_coverage row holds the lowest of 20 mismatch samples at tt and 10 at each other corner, its
+corner margins are from the same records after the threshold-band change to the extraction script.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| conversion gain, zero IF | >= 14 dB | 18.11 | 19.19 | 18.51 | 17.14 | schematic |
+| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.10 | 1.80 | 2.71 | 1.56 | schematic, .noise estimate |
+| S11, 2.400 to 2.4835 GHz | <= -9 dB | -25.39 | -16.50 | -15.58 | -15.13 | schematic with package |
+| supply current | <= 13 mA | 9.32 | | | | schematic |
+| baseband pole, LO on | >= 80 MHz | 353 | 211 | 237 | 457 | schematic |
+| CM loop phase margin | >= 45 deg | 84.2 | 81.5 | 87.7 | 83.3 | schematic |
+| CM loop gain margin | >= 10 dB | 32.6 | 31.6 | 32.4 | 33.2 | schematic |
+| power-up CM error | <= 20 mV | 12.6 | 10.4 | 14.7 | 12.6 | schematic |
+| trim coverage margin, worst sample | >= 0 mV | 21.3 | 56.4 | 38.4 | 9.1 | schematic, mismatch |
+| residual offset after calibration | <= 6 mV | 1.48 | 1.56 | 0.65 | 0.50 | schematic, logic in d_cosim |
+| calibration time, enable to DONE | (model row) | 316 ns | 316 ns | 316 ns | 316 ns | schematic, logic in d_cosim |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.98 | 0.25 | 0.58 | 1.59 | schematic, unmet |
+
+The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage. It sets a
+pre-calibration offset of 15.7, 15.7, 14.5 and 14.6 mV at the four corners. The searches ended at
+codes 23/21, 23/23, 24/24 and 24/21 with trim steps of 1.75, 2.13, 2.03 and 1.57 mV. The model
+rows, the logic's own bench and flow rows, and the drawn core are still to come. Each one is named
+in `signoff/pending` with its reason.
+
+CPU of the first whole run (8 runs at a time on 8 cores, 154 core-minutes and 23.5 minutes in all):
+
+| bench | runs | seconds, all runs |
+|---|---|---|
+| trim_coverage | 50 | 5578 |
+| receiver | 4 | 1734 |
+| baseband_pole | 4 | 883 |
+| conversion_gain | 4 | 743 |
+| cm_loop | 4 | 280 |
+| power_up | 4 | 88 |
+| supply_current | 1 | 70 |
+| input_match, lna_noise | 4 each | 11 each |
 
 ## Blocks
 
