@@ -30,3 +30,71 @@ Noise of the port resistor
 Figures lost after a second analysis
    ``$&vector`` fails once a later analysis changes the current plot, so each figure is copied
    into a control variable as soon as it is computed.
+
+Mixer, baseband load and bias
+-----------------------------
+
+PMOS thresholds higher than planned
+   The plan took 0.60 V for the PMOS threshold, which holds on this kit only near L = 0.15 um. A
+   5/0.35 diode needs 1.25 V of Vsg at 50 uA and L = 1 needs 1.54 V. Mirrors moved to L = 0.25,
+   which also avoids the third of the current that L = 0.15 mirrors lost to DIBL at low Vsd.
+
+Wrong drain and source resistance on wide devices
+   nrd and nrs were first entered per finger, which cut a 60-finger mirror's current by 60%. They
+   are now 0.29/W on the total width, as the symbol's template has it. The trim DAC's sinks had the
+   same slip, with 20 mV of source drop and 120 uA of common-mode error.
+
+Common-mode loop gain too low
+   With L = 0.15 PMOS loads the loop gain was 15 dB. The amplifier's PMOS pair is now cascoded with
+   gates at VSS, and the loop keeps 81 to 88 degrees of phase margin over the corners with Cy
+   loaded as the running LO loads it (case SR1).
+
+PMOS switch halves too weak at ss_cold
+   With 60 um of PMOS the on-resistance spread over VCM +- 0.2 V was 65% at ss_cold. 120 um brings
+   it to 16%. The PMOS half still carries only 1.7% of the current at VCM - 0.2 V there.
+
+LO-stopped baseband resistance
+   With the LO stopped the differential resistance reads about ten times the LO-on value (3.6 kohm
+   against 356 ohm at tt), not the three to four times the plan expected, because the switches are
+   fully off with their gates at VBN and VBP.
+
+Trim DAC and comparator
+-----------------------
+
+Steering switches starved the units
+   A 1/0.5 steering switch left the 4/2 unit source at the edge of saturation at ss_cold. Short
+   4/0.15 switches keep 0.55 V across the unit there.
+
+State-dependent comparator decisions
+   With the NOR latch loading the StrongARM outputs directly, the comparator made two hold errors
+   at +-0.2 mV at ss_cold. Two inverters per side now sit ahead of the latch.
+
+Comparator memory, still open
+   In the sampled trim_coverage runs at ss_cold and ff_cold the comparator's decision changes back
+   once or twice near its threshold on a slow ramp, over a band of up to 7.5 mV (ss_cold) and
+   10 mV (ff_cold). The previous decision is not fully cleared by the reset. The coverage extraction
+   now takes the far end of that band, and every sample still keeps a positive margin, but the
+   comparator needs a stronger reset before the corners are closed.
+
+Receiver integration
+--------------------
+
+Reference current of the wrong sign
+   The first receiver benches pulled the 50 uA reference out of the bias block's IREF pin, so
+   nothing was biased and the conversion gain read -15.5 dB. The bench source now pushes the current
+   into the pin, and the gain reads 18.1 dB at tt.
+
+Calibration logic never reset
+   d_cosim hands Icarus a level that is held from time zero without an edge, so a reset held low
+   from the start never triggered the asynchronous reset and the registers stayed unknown. The
+   benches now pulse the reset low after the start.
+
+Trim code did not follow TRIM before calibration
+   The code output was a combinational choice between TRIM and the search register. Under d_cosim it
+   stayed at 0 until the first input change, so the pre-calibration offset read at code 0. The code
+   is now a register that loads TRIM every cycle while calibration is off.
+
+Held LO still slowed the simulation
+   The comparator-threshold run of trim_coverage held the LO at zero swing, but the pulse sources
+   still broke the time step at every LO edge and one sample took over 8 minutes. Stretching the LO
+   period for that run brought a sample to about 80 seconds.
