@@ -24,10 +24,10 @@ covers the finding today and which part of the cover is still to come; the pendi
      - fatal
      - NOR SR latch after the StrongARM, so DOUT holds from about 1 ns after each rising edge to
        the next one. The logic reads DOUT on the falling edge, about 9 ns from either edge.
-     - Now: ``comparator`` bench at tt (hold errors before each falling and rising edge, both SWAP
-       states, +-0.2 and +-1 mV), and the ``receiver`` bench, whose extraction fails when a search
-       ends at code 0 or 63. Later: the comparator bench at ss_cold and ff_cold, and a receiver run
-       with the clock latency of the routed logic.
+     - Now: row ``comparator_hold`` of our own at the four corners (hold errors before each falling
+       and rising edge, both SWAP states, +-0.2 and +-1 mV), and the ``receiver`` bench, whose
+       extraction fails when a search ends at code 0 or 63. Later: a receiver run with the clock
+       latency of the routed logic.
    * - DR2
      - With the LO on, Cy commutated at 2.43 GHz is a switched-capacitor resistor of about
        1/(fLO Cy) across BBP and BBN, so the LO-on differential resistance is a few hundred ohm,
@@ -37,9 +37,9 @@ covers the finding today and which part of the cover is still to come; the pendi
      - The unit current is set from the LO-on differential resistance measured on the core. Step
        1.27 to 2.5 mV and half range 40 mV or more at every corner, pole of 100 MHz or more.
      - Now: ``baseband_pole`` prints the pole, the trim step of a +-1 code change from the same run
-       and pi pole step C / Iu; ``mixer_gain`` prints the LO-on differential resistance;
-       ``trim_coverage`` at tt with 20 mismatch samples. Later: ``trim_coverage_corners`` and the
-       LO-off comparison of a 16 to 48 code step.
+       and pi pole step C / Iu (0.78 to 1.03 over the corners); ``mixer_gain`` prints the LO-on and
+       LO-stopped differential resistance; ``trim_coverage`` with 20 mismatch samples at tt and
+       ``trim_coverage_corners`` with 10 at each other corner.
    * - DR3
      - LO-rate ripple of about +-1.6 mV reaches the StrongARM gates, and the sampling phase moves
        between decisions, so the two searches see different errors that the average keeps. The
@@ -47,18 +47,19 @@ covers the finding today and which part of the cover is still to come; the pendi
      - serious
      - An RC low-pass per comparator input (2.5 kohm, 0.2 pF) ahead of the swap network. Ripple is
        budgeted at 0.3 mV.
-     - Now: the ``receiver`` bench prints the comparator input difference at each decision against
-       its mean over the following 10 ns (``ripple_spread_mv``, under 0.25 LSB wanted). Later: the
-       same at ss_hot and ff_cold.
+     - Now: row ``comparator_ripple`` of our own, from the ``receiver`` bench at the four corners:
+       the comparator's filtered input at each decision against its mean over the next 10 ns, in
+       trim steps. It misses at tt, ss_hot and ff_cold and is on the pending list, because the
+       window still holds the kickback of the decision itself.
    * - DR4
      - With a DC-coupled LO and VCM at 0.3 VDD the PMOS halves never conduct, so the composite
        switch is an NMOS switch. At ss_cold no common mode lets both halves conduct.
      - serious
      - LO AC-coupled into the switch gates through about 1 pF, NMOS gates biased at VBN near
        VCM + 0.4 V and PMOS gates at VBP near VCM - 0.4 V, PMOS wells at VCM.
-     - Now: ``switch_bench`` at tt prints the NMOS and PMOS current shares and the on-resistance
-       spread over VCM +- 0.2 V. Later: the same at the four corners and crossings, and a
-       compression sweep against the model.
+     - Now: row ``switch_flatness`` of our own at the four corners, from ``switch_bench``, which
+       prints the NMOS and PMOS current shares and the on-resistance spread over VCM +- 0.2 V. Later:
+       the crossings, and a compression sweep against the model.
    * - DR5
      - Two zero-IF runs give two equations for three unknowns (gain, phase, offset), so a 4 mV offset
        moves the gain read by -4.4 to +2.9 dB.
@@ -80,15 +81,16 @@ covers the finding today and which part of the cover is still to come; the pendi
      - serious
      - Bit weights taken as DC currents, with one LO-on transient for the differential resistance.
        The calibration bench checks that each weight is within 25% of twice the one below.
-     - Now: ``trim_dac_dc`` prints each bit weight as a DC current; the CPU table of the first whole
-       run is in the README. Later: the MSB fault against the model's calibration bench.
+     - Now: row ``trim_weights`` of our own at the four corners, from ``trim_dac_dc``, which takes
+       each bit weight as a DC current; the CPU table of the first whole run is in the README.
+       Later: the MSB fault against the model's calibration bench.
    * - DR8
      - The plan said Cex holds the input resonance over process; the MIM moves 11.5% and Cgs about
        4%. S11 holds because the input Q is about 1.3.
      - minor
      - Reason restated as the low input Q.
-     - Now: ``input_match`` at tt, and the planted fault that returns Ls to VSS. Later: the four
-       corners.
+     - Now: ``input_match`` at the four corners, and the planted fault that returns Ls to VSS,
+       which the fault check catches.
    * - SR1
      - The switch gates are AC-coupled, so in any operating point they sit at VBN and VBP and both
        switches are off. A plain AC analysis of the common-mode loop sees 2 x 3 pF and misses the
@@ -97,5 +99,5 @@ covers the finding today and which part of the cover is still to come; the pendi
      - ``cm_loop`` loads the baseband with Cy in series with the follower's output resistance and
        the switch on-resistance, and the result is checked once against a common-mode step with
        the LO running.
-     - Now: ``cm_loop`` at tt with that load, and the transient step check recorded in the design
-       notes.
+     - Now: ``cm_loop`` at the four corners with that load (81 to 88 degrees). A 20 mV step on the
+       amplifier's reference with the LO running overshoots by 0.01 to 0.03% at every corner.
