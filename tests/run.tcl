@@ -81,6 +81,17 @@ proc check_error {name result pattern} {
     }
 }
 
+# A case either names the error it must fail with or the figures it must give
+proc judge {name case result tolerances} {
+    if {[dict exists $case error]} {
+        check_error $name $result [dict get $case error]
+    } elseif {[lindex $result 0] != 0} {
+        report $name 0 [lindex $result 1]
+    } else {
+        check_figures $name [lindex $result 1] [dict get $case expect] $tolerances
+    }
+}
+
 proc read_case {path} {
     set channel [open $path]
     set case [string map {"\n" " "} [read $channel]]
@@ -101,13 +112,7 @@ foreach path [lsort [glob [file join $here cases gain_*.case]]] {
     }
     set result [run_script gain_extract.tcl [list {*}$records [dict get $case frequency] \
         [dict get $case flip] [dict get $case window]]]
-    if {[dict exists $case error]} {
-        check_error $name $result [dict get $case error]
-    } elseif {[lindex $result 0] != 0} {
-        report $name 0 [lindex $result 1]
-    } else {
-        check_figures $name [lindex $result 1] [dict get $case expect] $gain_tolerances
-    }
+    judge $name $case $result $gain_tolerances
 }
 
 set good [file join $build gain_known.a.dat]

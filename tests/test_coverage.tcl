@@ -11,13 +11,7 @@ foreach path [lsort [glob [file join $here cases coverage_*.case]]] {
     records::coverage_range $range $case
     records::coverage_thresholds $thresholds $case
     set result [run_script coverage_extract.tcl [list $range $thresholds 25e-9]]
-    if {[dict exists $case error]} {
-        check_error $name $result [dict get $case error]
-    } elseif {[lindex $result 0] != 0} {
-        report $name 0 [lindex $result 1]
-    } else {
-        check_figures $name [lindex $result 1] [dict get $case expect] $coverage_tolerances
-    }
+    judge $name $case $result $coverage_tolerances
 }
 
 set range [file join $build coverage_known.range.dat]

@@ -9,13 +9,7 @@ foreach path [lsort [glob [file join $here cases pole_*.case]]] {
     records::step $record $case
     set result [run_script pole_extract.tcl [list $record [dict get $case start] \
         [dict get $case settled] [dict get $case period]]]
-    if {[dict exists $case error]} {
-        check_error $name $result [dict get $case error]
-    } elseif {[lindex $result 0] != 0} {
-        report $name 0 [lindex $result 1]
-    } else {
-        check_figures $name [lindex $result 1] [dict get $case expect] $pole_tolerances
-    }
+    judge $name $case $result $pole_tolerances
 }
 
 # 150 MHz, 2 mV, 3 pF and 6 uA give pi 150e6 2e-3 3e-12 / 6e-6 = 0.471

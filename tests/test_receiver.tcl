@@ -9,13 +9,7 @@ foreach path [lsort [glob [file join $here cases receiver_*.case]]] {
     set record [file join $build $name.dat]
     records::receiver $record $case
     set result [run_script receiver_extract.tcl [list $record]]
-    if {[dict exists $case error]} {
-        check_error $name $result [dict get $case error]
-    } elseif {[lindex $result 0] != 0} {
-        report $name 0 [lindex $result 1]
-    } else {
-        check_figures $name [lindex $result 1] [dict get $case expect] $receiver_tolerances
-    }
+    judge $name $case $result $receiver_tolerances
 }
 
 set good [file join $build receiver_known.dat]
