@@ -171,3 +171,128 @@ C {lab_pin.sym} 0 230 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CVBP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l121 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 200 230 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {wire loads, estimated at 0.1 fF/um on met1 and met2, 0.06 fF/um on met3} -200 210 0 0 0.3 0.3 {}
+C {capa.sym} -200 300 0 0 {name=Cwire_IREF m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -200 270 0 1 {name=lw1 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -200 330 0 1 {name=lwg1 sig_type=std_logic lab=VSS}
+T {100 um met1 from the pad} -180 345 0 0 0.2 0.2 {}
+C {capa.sym} -20 300 0 0 {name=Cwire_IBLNA m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -20 270 0 1 {name=lw2 sig_type=std_logic lab=IBLNA}
+C {lab_pin.sym} -20 330 0 1 {name=lwg2 sig_type=std_logic lab=VSS}
+T {150 um met1 to the LNA} 0 345 0 0 0.2 0.2 {}
+C {capa.sym} 160 300 0 0 {name=Cwire_IBMIX m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 270 0 1 {name=lw3 sig_type=std_logic lab=IBMIX}
+C {lab_pin.sym} 160 330 0 1 {name=lwg3 sig_type=std_logic lab=VSS}
+T {150 um met1 to the core} 180 345 0 0 0.2 0.2 {}
+C {capa.sym} 340 300 0 0 {name=Cwire_IBCM m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 340 270 0 1 {name=lw4 sig_type=std_logic lab=IBCM}
+C {lab_pin.sym} 340 330 0 1 {name=lwg4 sig_type=std_logic lab=VSS}
+T {150 um met1 to the core} 360 345 0 0 0.2 0.2 {}
+C {capa.sym} 520 300 0 0 {name=Cwire_IBDAC m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 270 0 1 {name=lw5 sig_type=std_logic lab=IBDAC}
+C {lab_pin.sym} 520 330 0 1 {name=lwg5 sig_type=std_logic lab=VSS}
+T {150 um met1 to the core} 540 345 0 0 0.2 0.2 {}
+C {capa.sym} 700 300 0 0 {name=Cwire_VCM m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 270 0 1 {name=lw6 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 700 330 0 1 {name=lwg6 sig_type=std_logic lab=VSS}
+T {200 um met1 to core and switch wells} 720 345 0 0 0.2 0.2 {}
+C {capa.sym} 880 300 0 0 {name=Cwire_VBN m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 880 270 0 1 {name=lw7 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 880 330 0 1 {name=lwg7 sig_type=std_logic lab=VSS}
+T {150 um met1 to the core} 900 345 0 0 0.2 0.2 {}
+C {capa.sym} 1060 300 0 0 {name=Cwire_VBP m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1060 270 0 1 {name=lw8 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1060 330 0 1 {name=lwg8 sig_type=std_logic lab=VSS}
+T {150 um met1 to the core} 1080 345 0 0 0.2 0.2 {}
+C {capa.sym} 1240 300 0 0 {name=Cwire_PDIODE m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1240 270 0 1 {name=lw9 sig_type=std_logic lab=PDIODE}
+C {lab_pin.sym} 1240 330 0 1 {name=lwg9 sig_type=std_logic lab=VSS}
+T {20 um met1 in the LNA mirror} 1260 345 0 0 0.2 0.2 {}
+C {capa.sym} 1420 300 0 0 {name=Cwire_T1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1420 270 0 1 {name=lw10 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1420 330 0 1 {name=lwg10 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 1440 345 0 0 0.2 0.2 {}
+C {capa.sym} 1600 300 0 0 {name=Cwire_T2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 270 0 1 {name=lw11 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1600 330 0 1 {name=lwg11 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 1620 345 0 0 0.2 0.2 {}
+C {capa.sym} 1780 300 0 0 {name=Cwire_T3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1780 270 0 1 {name=lw12 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1780 330 0 1 {name=lwg12 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 1800 345 0 0 0.2 0.2 {}
+C {capa.sym} 1960 300 0 0 {name=Cwire_T4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1960 270 0 1 {name=lw13 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 1960 330 0 1 {name=lwg13 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 1980 345 0 0 0.2 0.2 {}
+C {capa.sym} 2140 300 0 0 {name=Cwire_T5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2140 270 0 1 {name=lw14 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 2140 330 0 1 {name=lwg14 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 2160 345 0 0 0.2 0.2 {}
+C {capa.sym} 2320 300 0 0 {name=Cwire_T6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2320 270 0 1 {name=lw15 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 2320 330 0 1 {name=lwg15 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 2340 345 0 0 0.2 0.2 {}
+C {capa.sym} 2500 300 0 0 {name=Cwire_T7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2500 270 0 1 {name=lw16 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 2500 330 0 1 {name=lwg16 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 2520 345 0 0 0.2 0.2 {}
+C {capa.sym} 2680 300 0 0 {name=Cwire_T8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2680 270 0 1 {name=lw17 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 2680 330 0 1 {name=lwg17 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 2700 345 0 0 0.2 0.2 {}
+C {capa.sym} 2860 300 0 0 {name=Cwire_T9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2860 270 0 1 {name=lw18 sig_type=std_logic lab=T9}
+C {lab_pin.sym} 2860 330 0 1 {name=lwg18 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 2880 345 0 0 0.2 0.2 {}
+C {capa.sym} 3040 300 0 0 {name=Cwire_T10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3040 270 0 1 {name=lw19 sig_type=std_logic lab=T10}
+C {lab_pin.sym} 3040 330 0 1 {name=lwg19 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 3060 345 0 0 0.2 0.2 {}
+C {capa.sym} 3220 300 0 0 {name=Cwire_T11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3220 270 0 1 {name=lw20 sig_type=std_logic lab=T11}
+C {lab_pin.sym} 3220 330 0 1 {name=lwg20 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 3240 345 0 0 0.2 0.2 {}
+C {capa.sym} 3400 300 0 0 {name=Cwire_T12 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3400 270 0 1 {name=lw21 sig_type=std_logic lab=T12}
+C {lab_pin.sym} 3400 330 0 1 {name=lwg21 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 3420 345 0 0 0.2 0.2 {}
+C {capa.sym} 3580 300 0 0 {name=Cwire_N1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3580 270 0 1 {name=lw22 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 3580 330 0 1 {name=lwg22 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 3600 345 0 0 0.2 0.2 {}
+C {capa.sym} 3760 300 0 0 {name=Cwire_N2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3760 270 0 1 {name=lw23 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 3760 330 0 1 {name=lwg23 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 3780 345 0 0 0.2 0.2 {}
+C {capa.sym} 3940 300 0 0 {name=Cwire_N3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3940 270 0 1 {name=lw24 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 3940 330 0 1 {name=lwg24 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 3960 345 0 0 0.2 0.2 {}
+C {capa.sym} 4120 300 0 0 {name=Cwire_N4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4120 270 0 1 {name=lw25 sig_type=std_logic lab=N4}
+C {lab_pin.sym} 4120 330 0 1 {name=lwg25 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 4140 345 0 0 0.2 0.2 {}
+C {capa.sym} 4300 300 0 0 {name=Cwire_P1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4300 270 0 1 {name=lw26 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 4300 330 0 1 {name=lwg26 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 4320 345 0 0 0.2 0.2 {}
+C {capa.sym} 4480 300 0 0 {name=Cwire_P2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4480 270 0 1 {name=lw27 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 4480 330 0 1 {name=lwg27 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 4500 345 0 0 0.2 0.2 {}
+C {capa.sym} 4660 300 0 0 {name=Cwire_P3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4660 270 0 1 {name=lw28 sig_type=std_logic lab=P3}
+C {lab_pin.sym} 4660 330 0 1 {name=lwg28 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 4680 345 0 0 0.2 0.2 {}
+C {capa.sym} 4840 300 0 0 {name=Cwire_P4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4840 270 0 1 {name=lw29 sig_type=std_logic lab=P4}
+C {lab_pin.sym} 4840 330 0 1 {name=lwg29 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 4860 345 0 0 0.2 0.2 {}
+C {capa.sym} 5020 300 0 0 {name=Cwire_P5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5020 270 0 1 {name=lw30 sig_type=std_logic lab=P5}
+C {lab_pin.sym} 5020 330 0 1 {name=lwg30 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 5040 345 0 0 0.2 0.2 {}
+C {capa.sym} 5200 300 0 0 {name=Cwire_B1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5200 270 0 1 {name=lw31 sig_type=std_logic lab=B1}
+C {lab_pin.sym} 5200 330 0 1 {name=lwg31 sig_type=std_logic lab=VSS}
+T {10 um met1 divider link} 5220 345 0 0 0.2 0.2 {}

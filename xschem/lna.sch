@@ -104,3 +104,28 @@ C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=Ctank model=cap_mim_m3_1 W=21.9 L=21.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -430 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -370 0 0 {name=l24 sig_type=std_logic lab=DRN}
+T {wire loads, estimated at 0.1 fF/um on met1 and met2, 0.06 fF/um on met3} -100 -890 0 0 0.3 0.3 {}
+C {devices/capa.sym} -100 -800 0 0 {name=Cwire_RFG m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} -100 -830 0 1 {name=lw1 sig_type=std_logic lab=RFG}
+C {devices/lab_pin.sym} -100 -770 0 1 {name=lwg1 sig_type=std_logic lab=VSS}
+T {50 um met3 from the Lg pad} -80 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 80 -800 0 0 {name=Cwire_gate m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 80 -830 0 1 {name=lw2 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 80 -770 0 1 {name=lwg2 sig_type=std_logic lab=VSS}
+T {80 um met2 gate bus of M1} 100 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 260 -800 0 0 {name=Cwire_SRC m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 260 -830 0 1 {name=lw3 sig_type=std_logic lab=SRC}
+C {devices/lab_pin.sym} 260 -770 0 1 {name=lwg3 sig_type=std_logic lab=VSS}
+T {80 um 2 um met2 source bus} 280 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 440 -800 0 0 {name=Cwire_cascode m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 440 -830 0 1 {name=lw4 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 440 -770 0 1 {name=lwg4 sig_type=std_logic lab=VSS}
+T {60 um met1 M1 to M2} 460 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 620 -800 0 0 {name=Cwire_DRN m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 620 -830 0 1 {name=lw5 sig_type=std_logic lab=DRN}
+C {devices/lab_pin.sym} 620 -770 0 1 {name=lwg5 sig_type=std_logic lab=VSS}
+T {120 um met3 to tank and core} 640 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -800 0 0 {name=Cwire_IBLNA m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 -830 0 1 {name=lw6 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 800 -770 0 1 {name=lwg6 sig_type=std_logic lab=VSS}
+T {100 um met1 from bias} 820 -755 0 0 0.2 0.2 {}
