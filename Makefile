@@ -6,7 +6,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl test signoff receiver clean
+.PHONY: all netlist rtl test signoff receiver crossings clean
 
 all: netlist rtl receiver
 
@@ -38,6 +38,10 @@ signoff: netlist rtl
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
+
+# crossings of the specification's ranges, outside CI; results go into doc/crossings.rst
+crossings: netlist rtl
+	signoff run sweeps/crossings.toml | tee build/crossings.log
 
 clean:
 	rm -rf build
