@@ -2,11 +2,12 @@
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl test signoff receiver clean
+.PHONY: all netlist rtl layout test signoff receiver clean
 
 all: netlist rtl receiver
 
@@ -14,12 +15,21 @@ netlist: $(NETLISTS)
 
 rtl: build/rtl/cal_fsm.vvp
 
+layout: build/layout/trim_dac.gds
+
 # xschem exits 0 even when it writes nothing, so the subckt line is checked
 build/sch/%.spice: xschem/%.sch
 	@mkdir -p build/sch $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/sch -N $*.spice $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked after
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
 
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p build/rtl

@@ -43,18 +43,19 @@ T {sink diode, 2 Iu in 4 fingers} 670 -25 0 0 0.2 0.2 {}
 T {To change Iu, change the width of MD only. The sinks are biased from two unit copies and follow.} 0 150 0 0 0.25 0.25 {}
 T {Long pfet_01v8 has a high Vt, so IBDAC sits near 0.23 V at ss_cold.} 0 190 0 0 0.25 0.25 {}
 T {Sinks of 31.5 Iu} 900 -250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MKP W=63 L=1 nf=63 mult=1 ad=9.28 as=9.28 pd=82.56 ps=82.56 nrd=0.004603 nrs=0.004603 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MKP[6:0] W=9 L=1 nf=9 mult=1 ad=1.45 as=1.45 pd=12.9 ps=12.9 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l28 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 880 0 0 0 {name=l29 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 920 30 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {31.5 Iu in 63 fingers} 970 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MKN W=63 L=1 nf=63 mult=1 ad=9.28 as=9.28 pd=82.56 ps=82.56 nrd=0.004603 nrs=0.004603 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {31.5 Iu, 7 x 9 fingers of 1 um like MND,
+interleaved with MKN in the layout} 970 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MKN[6:0] W=9 L=1 nf=9 mult=1 ad=1.45 as=1.45 pd=12.9 ps=12.9 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l32 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1180 0 0 0 {name=l33 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1220 30 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
-T {matched to MKP} 1270 -25 0 0 0.2 0.2 {}
+T {matched to MKP, 7 x 9 fingers} 1270 -25 0 0 0.2 0.2 {}
 T {Bit 0, 1 unit} 1600 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MIP0 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 330 0 1 {name=l36 sig_type=std_logic lab=DB0}
@@ -273,3 +274,23 @@ C {lab_pin.sym} 5920 30 0 1 {name=l200 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 5880 0 0 0 {name=l201 sig_type=std_logic lab=DT5}
 C {lab_pin.sym} 5920 -30 0 1 {name=l202 sig_type=std_logic lab=U5[31:0]}
 C {lab_pin.sym} 5920 0 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {Dummies} 0 500 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MDU[39:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 680 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 650 0 0 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 620 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 650 0 1 {name=l207 sig_type=std_logic lab=VDD}
+T {unit dummies, ring around the 13 x 5 array} 70 625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 650 0 0 {name=MDS[81:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 680 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 650 0 0 {name=l209 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 620 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 650 0 1 {name=l211 sig_type=std_logic lab=VDD}
+T {steering dummies, a pair beside each unit dummy
+and one beside each reference unit} 370 625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 650 0 0 {name=MDK[3:0] W=4 L=1 nf=4 mult=1 ad=0.58 as=0.87 pd=5.16 ps=7.74 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 680 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 650 0 0 {name=l213 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 620 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 650 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {sink dummies at the row ends, 4 fingers like MND} 970 625 0 0 0.2 0.2 {}

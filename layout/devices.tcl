@@ -1,0 +1,198 @@
+# Placing, wiring and port procedures shared by the drawn blocks
+
+# Coordinates are in um here and in Magic's internal 5 nm grid inside
+proc grid {um} { expr {int(round($um * 200))} }
+
+proc area {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    area $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Devices
+# Each device is drawn by the kit's generator with its own guard ring and a gate
+# contact on top only, so that source and drain wires leave downwards and gate
+# wires upwards. The generator centres the cell on its ring, and the ring's
+# inner geometry follows from w, l and nf: strips at a pitch of l + 0.29, the
+# diffusion 0.56 above the ring's lower edge, 0.92 (pfet) or 0.87 (nfet) of
+# contact and ring above it. A place returns the strips (left to right), the
+# gates and the ring's outline.
+proc mos {type name w l nf x y} {
+    set top [expr {$type eq "pfet" ? 0.92 : 0.87}]
+    set pitch [expr {$l + 0.29}]
+    set halfwidth [expr {$nf / 2.0 * $pitch + 0.655}]
+    set height [expr {0.56 + $w + $top}]
+    set cx [expr {$x + $halfwidth}]
+    set cy [expr {$y + $height / 2.0}]
+
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf botc 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[grid $cx] - ($x2 - $x1) / 2}] [expr {[grid $cy] - ($y2 - $y1) / 2}]
+    select clear
+
+    set bottom [expr {$y + 0.56}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    return [dict create strips $strips gates $gates bottom $bottom \
+        padlevel [expr {$bottom + $w + 0.25}] \
+        left $x right [expr {$x + 2 * $halfwidth}] top [expr {$y + $height}]]
+}
+
+proc pfet {name w l nf x y} { mos pfet $name $w $l $nf $x $y }
+proc nfet {name w l nf x y} { mos nfet $name $w $l $nf $x $y }
+
+# Wiring
+# Every global net has a metal3 spine at the left of the block. Each row of
+# devices has metal2 tracks, source and drain nets below it and gate nets
+# above it; metal1 drops run from each terminal to its track. Nets that are
+# not global (a unit's drain) get a short segment on the track nearest the row.
+set track_pitch 0.5
+set track_width 0.3
+set spine_pitch 0.8
+set spine_width 0.4
+
+proc spine_x {net} {
+    global spines origin_x spine_pitch
+    set index [lsearch -exact $spines $net]
+    if {$index < 0} { error "no spine for net $net" }
+    expr {$origin_x + 0.6 + $index * $spine_pitch}
+}
+
+proc drop {x from to} {
+    # metal1 from a terminal to a via1 on the track at height to
+    set reach [expr {$to > $from ? $to + 0.16 : $to - 0.16}]
+    area metal1 [expr {$x - 0.13}] [expr {min($from, $reach)}] [expr {$x + 0.13}] [expr {max($from, $reach)}]
+    square via1 $x $to 0.26
+}
+
+proc track {net y xs} {
+    global spines track_width
+    set half [expr {$track_width / 2.0}]
+    set xs [lsort -real $xs]
+    if {[lsearch -exact $spines $net] >= 0} {
+        set x [spine_x $net]
+        area metal2 [expr {$x - 0.3}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+        square via2 $x $y 0.3
+    } else {
+        area metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+    }
+}
+
+# A row is a list of {type name w l nf strip_nets gate_net}, placed left to
+# right from x with the rings' lower edges at y. The rings are joined by a
+# strip of local interconnect along their lower edge, tapped to supply at the
+# left end. Returns the height reached by the gate tracks.
+proc row {devices x y supply} {
+    global spines track_pitch
+    set terminals {}
+    set gate_terminals {}
+    set top $y
+    set cursor $x
+    foreach device $devices {
+        lassign $device type name w l nf nets gate
+        set place [$type $name $w $l $nf $cursor $y]
+        foreach sx [dict get $place strips] net $nets {
+            lappend terminals [list $net $sx [dict get $place bottom]]
+        }
+        foreach gx [dict get $place gates] {
+            lappend gate_terminals [list $gate $gx [dict get $place padlevel]]
+        }
+        set top [expr {max($top, [dict get $place top])}]
+        set cursor [expr {[dict get $place right] + 0.4}]
+    }
+    set right [expr {$cursor - 0.4}]
+
+    # ring tie
+    area locali [expr {$x - 1.2}] $y $right [expr {$y + 0.17}]
+    area locali [expr {$x - 1.2}] [expr {$y - 0.115}] [expr {$x - 0.6}] [expr {$y + 0.17}]
+    square mcon [expr {$x - 0.9}] [expr {$y + 0.03}] 0.17
+    lappend terminals [list $supply [expr {$x - 0.9}] [expr {$y + 0.18}]]
+
+    # source and drain tracks, local nets first
+    set locals {}
+    set globals {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {[lsearch -exact $spines $net] < 0} {
+            if {$net ni $locals} { lappend locals $net }
+        } elseif {$net ni $globals} {
+            lappend globals $net
+        }
+    }
+    set level(local) [expr {$y - 0.6}]
+    set level_y [expr {$y - 0.6 - ([llength $locals] > 0 ? $track_pitch : 0)}]
+    foreach net [lsort $globals] {
+        set level($net) $level_y
+        set level_y [expr {$level_y - $track_pitch}]
+    }
+    foreach terminal $terminals {
+        lassign $terminal net tx ty
+        set ly [expr {$net in $locals ? $level(local) : $level($net)}]
+        drop $tx $ty $ly
+        lappend xs($net) $tx
+    }
+    foreach net [array names xs] {
+        set ly [expr {$net in $locals ? $level(local) : $level($net)}]
+        track $net $ly $xs($net)
+    }
+
+    # gate tracks
+    set gate_level [expr {$top + 0.6}]
+    set gate_nets [lsort -unique [lmap terminal $gate_terminals {lindex $terminal 0}]]
+    foreach net $gate_nets {
+        set glevel($net) $gate_level
+        set gate_level [expr {$gate_level + $track_pitch}]
+    }
+    foreach terminal $gate_terminals {
+        lassign $terminal net tx ty
+        drop $tx $ty $glevel($net)
+        lappend gxs($net) $tx
+    }
+    foreach net $gate_nets { track $net $glevel($net) $gxs($net) }
+
+    return [dict create right $right top [expr {$gate_level - $track_pitch}] \
+        bottom [expr {$level_y + $track_pitch}] ring_top $top]
+}
+
+# Room a row needs below its rings for its source and drain tracks
+proc row_depth {devices supply} {
+    global spines track_pitch
+    set nets [list $supply]
+    foreach device $devices { lappend nets {*}[lindex $device 5] }
+    set locals 0
+    set globals {}
+    foreach net [lsort -unique $nets] {
+        if {[lsearch -exact $spines $net] < 0} { set locals 1 } else { lappend globals $net }
+    }
+    expr {0.6 + ($locals + [llength $globals] - 1) * $track_pitch + 0.5}
+}
+
+proc spines_draw {bottom top} {
+    global spines spine_width
+    foreach net $spines {
+        set x [spine_x $net]
+        area metal3 [expr {$x - $spine_width / 2}] $bottom [expr {$x + $spine_width / 2}] $top
+    }
+}
+
+# Ports on the spines' lower ends
+proc pin {net index use class bottom} {
+    global spine_width
+    set x [spine_x $net]
+    area metal3 [expr {$x - $spine_width / 2}] $bottom [expr {$x + $spine_width / 2}] [expr {$bottom + 1}]
+    label $net c metal3
+    port make $index
+    port use $use
+    port class $class
+}
