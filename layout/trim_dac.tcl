@@ -3,143 +3,195 @@
 
 source [file join [file dirname [info script]] devices.tcl]
 
-# Unit array, top row first. A digit is a unit of that bit, R a reference unit
-# feeding the sink diode, D a dummy. Every bit is point-symmetric about bit 0
-# in the centre.
-set unit_pattern {
-    {D D D D D D D D D D D D D D D}
-    {D 5 4 5 3 5 4 5 4 5 3 5 4 5 D}
-    {D 4 5 3 5 2 5 R 5 1 5 3 5 4 D}
-    {D 4 5 2 5 4 5 0 5 4 5 2 5 4 D}
-    {D 4 5 3 5 1 5 R 5 2 5 3 5 4 D}
-    {D 5 4 5 3 5 4 5 4 5 3 5 4 5 D}
-    {D D D D D D D D D D D D D D D}
-}
-
-# Sinks, bottom row first: P and N are 9-finger parts of MKP and MKN, M the
-# diode MND, D a dummy. With 7 parts each, no exact common centroid exists, so
-# the rows alternate and swap.
-set sink_pattern {
-    {D P N P N P N P D}
-    {D N P N P N P N M D}
-}
-
-set spines {VDD VSS IBDAC BBP BBN NB D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 DT5 DT4 DT3 DT2 DT1 DT0}
-
-# A unit slot: steering device to BBP, unit source, steering device to BBN
-proc slot {code column row} {
-    global unit_count reference_count dummy_unit dummy_switch
-    switch -- $code {
-        D {
-            set unit MDU\[[incr dummy_unit -1]\]
-            set left MDS\[[incr dummy_switch -1]\]
-            set right MDS\[[incr dummy_switch -1]\]
-            return [list \
-                [list pfet $left 4 0.15 1 {VDD VDD} VDD] \
-                [list pfet $unit 4 2 1 {VDD VDD} VDD] \
-                [list pfet $right 4 0.15 1 {VDD VDD} VDD]]
-        }
-        R {
-            set index [incr reference_count -1]
-            set node R\[$index\]
-            return [list \
-                [list pfet MRS\[$index\] 4 0.15 1 [list NB $node] VSS] \
-                [list pfet MR\[$index\] 4 2 1 [list VDD $node] IBDAC] \
-                [list pfet MDS\[[incr dummy_switch -1]\] 4 0.15 1 {VDD VDD} VDD]]
-        }
-        default {
-            set index [incr unit_count($code) -1]
-            set node U$code\[$index\]
-            return [list \
-                [list pfet MSP$code\[$index\] 4 0.15 1 [list BBP $node] DB$code] \
-                [list pfet MU$code\[$index\] 4 2 1 [list VDD $node] IBDAC] \
-                [list pfet MSN$code\[$index\] 4 0.15 1 [list $node BBN] DT$code]]
-        }
+namespace eval trim_dac {
+    # Unit array, top row first. A digit is a unit of that bit, R a reference unit
+    # feeding the sink diode, D a dummy. Every bit is point-symmetric about bit 0
+    # in the centre.
+    variable unit_pattern {
+        {D D D D D D D D D D D D D D D}
+        {D 5 4 5 3 5 4 5 4 5 3 5 4 5 D}
+        {D 4 5 3 5 2 5 R 5 1 5 3 5 4 D}
+        {D 4 5 2 5 4 5 0 5 4 5 2 5 4 D}
+        {D 4 5 3 5 1 5 R 5 2 5 3 5 4 D}
+        {D 5 4 5 3 5 4 5 4 5 3 5 4 5 D}
+        {D D D D D D D D D D D D D D D}
     }
-}
 
-proc sink {code} {
-    global sink_count dummy_sink
-    switch -- $code {
-        D { return [list nfet MDK\[[incr dummy_sink -1]\] 1 1 4 {VSS VSS VSS VSS VSS} VSS] }
-        M { return [list nfet MND 1 1 4 {VSS NB VSS NB VSS} NB] }
-        P - N {
-            set net [expr {$code eq "P" ? "BBP" : "BBN"}]
-            set strips {}
-            for {set i 0} {$i <= 9} {incr i} { lappend strips [expr {$i % 2 ? $net : "VSS"}] }
-            return [list nfet MK$code\[[incr sink_count($code) -1]\] 1 1 9 $strips NB]
+    # Sinks, bottom row first: P and N are 9-finger parts of MKP and MKN, M the
+    # diode MND, D a dummy. With 7 parts each, no exact common centroid exists, so
+    # the rows alternate and swap.
+    variable sink_pattern {
+        {D P N P N P N P D}
+        {D N P N P N P N M D}
+    }
+
+    variable spines {VDD VSS IBDAC BBP BBN NB D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 DT5 DT4 DT3 DT2 DT1 DT0}
+
+    # A unit slot: steering device to BBP, unit source, steering device to BBN
+    proc slot {code} {
+        variable unit_count
+        variable reference_count
+        variable dummy_unit
+        variable dummy_switch
+        switch -- $code {
+            D {
+                set unit MDU\[[incr dummy_unit -1]\]
+                set left MDS\[[incr dummy_switch -1]\]
+                set right MDS\[[incr dummy_switch -1]\]
+                return [list \
+                    [list pfet $left 4 0.15 1 {VDD VDD} VDD] \
+                    [list pfet $unit 4 2 1 {VDD VDD} VDD] \
+                    [list pfet $right 4 0.15 1 {VDD VDD} VDD]]
+            }
+            R {
+                set index [incr reference_count -1]
+                set node R\[$index\]
+                return [list \
+                    [list pfet MRS\[$index\] 4 0.15 1 [list NB $node] VSS] \
+                    [list pfet MR\[$index\] 4 2 1 [list VDD $node] IBDAC] \
+                    [list pfet MDS\[[incr dummy_switch -1]\] 4 0.15 1 {VDD VDD} VDD]]
+            }
+            default {
+                set index [incr unit_count($code) -1]
+                set node U$code\[$index\]
+                return [list \
+                    [list pfet MSP$code\[$index\] 4 0.15 1 [list BBP $node] DB$code] \
+                    [list pfet MU$code\[$index\] 4 2 1 [list VDD $node] IBDAC] \
+                    [list pfet MSN$code\[$index\] 4 0.15 1 [list $node BBN] DT$code]]
+            }
         }
     }
+
+    proc sink {code} {
+        variable sink_count
+        variable dummy_sink
+        switch -- $code {
+            D { return [list nfet MDK\[[incr dummy_sink -1]\] 1 1 4 {VSS VSS VSS VSS VSS} VSS] }
+            M { return [list nfet MND 1 1 4 {VSS NB VSS NB VSS} NB] }
+            P - N {
+                set net [expr {$code eq "P" ? "BBP" : "BBN"}]
+                set strips {}
+                for {set i 0} {$i <= 9} {incr i} { lappend strips [expr {$i % 2 ? $net : "VSS"}] }
+                return [list nfet MK$code\[[incr sink_count($code) -1]\] 1 1 9 $strips NB]
+            }
+        }
+    }
+
+    # Draws the block into the edit cell with the spines' lower left corner at x, y
+    proc draw {x y} {
+        variable unit_pattern
+        variable sink_pattern
+        variable spines
+        variable unit_count
+        variable reference_count
+        variable dummy_unit
+        variable dummy_switch
+        variable sink_count
+        variable dummy_sink
+        set ::spines $spines
+        set ::origin_x $x
+        centroid_check $unit_pattern
+        foreach bit {0 1 2 3 4 5} { set unit_count($bit) [expr {1 << $bit}] }
+        set reference_count 2
+        set dummy_unit 40
+        set dummy_switch 82
+        array set sink_count {P 7 N 7}
+        set dummy_sink 4
+
+        # rows, bottom up
+        set rows {}
+        set inverters_n {}
+        set inverters_p {}
+        foreach bit {5 4 3 2 1 0} {
+            lappend inverters_n [list nfet MIN$bit 1 0.15 1 [list VSS DB$bit] D$bit]
+            lappend inverters_n [list nfet MBN$bit 1 0.15 1 [list VSS DT$bit] DB$bit]
+            lappend inverters_p [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
+            lappend inverters_p [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
+        }
+        lappend rows [list VSS $inverters_n]
+        foreach pattern $sink_pattern {
+            lappend rows [list VSS [lmap code $pattern {sink $code}]]
+        }
+        set first_pfet_row [llength $rows]
+        foreach pattern [lreverse $unit_pattern] {
+            set devices {}
+            foreach code $pattern { lappend devices {*}[slot $code] }
+            lappend rows [list VDD $devices]
+        }
+        lappend rows [list VDD [linsert $inverters_p 0 [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]]]
+
+        set left [expr {$x + 0.6 + [llength $spines] * $::spine_pitch + 1.5}]
+        set cursor $y
+        set index 0
+        set right $left
+        foreach entry $rows {
+            lassign $entry supply devices
+            set base [expr {$cursor + [row_depth $devices $supply]}]
+            set placed [row $devices $left $base $supply]
+            if {$index == $first_pfet_row} { set well_bottom [expr {$base - 0.5}] }
+            if {$index == [llength $rows] - 1} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
+            set right [expr {max($right, [dict get $placed right])}]
+            set cursor [expr {[dict get $placed top] + 0.5}]
+            incr index
+        }
+
+        area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
+        spines_draw $y $cursor
+
+        set index 0
+        foreach net {D5 D4 D3 D2 D1 D0} {
+            pin $net [incr index] signal input $y
+        }
+        pin BBP [incr index] signal bidirectional $y
+        pin BBN [incr index] signal bidirectional $y
+        pin VDD [incr index] power bidirectional $y
+        pin VSS [incr index] ground bidirectional $y
+        pin IBDAC [incr index] signal bidirectional $y
+    }
+
+    # Every bit and the reference pair must share the array's centre
+    proc centroid_check {pattern} {
+        set rows [llength $pattern]
+        set columns [llength [lindex $pattern 0]]
+        set row 0
+        foreach line $pattern {
+            set column 0
+            foreach code $line {
+                if {$code ne "D"} {
+                    lappend x($code) $column
+                    lappend y($code) $row
+                }
+                incr column
+            }
+            incr row
+        }
+        foreach code [array names x] {
+            set cx [expr {[tcl::mathop::+ {*}$x($code)] / double([llength $x($code)])}]
+            set cy [expr {[tcl::mathop::+ {*}$y($code)] / double([llength $y($code)])}]
+            if {abs($cx - ($columns - 1) / 2.0) > 1e-9 || abs($cy - ($rows - 1) / 2.0) > 1e-9} {
+                error "unit pattern: $code is centred at column $cx, row $cy"
+            }
+        }
+    }
+
+    # Draws the block into its own cell trim_dac
+    proc cell {x y} {
+        load trim_dac -silent
+        box 0 0 0 0
+        draw $x $y
+    }
 }
 
-proc trim_dac_draw {x y} {
-    global unit_pattern sink_pattern origin_x
-    global unit_count reference_count dummy_unit dummy_switch sink_count dummy_sink
-    set origin_x $x
-    foreach bit {0 1 2 3 4 5} { set unit_count($bit) [expr {1 << $bit}] }
-    set reference_count 2
-    set dummy_unit 40
-    set dummy_switch 82
-    array set sink_count {P 7 N 7}
-    set dummy_sink 4
-
-    # rows, bottom up
-    set rows {}
-    set inverters_n {}
-    set inverters_p {}
-    foreach bit {5 4 3 2 1 0} {
-        lappend inverters_n [list nfet MIN$bit 1 0.15 1 [list VSS DB$bit] D$bit]
-        lappend inverters_n [list nfet MBN$bit 1 0.15 1 [list VSS DT$bit] DB$bit]
-        lappend inverters_p [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
-        lappend inverters_p [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
-    }
-    lappend rows [list VSS $inverters_n]
-    foreach pattern $sink_pattern {
-        lappend rows [list VSS [lmap code $pattern {sink $code}]]
-    }
-    set first_pfet_row [llength $rows]
-    foreach pattern [lreverse $unit_pattern] {
-        set devices {}
-        foreach code $pattern { lappend devices {*}[slot $code 0 0] }
-        lappend rows [list VDD $devices]
-    }
-    lappend rows [list VDD [linsert $inverters_p 0 [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]]]
-
-    set left [expr {$x + 0.6 + [llength $::spines] * $::spine_pitch + 1.5}]
-    set cursor $y
-    set index 0
-    set right $left
-    foreach entry $rows {
-        lassign $entry supply devices
-        set base [expr {$cursor + [row_depth $devices $supply]}]
-        set placed [row $devices $left $base $supply]
-        if {$index == $first_pfet_row} { set well_bottom [expr {$base - 0.5}] }
-        if {$index == [llength $rows] - 1} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
-        set right [expr {max($right, [dict get $placed right])}]
-        set cursor [expr {[dict get $placed top] + 0.5}]
-        incr index
-    }
-
-    area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
-    spines_draw $y $cursor
-
-    set index 0
-    foreach net {D5 D4 D3 D2 D1 D0} {
-        pin $net [incr index] signal input $y
-    }
-    pin BBP [incr index] signal bidirectional $y
-    pin BBN [incr index] signal bidirectional $y
-    pin VDD [incr index] power bidirectional $y
-    pin VSS [incr index] ground bidirectional $y
-    pin IBDAC [incr index] signal bidirectional $y
+# Run alone, the script writes the cell. The core script sets core_layout,
+# sources this file and calls trim_dac::cell itself.
+if {![info exists core_layout]} {
+    units internal
+    snap internal
+    trim_dac::cell 0 0
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "trim_dac: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    writeall force
+    gds write trim_dac
+    quit -noprompt
 }
-
-snap internal
-load trim_dac -silent
-box 0 0 0 0
-trim_dac_draw 0 0
-select top cell
-puts "trim_dac size [expr {[lindex [box values] 2] - [lindex [box values] 0]}] x [expr {[lindex [box values] 3] - [lindex [box values] 1]}] (5 nm units)"
-writeall force
-gds write trim_dac
-quit -noprompt
