@@ -177,6 +177,11 @@ namespace eval trim_dac {
     # Draws the block into its own cell trim_dac
     proc cell {x y} {
         load trim_dac -silent
+        # load reads a trim_dac.mag left by an earlier build, and drawing on top
+        # of it would join old and new wires, so whatever it holds goes first
+        select top cell
+        select area
+        delete
         box 0 0 0 0
         draw $x $y
     }
