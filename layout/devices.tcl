@@ -89,10 +89,39 @@ proc track {net y xs} {
     }
 }
 
+# Source and drain tracks of a row, local nets first: {local NET ...} or {NET ...}.
+# They run over the devices where the shortest strip has room for all of them,
+# since a via can land anywhere on a strip, and in a band below the row if not.
+proc source_drain_tracks {devices supply} {
+    global spines track_pitch
+    set nets [list $supply]
+    set shortest 1e9
+    foreach device $devices {
+        lappend nets {*}[lindex $device 5]
+        set shortest [expr {min($shortest, [lindex $device 2])}]
+    }
+    set locals {}
+    set globals {}
+    foreach net [lsort -unique $nets] {
+        if {[lsearch -exact $spines $net] < 0} { set locals local } else { lappend globals $net }
+    }
+    set tracks [concat $locals $globals]
+    set over [expr {0.3 + ([llength $tracks] - 1) * $track_pitch + 0.16 <= $shortest}]
+    list $over $tracks
+}
+
+# Room a row needs below its rings
+proc row_depth {devices supply} {
+    global track_pitch
+    lassign [source_drain_tracks $devices $supply] over tracks
+    if {$over} { return 0.5 }
+    expr {0.6 + ([llength $tracks] - 1) * $track_pitch + 0.5}
+}
+
 # A row is a list of {type name w l nf strip_nets gate_net}, placed left to
 # right from x with the rings' lower edges at y. The rings are joined by a
 # strip of local interconnect along their lower edge, tapped to supply at the
-# left end. Returns the height reached by the gate tracks.
+# left end. Returns the row's extent, with the height reached by its gate tracks.
 proc row {devices x y supply} {
     global spines track_pitch
     set terminals {}
@@ -117,34 +146,35 @@ proc row {devices x y supply} {
     area locali [expr {$x - 1.2}] $y $right [expr {$y + 0.17}]
     area locali [expr {$x - 1.2}] [expr {$y - 0.115}] [expr {$x - 0.6}] [expr {$y + 0.17}]
     square mcon [expr {$x - 0.9}] [expr {$y + 0.03}] 0.17
-    lappend terminals [list $supply [expr {$x - 0.9}] [expr {$y + 0.18}]]
+    area metal1 [expr {$x - 1.03}] [expr {$y - 0.115}] [expr {$x - 0.77}] [expr {$y + 0.18}]
+    lappend terminals [list $supply [expr {$x - 0.9}] [expr {$y + 0.03}]]
 
-    # source and drain tracks, local nets first
-    set locals {}
-    set globals {}
-    foreach terminal $terminals {
-        set net [lindex $terminal 0]
-        if {[lsearch -exact $spines $net] < 0} {
-            if {$net ni $locals} { lappend locals $net }
-        } elseif {$net ni $globals} {
-            lappend globals $net
-        }
+    # source and drain tracks
+    lassign [source_drain_tracks $devices $supply] over tracks
+    if {$over} {
+        set level_y [expr {$y + 0.56 + 0.3}]
+        set step $track_pitch
+    } else {
+        set level_y [expr {$y - 0.6}]
+        set step [expr {-$track_pitch}]
     }
-    set level(local) [expr {$y - 0.6}]
-    set level_y [expr {$y - 0.6 - ([llength $locals] > 0 ? $track_pitch : 0)}]
-    foreach net [lsort $globals] {
+    foreach net $tracks {
         set level($net) $level_y
-        set level_y [expr {$level_y - $track_pitch}]
+        set level_y [expr {$level_y + $step}]
     }
     foreach terminal $terminals {
         lassign $terminal net tx ty
-        set ly [expr {$net in $locals ? $level(local) : $level($net)}]
+        if {[lsearch -exact $spines $net] < 0} {
+            set ly $level(local)
+        } else {
+            set ly $level($net)
+        }
         drop $tx $ty $ly
         lappend xs($net) $tx
+        set track_level($net) $ly
     }
     foreach net [array names xs] {
-        set ly [expr {$net in $locals ? $level(local) : $level($net)}]
-        track $net $ly $xs($net)
+        track $net $track_level($net) $xs($net)
     }
 
     # gate tracks
@@ -161,21 +191,7 @@ proc row {devices x y supply} {
     }
     foreach net $gate_nets { track $net $glevel($net) $gxs($net) }
 
-    return [dict create right $right top [expr {$gate_level - $track_pitch}] \
-        bottom [expr {$level_y + $track_pitch}] ring_top $top]
-}
-
-# Room a row needs below its rings for its source and drain tracks
-proc row_depth {devices supply} {
-    global spines track_pitch
-    set nets [list $supply]
-    foreach device $devices { lappend nets {*}[lindex $device 5] }
-    set locals 0
-    set globals {}
-    foreach net [lsort -unique $nets] {
-        if {[lsearch -exact $spines $net] < 0} { set locals 1 } else { lappend globals $net }
-    }
-    expr {0.6 + ($locals + [llength $globals] - 1) * $track_pitch + 0.5}
+    return [dict create right $right top [expr {$gate_level - $track_pitch}] ring_top $top]
 }
 
 proc spines_draw {bottom top} {
