@@ -76,6 +76,22 @@ Comparator memory, still open
    now takes the far end of that band, and every sample still keeps a positive margin, but the
    comparator needs a stronger reset before the corners are closed.
 
+Diode missing from the first trim DAC layout
+   LVS of the first draw found one PMOS too few, on IBDAC and VDD: the mirror diode MD had been
+   left out of the script. It now sits in the top row with the PMOS halves of the bit drivers.
+
+Supply tie lost its contact cover
+   When the source and drain tracks of the unit rows moved over the devices, the metal1 drop of
+   each row's supply tie started above its li-to-metal1 contact and left it bare (met1.4, m1.5 and
+   m1.6 in both decks). The tie now has its own metal1 pad around the contact.
+
+A rebuilt layout drew over the previous one
+   Magic's ``load`` reads a ``trim_dac.mag`` left by an earlier build, and the script drew on top
+   of it. signoff's copy for the fault run holds build/, so the patched BBP drain and the old BBN
+   drain were both drawn and LVS reported BBP and BBN shorted instead of the moved drain. The
+   cell is now emptied before it is drawn, and a rebuild over old files gives the same geometry as
+   a clean one (KLayout XOR of the two GDS files, no difference on any layer).
+
 Receiver integration
 --------------------
 

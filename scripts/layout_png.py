@@ -19,10 +19,12 @@ def main():
     layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     view.load_layer_props(layers)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
+    box = box.enlarged(box.width() * 0.01, box.height() * 0.01)
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
     print(f"{png}: {width} x {height} px, {os.path.getsize(png) // 1024} kB")
 

@@ -1,0 +1,96 @@
+Trim DAC layout
+===============
+
+The trim DAC is drawn by ``layout/trim_dac.tcl`` in Magic, with every transistor placed by the
+kit's own generator (``magic::gencell sky130::sky130_fd_pr__pfet_01v8`` and ``..._nfet_01v8``) and
+every wire painted as plain boxes and vias. ``make layout`` writes ``build/layout/trim_dac.gds``
+and the ``.mag`` files beside it. The cell is 145.6 by 133.1 um.
+
+.. image:: trim_dac_layout.png
+   :width: 600
+
+Each device carries its own guard ring and has its gate contact on top only. The rings of a row
+are joined by a strip of local interconnect along their lower edge and tied to VDD (PMOS rows) or
+VSS (NMOS rows) at the row's left end, so the wells sit at VDD and the substrate at VSS.
+
+Unit array
+----------
+
+The 63 units and the two reference units R[1:0] sit in a 13 by 5 array of slots, inside a ring of
+dummy slots (15 by 7 in all). A slot is a 4/2 unit with its steering pair on either side: the
+switch to BBP on the left and the switch to BBN on the right. The array is read from this pattern
+in the script, top row first (a digit is a unit of that bit, R a reference unit, D a dummy)::
+
+    D D D D D D D D D D D D D D D
+    D 5 4 5 3 5 4 5 4 5 3 5 4 5 D
+    D 4 5 3 5 2 5 R 5 1 5 3 5 4 D
+    D 4 5 2 5 4 5 0 5 4 5 2 5 4 D
+    D 4 5 3 5 1 5 R 5 2 5 3 5 4 D
+    D 5 4 5 3 5 4 5 4 5 3 5 4 5 D
+    D D D D D D D D D D D D D D D
+
+Bit 0 is the centre slot and every other bit, and the reference pair, is point-symmetric about it.
+The script checks the centroid of every code before it draws, and stops on a pattern that is off
+centre. A reference slot holds MR, its steering replica MRS (to NB) and one steering dummy. The
+dummies are schematic instances too (MDU, MDS, MDK), with every terminal on VDD (PMOS) or VSS
+(NMOS).
+
+The gate of every unit is on IBDAC, whose diode MD (15/2) is placed in the top row beside the
+PMOS halves of the bit drivers.
+
+Sinks
+-----
+
+MKP and MKN are 7 parts each of 9 fingers of 1/1, the same finger as the diode MND. They sit in
+two rows, alternating, with the order swapped between the rows::
+
+    D N P N P N P N M D     (upper)
+    D P N P N P N P D       (lower)
+
+Seven parts a side cannot be placed with exactly one centroid, so the two sinks share their
+horizontal centroid and are one seventh of the row pitch apart vertically. The NMOS halves of the
+bit drivers are in the row below the sinks.
+
+Wiring and ports
+----------------
+
+Every net that leaves a slot has a vertical metal3 spine at the left of the cell. Each row has
+horizontal metal2 tracks, for gate nets above the row and for source and drain nets over the
+devices (unit rows) or below the row (the others), and a metal1 drop runs from each terminal to
+its track. A unit's own drain node has a short metal2 segment across its slot only.
+
+The ports are labelled on their spines, which run the full height of the cell. x is the spine's
+centre from the cell's left edge; each label covers the spine's lowest 1 um.
+
+======== ========= ============ ==================
+port     direction x (um)       use
+======== ========= ============ ==================
+VDD      inout     0.6          power
+VSS      inout     1.4          ground
+IBDAC    inout     2.2          bias in, diode MD
+BBP      inout     3.0          output
+BBN      inout     3.8          output
+D5..D0   input     5.4 to 9.4   code, 0.8 um pitch
+======== ========= ============ ==================
+
+The core script draws the block into its own cell and places it::
+
+    set core_layout 1
+    source layout/trim_dac.tcl
+    trim_dac::cell 0 0
+
+Checks
+------
+
+A throw-away analog configuration with the cell's GDS and schematic gives the results below
+(``signoff run CONFIG --only drc,lvs,faults``, then ``signoff extract CONFIG trim_dac``).
+
+==================================== ============================================================
+check                                result
+==================================== ============================================================
+DRC, KLayout deck and Magic's rules  no violation
+LVS against build/sch/trim_dac.spice 359 devices and 11 ports match
+extracted netlist                    105 pfet_01v8 of 4/2: 63 units, 2 reference units and
+                                     40 dummies, each its own instance
+fault dac_unit_wrong_output          LVS fails: BBP has one PMOS drain too many, BBN one too few
+==================================== ============================================================
