@@ -92,12 +92,12 @@ proc track {net y xs} {
 # Source and drain tracks of a row, local nets first: {local NET ...} or {NET ...}.
 # They run over the devices where the shortest strip has room for all of them,
 # since a via can land anywhere on a strip, and in a band below the row if not.
-proc source_drain_tracks {devices supply} {
+proc source_drain_tracks {devices} {
     global spines track_pitch
-    set nets [list $supply]
+    set nets {}
     set shortest 1e9
     foreach device $devices {
-        lappend nets {*}[lindex $device 5]
+        lappend nets [supply [lindex $device 0]] {*}[lindex $device 5]
         set shortest [expr {min($shortest, [lindex $device 2])}]
     }
     set locals {}
@@ -111,25 +111,40 @@ proc source_drain_tracks {devices supply} {
 }
 
 # Room a row needs below its rings
-proc row_depth {devices supply} {
+proc row_depth {devices} {
     global track_pitch
-    lassign [source_drain_tracks $devices $supply] over tracks
+    lassign [source_drain_tracks $devices] over tracks
     if {$over} { return 0.5 }
     expr {0.6 + ([llength $tracks] - 1) * $track_pitch + 0.5}
 }
 
+proc supply {type} { expr {$type eq "pfet" ? "VDD" : "VSS"} }
+
 # A row is a list of {type name w l nf strip_nets gate_net}, placed left to
-# right from x with the rings' lower edges at y. The rings are joined by a
-# strip of local interconnect along their lower edge, tapped to supply at the
-# left end. Returns the row's extent, with the height reached by its gate tracks.
-proc row {devices x y supply} {
+# right from x with the rings' lower edges at y. Each run of one type is a
+# segment, with its rings joined by a strip of local interconnect along their
+# lower edge and tied to its supply at the segment's left end; a pfet segment
+# gets its own n-well. Returns the row's extent, with the height reached by
+# its gate tracks.
+proc row {devices x y} {
     global spines track_pitch
     set terminals {}
     set gate_terminals {}
     set top $y
     set cursor $x
+    set segments {}
+    set type_before ""
     foreach device $devices {
         lassign $device type name w l nf nets gate
+        if {$type ne $type_before} {
+            if {$type_before ne ""} {
+                lappend segments [list $type_before $segment_left [expr {$cursor - 0.4}] $segment_top]
+                set cursor [expr {$cursor + 2.6}]
+            }
+            set segment_left $cursor
+            set segment_top $y
+            set type_before $type
+        }
         set place [$type $name $w $l $nf $cursor $y]
         foreach sx [dict get $place strips] net $nets {
             lappend terminals [list $net $sx [dict get $place bottom]]
@@ -138,19 +153,27 @@ proc row {devices x y supply} {
             lappend gate_terminals [list $gate $gx [dict get $place padlevel]]
         }
         set top [expr {max($top, [dict get $place top])}]
+        set segment_top [expr {max($segment_top, [dict get $place top])}]
         set cursor [expr {[dict get $place right] + 0.4}]
     }
+    lappend segments [list $type_before $segment_left [expr {$cursor - 0.4}] $segment_top]
     set right [expr {$cursor - 0.4}]
 
-    # ring tie
-    area locali [expr {$x - 1.2}] $y $right [expr {$y + 0.17}]
-    area locali [expr {$x - 1.2}] [expr {$y - 0.115}] [expr {$x - 0.6}] [expr {$y + 0.17}]
-    square mcon [expr {$x - 0.9}] [expr {$y + 0.03}] 0.17
-    area metal1 [expr {$x - 1.03}] [expr {$y - 0.115}] [expr {$x - 0.77}] [expr {$y + 0.18}]
-    lappend terminals [list $supply [expr {$x - 0.9}] [expr {$y + 0.03}]]
+    # ring ties and wells
+    foreach segment $segments {
+        lassign $segment type left end ring_top
+        area locali [expr {$left - 1.2}] $y $end [expr {$y + 0.17}]
+        area locali [expr {$left - 1.2}] [expr {$y - 0.115}] [expr {$left - 0.6}] [expr {$y + 0.17}]
+        square mcon [expr {$left - 0.9}] [expr {$y + 0.03}] 0.17
+        area metal1 [expr {$left - 1.03}] [expr {$y - 0.115}] [expr {$left - 0.77}] [expr {$y + 0.18}]
+        lappend terminals [list [supply $type] [expr {$left - 0.9}] [expr {$y + 0.03}]]
+        if {$type eq "pfet"} {
+            area nwell [expr {$left - 1.6}] [expr {$y - 0.5}] [expr {$end + 0.5}] [expr {$ring_top + 0.5}]
+        }
+    }
 
     # source and drain tracks
-    lassign [source_drain_tracks $devices $supply] over tracks
+    lassign [source_drain_tracks $devices] over tracks
     if {$over} {
         set level_y [expr {$y + 0.56 + 0.3}]
         set step $track_pitch

@@ -108,33 +108,33 @@ namespace eval trim_dac {
             lappend inverters_p [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
             lappend inverters_p [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
         }
-        lappend rows [list VSS $inverters_n]
         foreach pattern $sink_pattern {
-            lappend rows [list VSS [lmap code $pattern {sink $code}]]
+            lappend rows [lmap code $pattern {sink $code}]
         }
-        set first_pfet_row [llength $rows]
+        set first_unit_row [llength $rows]
         foreach pattern [lreverse $unit_pattern] {
             set devices {}
             foreach code $pattern { lappend devices {*}[slot $code] }
-            lappend rows [list VDD $devices]
+            lappend rows $devices
         }
-        lappend rows [list VDD [linsert $inverters_p 0 [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]]]
+        set last_unit_row [expr {[llength $rows] - 1}]
+        lappend rows [concat [list [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]] $inverters_p $inverters_n]
 
         set left [expr {$x + 0.6 + [llength $spines] * $::spine_pitch + 1.5}]
         set cursor $y
         set index 0
         set right $left
-        foreach entry $rows {
-            lassign $entry supply devices
-            set base [expr {$cursor + [row_depth $devices $supply]}]
-            set placed [row $devices $left $base $supply]
-            if {$index == $first_pfet_row} { set well_bottom [expr {$base - 0.5}] }
-            if {$index == [llength $rows] - 1} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
+        foreach devices $rows {
+            set base [expr {$cursor + [row_depth $devices]}]
+            set placed [row $devices $left $base]
+            if {$index == $first_unit_row} { set well_bottom [expr {$base - 0.5}] }
+            if {$index == $last_unit_row} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
             set right [expr {max($right, [dict get $placed right])}]
             set cursor [expr {[dict get $placed top] + 0.5}]
             incr index
         }
 
+        # one well across the unit rows and the tracks between them
         area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
         spines_draw $y $cursor
 
