@@ -4,14 +4,16 @@ Trim DAC layout
 The trim DAC is drawn by ``layout/trim_dac.tcl`` in Magic, with every transistor placed by the
 kit's own generator (``magic::gencell sky130::sky130_fd_pr__pfet_01v8`` and ``..._nfet_01v8``) and
 every wire painted as plain boxes and vias. ``make layout`` writes ``build/layout/trim_dac.gds``
-and the ``.mag`` files beside it. The cell is 145.6 by 133.1 um.
+and the ``.mag`` files beside it. The cell is 145.6 by 117.5 um.
 
 .. image:: trim_dac_layout.png
    :width: 600
 
 Each device carries its own guard ring and has its gate contact on top only. The rings of a row
-are joined by a strip of local interconnect along their lower edge and tied to VDD (PMOS rows) or
-VSS (NMOS rows) at the row's left end, so the wells sit at VDD and the substrate at VSS.
+are joined by a strip of local interconnect along their lower edge and tied to VDD (PMOS) or VSS
+(NMOS) at the left end of each run of one type, so the wells sit at VDD and the substrate at VSS.
+From the bottom, the cell holds two rows of sinks, the unit array and one row with the mirror
+diode MD and the bit drivers, PMOS halves first and NMOS halves in their own segment.
 
 Unit array
 ----------
@@ -35,9 +37,6 @@ centre. A reference slot holds MR, its steering replica MRS (to NB) and one stee
 dummies are schematic instances too (MDU, MDS, MDK), with every terminal on VDD (PMOS) or VSS
 (NMOS).
 
-The gate of every unit is on IBDAC, whose diode MD (15/2) is placed in the top row beside the
-PMOS halves of the bit drivers.
-
 Sinks
 -----
 
@@ -48,8 +47,7 @@ two rows, alternating, with the order swapped between the rows::
     D P N P N P N P D       (lower)
 
 Seven parts a side cannot be placed with exactly one centroid, so the two sinks share their
-horizontal centroid and are one seventh of the row pitch apart vertically. The NMOS halves of the
-bit drivers are in the row below the sinks.
+horizontal centroid and are one seventh of the row pitch apart vertically.
 
 Wiring and ports
 ----------------
