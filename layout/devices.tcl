@@ -15,12 +15,13 @@ proc square {layer x y size} {
 
 # Devices
 # Each device is drawn by the kit's generator with its own guard ring and a gate
-# contact on top only, so that source and drain wires leave downwards and gate
-# wires upwards. The generator centres the cell on its ring, and the ring's
-# inner geometry follows from w, l and nf: strips at a pitch of l + 0.29, the
+# contact on top only, which leaves the source and drain strips free below the
+# gates. The generator centres the cell on its ring, and the ring's inner
+# geometry follows from w, l and nf: strips at a pitch of l + 0.29, the
 # diffusion 0.56 above the ring's lower edge, 0.92 (pfet) or 0.87 (nfet) of
-# contact and ring above it. A place returns the strips (left to right), the
-# gates and the ring's outline.
+# contact and ring above it. These offsets were read from the generator's
+# cells; LVS fails if a kit update moves them. mos returns the strips (left to
+# right), the gates and the ring's outline.
 proc mos {type name w l nf x y} {
     set top [expr {$type eq "pfet" ? 0.92 : 0.87}]
     set pitch [expr {$l + 0.29}]
@@ -54,9 +55,9 @@ proc nfet {name w l nf x y} { mos nfet $name $w $l $nf $x $y }
 
 # Wiring
 # Every global net has a metal3 spine at the left of the block. Each row of
-# devices has metal2 tracks, source and drain nets below it and gate nets
-# above it; metal1 drops run from each terminal to its track. Nets that are
-# not global (a unit's drain) get a short segment on the track nearest the row.
+# devices has metal2 tracks, gate nets above it and source and drain nets over
+# or below it, and a metal1 drop runs from each terminal to its track. A net
+# with no spine (a unit's drain) gets a short segment on the first track.
 set track_pitch 0.5
 set track_width 0.3
 set spine_pitch 0.8

@@ -27,32 +27,35 @@ namespace eval trim_dac {
 
     variable spines {VDD VSS IBDAC BBP BBN NB D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 DT5 DT4 DT3 DT2 DT1 DT0}
 
+    # Instances are numbered from 0 in the order drawn
+    proc next {name} {
+        variable count
+        if {![info exists count($name)]} { set count($name) 0 }
+        expr {[incr count($name)] - 1}
+    }
+
     # A unit slot: steering device to BBP, unit source, steering device to BBN
     proc slot {code} {
-        variable unit_count
-        variable reference_count
-        variable dummy_unit
-        variable dummy_switch
         switch -- $code {
             D {
-                set unit MDU\[[incr dummy_unit -1]\]
-                set left MDS\[[incr dummy_switch -1]\]
-                set right MDS\[[incr dummy_switch -1]\]
+                set unit MDU\[[next MDU]\]
+                set left MDS\[[next MDS]\]
+                set right MDS\[[next MDS]\]
                 return [list \
                     [list pfet $left 4 0.15 1 {VDD VDD} VDD] \
                     [list pfet $unit 4 2 1 {VDD VDD} VDD] \
                     [list pfet $right 4 0.15 1 {VDD VDD} VDD]]
             }
             R {
-                set index [incr reference_count -1]
+                set index [next MR]
                 set node R\[$index\]
                 return [list \
                     [list pfet MRS\[$index\] 4 0.15 1 [list NB $node] VSS] \
                     [list pfet MR\[$index\] 4 2 1 [list VDD $node] IBDAC] \
-                    [list pfet MDS\[[incr dummy_switch -1]\] 4 0.15 1 {VDD VDD} VDD]]
+                    [list pfet MDS\[[next MDS]\] 4 0.15 1 {VDD VDD} VDD]]
             }
             default {
-                set index [incr unit_count($code) -1]
+                set index [next MU$code]
                 set node U$code\[$index\]
                 return [list \
                     [list pfet MSP$code\[$index\] 4 0.15 1 [list BBP $node] DB$code] \
@@ -63,16 +66,14 @@ namespace eval trim_dac {
     }
 
     proc sink {code} {
-        variable sink_count
-        variable dummy_sink
         switch -- $code {
-            D { return [list nfet MDK\[[incr dummy_sink -1]\] 1 1 4 {VSS VSS VSS VSS VSS} VSS] }
+            D { return [list nfet MDK\[[next MDK]\] 1 1 4 {VSS VSS VSS VSS VSS} VSS] }
             M { return [list nfet MND 1 1 4 {VSS NB VSS NB VSS} NB] }
             P - N {
                 set net [expr {$code eq "P" ? "BBP" : "BBN"}]
                 set strips {}
                 for {set i 0} {$i <= 9} {incr i} { lappend strips [expr {$i % 2 ? $net : "VSS"}] }
-                return [list nfet MK$code\[[incr sink_count($code) -1]\] 1 1 9 $strips NB]
+                return [list nfet MK$code\[[next MK$code]\] 1 1 9 $strips NB]
             }
         }
     }
@@ -82,21 +83,11 @@ namespace eval trim_dac {
         variable unit_pattern
         variable sink_pattern
         variable spines
-        variable unit_count
-        variable reference_count
-        variable dummy_unit
-        variable dummy_switch
-        variable sink_count
-        variable dummy_sink
+        variable count
         set ::spines $spines
         set ::origin_x $x
         centroid_check $unit_pattern
-        foreach bit {0 1 2 3 4 5} { set unit_count($bit) [expr {1 << $bit}] }
-        set reference_count 2
-        set dummy_unit 40
-        set dummy_switch 82
-        array set sink_count {P 7 N 7}
-        set dummy_sink 4
+        array unset count
 
         # rows, bottom up
         set rows {}
