@@ -71,11 +71,16 @@ BBN      inout     3.8          output
 D5..D0   input     5.4 to 9.4   code, 0.8 um pitch
 ======== ========= ============ ==================
 
-The core script draws the block into its own cell and places it::
+The core script draws the block into its own cell and places an instance of it. Note that
+``getcell`` puts the lower left corner of the cell's bounding box at the box, and that corner is
+0.3 um right of the drawing origin (the track ends left of the VDD spine)::
 
     set core_layout 1
     source layout/trim_dac.tcl
     trim_dac::cell 0 0
+    load core
+    box 2000 4000 2000 4000
+    getcell trim_dac
 
 Checks
 ------
