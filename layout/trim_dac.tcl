@@ -78,7 +78,8 @@ namespace eval trim_dac {
         }
     }
 
-    # Draws the block into the edit cell with the spines' lower left corner at x, y
+    # Draws the block into the edit cell, its lower edge at y and its first spine
+    # centred 0.6 um right of x
     proc draw {x y} {
         variable unit_pattern
         variable sink_pattern
@@ -91,14 +92,6 @@ namespace eval trim_dac {
 
         # rows, bottom up
         set rows {}
-        set inverters_n {}
-        set inverters_p {}
-        foreach bit {5 4 3 2 1 0} {
-            lappend inverters_n [list nfet MIN$bit 1 0.15 1 [list VSS DB$bit] D$bit]
-            lappend inverters_n [list nfet MBN$bit 1 0.15 1 [list VSS DT$bit] DB$bit]
-            lappend inverters_p [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
-            lappend inverters_p [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
-        }
         foreach pattern $sink_pattern {
             lappend rows [lmap code $pattern {sink $code}]
         }
@@ -109,7 +102,17 @@ namespace eval trim_dac {
             lappend rows $devices
         }
         set last_unit_row [expr {[llength $rows] - 1}]
-        lappend rows [concat [list [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]] $inverters_p $inverters_n]
+
+        # mirror diode and bit drivers, PMOS halves then NMOS halves
+        set top_row [list [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]]
+        set inverters_n {}
+        foreach bit {5 4 3 2 1 0} {
+            lappend top_row [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
+            lappend top_row [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
+            lappend inverters_n [list nfet MIN$bit 1 0.15 1 [list VSS DB$bit] D$bit]
+            lappend inverters_n [list nfet MBN$bit 1 0.15 1 [list VSS DT$bit] DB$bit]
+        }
+        lappend rows [concat $top_row $inverters_n]
 
         set left [expr {$x + 0.6 + [llength $spines] * $::spine_pitch + 1.5}]
         set cursor $y
