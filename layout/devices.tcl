@@ -1,0 +1,238 @@
+# Placing, wiring and port procedures shared by the drawn blocks
+
+# Coordinates are in um here and in Magic's internal 5 nm grid inside
+proc grid {um} { expr {int(round($um * 200))} }
+
+proc area {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    area $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Devices
+# Each device is drawn by the kit's generator with its own guard ring and a gate
+# contact on top only, which leaves the source and drain strips free below the
+# gates. The generator centres the cell on its ring, and the ring's inner
+# geometry follows from w, l and nf: strips at a pitch of l + 0.29, the
+# diffusion 0.56 above the ring's lower edge, 0.92 (pfet) or 0.87 (nfet) of
+# contact and ring above it. These offsets were read from the generator's
+# cells; LVS fails if a kit update moves them. mos returns the strips (left to
+# right), the gates and the ring's outline.
+proc mos {type name w l nf x y} {
+    set top [expr {$type eq "pfet" ? 0.92 : 0.87}]
+    set pitch [expr {$l + 0.29}]
+    set halfwidth [expr {$nf / 2.0 * $pitch + 0.655}]
+    set height [expr {0.56 + $w + $top}]
+    set cx [expr {$x + $halfwidth}]
+    set cy [expr {$y + $height / 2.0}]
+
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf botc 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[grid $cx] - ($x2 - $x1) / 2}] [expr {[grid $cy] - ($y2 - $y1) / 2}]
+    select clear
+
+    set bottom [expr {$y + 0.56}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$cx + ($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    return [dict create strips $strips gates $gates bottom $bottom \
+        padlevel [expr {$bottom + $w + 0.25}] \
+        left $x right [expr {$x + 2 * $halfwidth}] top [expr {$y + $height}]]
+}
+
+proc pfet {name w l nf x y} { mos pfet $name $w $l $nf $x $y }
+proc nfet {name w l nf x y} { mos nfet $name $w $l $nf $x $y }
+
+# Wiring
+# Every global net has a metal3 spine at the left of the block. Each row of
+# devices has metal2 tracks, gate nets above it and source and drain nets over
+# or below it, and a metal1 drop runs from each terminal to its track. A net
+# with no spine (a unit's drain) gets a short segment on the first track.
+set track_pitch 0.5
+set track_width 0.3
+set spine_pitch 0.8
+set spine_width 0.4
+
+proc spine_x {net} {
+    global spines origin_x spine_pitch
+    set index [lsearch -exact $spines $net]
+    if {$index < 0} { error "no spine for net $net" }
+    expr {$origin_x + 0.6 + $index * $spine_pitch}
+}
+
+proc drop {x from to} {
+    # metal1 from a terminal to a via1 on the track at height to
+    set reach [expr {$to > $from ? $to + 0.16 : $to - 0.16}]
+    area metal1 [expr {$x - 0.13}] [expr {min($from, $reach)}] [expr {$x + 0.13}] [expr {max($from, $reach)}]
+    square via1 $x $to 0.26
+}
+
+proc track {net y xs} {
+    global spines track_width
+    set half [expr {$track_width / 2.0}]
+    set xs [lsort -real $xs]
+    if {[lsearch -exact $spines $net] >= 0} {
+        set x [spine_x $net]
+        area metal2 [expr {$x - 0.3}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+        square via2 $x $y 0.3
+    } else {
+        area metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+    }
+}
+
+# Source and drain tracks of a row, local nets first: {local NET ...} or {NET ...}.
+# They run over the devices where the shortest strip has room for all of them,
+# since a via can land anywhere on a strip, and in a band below the row if not.
+proc source_drain_tracks {devices} {
+    global spines track_pitch
+    set nets {}
+    set shortest 1e9
+    foreach device $devices {
+        lappend nets [supply [lindex $device 0]] {*}[lindex $device 5]
+        set shortest [expr {min($shortest, [lindex $device 2])}]
+    }
+    set locals {}
+    set globals {}
+    foreach net [lsort -unique $nets] {
+        if {[lsearch -exact $spines $net] < 0} { set locals local } else { lappend globals $net }
+    }
+    set tracks [concat $locals $globals]
+    set over [expr {0.3 + ([llength $tracks] - 1) * $track_pitch + 0.16 <= $shortest}]
+    list $over $tracks
+}
+
+# Room a row needs below its rings
+proc row_depth {devices} {
+    global track_pitch
+    lassign [source_drain_tracks $devices] over tracks
+    if {$over} { return 0.5 }
+    expr {0.6 + ([llength $tracks] - 1) * $track_pitch + 0.5}
+}
+
+proc supply {type} { expr {$type eq "pfet" ? "VDD" : "VSS"} }
+
+# A row is a list of {type name w l nf strip_nets gate_net}, placed left to
+# right from x with the rings' lower edges at y. Each run of one type is a
+# segment, with its rings joined by a strip of local interconnect along their
+# lower edge and tied to its supply at the segment's left end; a pfet segment
+# gets its own n-well. Returns the row's extent, with the height reached by
+# its gate tracks.
+proc row {devices x y} {
+    global spines track_pitch
+    set terminals {}
+    set gate_terminals {}
+    set top $y
+    set cursor $x
+    set segments {}
+    set type_before ""
+    foreach device $devices {
+        lassign $device type name w l nf nets gate
+        if {$type ne $type_before} {
+            if {$type_before ne ""} {
+                lappend segments [list $type_before $segment_left [expr {$cursor - 0.4}] $segment_top]
+                set cursor [expr {$cursor + 2.6}]
+            }
+            set segment_left $cursor
+            set segment_top $y
+            set type_before $type
+        }
+        set place [$type $name $w $l $nf $cursor $y]
+        foreach sx [dict get $place strips] net $nets {
+            lappend terminals [list $net $sx [dict get $place bottom]]
+        }
+        foreach gx [dict get $place gates] {
+            lappend gate_terminals [list $gate $gx [dict get $place padlevel]]
+        }
+        set top [expr {max($top, [dict get $place top])}]
+        set segment_top [expr {max($segment_top, [dict get $place top])}]
+        set cursor [expr {[dict get $place right] + 0.4}]
+    }
+    lappend segments [list $type_before $segment_left [expr {$cursor - 0.4}] $segment_top]
+    set right [expr {$cursor - 0.4}]
+
+    # ring ties and wells
+    foreach segment $segments {
+        lassign $segment type left end ring_top
+        area locali [expr {$left - 1.2}] $y $end [expr {$y + 0.17}]
+        area locali [expr {$left - 1.2}] [expr {$y - 0.115}] [expr {$left - 0.6}] [expr {$y + 0.17}]
+        square mcon [expr {$left - 0.9}] [expr {$y + 0.03}] 0.17
+        area metal1 [expr {$left - 1.03}] [expr {$y - 0.115}] [expr {$left - 0.77}] [expr {$y + 0.18}]
+        lappend terminals [list [supply $type] [expr {$left - 0.9}] [expr {$y + 0.03}]]
+        if {$type eq "pfet"} {
+            area nwell [expr {$left - 1.6}] [expr {$y - 0.5}] [expr {$end + 0.5}] [expr {$ring_top + 0.5}]
+        }
+    }
+
+    # source and drain tracks
+    lassign [source_drain_tracks $devices] over tracks
+    if {$over} {
+        set level_y [expr {$y + 0.56 + 0.3}]
+        set step $track_pitch
+    } else {
+        set level_y [expr {$y - 0.6}]
+        set step [expr {-$track_pitch}]
+    }
+    foreach net $tracks {
+        set level($net) $level_y
+        set level_y [expr {$level_y + $step}]
+    }
+    foreach terminal $terminals {
+        lassign $terminal net tx ty
+        if {[lsearch -exact $spines $net] < 0} {
+            set ly $level(local)
+        } else {
+            set ly $level($net)
+        }
+        drop $tx $ty $ly
+        lappend xs($net) $tx
+        set track_level($net) $ly
+    }
+    foreach net [array names xs] {
+        track $net $track_level($net) $xs($net)
+    }
+
+    # gate tracks
+    set gate_level [expr {$top + 0.6}]
+    set gate_nets [lsort -unique [lmap terminal $gate_terminals {lindex $terminal 0}]]
+    foreach net $gate_nets {
+        set glevel($net) $gate_level
+        set gate_level [expr {$gate_level + $track_pitch}]
+    }
+    foreach terminal $gate_terminals {
+        lassign $terminal net tx ty
+        drop $tx $ty $glevel($net)
+        lappend gxs($net) $tx
+    }
+    foreach net $gate_nets { track $net $glevel($net) $gxs($net) }
+
+    return [dict create right $right top [expr {$gate_level - $track_pitch}] ring_top $top]
+}
+
+proc spines_draw {bottom top} {
+    global spines spine_width
+    foreach net $spines {
+        set x [spine_x $net]
+        area metal3 [expr {$x - $spine_width / 2}] $bottom [expr {$x + $spine_width / 2}] $top
+    }
+}
+
+# Ports on the spines' lower ends
+proc pin {net index use class bottom} {
+    global spine_width
+    set x [spine_x $net]
+    area metal3 [expr {$x - $spine_width / 2}] $bottom [expr {$x + $spine_width / 2}] [expr {$bottom + 1}]
+    label $net c metal3
+    port make $index
+    port use $use
+    port class $class
+}

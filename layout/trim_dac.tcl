@@ -1,0 +1,196 @@
+# Trim DAC layout: magic -dnull -noconsole -rcfile sky130A.magicrc trim_dac.tcl
+# Writes trim_dac.mag, its device cells and trim_dac.gds into the working folder.
+
+source [file join [file dirname [info script]] devices.tcl]
+
+namespace eval trim_dac {
+    # Unit array, top row first. A digit is a unit of that bit, R a reference unit
+    # feeding the sink diode, D a dummy. Every bit is point-symmetric about bit 0
+    # in the centre.
+    variable unit_pattern {
+        {D D D D D D D D D D D D D D D}
+        {D 5 4 5 3 5 4 5 4 5 3 5 4 5 D}
+        {D 4 5 3 5 2 5 R 5 1 5 3 5 4 D}
+        {D 4 5 2 5 4 5 0 5 4 5 2 5 4 D}
+        {D 4 5 3 5 1 5 R 5 2 5 3 5 4 D}
+        {D 5 4 5 3 5 4 5 4 5 3 5 4 5 D}
+        {D D D D D D D D D D D D D D D}
+    }
+
+    # Sinks, bottom row first: P and N are 9-finger parts of MKP and MKN, M the
+    # diode MND, D a dummy. With 7 parts each, no exact common centroid exists, so
+    # the rows alternate and swap.
+    variable sink_pattern {
+        {D P N P N P N P D}
+        {D N P N P N P N M D}
+    }
+
+    variable spines {VDD VSS IBDAC BBP BBN NB D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 DT5 DT4 DT3 DT2 DT1 DT0}
+
+    # Instances are numbered from 0 in the order drawn
+    proc next {name} {
+        variable count
+        if {![info exists count($name)]} { set count($name) 0 }
+        expr {[incr count($name)] - 1}
+    }
+
+    # A unit slot: steering device to BBP, unit source, steering device to BBN
+    proc slot {code} {
+        switch -- $code {
+            D {
+                set unit MDU\[[next MDU]\]
+                set left MDS\[[next MDS]\]
+                set right MDS\[[next MDS]\]
+                return [list \
+                    [list pfet $left 4 0.15 1 {VDD VDD} VDD] \
+                    [list pfet $unit 4 2 1 {VDD VDD} VDD] \
+                    [list pfet $right 4 0.15 1 {VDD VDD} VDD]]
+            }
+            R {
+                set index [next MR]
+                set node R\[$index\]
+                return [list \
+                    [list pfet MRS\[$index\] 4 0.15 1 [list NB $node] VSS] \
+                    [list pfet MR\[$index\] 4 2 1 [list VDD $node] IBDAC] \
+                    [list pfet MDS\[[next MDS]\] 4 0.15 1 {VDD VDD} VDD]]
+            }
+            default {
+                set index [next MU$code]
+                set node U$code\[$index\]
+                return [list \
+                    [list pfet MSP$code\[$index\] 4 0.15 1 [list BBP $node] DB$code] \
+                    [list pfet MU$code\[$index\] 4 2 1 [list VDD $node] IBDAC] \
+                    [list pfet MSN$code\[$index\] 4 0.15 1 [list $node BBN] DT$code]]
+            }
+        }
+    }
+
+    proc sink {code} {
+        switch -- $code {
+            D { return [list nfet MDK\[[next MDK]\] 1 1 4 {VSS VSS VSS VSS VSS} VSS] }
+            M { return [list nfet MND 1 1 4 {VSS NB VSS NB VSS} NB] }
+            P - N {
+                set net [expr {$code eq "P" ? "BBP" : "BBN"}]
+                set strips {}
+                for {set i 0} {$i <= 9} {incr i} { lappend strips [expr {$i % 2 ? $net : "VSS"}] }
+                return [list nfet MK$code\[[next MK$code]\] 1 1 9 $strips NB]
+            }
+        }
+    }
+
+    # Draws the block into the edit cell, its lower edge at y and its first spine
+    # centred 0.6 um right of x
+    proc draw {x y} {
+        variable unit_pattern
+        variable sink_pattern
+        variable spines
+        variable count
+        set ::spines $spines
+        set ::origin_x $x
+        centroid_check $unit_pattern
+        array unset count
+
+        # rows, bottom up
+        set rows {}
+        foreach pattern $sink_pattern {
+            lappend rows [lmap code $pattern {sink $code}]
+        }
+        set first_unit_row [llength $rows]
+        foreach pattern [lreverse $unit_pattern] {
+            set devices {}
+            foreach code $pattern { lappend devices {*}[slot $code] }
+            lappend rows $devices
+        }
+        set last_unit_row [expr {[llength $rows] - 1}]
+
+        # mirror diode and bit drivers, PMOS halves then NMOS halves
+        set top_row [list [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]]
+        set inverters_n {}
+        foreach bit {5 4 3 2 1 0} {
+            lappend top_row [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
+            lappend top_row [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
+            lappend inverters_n [list nfet MIN$bit 1 0.15 1 [list VSS DB$bit] D$bit]
+            lappend inverters_n [list nfet MBN$bit 1 0.15 1 [list VSS DT$bit] DB$bit]
+        }
+        lappend rows [concat $top_row $inverters_n]
+
+        set left [expr {$x + 0.6 + [llength $spines] * $::spine_pitch + 1.5}]
+        set cursor $y
+        set index 0
+        set right $left
+        foreach devices $rows {
+            set base [expr {$cursor + [row_depth $devices]}]
+            set placed [row $devices $left $base]
+            if {$index == $first_unit_row} { set well_bottom [expr {$base - 0.5}] }
+            if {$index == $last_unit_row} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
+            set right [expr {max($right, [dict get $placed right])}]
+            set cursor [expr {[dict get $placed top] + 0.5}]
+            incr index
+        }
+
+        # one well across the unit rows and the tracks between them
+        area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
+        spines_draw $y $cursor
+
+        set index 0
+        foreach net {D5 D4 D3 D2 D1 D0} {
+            pin $net [incr index] signal input $y
+        }
+        pin BBP [incr index] signal bidirectional $y
+        pin BBN [incr index] signal bidirectional $y
+        pin VDD [incr index] power bidirectional $y
+        pin VSS [incr index] ground bidirectional $y
+        pin IBDAC [incr index] signal bidirectional $y
+    }
+
+    # Every bit and the reference pair must share the array's centre
+    proc centroid_check {pattern} {
+        set rows [llength $pattern]
+        set columns [llength [lindex $pattern 0]]
+        set row 0
+        foreach line $pattern {
+            set column 0
+            foreach code $line {
+                if {$code ne "D"} {
+                    lappend x($code) $column
+                    lappend y($code) $row
+                }
+                incr column
+            }
+            incr row
+        }
+        foreach code [array names x] {
+            set cx [expr {[tcl::mathop::+ {*}$x($code)] / double([llength $x($code)])}]
+            set cy [expr {[tcl::mathop::+ {*}$y($code)] / double([llength $y($code)])}]
+            if {abs($cx - ($columns - 1) / 2.0) > 1e-9 || abs($cy - ($rows - 1) / 2.0) > 1e-9} {
+                error "unit pattern: $code is centred at column $cx, row $cy"
+            }
+        }
+    }
+
+    # Draws the block into its own cell trim_dac
+    proc cell {x y} {
+        load trim_dac -silent
+        # load reads a trim_dac.mag left by an earlier build, and drawing on top
+        # of it would join old and new wires, so whatever it holds goes first
+        select top cell
+        select area
+        delete
+        box 0 0 0 0
+        draw $x $y
+    }
+}
+
+# Run alone, the script writes the cell. The core script sets core_layout,
+# sources this file and calls trim_dac::cell itself.
+if {![info exists core_layout]} {
+    units internal
+    snap internal
+    trim_dac::cell 0 0
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "trim_dac: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    writeall force
+    gds write trim_dac
+    quit -noprompt
+}
