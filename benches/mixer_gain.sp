@@ -1,96 +1,88 @@
-* mixer zero-IF gain and LO-on baseband differential resistance
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/sch/bias.spice
-.include build/sch/mixer.spice
-.include build/sch/bb_load.spice
+orrery-downmix mixer zero-IF gain, LO-on differential resistance and LO-rate ripple
 
-.param flo=2.43g period={1/flo} arf=20m phi=0 tflip=70n idm=0
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/orrery_rx.spice
+.include benches/common/environment.spice
 
-* supply and reference
-vdd vdd 0 {vdd}
-iref vdd iref 50u
-riref vdd iref 1meg
-ciref vdd iref 1p
+.param arf=4m phi=0 tflip=70n idm=0
 
-* LO, antiphase square waves through 50 ohm
-vlop lopsrc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
-vlon lonsrc 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
-rlop lopsrc lop 50
-rlon lonsrc lon 50
+* RF tone at the LO frequency from the antenna port, phase flipped by 180 degrees at tflip
+brf antenna 0 v={arf*sin(2*pi*2.43e9*time + phi*pi/180)*(1 - 2*u(time - tflip))}
+rantenna antenna port 50
+xpackage port pad package
+xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* RF from the LNA drain tank, phase flipped by 180 degrees at tflip
-brf rfsrc 0 v={arf*sin(2*pi*flo*time + phi*pi/180)*(1 - 2*u(time - tflip))}
-rrf rfsrc rf 200
+* trim held at mid-scale, comparator clocked
+rcode5 dvdd d5 1k
+rcode4 0 d4 1k
+rcode3 0 d3 1k
+rcode2 0 d2 1k
+rcode1 0 d1 1k
+rcode0 0 d0 1k
+rswap 0 swap 1k
 
 * differential test current for Rdm, switched on at tflip
 idm bbn bbp pwl(0 0 {tflip} 0 {tflip+10p} {idm})
-ridm bbn bbp 1meg
-
-* blocks, with resistors for the LNA and trim DAC bias diodes
-xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
-rlna iblna 0 10k
-rdacbias ibdac vdd 20k
-xmix rf lop lon bbp bbn vbn vbp vcm vdd 0 ibmix mixer
-xload bbp bbn vcm vdd 0 ibcm ct ct bb_load
-
-* trim DAC stand-in at mid code. Its sources and sinks balance there, so only their output
-* resistance is modelled (an estimate of 100 kohm to each rail).
-rdacpu vdd bbp 100k
-rdacpd bbp 0 100k
-rdacnu vdd bbn 100k
-rdacnd bbn 0 100k
-cdacp bbp 0 0.3p
-cdacn bbn 0 0.3p
-
-* comparator input RC stand-in
-rcmpp bbp cmpp 2.5k
-ccmpp cmpp 0 0.2p
-rcmpn bbn cmpn 2.5k
-ccmpn cmpn 0 0.2p
 
 .control
 set num_threads=1
-save v(bbp) v(bbn) v(rf) v(vcm) v(vdd) v(xmix.follow) vdd#branch
 let fail = 0
 let fl = 2.43e9
 let tper = 1/fl
-let t1 = 50n
-let t2 = t1 + 48*tper
-let t3 = 80n
-let t4 = t3 + 48*tper
+let n = floor(tper/5p + 0.5)
 
-* two runs 90 degrees apart, each flipped halfway
+* Averages span 43 LO periods. Ripple windows sit between comparator clock edges (rising at
+* 45, 65 and 85 ns, falling at 55, 75 and 95 ns), so they hold no kickback.
+let t1 = 50n
+let t2 = t1 + 43*tper
+let t3 = 80n
+let t4 = t3 + 43*tper
+
 let sig = vector(2)
+let offs = vector(2)
+let ripple_tone = vector(2)
+let filtered_tone = vector(2)
 let rfamp = 0
 let k = 0
-let gain = 0
-let rdm = 0
-let tau = 0
-let target = 0
+let i1 = floor(56n/5p)
+let i2 = floor(64n/5p)
+let i3 = floor(86n/5p)
+let i4 = floor(94n/5p)
 let follow = 0
 let followma = 0
 let sourcemv = 0
-let iddma = 0
 let rdmoff = 0
+let gain = 0
+let tonemv = 0
+let rdm = 0
+let target = 0
+let tau = 0
+let ripple_idle = 0
+let filtered_idle = 0
 
 * follower bias
+save v(xrx.xcore.xmixer.follow) v(vdd) @m.xrx.xcore.xmixer.xmbs.msky130_fd_pr__pfet_01v8[id]
 op
-let follow = v(xmix.follow)
-let followma = abs(@m.xmix.xmbs.msky130_fd_pr__pfet_01v8[id])*1000
+let follow = v(xrx.xcore.xmixer.follow)
+let followma = abs(@m.xrx.xcore.xmixer.xmbs.msky130_fd_pr__pfet_01v8[id])*1000
 let sourcemv = (v(vdd) - follow)*1000
-let iddma = abs(i(vdd))*1000
 
 * Rdm with the LO stopped, for comparison
+save v(bbp) v(bbn)
 dc idm 0 10u 10u
 let vdoff = v(bbp) - v(bbn)
 let rdmoff = (vdoff[1] - vdoff[0])/10u
+
+* two runs 90 degrees apart, each flipped halfway
+save v(bbp) v(bbn) v(xrx.drn) v(xrx.xcmp.fp) v(xrx.xcmp.fn)
 foreach ph 0 90
   alterparam phi=$ph
   reset
   tran 5p 100n 0 5p
   let vd = v(bbp) - v(bbn)
-  let rc = v(rf)*cos(2*pi*fl*time)
-  let rs = v(rf)*sin(2*pi*fl*time)
+  let rc = v(xrx.drn)*cos(2*pi*fl*time)
+  let rs = v(xrx.drn)*sin(2*pi*fl*time)
   let da = 1e30
   let db = 1e30
   let ra = 1e30
@@ -103,15 +95,26 @@ foreach ph 0 90
     let fail = 1
   end
   let sig[k] = (da - db)/2
+  let offs[k] = (da + db)/2
   let rfamp = 2*sqrt(ra^2 + rb^2)
-  let offmv = (da + db)/2*1000
-  let sigmv = (da - db)/2*1000
-  echo "run phase $ph: offset $&offmv mV, half difference $&sigmv mV"
+  linearize v(bbp) v(bbn) v(xrx.xcmp.fp) v(xrx.xcmp.fn)
+  * LO-rate ripple: the differential less its one-period running mean, peak to peak
+  let vdl = v(bbp) - v(bbn)
+  let vfl = v(xrx.xcmp.fp) - v(xrx.xcmp.fn)
+  let stop = length(vdl) - 1
+  let top = stop - n
+  let areab = integ(vdl)
+  let areaf = integ(vfl)
+  let restb = vdl[floor(n/2), top + floor(n/2)] - (areab[n,stop] - areab[0,top])/(n*5p)
+  let restf = vfl[floor(n/2), top + floor(n/2)] - (areaf[n,stop] - areaf[0,top])/(n*5p)
+  let ripple_tone[k] = max(vecmax(restb[i1,i2]) - vecmin(restb[i1,i2]), vecmax(restb[i3,i4]) - vecmin(restb[i3,i4]))
+  let filtered_tone[k] = max(vecmax(restf[i1,i2]) - vecmin(restf[i1,i2]), vecmax(restf[i3,i4]) - vecmin(restf[i3,i4]))
   let k = k + 1
 end
 let gain = sqrt(sig[0]^2 + sig[1]^2)/rfamp
+let tonemv = 1000*max(abs(sig[0]), abs(sig[1]))
 
-* Rdm from a 10 uA differential step with the LO running and no RF
+* Rdm from a 10 uA differential step with no RF; the ripple before the step has no offset
 alterparam arf=0
 alterparam idm=10u
 reset
@@ -127,14 +130,20 @@ end
 let rdm = (don - doff)/10u
 let target = doff + 0.632*(don - doff)
 
-* pole from the 63 percent point of the step, LO ripple removed by a one-period running mean
-linearize v(bbp) v(bbn)
+linearize v(bbp) v(bbn) v(xrx.xcmp.fp) v(xrx.xcmp.fn)
 let vdl = v(bbp) - v(bbn)
-let n = floor(1/(2.43e9*5p) + 0.5)
-let area = integ(vdl)
+let vfl = v(xrx.xcmp.fp) - v(xrx.xcmp.fn)
 let stop = length(vdl) - 1
 let top = stop - n
-let runmean = (area[n,stop] - area[0,top])/(n*5p)
+let areab = integ(vdl)
+let areaf = integ(vfl)
+let runmean = (areab[n,stop] - areab[0,top])/(n*5p)
+let restb = vdl[floor(n/2), top + floor(n/2)] - runmean
+let restf = vfl[floor(n/2), top + floor(n/2)] - (areaf[n,stop] - areaf[0,top])/(n*5p)
+let ripple_idle = vecmax(restb[i1,i2]) - vecmin(restb[i1,i2])
+let filtered_idle = vecmax(restf[i1,i2]) - vecmin(restf[i1,i2])
+
+* pole from the 63 percent point of the running mean
 let tmid = time[0,top] + n*5p/2
 let crossed = (runmean gt target)*(tmid gt 70n)
 let tcross = vecmin(tmid + 1 - crossed)
@@ -149,16 +158,24 @@ if fail gt 0
 end
 let rfmv = rfamp*1000
 let gaindb = 20*log10(gain)
+let polemhz = 1/(2*pi*tau)/1e6
+let idlemv = ripple_idle*1000
+let idlefmv = filtered_idle*1000
+let tonepp = 1000*max(ripple_tone[0], ripple_tone[1])
+let tonefpp = 1000*max(filtered_tone[0], filtered_tone[1])
 echo "rf_amplitude_mv = $&rfmv"
 echo "gain_db = $&gaindb"
-let polemhz = 1/(2*pi*tau)/1e6
+echo "tone_offset_mv = $&tonemv"
 echo "rdm_ohm = $&rdm"
 echo "rdm_lo_stopped_ohm = $&rdmoff"
 echo "step_pole_mhz = $&polemhz"
+echo "ripple_idle_pp_mv = $&idlemv"
+echo "ripple_idle_filtered_pp_mv = $&idlefmv"
+echo "ripple_tone_pp_mv = $&tonepp"
+echo "ripple_tone_filtered_pp_mv = $&tonefpp"
 echo "follower_source_v = $&follow"
 echo "follower_ma = $&followma"
 echo "current_source_vsd_mv = $&sourcemv"
-echo "idd_ma = $&iddma"
 quit 0
 .endc
 .end

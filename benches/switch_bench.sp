@@ -1,6 +1,4 @@
 * composite switch current shares and on-resistance over the switch-node range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/sch/mixer.spice
 
 .param flo=2.43g period={1/flo}
 .param swingn=0.8 swingp=0.8

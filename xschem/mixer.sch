@@ -103,3 +103,29 @@ C {sky130_fd_pr/res_high_po.sym} 1450 150 0 0 {name=RGNN W=0.69 L=20 model=res_h
 C {lab_pin.sym} 1450 120 0 0 {name=l64 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1450 180 0 0 {name=l65 sig_type=std_logic lab=GNN}
 C {lab_pin.sym} 1430 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
+T {feedthrough dummies} 700 -860 0 0 0.3 0.3 {}
+T {Each baseband node sees one shorted dummy pair driven from the opposite LO phase, so the NMOS and PMOS gate charge from LOP and LON balance at every corner} 700 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MDPP L=0.15 W=68 nf=8 mult=1 ad=9.86 pd=70.32 as=12.325 ps=87.9 nrd=0.0043 nrs=0.0043 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -730 0 0 {name=l67 sig_type=std_logic lab=BBP}
+C {lab_pin.sym} 680 -700 0 0 {name=l68 sig_type=std_logic lab=GPN}
+C {lab_pin.sym} 720 -670 0 0 {name=l69 sig_type=std_logic lab=BBP}
+C {lab_pin.sym} 720 -700 0 0 {name=l70 sig_type=std_logic lab=VCM}
+T {68: nulls the LO-rate ripple at tt, ss and ff (0.57 of the switch)} 740 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MDNP L=0.15 W=17 nf=2 mult=1 ad=2.465 pd=17.58 as=4.93 ps=35.16 nrd=0.017 nrs=0.017 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 0 {name=l71 sig_type=std_logic lab=BBP}
+C {lab_pin.sym} 680 -600 0 0 {name=l72 sig_type=std_logic lab=GNN}
+C {lab_pin.sym} 720 -570 0 0 {name=l73 sig_type=std_logic lab=BBP}
+C {lab_pin.sym} 720 -600 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {17: a quarter of its PMOS, as in the switch} 740 -620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -700 0 0 {name=MDPN L=0.15 W=68 nf=8 mult=1 ad=9.86 pd=70.32 as=12.325 ps=87.9 nrd=0.0043 nrs=0.0043 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -730 0 0 {name=l75 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 1280 -700 0 0 {name=l76 sig_type=std_logic lab=GPP}
+C {lab_pin.sym} 1320 -670 0 0 {name=l77 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 1320 -700 0 0 {name=l78 sig_type=std_logic lab=VCM}
+T {mirror of MDPP} 1340 -720 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -600 0 0 {name=MDNN L=0.15 W=17 nf=2 mult=1 ad=2.465 pd=17.58 as=4.93 ps=35.16 nrd=0.017 nrs=0.017 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -630 0 0 {name=l79 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 1280 -600 0 0 {name=l80 sig_type=std_logic lab=GNP}
+C {lab_pin.sym} 1320 -570 0 0 {name=l81 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 1320 -600 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {mirror of MDNP} 1340 -620 0 0 0.3 0.3 {}
