@@ -46,12 +46,12 @@ C {lab_pin.sym} 80 -480 0 0 {name=l26 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 120 -450 0 0 {name=l27 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 120 -480 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {L of 0.25: less DIBL than 0.15, lower Vt than 0.5} 140 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MT L=0.25 W=150 nf=30 mult=1 ad=21.75 pd=158.7 as=23.2 ps=169.28 nrd=0.0019 nrs=0.0019 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MT L=0.25 W=300 nf=60 mult=1 ad=43.5 pd=317.4 as=44.95 ps=327.98 nrd=0.00097 nrs=0.00097 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l30 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 320 -450 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -480 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {300 uA, sets the error from DAC current} 340 -500 0 0 0.3 0.3 {}
+T {600 uA: pair gm for 30 dB of loop gain against the DAC's 22 kohm} 340 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=MIS L=0.15 W=160 nf=32 mult=1 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 0 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -360 0 0 {name=l34 sig_type=std_logic lab=SENSE}
@@ -63,24 +63,24 @@ C {lab_pin.sym} 470 -390 0 0 {name=l37 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 430 -360 0 0 {name=l38 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 470 -330 0 0 {name=l39 sig_type=std_logic lab=CASR}
 C {lab_pin.sym} 470 -360 0 0 {name=l40 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=MCS L=0.15 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=MCS L=0.35 W=320 nf=32 mult=1 ad=46.4 pd=329.28 as=49.3 ps=349.86 nrd=0.0009 nrs=0.0009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l41 sig_type=std_logic lab=CASS}
 C {lab_pin.sym} 180 -260 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -230 0 0 {name=l43 sig_type=std_logic lab=CMO}
 C {lab_pin.sym} 220 -260 0 0 {name=l44 sig_type=std_logic lab=CASS}
-T {cascode, gate at VSS} 240 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -260 0 0 {name=MCR L=0.15 W=80 nf=16 mult=1 ad=11.6 pd=84.64 as=13.05 ps=95.22 nrd=0.0036 nrs=0.0036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode, gate at VSS; L 0.35 for output resistance, W 320 for the pair headroom at 1.62 V} 240 -280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -260 0 0 {name=MCR L=0.35 W=320 nf=32 mult=1 ad=46.4 pd=329.28 as=49.3 ps=349.86 nrd=0.0009 nrs=0.0009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -290 0 0 {name=l45 sig_type=std_logic lab=CASR}
 C {lab_pin.sym} 430 -260 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 -230 0 0 {name=l47 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 470 -260 0 0 {name=l48 sig_type=std_logic lab=CASR}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=MLO L=1 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -160 0 0 {name=MLO L=3 W=120 nf=8 mult=1 ad=17.4 pd=122.32 as=21.75 ps=152.9 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -190 0 0 {name=l49 sig_type=std_logic lab=CMO}
 C {lab_pin.sym} 180 -160 0 0 {name=l50 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 220 -130 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -160 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {L of 1 for output resistance} 240 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -160 0 0 {name=MLD L=1 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L of 3 for output resistance} 240 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -160 0 0 {name=MLD L=3 W=120 nf=8 mult=1 ad=17.4 pd=122.32 as=21.75 ps=152.9 nrd=0.0024 nrs=0.0024 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -190 0 0 {name=l53 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 430 -160 0 0 {name=l54 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 470 -130 0 0 {name=l55 sig_type=std_logic lab=VSS}
