@@ -1,15 +1,12 @@
-* trim_dac DC bit weights at VCM
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/sch/trim_dac.spice
+* trim DAC DC bit weights on the core, baseband held at VCM
+.include spice/coil.spice
+.include spice/core.spice
+.include benches/common/environment.spice
 
-* supplies and bias
-vvdd vdd 0 {vdd}
-vdig dig 0 {dvdd}
-ibias ibdac 0 20u
-rbias ibdac 0 1meg
-cbias ibdac 0 1p
+* mixer input at VDD through Ld, as the LNA drain sits at DC
+xld vdd drain coil l=3n
 
-* outputs held at VCM
+* outputs held at 0.3 VDD
 vbp bps 0 {0.3*vdd}
 rbp bps bbp 10
 vbn bns 0 {0.3*vdd}
@@ -22,18 +19,19 @@ vd3 d3s 0 0
 vd2 d2s 0 0
 vd1 d1s 0 0
 vd0 d0s 0 0
-rd5 d5s d5 100
-rd4 d4s d4 100
-rd3 d3s d3 100
-rd2 d2s d2 100
-rd1 d1s d1 100
-rd0 d0s d0 100
+rd5 d5s d5 1k
+rd4 d4s d4 1k
+rd3 d3s d3 1k
+rd2 d2s d2 1k
+rd1 d1s d1 1k
+rd0 d0s d0 1k
 
-xdac d5 d4 d3 d2 d1 d0 bbp bbn vdd 0 ibdac trim_dac
+xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
+xcore drain lop lon bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmfb cmfb core
 
 .control
 set num_threads=1
-save i(vbp) i(vbn) i(vvdd) v(dig) v(ibdac)
+save i(vbp) i(vbn) i(vsupply) v(dvdd) v(ibdac)
 
 * results live in the const plot, which every op plot can see
 setplot const
@@ -45,7 +43,7 @@ let bias = vector(2)
 let code = 0
 
 op
-let level[0] = v(dig)
+let level[0] = v(dvdd)
 while code lt 64
   let rest = code
   let b0 = rest - 2 * floor(rest / 2)
@@ -65,11 +63,11 @@ while code lt 64
   alter vd4 dc = b4 * level[0]
   alter vd5 dc = b5 * level[0]
 
-* a failed op leaves const current, where i(vvdd) is missing and idd keeps -1
+* a failed op leaves const current, where i(vsupply) is missing and idd keeps -1
   setplot const
   op
   let idiff[code] = i(vbp) - i(vbn)
-  let idd[code] = -i(vvdd)
+  let idd[code] = -i(vsupply)
   let icm[code] = i(vbp) + i(vbn)
   let bias[0] = v(ibdac)
   let code = code + 1
