@@ -236,3 +236,116 @@ proc pin {net index use class bottom} {
     port use $use
     port class $class
 }
+
+# Interleaved MOS
+# Under l = 0.26 with more than one finger the generator puts the gate
+# contacts on alternate sides, the leftmost finger's below. The strips then sit
+# at a pitch of max(l + 0.29, 0.48), the ring's contacts 0.57 out from the
+# outer strips and 0.83 (pfet) or 0.785 (nfet) above and below the diffusion.
+# A metal1 frame around the diffusion joins the pads of both sides, so the
+# strips leave through via1 only. The ring's lower left corner goes to x y.
+proc gate_framed_mos {type name w l nf x y} {
+    set pitch [expr {max($l + 0.29, 0.48)}]
+    set ring_x [expr {$nf * $pitch / 2.0 + 0.57}]
+    set ring_y [expr {$w / 2.0 + ($type eq "pfet" ? 0.83 : 0.785)}]
+    set pad_low [expr {$w / 2.0 + ($type eq "pfet" ? 0.205 : 0.16)}]
+    set cx [expr {$x + $ring_x + 0.085}]
+    set cy [expr {$y + $ring_y + 0.085}]
+
+    # the new cell lands on the box, and Magic refuses a copy on top of an identical one
+    box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf topc 1 botc 1
+    place_centred $name $cx $cy
+
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$cx + ($i - $nf / 2.0) * $pitch}]
+    }
+    set left_strip [lindex $strips 0]
+    set right_strip [lindex $strips end]
+
+    # gate frame
+    set outer [expr {$w / 2.0 + 0.5}]
+    foreach sign {1 -1} {
+        set inner_edge [expr {$cy + $sign * $pad_low}]
+        set outer_edge [expr {$cy + $sign * $outer}]
+        area metal1 [expr {$left_strip - 0.445}] [expr {min($inner_edge, $outer_edge)}] \
+            [expr {$right_strip + 0.445}] [expr {max($inner_edge, $outer_edge)}]
+    }
+    area metal1 [expr {$left_strip - 0.445}] [expr {$cy - $outer}] [expr {$left_strip - 0.275}] [expr {$cy + $outer}]
+    area metal1 [expr {$right_strip + 0.275}] [expr {$cy - $outer}] [expr {$right_strip + 0.445}] [expr {$cy + $outer}]
+
+    return [dict create cx $cx cy $cy w $w strips $strips \
+        straps [list [expr {$left_strip - 0.36}] [expr {$right_strip + 0.36}]] \
+        frame_top [expr {$cy + $outer}] frame_bottom [expr {$cy - $outer}] \
+        ring_top [expr {$cy + $ring_y}] ring_bottom [expr {$cy - $ring_y}] \
+        left $x right [expr {$x + 2 * ($ring_x + 0.085)}] \
+        bottom $y top [expr {$y + 2 * ($ring_y + 0.085)}]]
+}
+
+proc place_centred {name cx cy} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[grid $cx] - ($x2 - $x1) / 2}] [expr {[grid $cy] - ($y2 - $y1) / 2}]
+    select clear
+}
+
+# Poly resistor, 0.69 um wide, upright with its ring's lower left corner at x y.
+# The ring is 1.99 wide and l + 5.46 high; each terminal's metal1 is 0.59 wide
+# and reaches from 0.055 inside the body to 2.05 beyond it.
+proc res_high_po {name l x y} {
+    set cx [expr {$x + 0.995}]
+    set cy [expr {$y + $l / 2.0 + 2.73}]
+    # the new cell lands on the box, and Magic refuses a copy on top of an identical one
+    box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l $l
+    place_centred $name $cx $cy
+    dict create cx $cx cy $cy \
+        terminal_top [expr {$cy + $l / 2.0 + 1.0}] terminal_bottom [expr {$cy - $l / 2.0 - 1.0}] \
+        ring_top [expr {$cy + $l / 2.0 + 2.645}] ring_bottom [expr {$cy - $l / 2.0 - 2.645}] \
+        ring_left [expr {$x + 0.085}] ring_right [expr {$x + 1.905}] \
+        left $x right [expr {$x + 1.99}] bottom $y top [expr {$y + $l + 5.46}]
+}
+
+# MIM capacitor with its metal3 plate's lower left corner at x y. The plate is
+# w + 1.86 wide and l + 0.4 high. The generator always adds a via3 strip for the
+# bottom plate on the right; flip moves it to the left.
+proc cap_mim_m3_1 {name w l x y {flip 0}} {
+    set cx [expr {$x + $w / 2.0 + 0.93}]
+    set cy [expr {$y + $l / 2.0 + 0.2}]
+    # the new cell lands on the box, and Magic refuses a copy on top of an identical one
+    box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax 60 lmax 60
+    place_centred $name $cx $cy
+    set top_left [expr {$cx - $w / 2.0 - 0.535}]
+    set top_right [expr {$cx + $w / 2.0 - 0.575}]
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+        lassign [list [expr {2 * $cx - $top_right}] [expr {2 * $cx - $top_left}]] top_left top_right
+    }
+    dict create cx $cx cy $cy left $x right [expr {$x + $w + 1.86}] bottom $y top [expr {$y + $l + 0.4}] \
+        plate_left $top_left plate_right $top_right \
+        plate_bottom [expr {$cy - $l / 2.0 + 0.195}] plate_top [expr {$cy + $l / 2.0 - 0.195}]
+}
+
+# Contacts
+proc tap_pad {x y {upright 0}} {
+    square mcon $x $y 0.17
+    if {$upright} {
+        area metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    } else {
+        area metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    }
+}
+
+# A via of one kind over a rectangle, with both metals grown around it
+proc via {kind x1 y1 x2 y2} {
+    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $kind]
+    set grow [dict get {via1 0.03 via2 0.05 via3 0.06 via4 0.2} $kind]
+    foreach layer $layers {
+        area $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    area $kind $x1 $y1 $x2 $y2
+}
