@@ -44,6 +44,7 @@ namespace eval mixer {
     proc part {name} {
         variable mos
         lassign [dict get $mos $name] type w l nf parts
+        if {$nf % $parts} { error "$name: $nf fingers do not split into $parts equal parts" }
         list $type [expr {$w / double($parts)}] $l [expr {$nf / $parts}] $parts
     }
 
@@ -262,7 +263,6 @@ namespace eval mixer {
         area metal2 [expr {$fx - 0.3}] [expr {$gate_y - 0.3}] [expr {$cc_x + 0.3}] [expr {$gate_y + 0.3}]
 
         # rails and bias tracks of the follower band
-        set band_right [expr {[dict get $cc right]}]
         lassign [spine VSS] vss_left
         area metal3 [expr {$x + $vss_left}] [lindex $vss_rail 0] [dict get $mf right] [lindex $vss_rail 1]
         spine_track VDD {*}$vdd_rail [expr {[dict get $mbs_b right] - 0.3}]
