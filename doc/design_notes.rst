@@ -58,6 +58,30 @@ LO-stopped baseband resistance
    against 356 ohm at tt), not the three to four times the plan expected, because the switches are
    fully off with their gates at VBN and VBP.
 
+Mixer layout: gate contacts on both sides
+   Under L = 0.26 um the kit's MOS generator puts the gate contacts of a multi-finger device on
+   alternate sides, so the trim DAC's top-only placing procedure did not fit the mixer's switches,
+   follower and source. ``gate_framed_mos`` draws a metal1 frame that joins both sides, and the
+   strips leave through via1 only.
+
+Mixer layout: devices placed far off their row
+   The first draw placed MBS, MBD and the switch row 28 to 195 um above their rows, because the
+   ring height was worked out from the total width instead of the finger width. It now uses w/nf.
+
+Mixer layout: second LO capacitor missing
+   The generator places a new cell on the box, and Magic refused a second 22 by 22 MIM on top of
+   the first ("Can't place a cell on an exact copy of itself"), so CNP was never drawn. Each device
+   procedure now sets the box at the device's own centre first.
+
+Mixer layout: Cy above the generator's size limit
+   The MIM generator stops at 30 um a side by default, below Cy's 44 by 45. Its wmax and lmax are
+   parameters, so the call raises them to 60, and Cy stays one device that LVS matches directly.
+
+Mixer layout: MIM plates extracted twice
+   Magic extracts metal4 over metal3 across a MIM's whole area on top of the device, 43 fF on a
+   bare 22 by 22 kit capacitor and 173 fF on Cy, about 4.5% too much. Nothing is changed in the
+   layout; the extracted netlist is read with this in mind.
+
 Trim DAC and comparator
 -----------------------
 

@@ -133,7 +133,8 @@ SWITCH   302.8  172.7 to FOLLOW, 32.7 to each of BBP, BBN and VSS
 FOLLOW   406.6  172.7 to SWITCH, 113.3 to VSS, 61.6 to VDD, 12.9 to each LO line
 ======== ====== ==============================================================
 
-Most of SWITCH to FOLLOW (and about 44 fF on each LO capacitor and on Cc) matches metal4 over
-metal3 across the whole MIM area, on top of the MIM device itself. We think Magic counts the
-plates' overlap as wiring as well, which would put about 4% too much on each MIM in the extracted
-netlist. This has not been checked against a field solver.
+Most of SWITCH to FOLLOW (and about 44 fF on each LO capacitor and on Cc) is metal4 over metal3
+across the whole MIM area, which Magic extracts on top of the MIM device. A bare 22 by 22 kit
+capacitor extracted alone gets the same 43 fF between its plates, so this comes from the kit's
+extraction rules and not from our wiring. Since the top plate shields metal4 from the bottom
+plate, we expect the extracted netlist to carry about 4.5% too much on each MIM.
