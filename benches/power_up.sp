@@ -1,52 +1,48 @@
-* baseband common mode after VDD ramps from 0 V with the LO running
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/sch/bias.spice
-.include build/sch/mixer.spice
-.include build/sch/bb_load.spice
+orrery-downmix baseband common mode after VDD ramps from 0 V with the LO running
 
-.param flo=2.43g period={1/flo} tramp=100n
+.include spice/coil.spice
+.include spice/core.spice
+.include spice/orrery_rx.spice
 
-* supply ramp and reference, which comes up with it
-vdd vdd 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
-iref vdd iref pwl(0 0 10n 0 {10n+tramp} 50u)
-riref vdd iref 1meg
-ciref vdd iref 1p
+.param period={1/2.43e9} tramp=100n
 
-* LO, antiphase square waves through 50 ohm, running from the start
-vlop lopsrc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
-vlon lonsrc 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
-rlop lopsrc lop 50
-rlon lonsrc lon 50
+* supplies and reference ramp together
+vsupply vdd 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
+vdigital dvdd 0 pwl(0 0 10n 0 {10n+tramp} {dvdd})
+ireference 0 iref pwl(0 0 10n 0 {10n+tramp} 50u)
+rreference iref 0 1Meg
+creference iref 0 1p
 
-* RF input idle, LNA drain tank as a resistance
-rrf rf 0 200
+* LO and comparator clock running from the start
+vlo_plus lo_plus 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+vlo_minus lo_minus 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
+rlo_plus lo_plus lop 50
+rlo_minus lo_minus lon 50
+vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
+rclock clock_src clk 50
 
-* blocks, with resistors for the LNA and trim DAC bias diodes
-vbiasmeter vdd vddbias 0
-xbias iref vddbias 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
-rlna iblna 0 10k
-rdacbias ibdac vdd 20k
-xmix rf lop lon bbp bbn vbn vbp vcm vdd 0 ibmix mixer
-xload bbp bbn vcm vdd 0 ibcm ct ct bb_load
+* antenna port idle, package between it and the pad
+.subckt package PORT PAD
+lbond PORT wire 1n
+rbond wire PAD 0.3
+cpad PAD 0 150f
+.ends package
+rantenna port 0 50
+xpackage port pad package
+xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* trim DAC stand-in at mid code. Its sources and sinks balance there, so only their output
-* resistance is modelled (an estimate of 100 kohm to each rail).
-rdacpu vdd bbp 100k
-rdacpd bbp 0 100k
-rdacnu vdd bbn 100k
-rdacnd bbn 0 100k
-cdacp bbp 0 0.3p
-cdacn bbn 0 0.3p
-
-* comparator input RC stand-in
-rcmpp bbp cmpp 2.5k
-ccmpp cmpp 0 0.2p
-rcmpn bbn cmpn 2.5k
-ccmpn cmpn 0 0.2p
+* trim at mid-scale
+rcode5 dvdd d5 1k
+rcode4 0 d4 1k
+rcode3 0 d3 1k
+rcode2 0 d2 1k
+rcode1 0 d1 1k
+rcode0 0 d0 1k
+rswap 0 swap 1k
 
 .control
 set num_threads=1
-save v(bbp) v(bbn) v(vcm) v(vdd) vbiasmeter#branch
+save v(bbp) v(bbn) v(xrx.vcm) v(vdd) i(vsupply)
 tran 10p 600n 0 10p
 let cm = (v(bbp) + v(bbn))/2
 let tper = 1/2.43e9
@@ -55,20 +51,20 @@ let t2 = t1 + 48*tper
 let cmavg = 1e30
 let vcmavg = 1e30
 let vddend = 1e30
-let ibias = 1e30
+let supply = 1e30
 meas tran cmavg avg cm from=$&t1 to=$&t2
-meas tran vcmavg avg v(vcm) from=$&t1 to=$&t2
+meas tran vcmavg avg v(xrx.vcm) from=$&t1 to=$&t2
 meas tran vddend find v(vdd) at=$&t2
-meas tran ibias avg i(vbiasmeter) from=$&t1 to=$&t2
-if cmavg gt 1e29 or vcmavg gt 1e29 or vddend gt 1e29 or ibias gt 1e29
+meas tran supply avg i(vsupply) from=$&t1 to=$&t2
+if cmavg gt 1e29 or vcmavg gt 1e29 or vddend gt 1e29 or supply gt 1e29
   echo "ERROR: a measurement failed"
   quit 1
 end
 let err = abs(cmavg - vcmavg)*1000
 let vcmmv = vcmavg*1000
-let biasma = ibias*1000
+let iddma = -supply*1000
 echo "vcm_mv = $&vcmmv"
-echo "bias_supply_ma = $&biasma"
+echo "idd_ma = $&iddma"
 echo "cm_error_mv = $&err"
 quit 0
 .endc
