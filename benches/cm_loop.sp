@@ -1,82 +1,48 @@
-* baseband common-mode loop margins and step response
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/sch/bias.spice
-.include build/sch/mixer.spice
-.include build/sch/bb_load.spice
+orrery-downmix baseband common-mode loop margins and step response
 
-.param flo=2.43g period={1/flo} tstep=150n dstep=20m
-.param rfollow=35 rswitch=27
+.include spice/coil.spice
+.include spice/core.spice
+.include benches/common/environment.spice
 
-* trim DAC stand-in at mid code (output resistance only) and comparator input RC
-.subckt loads bbp bbn vdd
-rdacpu vdd bbp 100k
-rdacpd bbp 0 100k
-rdacnu vdd bbn 100k
-rdacnd bbn 0 100k
-cdacp bbp 0 0.3p
-cdacn bbn 0 0.3p
-rcmpp bbp cmpp 2.5k
-ccmpp cmpp 0 0.2p
-rcmpn bbn cmpn 2.5k
-ccmpn cmpn 0 0.2p
-.ends
+.param tstep=150n istep=0 rforce=1
 
-* Cy as the running LO shows it to the common mode. In an operating point both switches are
-* off, so Cy is added here through the follower and switch resistances, each switch on half the
-* time. The resistances are the tt values of the follower (1/gm) and of switch_bench.
-.subckt cylo bbp bbn
-rswp bbp sw {2*rswitch}
-rswn bbn sw {2*rswitch}
-cy sw fo 4p
-rfo fo 0 {rfollow}
-.ends
-
-* a copy of the loop with its own bias, LO held static
-.subckt half cmo ct vdd
-iref vdd iref 50u
-riref vdd iref 1meg
-ciref vdd iref 1p
+* receiver as in orrery_rx, with the loop open at the core's CMO and CT pins
+rantenna port 0 50
+xpackage port pad package
+xlg pad rfg coil l=9n
+xls src 0 coil l=0.5n
+xld vdd drn coil l=3n
+xlna rfg src drn vdd 0 iblna lna
+xcore drn lop lon bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmo ct core
+xcmp bbp bbn swap clk dout vdd 0 comparator
 xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
-rlna iblna 0 10k
-rdacbias ibdac vdd 20k
-vlop lopsrc 0 0
-vlon lonsrc 0 {vdd}
-rlop lopsrc lop 50
-rlon lonsrc lon 50
-xmix 0 lop lon bbp bbn vbn vbp vcm vdd 0 ibmix mixer
-xload bbp bbn vcm vdd 0 ibcm cmo ct bb_load
-xloads bbp bbn vdd loads
-xcy bbp bbn cylo
-.ends
 
-vdd vdd 0 {vdd}
+* trim at mid-scale
+rcode5 dvdd d5 1k
+rcode4 0 d4 1k
+rcode3 0 d3 1k
+rcode2 0 d2 1k
+rcode1 0 d1 1k
+rcode0 0 d0 1k
+rswap 0 swap 1k
 
-* voltage injection
-xv cmov ctv vdd half
-vinj ctv cmov dc 0 ac 1
+* Loop break: voltage injection, current probe and current injection (also the step)
+vinj x cmo dc 0 ac 1
+vprobe x ct 0
+iinj 0 ct dc 0 ac 0 pwl(0 0 {tstep} 0 {tstep+100p} {istep})
 
-* current injection
-xi cmoi cti vdd half
-vprobe cmoi cti dc 0
-iinj 0 cti dc 0 ac 1
-
-* closed loop with the LO running, step on the amplifier's reference
-iref vdd iref 50u
-riref vdd iref 1meg
-ciref vdd iref 1p
-xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
-rlna iblna 0 10k
-rdacbias ibdac vdd 20k
-vlop lopsrc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
-vlon lonsrc 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
-rlop lopsrc lop 50
-rlon lonsrc lon 50
-vref refsrc 0 pwl(0 {vdd*8/26} {tstep} {vdd*8/26} {tstep+100p} {vdd*8/26+dstep})
-rref refsrc ref 100
-cref ref 0 2p
-xmix 0 lop lon bbp bbn vbn vbp vcm vdd 0 ibmix mixer
-xload bbp bbn ref vdd 0 ibcm ct ct bb_load
-xloads bbp bbn vdd loads
+* In an operating point the AC-coupled switch gates sit at VBN and VBP and both switches are
+* off, which hides Cy from the loop. For the .ac runs the gates are held at the LO-on levels of
+* S+ on and S- off, as at any instant with the LO running. The holding resistors are opened
+* for the transient.
+vhold_gnp hold_gnp vbn {0.47*vdd}
+rhold_gnp hold_gnp xcore.xmixer.gnp {rforce}
+vhold_gpp vbp hold_gpp {0.43*vdd}
+rhold_gpp hold_gpp xcore.xmixer.gpp {rforce}
+vhold_gnn vbn hold_gnn {0.47*vdd}
+rhold_gnn hold_gnn xcore.xmixer.gnn {rforce}
+vhold_gpn hold_gpn vbp {0.43*vdd}
+rhold_gpn hold_gpn xcore.xmixer.gpn {rforce}
 
 .control
 set num_threads=1
@@ -86,15 +52,20 @@ let fumhz = 0
 let f180mhz = 0
 let pm = 0
 let margin = 0
+let predicted = 0
+let runs = 0
 
 * loop gain from both injections
-* The output resistance of the amplifier and the load at CT are both high at low frequency, so
+* The amplifier's output resistance and the load at CT are both high at low frequency, so
 * neither injection alone is exact. Middlebrook's combination of the two is.
-save v(cmov) v(ctv) i(vprobe)
+save v(cmo) v(x) i(vprobe)
 ac dec 40 10k 100g
-let tv = -v(cmov)/v(ctv)
+let tv = -v(cmo)/v(x)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 10k 100g
 let ti = -i(vprobe)/(1 + i(vprobe))
-let t = (tv*ti - 1)/(tv + ti + 2)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let dcgain = tdb[0]
@@ -117,30 +88,49 @@ let margin = -g180
 let fumhz = fu/1e6
 let f180mhz = f180/1e6
 
-* step response, LO ripple removed by a one-period running mean
-save v(bbp) v(bbn)
-tran 5p 400n 0 5p
-linearize v(bbp) v(bbn)
-let cm = (v(bbp) + v(bbn))/2
-let n = floor(2.43e9^-1/5p + 0.5)
-let area = integ(cm)
-let len = length(cm)
-let stop = len - 1
-let top = len - 1 - n
-let mean = (area[n,stop] - area[0,top])/(n*5p)
-let tm = time[n,stop]
-let before = mean(mean[ floor(140n/5p) - n, floor(150n/5p) - n ])
-let final = mean(mean[ floor(380n/5p) - n, floor(400n/5p) - n - 1 ])
-let after = mean[ floor(150n/5p) - n, floor(400n/5p) - n - 1 ]
-let tafter = tm[ floor(150n/5p) - n, floor(400n/5p) - n - 1 ]
+* overshoot that a two-pole loop with this margin would show (damping about PM/100)
+let zeta = pm/100
+if zeta lt 0.99
+  let predicted = 100*exp(-pi*zeta/sqrt(1 - zeta^2))
+end
+
+* Closed loop with the LO running, once with a 20 uA step into CT and once without. The
+* amplifier's output current answers with -T/(1+T) of the step. The comparator's kickback
+* and the LO ripple are the same in both runs, so their difference is the loop's own response.
+save i(vprobe)
+alter @rhold_gnp[resistance] = 1e12
+alter @rhold_gpp[resistance] = 1e12
+alter @rhold_gnn[resistance] = 1e12
+alter @rhold_gpn[resistance] = 1e12
+tran 5p 300n 0 5p
+linearize i(vprobe)
+let amp = i(vprobe)
+set reference = $curplot
+let runs = runs + 1
+
+alterparam istep=20u
+reset
+alter @rhold_gnp[resistance] = 1e12
+alter @rhold_gpp[resistance] = 1e12
+alter @rhold_gnn[resistance] = 1e12
+alter @rhold_gpn[resistance] = 1e12
+tran 5p 300n 0 5p
+linearize i(vprobe)
+let runs = runs + 1
+let out = i(vprobe) - {$reference}.amp
+let tm = time
+let after = out[floor(150n/5p), floor(300n/5p) - 1]
+let tafter = tm[floor(150n/5p), floor(300n/5p) - 1]
+let before = mean(out[floor(130n/5p), floor(150n/5p)])
+let final = mean(out[floor(280n/5p), floor(300n/5p) - 1])
 let rise = final - before
-if abs(rise) lt 5m
+if runs lt 2 or abs(rise) lt 5u
   let fail = 1
 end
-let overshoot = 100*(vecmax(after) - final)/rise
+let overshoot = 100*vecmax((after - final)/rise)
 let outside = abs(after - final) gt 0.02*abs(rise)
 let settle = (vecmax(outside*tafter) - 150n)/1n
-let risemv = rise*1000
+let riseua = rise*1e6
 
 if fail gt 0
   echo "ERROR: a measurement failed"
@@ -151,8 +141,9 @@ echo "unity_gain_mhz = $&fumhz"
 echo "phase_crossover_mhz = $&f180mhz"
 echo "phase_margin_deg = $&pm"
 echo "gain_margin_db = $&margin"
-echo "step_rise_mv = $&risemv"
+echo "step_rise_ua = $&riseua"
 echo "step_overshoot_pct = $&overshoot"
+echo "step_overshoot_from_margin_pct = $&predicted"
 echo "step_settle_2pct_ns = $&settle"
 quit 0
 .endc

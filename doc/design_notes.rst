@@ -58,6 +58,34 @@ LO-stopped baseband resistance
    against 356 ohm at tt), not the three to four times the plan expected, because the switches are
    fully off with their gates at VBN and VBP.
 
+LO feedthrough at the baseband
+   Each baseband node took LOP-phase gate charge through its 30 um NMOS and LON-phase charge
+   through its 120 um PMOS, and the two did not cancel. With no RF and no offset, BBP - BBN
+   carried 22.6 mV peak to peak at the LO fundamental and the comparator's filtered input 3.5 mV
+   (mixer_gain, tt). Each node now also carries a shorted dummy pair, a 68 um PMOS and a 17 um
+   NMOS, driven from the gates of the other phase. Every node then sees both device types from
+   both phases, so the balance holds over process: 1.1 and 0.08 mV at tt, 2.2 and 0.24 mV at
+   ff_cold. A PMOS dummy alone, or a MIM capacitor, nulled one corner only (its best width moved
+   from 40 um at tt to 34 um at ff_cold).
+
+Common-mode loop gain limited by the trim DAC
+   The DAC's NMOS sinks load CT with about 22 kohm, and the amplifier's L = 0.15 cascodes gave
+   only 34 kohm of output resistance at 1.8 mS of pair gm. The loop gain was 26 dB at tt and
+   power_up read 29.4 mV at ff, 85 C, 1.62 V with high R and C. The tail now carries 600 uA, the
+   cascodes are 320/0.35 and the NMOS mirror 120/3, for 32.9 dB at tt and 7.8 mV of power-up
+   error at that crossing.
+
+Cy hidden from the common-mode margin
+   In an operating point the AC-coupled switch gates sit at VBN and VBP, both switches are off,
+   and an .ac run sees only the two 3 pF load capacitors. cm_loop holds the gates at the LO-on
+   levels of one conducting switch for its .ac runs, and checks the margin against a step with
+   the LO running.
+
+Comparator kickback in the common-mode step
+   The comparator's 50 MHz kickback moves CMO by about 4 mV peak to peak, more than the 2% band
+   of a 20 mV step, so the step never read as settled. The step response is now the difference
+   of two runs, with and without the step.
+
 Trim DAC and comparator
 -----------------------
 
