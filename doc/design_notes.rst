@@ -66,7 +66,8 @@ LO feedthrough at the baseband
    NMOS, driven from the gates of the other phase. Every node then sees both device types from
    both phases, so the balance holds over process: 1.1 and 0.08 mV at tt, 2.2 and 0.24 mV at
    ff_cold. A PMOS dummy alone, or a MIM capacitor, nulled one corner only (its best width moved
-   from 40 um at tt to 34 um at ff_cold).
+   from 40 um at tt to 34 um at ff_cold). The dummies load the switch gates, so the gate swing
+   fell and switch_flatness at ss_cold now reads 21.8% against its 25% limit.
 
 Common-mode loop gain limited by the trim DAC
    The DAC's NMOS sinks load CT with about 22 kohm, and the amplifier's L = 0.15 cascodes gave
@@ -79,7 +80,9 @@ Cy hidden from the common-mode margin
    In an operating point the AC-coupled switch gates sit at VBN and VBP, both switches are off,
    and an .ac run sees only the two 3 pF load capacitors. cm_loop holds the gates at the LO-on
    levels of one conducting switch for its .ac runs, and checks the margin against a step with
-   the LO running.
+   the LO running. Here the load is the dominant pole, so Cy lowers the crossover (48 to 34 MHz
+   at tt) and raises the margin from 60 to 70 degrees. The step's 3.3% overshoot agrees with
+   the 70 degrees.
 
 Comparator kickback in the common-mode step
    The comparator's 50 MHz kickback moves CMO by about 4 mV peak to peak, more than the 2% band
