@@ -15,7 +15,7 @@ netlist: $(NETLISTS)
 
 rtl: build/rtl/cal_fsm.vvp
 
-layout: build/layout/trim_dac.gds build/layout/mixer.gds
+layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds
 
 # xschem exits 0 even when it writes nothing, so the subckt line is checked
 build/sch/%.spice: xschem/%.sch

@@ -349,3 +349,20 @@ proc via {kind x1 y1 x2 y2} {
     }
     area $kind $x1 $y1 $x2 $y2
 }
+
+# Poly resistor of any kit width, upright with its ring's lower left corner at
+# x y. The ring is w + 1.3 wide and l + 5.46 high, and each terminal's metal1
+# reaches from 0.055 inside the body to 2.05 beyond it, as for res_high_po.
+proc res_high_po_sized {name w l x y} {
+    set cx [expr {$x + ($w + 1.3) / 2.0}]
+    set cy [expr {$y + $l / 2.0 + 2.73}]
+    set suffix [string map {. p} [format %.2f $w]]
+    # the new cell lands on the box, and Magic refuses a copy on top of an identical one
+    box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$suffix $name l $l
+    place_centred $name $cx $cy
+    dict create cx $cx cy $cy \
+        terminal_top [expr {$cy + $l / 2.0 + 1.0}] terminal_bottom [expr {$cy - $l / 2.0 - 1.0}] \
+        ring_top [expr {$cy + $l / 2.0 + 2.645}] ring_bottom [expr {$cy - $l / 2.0 - 2.645}] \
+        left $x right [expr {$x + $w + 1.3}] bottom $y top [expr {$y + $l + 5.46}]
+}

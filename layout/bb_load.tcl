@@ -1,0 +1,468 @@
+# Baseband load layout: magic -dnull -noconsole -rcfile sky130A.magicrc bb_load.tcl
+# Writes bb_load.mag, its device cells and bb_load.gds into the working folder.
+
+source [file join [file dirname [info script]] devices.tcl]
+
+namespace eval bb_load {
+    # Device sizes as in xschem/bb_load.sch: type, total w, l, nf and the number
+    # of equal parallel parts drawn (LVS merges them again)
+    variable mos {
+        MBD {pfet 10  0.25 2  1}
+        MT  {pfet 300 0.25 60 2}
+        MIS {pfet 160 0.15 32 2}
+        MIR {pfet 160 0.15 32 2}
+        MCS {pfet 320 0.35 32 1}
+        MCR {pfet 320 0.35 32 1}
+        MLD {nfet 120 3    8  2}
+        MLO {nfet 120 3    8  2}
+    }
+    # MIM w and l
+    variable mim {
+        CLP {38.5 38.5}
+        CLN {38.5 38.5}
+    }
+    # Poly resistors: w, total l and the number of equal parts in series (one or two)
+    variable poly {
+        RLP {1.41 8  1}
+        RLN {1.41 8  1}
+        RSP {0.69 40 2}
+        RSN {0.69 40 2}
+    }
+    # Resistor strips left to right, mirrored about the axis
+    variable strips {RSP RSP RLP RLN RSN RSN}
+    # Amplifier rows, bottom up, each mirrored about the axis: part names left to right
+    variable pair_row {MIS MIR MIR MIS}
+    variable mirror_row {MLO MLD MLD MLO}
+
+    # Spines at the left edge: net, left edge and width
+    variable spines {
+        VDD  0.3 2.0
+        VSS  2.7 2.0
+        VCM  5.1 0.6
+        IBCM 6.1 0.6
+        CMO  7.1 0.6
+    }
+
+    proc part {name} {
+        variable mos
+        lassign [dict get $mos $name] type w l nf parts
+        if {$nf % $parts} { error "$name: $nf fingers do not split into $parts equal parts" }
+        list $type [expr {$w / double($parts)}] $l [expr {$nf / $parts}] $parts
+    }
+
+    proc mos_width {name} {
+        lassign [part $name] type w l nf
+        expr {2 * ($nf * max($l + 0.29, 0.48) / 2.0 + 0.655)}
+    }
+    proc mos_height {name} {
+        lassign [part $name] type w l nf
+        expr {$w / $nf + 2 * (($type eq "pfet" ? 0.83 : 0.785) + 0.085)}
+    }
+    proc finger {name} {
+        lassign [part $name] type w l nf
+        expr {$w / $nf}
+    }
+
+    # One part with its lower left corner at x y
+    proc device {name label x y} {
+        lassign [part $name] type w l nf
+        gate_framed_mos $type $label [expr {$w / $nf}] $l $nf $x $y
+    }
+
+    proc spine {net} {
+        variable spines
+        set index [lsearch -exact $spines $net]
+        list [lindex $spines [expr {$index + 1}]] [lindex $spines [expr {$index + 2}]]
+    }
+
+    # Metal2 track at y from a spine to x, with its via2
+    proc spine_track {net y x} {
+        variable origin
+        lassign [spine $net] left width
+        set left [expr {$origin + $left}]
+        area metal2 $left [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+        via via2 [expr {$left + 0.1}] [expr {$y - 0.25}] [expr {$left + $width - 0.1}] [expr {$y + 0.25}]
+    }
+
+    proc track {x1 x2 y} {
+        area metal2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    }
+
+    # Source and drain bars over the diffusion: lower and upper half
+    proc bars {place} {
+        set cy [dict get $place cy]
+        set half [expr {[dict get $place w] / 2.0}]
+        list [list [expr {$cy - $half + 0.1}] [expr {$cy - 0.2}]] [list [expr {$cy + 0.2}] [expr {$cy + $half - 0.1}]]
+    }
+
+    proc bar {place which} {
+        lindex [bars $place] [expr {$which eq "upper"}]
+    }
+
+    # A metal2 bar from the left to the right part, with via1 on every strip of the net
+    proc bar_paint {first last which} {
+        lassign [bar $first $which] y1 y2
+        area metal2 [expr {[dict get $first left] + 0.3}] $y1 [expr {[dict get $last right] - 0.3}] $y2
+    }
+
+    proc strip_vias {place nets net which} {
+        lassign [bar $place $which] y1 y2
+        foreach sx [dict get $place strips] strip_net $nets {
+            if {$strip_net eq $net} {
+                area via1 [expr {$sx - 0.13}] [expr {$y1 + 0.1}] [expr {$sx + 0.13}] [expr {$y2 - 0.1}]
+            }
+        }
+    }
+
+    proc alternate {nf even odd} {
+        set nets {}
+        for {set i 0} {$i <= $nf} {incr i} { lappend nets [expr {$i % 2 ? $odd : $even}] }
+        return $nets
+    }
+
+    # Metal3 strap at x from a bar to a track at y, via2 at both ends
+    proc strap {place which x y {half 0.75}} {
+        lassign [bar $place $which] y1 y2
+        area metal3 [expr {$x - $half}] [expr {min($y1, $y - 0.3)}] [expr {$x + $half}] [expr {max($y2, $y + 0.3)}]
+        via via2 [expr {$x - $half + 0.1}] [expr {$y1 + 0.1}] [expr {$x + $half - 0.1}] [expr {$y2 - 0.1}]
+        via via2 [expr {$x - $half + 0.1}] [expr {$y - 0.2}] [expr {$x + $half - 0.1}] [expr {$y + 0.2}]
+    }
+
+    # Gate drops from both frame straps to a track at y, below or above the device
+    proc gate_drops {place y} {
+        foreach sx [dict get $place straps] {
+            if {$y < [dict get $place cy]} {
+                area metal1 [expr {$sx - 0.085}] $y [expr {$sx + 0.085}] [dict get $place frame_bottom]
+            } else {
+                area metal1 [expr {$sx - 0.085}] [dict get $place frame_top] [expr {$sx + 0.085}] $y
+            }
+            via via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+        }
+    }
+
+    # Ring taps along the top or bottom edge, metal1 to a track at y
+    proc ring_taps {place edge y} {
+        set ring_y [dict get $place ring_$edge]
+        set strips [dict get $place strips]
+        set span [expr {[lindex $strips end] - [lindex $strips 0]}]
+        set count [expr {max(1, int($span / 3.0))}]
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {[lindex $strips 0] + ($i + 0.5) * $span / $count}]
+            tap_pad $x $ring_y
+            area metal1 [expr {$x - 0.115}] [expr {min($ring_y, $y)}] [expr {$x + 0.115}] [expr {max($ring_y, $y)}]
+            via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+    }
+
+    # Ring taps on the top edge tied by metal2 down to the device's own upper bar
+    proc well_to_upper_bar {place} {
+        set ring_y [dict get $place ring_top]
+        set strips [dict get $place strips]
+        set span [expr {[lindex $strips end] - [lindex $strips 0]}]
+        set count [expr {max(1, int($span / 3.0))}]
+        lassign [bar $place upper] u1 u2
+        for {set i 0} {$i < $count} {incr i} {
+            set x [expr {[lindex $strips 0] + ($i + 0.5) * $span / $count}]
+            tap_pad $x $ring_y
+            via via1 [expr {$x - 0.13}] [expr {$ring_y + 0.05}] [expr {$x + 0.13}] [expr {$ring_y + 0.31}]
+            area metal2 [expr {$x - 0.15}] [expr {$u2 - 0.2}] [expr {$x + 0.15}] [expr {$ring_y + 0.31}]
+        }
+    }
+
+    proc pin {net index use class layer x1 y1 x2 y2} {
+        area $layer $x1 $y1 $x2 $y2
+        label $net c $layer
+        port make $index
+        port use $use
+        port class $class
+    }
+
+    # A row of parts mirrored about the axis, gap apart; returns name -> place
+    # lists in drawing order, left to right
+    proc mirrored_row {names labels y gap} {
+        variable axis
+        set width [expr {-$gap}]
+        foreach name $names { set width [expr {$width + [mos_width $name] + $gap}] }
+        set cursor [expr {$axis - $width / 2.0}]
+        set places {}
+        foreach name $names label $labels {
+            lappend places [device $name $label $cursor $y]
+            set cursor [expr {$cursor + [mos_width $name] + $gap}]
+        }
+        return $places
+    }
+
+    proc draw {x y} {
+        variable mim
+        variable poly
+        variable strips
+        variable pair_row
+        variable mirror_row
+        variable spines
+        variable origin $x
+
+        lassign [dict get $mim CLP] cap_w cap_l
+        set cap_width [expr {$cap_w + 1.86}]
+        set cap_height [expr {$cap_l + 0.4}]
+
+        # resistor strip widths and the axis
+        set strip_width {}
+        foreach name $strips {
+            lassign [dict get $poly $name] w
+            lappend strip_width [expr {$w + 1.3}]
+        }
+        set group_width [expr {[tcl::mathop::+ {*}$strip_width] + 0.8 * ([llength $strips] - 1)}]
+        set cap_left [expr {$x + 10.0}]
+        set cap_right [expr {$cap_left + $cap_width}]
+        set group_left [expr {$cap_right + 3.8}]
+        variable axis [expr {$group_left + $group_width / 2.0}]
+
+        # rails and channel heights
+        set vss_low [expr {$y + 0.9}]
+        set band_base [expr {$y + 2.5}]
+        set band_top [expr {$band_base + $cap_height}]
+        set sense_y [expr {$band_top + 1.0}]
+        set vcm_y [expr {$sense_y + 0.9}]
+        set ibcm_y [expr {$vcm_y + 0.9}]
+        set vdd_rail [list [expr {$ibcm_y + 0.8}] [expr {$ibcm_y + 2.2}]]
+        set pair_base [expr {[lindex $vdd_rail 1] + 0.6}]
+
+        # MIM pair: bottom-plate via3 strips outboard, top plates towards the axis
+        set clp [cap_mim_m3_1 CLP $cap_w $cap_l $cap_left $band_base 1]
+        set cln [cap_mim_m3_1 CLN $cap_w $cap_l [expr {2 * $axis - $cap_right}] $band_base 0]
+        foreach cap [list $clp $cln] {
+            foreach side {0.1 0.75} {
+                set sx [expr {[dict get $cap left] + $side * $cap_width}]
+                if {$cap eq $cln} { set sx [expr {[dict get $cap right] - $side * $cap_width}] }
+                area metal3 [expr {$sx - 3.0}] [expr {$vss_low - 0.5}] [expr {$sx + 3.0}] [expr {$band_base + 0.5}]
+                via via2 [expr {$sx - 2.9}] [expr {$vss_low - 0.4}] [expr {$sx + 2.9}] [expr {$vss_low + 0.4}]
+            }
+        }
+
+        # resistor strips, tops level a little under the MIMs' top
+        set ring_top [expr {$band_top - 1.5}]
+        set cursor $group_left
+        set placed {}
+        set index 0
+        foreach name $strips width $strip_width {
+            lassign [dict get $poly $name] w l parts
+            set part_l [expr {$l / double($parts)}]
+            set count($name) [expr {[info exists count($name)] ? $count($name) + 1 : 0}]
+            set label $name
+            if {$parts > 1} { set label $name$count($name) }
+            lappend placed [res_high_po_sized $label $w $part_l $cursor [expr {$ring_top - $part_l - 5.46}]]
+            set cursor [expr {$cursor + $width + 0.8}]
+        }
+        set strip(RSP) [lrange $placed 0 1]
+        set strip(RLP) [lindex $placed 2]
+        set strip(RLN) [lindex $placed 3]
+        set strip(RSN) [lreverse [lrange $placed 4 5]]
+
+        # sense chains: parts joined at the foot, outer top to SENSE, inner top to BB
+        set join_y [expr {$ring_top + 0.5}]
+        foreach side {P N} {
+            lassign $strip(RS$side) outer inner
+            set level [expr {[dict get $outer ring_bottom] - 0.4}]
+            foreach unit [list $outer $inner] {
+                set ux [dict get $unit cx]
+                area metal1 [expr {$ux - 0.15}] [expr {$level - 0.15}] [expr {$ux + 0.15}] [dict get $unit terminal_bottom]
+            }
+            area metal1 [expr {min([dict get $outer cx], [dict get $inner cx]) - 0.15}] [expr {$level - 0.15}] \
+                [expr {max([dict get $outer cx], [dict get $inner cx]) + 0.15}] [expr {$level + 0.15}]
+            set ox [dict get $outer cx]
+            area metal1 [expr {$ox - 0.15}] [dict get $outer terminal_top] [expr {$ox + 0.15}] $sense_y
+            via via1 [expr {$ox - 0.13}] [expr {$sense_y - 0.13}] [expr {$ox + 0.13}] [expr {$sense_y + 0.13}]
+            foreach unit [list $inner $strip(RL$side)] {
+                set ux [dict get $unit cx]
+                area metal1 [expr {$ux - 0.15}] [dict get $unit terminal_top] [expr {$ux + 0.15}] $join_y
+                via via1 [expr {$ux - 0.13}] [expr {$join_y - 0.13}] [expr {$ux + 0.13}] [expr {$join_y + 0.13}]
+            }
+        }
+
+        # centre tap below the load resistors, out on metal3 at the axis
+        set level [expr {[dict get $strip(RLP) ring_bottom] - 0.4}]
+        foreach unit [list $strip(RLP) $strip(RLN)] {
+            set ux [dict get $unit cx]
+            area metal1 [expr {$ux - 0.15}] [expr {$level - 0.15}] [expr {$ux + 0.15}] [dict get $unit terminal_bottom]
+        }
+        area metal1 [expr {[dict get $strip(RLP) cx] - 0.15}] [expr {$level - 0.15}] \
+            [expr {[dict get $strip(RLN) cx] + 0.15}] [expr {$level + 0.15}]
+        via via1 [expr {$axis - 0.13}] [expr {$level - 0.13}] [expr {$axis + 0.13}] [expr {$level + 0.13}]
+        via via2 [expr {$axis - 0.15}] [expr {$level - 0.15}] [expr {$axis + 0.15}] [expr {$level + 0.15}]
+        area metal3 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$level + 0.3}]
+
+        # resistor rings to the VSS rail, on the side away from the foot joins
+        foreach unit [list {*}$strip(RSP) $strip(RLP)] side {-1 1 -1} {
+            foreach mirror {1 -1} {
+                set ux [dict get $unit cx]
+                set half [expr {([dict get $unit right] - [dict get $unit left]) / 2.0 - 0.295}]
+                set tx [expr {$axis + $mirror * ($ux + $side * $half - $axis)}]
+                set ring_y [dict get $unit ring_bottom]
+                tap_pad $tx $ring_y
+                area metal1 [expr {$tx - 0.115}] $vss_low [expr {$tx + 0.115}] $ring_y
+                via via1 [expr {$tx - 0.13}] [expr {$vss_low - 0.13}] [expr {$tx + 0.13}] [expr {$vss_low + 0.13}]
+            }
+        }
+
+        # BBP and BBN: top plate tab, via3 to a metal3 landing beside the MIM, metal2 to the strips
+        foreach {side cap net index} [list 1 $clp BBP 1 -1 $cln BBN 2] {
+            set edge [expr {$side > 0 ? [dict get $cap right] : [dict get $cap left]}]
+            set plate [expr {$side > 0 ? [dict get $cap plate_right] : [dict get $cap plate_left]}]
+            set near [expr {$edge + $side * 1.5}]
+            set far [expr {$edge + $side * 3.0}]
+            set land_x [expr {($near + $far) / 2.0}]
+            area metal4 [expr {min($plate - $side * 1.0, $far)}] [expr {$join_y - 1.5}] \
+                [expr {max($plate - $side * 1.0, $far)}] [expr {$join_y + 0.5}]
+            via via3 [expr {min($near, $far) + 0.2}] [expr {$join_y - 1.3}] [expr {max($near, $far) - 0.2}] [expr {$join_y + 0.3}]
+            area metal3 [expr {min($near, $far)}] $y [expr {max($near, $far)}] [expr {$join_y + 0.5}]
+            via via2 [expr {$land_x - 0.4}] [expr {$join_y - 0.2}] [expr {$land_x + 0.4}] [expr {$join_y + 0.2}]
+            set rl [expr {$side > 0 ? [dict get $strip(RLP) cx] : [dict get $strip(RLN) cx]}]
+            area metal2 [expr {min($land_x, $rl) - 0.4}] [expr {$join_y - 0.3}] [expr {max($land_x, $rl) + 0.4}] [expr {$join_y + 0.3}]
+            pin $net $index signal bidirectional metal3 [expr {min($near, $far)}] $y [expr {max($near, $far)}] [expr {$y + 1.0}]
+        }
+        pin CT 8 signal bidirectional metal3 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$y + 1.0}]
+
+        # PMOS row: MBD and MT's first half left of the pair, the second half right of it
+        set pair [mirrored_row $pair_row {MIS0 MIR0 MIR1 MIS1} $pair_base 0.6]
+        set pair_left [dict get [lindex $pair 0] left]
+        set pair_right [dict get [lindex $pair end] right]
+        set mt0 [device MT MT0 [expr {$pair_left - 2.0 - [mos_width MT]}] $pair_base]
+        set mt1 [device MT MT1 [expr {$pair_right + 2.0}] $pair_base]
+        set mbd [device MBD MBD [expr {[dict get $mt0 left] - 0.6 - [mos_width MBD]}] $pair_base]
+        area nwell [expr {[dict get $mbd left] - 0.18}] [expr {[dict get $mt0 bottom] - 0.18}] \
+            [expr {[dict get $mt0 right] + 0.18}] [expr {[dict get $mt0 top] + 0.18}]
+        area nwell [expr {$pair_left - 0.18}] [expr {[dict get $mt0 bottom] - 0.18}] \
+            [expr {$pair_right + 0.18}] [expr {[dict get $mt0 top] + 0.18}]
+
+        lassign [part MT] - - - mt_nf
+        lassign [part MIS] - - - pair_nf
+        bar_paint $mbd $mt0 lower
+        bar_paint $mt1 $mt1 lower
+        bar_paint $mbd $mbd upper
+        bar_paint $mt0 $mt1 upper
+        strip_vias $mbd {VDD IBCM VDD} VDD lower
+        strip_vias $mbd {VDD IBCM VDD} IBCM upper
+        foreach unit [list $mt0 $mt1] {
+            strip_vias $unit [alternate $mt_nf VDD TAIL] VDD lower
+            strip_vias $unit [alternate $mt_nf VDD TAIL] TAIL upper
+            gate_drops $unit $ibcm_y
+            ring_taps $unit bottom [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+            foreach fraction {0.25 0.75} {
+                set sx [expr {[dict get $unit left] + $fraction * ([dict get $unit right] - [dict get $unit left])}]
+                strap $unit lower $sx [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+            }
+        }
+        gate_drops $mbd $ibcm_y
+        strap $mbd upper [dict get $mbd cx] $ibcm_y 0.5
+        area metal2 [expr {[dict get $mbd left] - 0.5}] [lindex $vdd_rail 0] [expr {[dict get $mt1 right] - 0.3}] [lindex $vdd_rail 1]
+
+        # pair: lower bars to the cascodes, sources on the tail bar, gates to SENSE and VCM
+        set cass_y [expr {[dict get $mt0 top] + 0.9}]
+        set casr_y [expr {$cass_y + 0.9}]
+        set cascode_base [expr {$casr_y + 1.0}]
+        foreach unit $pair name $pair_row {
+            set drain [expr {$name eq "MIS" ? "CASS" : "CASR"}]
+            bar_paint $unit $unit lower
+            strip_vias $unit [alternate $pair_nf TAIL $drain] $drain lower
+            strip_vias $unit [alternate $pair_nf TAIL $drain] TAIL upper
+            gate_drops $unit [expr {$name eq "MIS" ? $sense_y : $vcm_y}]
+            well_to_upper_bar $unit
+            strap $unit lower [dict get $unit cx] [expr {$name eq "MIS" ? $cass_y : $casr_y}]
+        }
+        track [expr {min($pair_left, [dict get [lindex $strip(RSP) 0] cx]) - 0.5}] \
+            [expr {max($pair_right, [dict get [lindex $strip(RSN) 0] cx]) + 0.5}] $sense_y
+        spine_track VCM $vcm_y [expr {[dict get [lindex $pair 2] right]}]
+        spine_track IBCM $ibcm_y [expr {[dict get $mt1 right]}]
+        lassign [spine VDD] vdd_left vdd_width
+        area metal2 [expr {$x + $vdd_left}] [lindex $vdd_rail 0] [dict get $mbd left] [lindex $vdd_rail 1]
+        via via2 [expr {$x + $vdd_left + 0.1}] [expr {[lindex $vdd_rail 0] + 0.1}] \
+            [expr {$x + $vdd_left + $vdd_width - 0.1}] [expr {[lindex $vdd_rail 1] - 0.1}]
+
+        # cascodes, each on its own well tied to its source
+        set mcs [device MCS MCS [expr {$axis - 1.0 - [mos_width MCS]}] $cascode_base]
+        set mcr [device MCR MCR [expr {$axis + 1.0}] $cascode_base]
+        set vss_gate_y [expr {[dict get $mcs top] + 0.9}]
+        set cmo_y [expr {$vss_gate_y + 0.9}]
+        set mirror_y [expr {$cmo_y + 0.9}]
+        set mirror_base [expr {$mirror_y + 1.0}]
+        lassign [part MCS] - - - cascode_nf
+        # straps mirrored between the two, clear of the pair's and the mirror's straps
+        foreach {unit source drain source_y drain_y lower upper} [list \
+                $mcs CASS CMO $cass_y $cmo_y {0.2 0.6} {0.4 0.8} \
+                $mcr CASR MIRROR $casr_y $mirror_y {0.8 0.4} {0.6 0.2}] {
+            bar_paint $unit $unit lower
+            bar_paint $unit $unit upper
+            strip_vias $unit [alternate $cascode_nf $source $drain] $source lower
+            strip_vias $unit [alternate $cascode_nf $source $drain] $drain upper
+            gate_drops $unit $vss_gate_y
+            ring_taps $unit bottom $source_y
+            set left [dict get $unit left]
+            set width [expr {[dict get $unit right] - $left}]
+            foreach fraction $lower { strap $unit lower [expr {$left + $fraction * $width}] $source_y }
+            foreach fraction $upper { strap $unit upper [expr {$left + $fraction * $width}] $drain_y }
+        }
+        track [expr {min([dict get [lindex $pair 0] cx], [dict get $mcs left]) - 0.8}] \
+            [expr {[dict get [lindex $pair end] cx] + 0.8}] $cass_y
+        track [expr {[dict get [lindex $pair 1] cx] - 0.8}] \
+            [expr {max([dict get [lindex $pair 2] cx], [dict get $mcr right]) + 0.8}] $casr_y
+
+        # NMOS mirror: drains below to CMO and MIRROR, sources and ring up to the VSS rail
+        set mirror_parts [mirrored_row $mirror_row {MLO0 MLD0 MLD1 MLO1} $mirror_base 0.6]
+        set vss_top_y [expr {[dict get [lindex $mirror_parts 0] top] + 0.9}]
+        lassign [part MLD] - - - mirror_nf
+        foreach unit $mirror_parts name $mirror_row {
+            set drain [expr {$name eq "MLD" ? "MIRROR" : "CMO"}]
+            bar_paint $unit $unit lower
+            bar_paint $unit $unit upper
+            strip_vias $unit [alternate $mirror_nf VSS $drain] $drain lower
+            strip_vias $unit [alternate $mirror_nf VSS $drain] VSS upper
+            gate_drops $unit $mirror_y
+            ring_taps $unit top $vss_top_y
+            set cx [dict get $unit cx]
+            strap $unit lower [expr {$cx - 2.5}] [expr {$drain eq "CMO" ? $cmo_y : $mirror_y}]
+            strap $unit upper [expr {$cx + 2.5}] $vss_top_y
+        }
+        set mirror_right [dict get [lindex $mirror_parts end] right]
+        spine_track VSS $vss_gate_y [expr {[lindex [dict get $mcr straps] end] + 0.3}]
+        spine_track CMO $cmo_y [expr {$mirror_right - 1.0}]
+        track [expr {min([dict get $mcs left], [dict get [lindex $mirror_parts 0] left])}] \
+            [expr {max([dict get $mcr right], $mirror_right)}] $mirror_y
+        spine_track VSS $vss_top_y $mirror_right
+        spine_track VSS $vss_low [expr {[dict get $cln right] - 1.0}]
+
+        # spines and their ports
+        set index 2
+        foreach {net use class} {VCM signal input VDD power bidirectional VSS ground bidirectional
+                                 IBCM signal bidirectional CMO signal output} {
+            lassign [spine $net] left width
+            set high [dict get [list VCM $vcm_y VDD [lindex $vdd_rail 1] VSS $vss_top_y IBCM $ibcm_y CMO $cmo_y] $net]
+            area metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$high + 0.3}]
+            pin $net [incr index] $use $class metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$y + 1.0}]
+        }
+    }
+
+    # Draws the block into its own cell bb_load
+    proc cell {x y} {
+        load bb_load -silent
+        # a bb_load.mag left by an earlier build would be drawn over, so it is emptied first
+        select top cell
+        select area
+        delete
+        box 0 0 0 0
+        draw $x $y
+    }
+}
+
+# Run alone, the script writes the cell. The core script sets core_layout,
+# sources this file and calls bb_load::cell itself.
+if {![info exists core_layout]} {
+    units internal
+    snap internal
+    bb_load::cell 0 0
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "bb_load: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    writeall force
+    gds write bb_load
+    quit -noprompt
+}
