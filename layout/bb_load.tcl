@@ -107,8 +107,14 @@ namespace eval bb_load {
 
     proc strip_vias {place nets net which} {
         lassign [bar $place $which] y1 y2
-        foreach sx [dict get $place strips] strip_net $nets {
+        set strips [dict get $place strips]
+        foreach sx $strips strip_net $nets {
             if {$strip_net eq $net} {
+                # The strip's own metal1 is narrower than the via, so it is widened,
+                # except towards the gate frame beside the outer strips.
+                set low [expr {$sx == [lindex $strips 0] ? $sx - 0.13 : $sx - 0.16}]
+                set high [expr {$sx == [lindex $strips end] ? $sx + 0.13 : $sx + 0.16}]
+                area metal1 $low [expr {$y1 + 0.07}] $high [expr {$y2 - 0.07}]
                 area via1 [expr {$sx - 0.13}] [expr {$y1 + 0.1}] [expr {$sx + 0.13}] [expr {$y2 - 0.1}]
             }
         }
