@@ -110,6 +110,18 @@ Mixer layout: MIM plates extracted twice
    bare 22 by 22 kit capacitor and 173 fF on Cy, about 4.5% too much. Nothing is changed in the
    layout; the extracted netlist is read with this in mind.
 
+Baseband load layout: via1 wider than the mirror's strips
+   The first draw had 160 via.5a errors in Magic's rules on the strips of the 3 um NMOS mirror,
+   where the generator's 0.23 um strip metal1 is narrower than a 0.26 um via1. Widening the metal1
+   under every strip via to 0.32 um then put the outer strips 0.115 um from the gate frame (1,552
+   met1.2 errors in Magic, 26 m1.2 in KLayout). The outer strips now keep 0.13 um on the frame's
+   side, and both decks are clean.
+
+Baseband load layout: MIM plates extracted twice
+   BBP and BBN read 141 fF of wiring capacitance, of which 128.9 fF is the metal4-over-metal3
+   overlap that Magic extracts on top of a bare 38.5 by 38.5 MIM, as in the mixer. The wiring
+   itself is about 12 fF on each side. Nothing is changed in the layout.
+
 Trim DAC and comparator
 -----------------------
 

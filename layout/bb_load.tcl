@@ -36,11 +36,11 @@ namespace eval bb_load {
 
     # Spines at the left edge: net, left edge and width
     variable spines {
-        VDD  0.3 2.0
-        VSS  2.7 2.0
-        VCM  5.1 0.6
-        IBCM 6.1 0.6
-        CMO  7.1 0.6
+        VDD  0.0 2.0
+        VSS  2.4 2.0
+        VCM  4.8 0.6
+        IBCM 5.8 0.6
+        CMO  6.8 0.6
     }
 
     proc part {name} {
