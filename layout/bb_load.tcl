@@ -21,7 +21,8 @@ namespace eval bb_load {
         CLP {38.5 38.5}
         CLN {38.5 38.5}
     }
-    # Poly resistors: w, total l and the number of equal parts in series (one or two)
+    # Poly resistors: w, total l and the number of equal parts in series. The
+    # sense resistors are two strips joined at their foot, the load resistors one.
     variable poly {
         RLP {1.41 8  1}
         RLN {1.41 8  1}
@@ -248,21 +249,25 @@ namespace eval bb_load {
         # resistor strips, tops level a little under the MIMs' top
         set ring_top [expr {$band_top - 1.5}]
         set cursor $group_left
-        set placed {}
-        set index 0
+        pattern_check $strips
         foreach name $strips width $strip_width {
             lassign [dict get $poly $name] w l parts
             set part_l [expr {$l / double($parts)}]
             set count($name) [expr {[info exists count($name)] ? $count($name) + 1 : 0}]
             set label $name
             if {$parts > 1} { set label $name$count($name) }
-            lappend placed [res_high_po_sized $label $w $part_l $cursor [expr {$ring_top - $part_l - 5.46}]]
+            lappend strip($name) [res_high_po_sized $label $w $part_l $cursor [expr {$ring_top - $part_l - 5.46}]]
             set cursor [expr {$cursor + $width + 0.8}]
         }
-        set strip(RSP) [lrange $placed 0 1]
-        set strip(RLP) [lindex $placed 2]
-        set strip(RLN) [lindex $placed 3]
-        set strip(RSN) [lreverse [lrange $placed 4 5]]
+        foreach name {RSP RSN RLP RLN} {
+            if {[llength $strip($name)] != [lindex [dict get $poly $name] 2]} {
+                error "$name: the strip pattern and its number of parts differ"
+            }
+        }
+        # outer part first on both sides
+        set strip(RSN) [lreverse $strip(RSN)]
+        set strip(RLP) [lindex $strip(RLP) 0]
+        set strip(RLN) [lindex $strip(RLN) 0]
 
         # sense chains: parts joined at the foot, outer top to SENSE, inner top to BB
         set join_y [expr {$ring_top + 0.5}]
@@ -298,9 +303,12 @@ namespace eval bb_load {
         area metal3 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$level + 0.3}]
 
         # resistor rings to the VSS rail, on the side away from the foot joins
-        foreach unit [list {*}$strip(RSP) $strip(RLP)] side {-1 1 -1} {
+        lassign $strip(RSP) outer inner
+        foreach unit [list $outer $inner $strip(RLP)] partner [list $inner $outer {}] {
+            set ux [dict get $unit cx]
+            set toward [expr {$partner eq "" ? $axis : [dict get $partner cx]}]
+            set side [expr {$ux < $toward ? -1 : 1}]
             foreach mirror {1 -1} {
-                set ux [dict get $unit cx]
                 set half [expr {([dict get $unit right] - [dict get $unit left]) / 2.0 - 0.295}]
                 set tx [expr {$axis + $mirror * ($ux + $side * $half - $axis)}]
                 set ring_y [dict get $unit ring_bottom]
@@ -444,6 +452,17 @@ namespace eval bb_load {
             set high [dict get [list VCM $vcm_y VDD [lindex $vdd_rail 1] VSS $vss_top_y IBCM $ibcm_y CMO $cmo_y] $net]
             area metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$high + 0.3}]
             pin $net [incr index] $use $class metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$y + 1.0}]
+        }
+    }
+
+    # The routing expects each side's strips as mirror images, the two parts of
+    # a sense resistor next to each other and the load resistors on the axis
+    proc pattern_check {strips} {
+        set mirrored [lmap name [lreverse $strips] {string map {P N N P} $name}]
+        if {$mirrored ne $strips} { error "strip pattern $strips is not mirrored about the axis" }
+        set half [lrange $strips 0 [expr {[llength $strips] / 2 - 1}]]
+        if {[lindex $half end] ne "RLP" || [string first "RSP RSP" $half] < 0} {
+            error "strip pattern $strips: RLP must be next to the axis and RSP's parts together"
         }
     }
 
