@@ -208,6 +208,13 @@ namespace eval bb_load {
         variable spines
         variable origin $x
 
+        # matched pairs are drawn as mirror images, so their sizes must agree
+        foreach {left right} {CLP CLN} {
+            if {[dict get $mim $left] ne [dict get $mim $right]} { error "$left and $right differ in size" }
+        }
+        foreach {left right} {RSP RSN RLP RLN} {
+            if {[dict get $poly $left] ne [dict get $poly $right]} { error "$left and $right differ in size" }
+        }
         lassign [dict get $mim CLP] cap_w cap_l
         set cap_width [expr {$cap_w + 1.86}]
         set cap_height [expr {$cap_l + 0.4}]
