@@ -1,5 +1,4 @@
 * comparator decisions and hold at +-0.2 and +-1 mV, both swap states
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/sch/comparator.spice
 
 .param vcm=0.54

@@ -12,22 +12,23 @@ C {opin.sym} -400 120 0 0 {name=p5 lab=DOUT}
 C {iopin.sym} -400 150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 180 0 0 {name=p7 lab=VSS}
 T {Input low-pass} 0 -250 0 0 0.4 0.4 {}
+T {Placed behind the swap network so that each MIM holds its gate against the pair's kickback. Ahead of it, the gates were fed through the two swap paths and their unequal settling at the decision gave up to 8.6 mV that SWAP did not reverse.} 0 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RP W=1 L=6.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -130 0 1 {name=l8 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 0 -70 0 1 {name=l9 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 0 -130 0 1 {name=l8 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 0 -70 0 1 {name=l9 sig_type=std_logic lab=GP}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {2.5 kohm} 30 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=CP model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 150 -130 0 1 {name=l11 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 150 -130 0 1 {name=l11 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 150 -70 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {0.2 pF} 180 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=RN W=1 L=6.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -130 0 1 {name=l13 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 300 -70 0 1 {name=l14 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 300 -130 0 1 {name=l13 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 300 -70 0 1 {name=l14 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 280 -100 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {2.5 kohm} 330 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -100 0 0 {name=CN model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 450 -130 0 1 {name=l16 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 450 -130 0 1 {name=l16 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 450 -70 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {0.2 pF} 480 -125 0 0 0.2 0.2 {}
 T {Swap} 700 -250 0 0 0.4 0.4 {}
@@ -42,46 +43,46 @@ C {lab_pin.sym} 680 0 0 0 {name=l23 sig_type=std_logic lab=SWAP}
 C {lab_pin.sym} 720 30 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MSA W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 1 {name=l26 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 920 -130 0 1 {name=l26 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 880 -100 0 0 {name=l27 sig_type=std_logic lab=SWB}
-C {lab_pin.sym} 920 -70 0 1 {name=l28 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 920 -70 0 1 {name=l28 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 920 -100 0 1 {name=l29 sig_type=std_logic lab=VSS}
 T {straight} 970 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MSB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 30 0 1 {name=l30 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 920 30 0 1 {name=l30 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 880 0 0 0 {name=l31 sig_type=std_logic lab=SWAP}
-C {lab_pin.sym} 920 -30 0 1 {name=l32 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 920 -30 0 1 {name=l32 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 920 0 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MSC W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 1 {name=l34 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1120 -130 0 1 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1080 -100 0 0 {name=l35 sig_type=std_logic lab=SWB}
-C {lab_pin.sym} 1120 -70 0 1 {name=l36 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1120 -70 0 1 {name=l36 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1120 -100 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MSD W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 1 {name=l38 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1120 30 0 1 {name=l38 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1080 0 0 0 {name=l39 sig_type=std_logic lab=SWAP}
-C {lab_pin.sym} 1120 -30 0 1 {name=l40 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1120 -30 0 1 {name=l40 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1120 0 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MSE W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 1 {name=l42 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1320 -130 0 1 {name=l42 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1280 -100 0 0 {name=l43 sig_type=std_logic lab=SWAP}
-C {lab_pin.sym} 1320 -70 0 1 {name=l44 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1320 -70 0 1 {name=l44 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1320 -100 0 1 {name=l45 sig_type=std_logic lab=VSS}
 T {crossed} 1370 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MSF W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l46 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 1320 30 0 1 {name=l46 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1280 0 0 0 {name=l47 sig_type=std_logic lab=SWB}
-C {lab_pin.sym} 1320 -30 0 1 {name=l48 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1320 -30 0 1 {name=l48 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1320 0 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MSG W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 1 {name=l50 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1520 -130 0 1 {name=l50 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1480 -100 0 0 {name=l51 sig_type=std_logic lab=SWAP}
-C {lab_pin.sym} 1520 -70 0 1 {name=l52 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1520 -70 0 1 {name=l52 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1520 -100 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MSH W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 1 {name=l54 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1520 30 0 1 {name=l54 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1480 0 0 0 {name=l55 sig_type=std_logic lab=SWB}
-C {lab_pin.sym} 1520 -30 0 1 {name=l56 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1520 -30 0 1 {name=l56 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1520 0 0 1 {name=l57 sig_type=std_logic lab=VDD}
 T {Clock} 0 250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPCK W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -1,0 +1,190 @@
+* comparator alone: thresholds by bisection with SWAP low and high, then memory on a fine ramp
+
+* input difference in mV: the previous trial until the falling edge at 15 ns, then this trial
+.param trial_mv=0 previous_mv=0 swap_level=0 vcm={0.3*vdd}
+.param ramp=0 centre_mv=0 ramp_step_mv=0.25
+
+* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV, and a fine
+* ramp then shows false bands of changes; these hold it well under the 0.25 mV ramp step.
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+vsupply vdd 0 {vdd}
+
+* clock as in the receiver environment: 50 MHz through 50 ohm, 100 ps edges, rising at 5 and 25 ns
+vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
+rclock clock_src clk 50
+
+vswap swap_src 0 {swap_level*dvdd}
+rswap swap_src swap 1k
+
+* baseband as source: 150 ohm a side, about 300 ohm differential with the LO running
+vdiff trial 0 pwl(0 {previous_mv} 15n {previous_mv} 15.1n {trial_mv})
+
+* ramp, one step at each falling edge: 32 steps up from centre - 4 mV, then 32 down
+bramp staircase 0 v = {centre_mv} + {ramp_step_mv} * (min(floor((time + 5n) / 20n), 65 - floor((time + 5n) / 20n)) - 16)
+bdiff diff 0 v = {ramp} > 0.5 ? v(staircase) : v(trial)
+bplus plus 0 v = {vcm} + 0.5e-3 * v(diff)
+bminus minus 0 v = {vcm} - 0.5e-3 * v(diff)
+rplus plus inp 150
+rminus minus inn 150
+
+xcmp inp inn swap clk dout vdd 0 comparator
+
+.control
+set num_threads=1
+save v(dout) v(vdd)
+
+* every control vector lives in the const plot, so each run's plot can be dropped
+let span = 60
+let trials = 0
+let thresholds = vector(2)
+let state = 0
+let ends = vector(2)
+let end = 0
+let trial = 0
+let previous = 0
+let below = 0
+let above = 0
+let step = 0
+let decision = 0
+let bands = vector(2)
+let centre = 0
+let index = 0
+let count = 0
+let before = 0
+let after = 0
+let first = 0
+let last = 0
+let level = 0
+let change = 0
+let decisions = vector(66)
+let inputs = vector(66)
+while state lt 2
+  alterparam swap_level = $&state
+
+  * decisions at both ends of the span, each after the other end's
+  let end = 0
+  while end lt 2
+    let trial = (2 * end - 1) * span
+    let previous = -trial
+    alterparam trial_mv = $&trial
+    alterparam previous_mv = $&previous
+    reset
+    tran 20p 34.8n 0 20p
+    let dout = v(dout)
+    let supply = v(vdd)
+    let ends[end] = dout[length(dout) - 1] gt 0.5 * supply[0]
+    destroy all
+    let trials = trials + 1
+    let end = end + 1
+  end
+  if ends[0] eq ends[1]
+    echo "ERROR: with SWAP at $&state DOUT is the same at -$&span and +$&span mV"
+    quit 1
+  end
+  if ends[1] ne 1 - state
+    echo "ERROR: with SWAP at $&state DOUT falls as the input rises: polarity reversed"
+    quit 1
+  end
+
+  * bisection, each trial decided right after the one before
+  let below = -span
+  let above = span
+  let previous = above
+  let step = 0
+  while step lt 12
+    let trial = 0.5 * (below + above)
+    alterparam trial_mv = $&trial
+    alterparam previous_mv = $&previous
+    reset
+    tran 20p 34.8n 0 20p
+    let dout = v(dout)
+    let supply = v(vdd)
+    let decision = dout[length(dout) - 1] gt 0.5 * supply[0]
+    destroy all
+    if decision eq ends[0]
+      let below = trial
+    else
+      let above = trial
+    end
+    let previous = trial
+    let trials = trials + 1
+    let step = step + 1
+  end
+  let thresholds[state] = 0.5 * (below + above)
+  let state = state + 1
+end
+
+* memory: the band between the lowest and highest change on the ramp up and down
+alterparam ramp = 1
+let state = 0
+while state lt 2
+  let centre = thresholds[state]
+  alterparam swap_level = $&state
+  alterparam centre_mv = $&centre
+  reset
+  tran 100p 1.32u 0 100p
+  linearize v(dout) v(vdd) v(diff)
+  let dout = v(dout)
+  let input = v(diff)
+  let supply = v(vdd)
+  if length(dout) lt 13200
+    echo "ERROR: ramp with SWAP at $&state stopped at sample $&count"
+    quit 1
+  end
+  let level = 0.5 * supply[0]
+  let count = 0
+  while count lt 66
+    let index = 200 * count + 147
+    let decisions[count] = dout[index] gt level
+    let inputs[count] = input[index - 100]
+    let count = count + 1
+  end
+  destroy all
+  if decisions[0] eq decisions[32] or decisions[65] eq decisions[33]
+    echo "ERROR: with SWAP at $&state no change within 4 mV of the threshold"
+    quit 1
+  end
+  if decisions[0] ne decisions[1] or decisions[31] ne decisions[32] or decisions[33] ne decisions[34] or decisions[64] ne decisions[65]
+    echo "ERROR: with SWAP at $&state a change at the end of the ramp: band wider than the ramp"
+    quit 1
+  end
+  let first = 1e3
+  let last = -1e3
+  let count = 1
+  while count lt 66
+    if count ne 33 and decisions[count] ne decisions[count - 1]
+      let before = inputs[count - 1]
+      let after = inputs[count]
+      let change = 0.5 * (before + after)
+      if change lt first
+        let first = change
+      end
+      if change gt last
+        let last = change
+      end
+    end
+    let count = count + 1
+  end
+  let bands[state] = last - first
+  if bands[state] lt 1e-6
+    let bands[state] = 0
+  end
+  let state = state + 1
+end
+
+let plain = thresholds[0]
+let swapped = thresholds[1]
+let nonreversing = abs(0.5 * (plain + swapped))
+echo "trials = $&trials"
+echo "offset_plain_mv = $&plain"
+echo "offset_swapped_mv = $&swapped"
+echo "nonreversing_mv = $&nonreversing"
+let band = vecmax(bands)
+let band_plain = bands[0]
+let band_swapped = bands[1]
+echo "band_plain_mv = $&band_plain"
+echo "band_swapped_mv = $&band_swapped"
+echo "band_mv = $&band"
+quit 0
+.endc
+.end
