@@ -1,4 +1,4 @@
-orrery-downmix trim coverage: half range, pre-calibration offset and comparator thresholds
+orrery-downmix trim coverage: half range and pre-calibration offset of the receiver, comparator thresholds alone
 
 .include spice/coil.spice
 .include spice/core.spice
@@ -13,7 +13,7 @@ xpackage port pad package
 
 xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* First run, LO on: code 0 until 25 ns, then 63
+* code 0 until 25 ns, then 63
 vcode code 0 pwl(0 0 25n 0 25.1n {dvdd})
 rcode5 code d5 1k
 rcode4 code d4 1k
@@ -22,43 +22,126 @@ rcode2 code d2 1k
 rcode1 code d1 1k
 rcode0 code d0 1k
 
-* Second run, LO held and tone off (a held pulse source still breaks the time step at every edge,
-* so its period is stretched too): the baseband is forced through 1 ohm to a differential ramp of
-* -40 to +40 mV about the common mode, 2.5 mV a clock cycle, once with SWAP low and once with SWAP
-* high. The comparator's input is read back from BBP and BBN, so the DAC and load currents through
-* the forcing resistors do not matter. The forcing resistors are 1 Gohm in the first run.
-.param force=1G ramp_start=20n ramp_length=640n
-vswap swap_drive 0 pwl(0 0 {ramp_start+ramp_length} 0 {ramp_start+ramp_length+0.1n} {dvdd})
+vswap swap_drive 0 0
 rswap swap_drive swap 1k
-vramp ramp 0 pwl(0 -40m {ramp_start} -40m {ramp_start+ramp_length} 40m {ramp_start+ramp_length+1n} -40m
-+ {ramp_start+2*ramp_length+1n} 40m)
-bforce_plus force_plus 0 v = {0.3*vdd} + 0.5*v(ramp)
-bforce_minus force_minus 0 v = {0.3*vdd} - 0.5*v(ramp)
-rforce_plus force_plus bbp {force}
-rforce_minus force_minus bbn {force}
+
+* A second comparator with its own mismatch draw, on the receiver's clock, searched alone. Its
+* inputs sit at the baseband common mode of the first run, 150 ohm a side as the baseband with the
+* LO running; vtrial and vtrial_swap are altered between clock cycles.
+.param common_mode={0.3*vdd}
+vtrial trial 0 dc 0
+bplus trial_plus 0 v = {common_mode} + 0.5 * v(trial)
+bminus trial_minus 0 v = {common_mode} - 0.5 * v(trial)
+rplus trial_plus alone_p 150
+rminus trial_minus alone_n 150
+vtrial_swap trial_swap_drive 0 dc 0
+rtrial_swap trial_swap_drive trial_swap 1k
+xalone alone_p alone_n trial_swap clk alone_dout vdd 0 comparator
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* trial record, in the const plot so that it outlives each run's plot
+let span = 50m
+let halvings = 12
+let trial = vector(28)
+let swap_state = vector(28)
+let input = vector(28)
+let decision = vector(28) * 0 - 1
+let common = 0
+let cycle = 0
+let count = 0
+let state = 0
+let within = 0
+let applied = 0
+let first = 0
+let below = 0
+let above = 0
+let value = 0
+let level = 0
+let stop_time = 0
+let out = 0
+
+* first run, LO on
 save v(bbp) v(bbn)
 tran 10p 45n 0 10p
 linearize
 let vdiff = v(bbp) - v(bbn)
 wrdata coverage_range.dat vdiff
+let vsum = v(bbp) + v(bbn)
+let common = 0.5 * mean(vsum[1500,2499])
+destroy all
 
-alterparam force=1
+* Second run, LO held and tone off: 14 trials with SWAP low, one idle cycle for the swap network,
+* 14 with SWAP high. A trial is applied just after a falling clock edge, decided at the next rising
+* edge and read at the falling edge after it. The simulator's default tolerances move a decision
+* by a few mV, so they are tightened here.
+option reltol=1e-5 vntol=1e-8 abstol=1e-14
 alterparam lo_swing=0
 alterparam lo_period=1
 alterparam leak_amplitude=0
+alterparam common_mode = $&common
 reset
-save v(bbp) v(bbn) v(clk) v(swap) v(dout)
-tran 50p 1.34u 0 200p
-linearize
-let vforced = v(bbp) - v(bbn)
-let clk = v(clk)
-let swap = v(swap)
-let dout = v(dout)
-wrdata coverage_thresholds.dat vforced clk swap dout
+save v(alone_dout) v(vdd) v(dvdd)
+stop when time = 15.2n
+tran 20p 620n 0 200p
+while cycle lt 30
+  if applied eq 1
+    let dout = v(alone_dout)
+    let supply = v(vdd)
+    let out = dout[length(dout) - 1] gt 0.5 * supply[0]
+    let decision[count - 1] = out
+    if within eq 1
+      let first = out
+    end
+    if within gt 2
+      if out eq first
+        let below = value
+      else
+        let above = value
+      end
+    end
+  end
+  let applied = 0
+  if within eq 14 and state eq 0
+    let state = 1
+    let within = 0
+    let digital = v(dvdd)
+    let level = digital[0]
+    alter vtrial_swap dc = $&level
+  else
+    if count lt 28
+      if within eq 0
+        let value = -span
+        let below = -span
+        let above = span
+      end
+      if within eq 1
+        let value = span
+      end
+      if within gt 1
+        let value = 0.5 * (below + above)
+      end
+      alter vtrial dc = $&value
+      let trial[count] = count
+      let swap_state[count] = state
+      let input[count] = value
+      let count = count + 1
+      let within = within + 1
+      let applied = 1
+    end
+  end
+  let cycle = cycle + 1
+  let stop_time = 15.2n + 20n * cycle
+  stop when time = $&stop_time
+  resume
+end
+resume
+
+setplot const
+setscale trial
+wrdata coverage_thresholds.dat swap_state input decision
 .endc
 .end

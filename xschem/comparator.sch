@@ -15,20 +15,20 @@ T {Input low-pass} 0 -250 0 0 0.4 0.4 {}
 T {Placed behind the swap network so that each MIM holds its gate against the pair's kickback. Ahead of it, the gates were fed through the two swap paths and their unequal settling at the decision gave up to 8.6 mV that SWAP did not reverse.} 0 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RP W=1 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 1 {name=l8 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 0 -70 0 1 {name=l9 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 0 -70 0 1 {name=l9 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {2.5 kohm} 30 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 -100 0 0 {name=CP model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 150 -130 0 1 {name=l11 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 150 -130 0 1 {name=l11 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 150 -70 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {0.2 pF} 180 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=RN W=1 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -130 0 1 {name=l13 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 300 -70 0 1 {name=l14 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 300 -70 0 1 {name=l14 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 280 -100 0 0 {name=l15 sig_type=std_logic lab=VSS}
 T {2.5 kohm} 330 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -100 0 0 {name=CN model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 450 -130 0 1 {name=l16 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 450 -130 0 1 {name=l16 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 450 -70 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {0.2 pF} 480 -125 0 0 0.2 0.2 {}
 T {Swap} 700 -250 0 0 0.4 0.4 {}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 820 400 0 1 {name=l69 sig_type=std_logic lab=VDD}
 T {tail, on while CLK is high} 870 375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 550 0 0 {name=M1 W=16 L=0.15 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 580 0 1 {name=l70 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 680 550 0 0 {name=l71 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 680 550 0 0 {name=l71 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 720 520 0 1 {name=l72 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 720 550 0 1 {name=l73 sig_type=std_logic lab=VDD}
 T {input pair, short for a low Vt, wide for offset} 770 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=M2 W=16 L=0.15 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 580 0 1 {name=l74 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 880 550 0 0 {name=l75 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 880 550 0 0 {name=l75 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 920 520 0 1 {name=l76 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 550 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -261,4 +261,53 @@ C {lab_pin.sym} 2920 500 0 1 {name=l189 sig_type=std_logic lab=VSS}
 C {capa.sym} 3100 450 0 0 {name=CWIRE m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3100 420 0 1 {name=l190 sig_type=std_logic lab=DOUT}
 C {lab_pin.sym} 3100 480 0 1 {name=l191 sig_type=std_logic lab=VSS}
-T {wire estimate} 3130 425 0 0 0.2 0.2 {}
+T {5 fF, 40 um of met2 to the logic} 3130 425 0 0 0.2 0.2 {}
+T {Wire loads} 0 750 0 0 0.4 0.4 {}
+C {capa.sym} 0 900 0 0 {name=CWINP m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 870 0 1 {name=lw0 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 930 0 1 {name=lw1 sig_type=std_logic lab=VSS}
+T {6 fF, 50 um of met2 from the core} 20 960 0 0 0.15 0.15 {}
+C {capa.sym} 250 900 0 0 {name=CWINN m=1 value=6f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 250 870 0 1 {name=lw2 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 250 930 0 1 {name=lw3 sig_type=std_logic lab=VSS}
+T {6 fF, 50 um of met2 from the core} 270 985 0 0 0.15 0.15 {}
+C {capa.sym} 500 900 0 0 {name=CWSP m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 500 870 0 1 {name=lw4 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 500 930 0 1 {name=lw5 sig_type=std_logic lab=VSS}
+T {2 fF, 15 um of met1} 520 960 0 0 0.15 0.15 {}
+C {capa.sym} 750 900 0 0 {name=CWSN m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 750 870 0 1 {name=lw6 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 750 930 0 1 {name=lw7 sig_type=std_logic lab=VSS}
+T {2 fF, 15 um of met1} 770 985 0 0 0.15 0.15 {}
+C {capa.sym} 1000 900 0 0 {name=CWFP m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 870 0 1 {name=lw8 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1000 930 0 1 {name=lw9 sig_type=std_logic lab=VSS}
+T {3 fF, 20 um of met1 to the gate fingers} 1020 960 0 0 0.15 0.15 {}
+C {capa.sym} 1250 900 0 0 {name=CWFN m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1250 870 0 1 {name=lw10 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 1250 930 0 1 {name=lw11 sig_type=std_logic lab=VSS}
+T {3 fF, 20 um of met1 to the gate fingers} 1270 985 0 0 0.15 0.15 {}
+C {capa.sym} 1500 900 0 0 {name=CWTAIL m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 870 0 1 {name=lw12 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1500 930 0 1 {name=lw13 sig_type=std_logic lab=VSS}
+T {3 fF, 20 um of met1} 1520 960 0 0 0.15 0.15 {}
+C {capa.sym} 1750 900 0 0 {name=CWX1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1750 870 0 1 {name=lw14 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 1750 930 0 1 {name=lw15 sig_type=std_logic lab=VSS}
+T {2 fF, 12 um of met1} 1770 985 0 0 0.15 0.15 {}
+C {capa.sym} 2000 900 0 0 {name=CWX2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2000 870 0 1 {name=lw16 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 2000 930 0 1 {name=lw17 sig_type=std_logic lab=VSS}
+T {2 fF, 12 um of met1} 2020 960 0 0 0.15 0.15 {}
+C {capa.sym} 2250 900 0 0 {name=CWO1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2250 870 0 1 {name=lw18 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 2250 930 0 1 {name=lw19 sig_type=std_logic lab=VSS}
+T {2 fF, 15 um of met1 and li} 2270 985 0 0 0.15 0.15 {}
+C {capa.sym} 2500 900 0 0 {name=CWO2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2500 870 0 1 {name=lw20 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 2500 930 0 1 {name=lw21 sig_type=std_logic lab=VSS}
+T {2 fF, 15 um of met1 and li} 2520 960 0 0 0.15 0.15 {}
+C {capa.sym} 2750 900 0 0 {name=CWCKB m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2750 870 0 1 {name=lw22 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 2750 930 0 1 {name=lw23 sig_type=std_logic lab=VSS}
+T {4 fF, 30 um of met1} 2770 985 0 0 0.15 0.15 {}
