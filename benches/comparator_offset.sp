@@ -1,6 +1,5 @@
-* comparator alone: thresholds by bisection with SWAP low and high, then memory on a fine ramp
+orrery-downmix comparator alone: thresholds by bisection with SWAP low and high, memory on a fine ramp
 
-* input difference in mV: the previous trial until the falling edge at 15 ns, then this trial
 .param trial_mv=0 previous_mv=0 swap_level=0 vcm={0.3*vdd}
 .param ramp=0 centre_mv=0 ramp_step_mv=0.25
 
@@ -16,12 +15,14 @@ rclock clock_src clk 50
 vswap swap_src 0 {swap_level*dvdd}
 rswap swap_src swap 1k
 
-* baseband as source: 150 ohm a side, about 300 ohm differential with the LO running
+* input difference in mV: the previous trial until the falling edge at 15 ns, then this trial
 vdiff trial 0 pwl(0 {previous_mv} 15n {previous_mv} 15.1n {trial_mv})
 
 * ramp, one step at each falling edge: 32 steps up from centre - 4 mV, then 32 down
 bramp staircase 0 v = {centre_mv} + {ramp_step_mv} * (min(floor((time + 5n) / 20n), 65 - floor((time + 5n) / 20n)) - 16)
 bdiff diff 0 v = {ramp} > 0.5 ? v(staircase) : v(trial)
+
+* baseband as source: 150 ohm a side, about 300 ohm differential with the LO running
 bplus plus 0 v = {vcm} + 0.5e-3 * v(diff)
 bminus minus 0 v = {vcm} - 0.5e-3 * v(diff)
 rplus plus inp 150

@@ -45,7 +45,6 @@ set wr_vecnames
 
 * trial record, in the const plot so that it outlives each run's plot
 let span = 50m
-let halvings = 12
 let trial = vector(28)
 let swap_state = vector(28)
 let input = vector(28)
@@ -74,10 +73,10 @@ let vsum = v(bbp) + v(bbn)
 let common = 0.5 * mean(vsum[1500,2499])
 destroy all
 
-* Second run, LO held and tone off: 14 trials with SWAP low, one idle cycle for the swap network,
-* 14 with SWAP high. A trial is applied just after a falling clock edge, decided at the next rising
-* edge and read at the falling edge after it. The simulator's default tolerances move a decision
-* by a few mV, so they are tightened here.
+* Second run, LO held and tone off: 14 trials (two ends, then 12 halvings) with SWAP low, one
+* idle cycle for the swap network, then 14 with SWAP high. A trial is applied just after a falling
+* clock edge, decided at the next rising edge and read at the falling edge after it. The default
+* tolerances move a decision by a few mV, so they are tightened for this run only.
 option reltol=1e-5 vntol=1e-8 abstol=1e-14
 alterparam lo_swing=0
 alterparam lo_period=1

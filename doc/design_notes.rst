@@ -69,12 +69,26 @@ State-dependent comparator decisions
    With the NOR latch loading the StrongARM outputs directly, the comparator made two hold errors
    at +-0.2 mV at ss_cold. Two inverters per side now sit ahead of the latch.
 
-Comparator memory, still open
-   In the sampled trim_coverage runs at ss_cold and ff_cold the comparator's decision changes back
-   once or twice near its threshold on a slow ramp, over a band of up to 7.5 mV (ss_cold) and
-   10 mV (ff_cold). The previous decision is not fully cleared by the reset. The coverage extraction
-   now takes the far end of that band, and every sample still keeps a positive margin, but the
-   comparator needs a stronger reset before the corners are closed.
+Offset that SWAP did not reverse
+   The input low-pass sat ahead of the swap network, so each StrongARM gate was a small node fed
+   through one of the swap paths. When the tail turned on, the pair's gate charge pulled both gates
+   and they recovered through the path they were on, whose resistance differs between the straight
+   and crossed paths and from sample to sample. At the decision the gates still carried that
+   difference, and it did not reverse with SWAP. On the comparator alone (comparator_offset, six
+   samples at tt) it came to 0.40 to 8.55 mV, enough to explain the receiver residuals of up to
+   5.4 mV. The RC now sits behind the swap network with its MIM on the gate, which takes the
+   kickback directly, and its own mismatch now reverses with SWAP. The same six samples then read
+   0 to 0.03 mV, which is the bisection's step. The filtered gate nets keep the names FP and FN, so
+   that the receiver bench's probes still find them.
+
+Comparator memory was the simulator's tolerance
+   On the comparator alone at tt with the default tolerances, a 0.25 mV ramp up and down about the
+   threshold gave decisions that changed back over 2.75 to 3.25 mV, the same way on the way up and
+   the way down. That is a non-monotonic decision, not a dependence on the decision before. With
+   reltol 1e-5, vntol 1e-8 and abstol 1e-14 the band is 0 mV, with one 0.25 mV step in some samples at ss_cold and
+   ff_cold. The benches that search the comparator's threshold now set those tolerances for the
+   comparator runs. The bands of 5 to 10 mV seen earlier on the whole receiver were not rerun with
+   the tight tolerances, so their cause there is inferred from the comparator alone.
 
 Receiver integration
 --------------------
@@ -98,3 +112,10 @@ Held LO still slowed the simulation
    The comparator-threshold run of trim_coverage held the LO at zero swing, but the pulse sources
    still broke the time step at every LO edge and one sample took over 8 minutes. Stretching the LO
    period for that run brought a sample to about 80 seconds.
+
+Trim coverage cost a whole receiver run per threshold ramp
+   trim_coverage forced a ramp through the whole receiver for the comparator's thresholds, about
+   110 CPU-s per sample. A second comparator instance in the same deck is now searched alone by
+   bisection in one transient (stop, alter and resume at each falling clock edge), with the LO
+   held. A 20 ps step limit on that run cost 60 CPU-s by itself; with 200 ps the thresholds moved by
+   0.1 to 0.2 mV and the run takes about 13 s, so a sample costs about 40 CPU-s.
