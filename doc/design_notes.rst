@@ -75,20 +75,23 @@ Offset that SWAP did not reverse
    and they recovered through the path they were on, whose resistance differs between the straight
    and crossed paths and from sample to sample. At the decision the gates still carried that
    difference, and it did not reverse with SWAP. On the comparator alone (comparator_offset, six
-   samples at tt) it came to 0.40 to 8.55 mV, enough to explain the receiver residuals of up to
-   5.4 mV. The RC now sits behind the swap network with its MIM on the gate, which takes the
-   kickback directly, and its own mismatch now reverses with SWAP. The same six samples then read
-   0 to 0.03 mV, which is the bisection's step. The filtered gate nets keep the names FP and FN, so
-   that the receiver bench's probes still find them.
+   samples at tt) it came to 0.42 to 8.95 mV, enough to explain the receiver residuals of up to
+   5.4 mV. With the RC still ahead but every swap switch ten times wider, the same samples read 0
+   to 0.16 mV, so the swap paths carried it and the RC's own mismatch did not. The RC now sits
+   behind the swap network with its MIM on the gate, which takes the kickback directly, and its
+   mismatch reverses with SWAP. The same six samples then read 0 to 0.03 mV, which is the
+   bisection's step. The filtered gate nets keep the names FP and FN, so that the receiver bench's
+   probes still find them.
 
 Comparator memory was the simulator's tolerance
-   On the comparator alone at tt with the default tolerances, a 0.25 mV ramp up and down about the
-   threshold gave decisions that changed back over 2.75 to 3.25 mV, the same way on the way up and
-   the way down. That is a non-monotonic decision, not a dependence on the decision before. With
-   reltol 1e-5, vntol 1e-8 and abstol 1e-14 the band is 0 mV, with one 0.25 mV step in some samples at ss_cold and
-   ff_cold. The benches that search the comparator's threshold now set those tolerances for the
-   comparator runs. The bands of 5 to 10 mV seen earlier on the whole receiver were not rerun with
-   the tight tolerances, so their cause there is inferred from the comparator alone.
+   On the comparator alone at tt without mismatch and with the default tolerances, a 0.25 mV ramp
+   up and down about the threshold gave decisions that changed back over 2.75 to 3.25 mV, the same
+   way on the way up and the way down. That is a non-monotonic decision, not a dependence on the
+   decision before. With reltol 1e-5, vntol 1e-8 and abstol 1e-14 the band is 0 mV in 20 samples
+   at tt and at most one 0.25 mV step in 10 samples at each of ss_cold, ss_hot and ff_cold. The
+   benches that search the comparator's threshold now set those tolerances for the comparator
+   runs. The bands of 5 to 10 mV seen earlier on the whole receiver were not rerun with the tight
+   tolerances, so their cause there is inferred from the comparator alone.
 
 Receiver integration
 --------------------
