@@ -85,7 +85,7 @@ alterparam common_mode = $&common
 reset
 save v(alone_dout) v(vdd) v(dvdd)
 stop when time = 15.2n
-tran 20p 620n 0 200p
+tran 20p 620n 0 50p
 while cycle lt 30
   if applied eq 1
     let dout = v(alone_dout)

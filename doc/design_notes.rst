@@ -120,5 +120,7 @@ Trim coverage cost a whole receiver run per threshold ramp
    trim_coverage forced a ramp through the whole receiver for the comparator's thresholds, about
    110 CPU-s per sample. A second comparator instance in the same deck is now searched alone by
    bisection in one transient (stop, alter and resume at each falling clock edge), with the LO
-   held. A 20 ps step limit on that run cost 60 CPU-s by itself; with 200 ps the thresholds moved by
-   0.1 to 0.2 mV and the run takes about 13 s, so a sample costs about 40 CPU-s.
+   held. A 20 ps step limit on that run cost 60 CPU-s by itself. With 200 ps it took 13 s, but at
+   ss_cold the thresholds moved by up to 0.75 mV and the non-reversing offset read 0.66 mV against
+   0.04 mV at 20 ps. With 50 ps the same sample reads within 0.03 mV of the 20 ps run, and a whole
+   sample costs about 45 CPU-s.
