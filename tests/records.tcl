@@ -191,36 +191,3 @@ proc records::coverage_range {path case} {
     }
     write $path {time vdiff} $rows
 }
-
-# Comparator decisions on two rising ramps of -40 to +40 mV over 32 clock cycles, SWAP low then high
-proc records::coverage_thresholds {path case} {
-    set offset [dict get $case comparator_offset]
-    set polarity [dict get $case polarity]
-    set stop [dict get $case thresholds_end]
-    set period 20e-9
-    set rows {}
-    set out 0
-    set last_rise -1
-    for {set index 0} {$index * 100e-12 <= $stop} {incr index} {
-        set time [expr {$index * 100e-12}]
-        set phase [expr {fmod($time - 5e-9 + 100 * $period, $period)}]
-        set clock [expr {$phase < $period / 2 ? 1.8 : 0.0}]
-        set ramp_time [expr {$time - 20e-9}]
-        set swap [expr {$ramp_time >= 640e-9}]
-        set within [expr {$ramp_time < 0 ? 0.0 : fmod($ramp_time, 640e-9)}]
-        set input [expr {-0.04 + 0.08 * $within / 640e-9}]
-        set rise [expr {int(floor(($time - 5e-9) / $period))}]
-        if {$time >= 5e-9 && $rise != $last_rise} {
-            set last_rise $rise
-            set seen [expr {$swap ? -$input : $input}]
-            # within the band a comparator with memory flips its last decision
-            if {[dict exists $case hysteresis] && abs($seen - $offset) < [dict get $case hysteresis]} {
-                set out [expr {!$out}]
-            } else {
-                set out [expr {$polarity * ($seen - $offset) > 0 ? 1 : 0}]
-            }
-        }
-        lappend rows [list $time $input $clock [expr {1.8 * $swap}] [expr {1.8 * $out}]]
-    }
-    write $path {time vforced clk swap dout} $rows
-}

@@ -18,7 +18,7 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
                           | Ld, Q=10   |       | 2 composite switch |      | CM amp    |
                           +------------+       +--------------------+      +-----------+
         IREF -> bias -> every block            BBP/BBN -> trim_dac (6 bit) <- D5..D0
-                                               BBP/BBN -> comparator (RC, swap, StrongARM) -> DOUT
+                                               BBP/BBN -> comparator (swap, RC, StrongARM) -> DOUT
         CLK 50 MHz, CAL_EN, TRIM[5:0] -> cal_fsm -> D5..D0, SWAP, DONE
 ```
 
@@ -73,7 +73,7 @@ CPU of the first whole run (8 runs at a time on 8 cores, 154 core-minutes and 23
 | mixer | xschem/mixer.sch | Cc, follower gate resistor, PMOS follower and source, Cy, two composite switches with AC-coupled LO |
 | bb_load | xschem/bb_load.sch | RL to a centre tap, CL, common-mode sense and amplifier |
 | trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, two NMOS sinks of 31.5 units |
-| comparator | xschem/comparator.sch | input RC, swap network, PMOS-input StrongARM, NOR SR latch |
+| comparator | xschem/comparator.sch | swap network, RC low-pass per gate, PMOS-input StrongARM, NOR SR latch |
 | bias | xschem/bias.sch | IREF mirrors, VCM, VBN and VBP from one res_high_po divider |
 | core | spice/core.spice | mixer, bb_load and trim_dac |
 | orrery_rx | spice/orrery_rx.spice | coils, lna, core, comparator and bias |
