@@ -26,11 +26,14 @@ rcode1 code1 d1 1k
 rcode0 code0 d0 1k
 rswap 0 swap 1k
 
-* Unit current from a second DAC at full code with its outputs held at the common mode
+* Unit current from a second core at full code with its outputs held at the common mode. Its LO
+* is held, so its switches stay off and its mixer and load draw equal currents from both outputs.
 ireference_side 0 iref_side_src 50u
 rreference_side iref_side_src 0 1Meg
 xbias_side iref_side_src vdd 0 side_lna side_mix side_cm side_dac side_vcm side_vbn side_vbp bias
-xdac_side dvdd dvdd dvdd dvdd dvdd dvdd side_p side_n vdd 0 side_dac trim_dac
+xld_side vdd side_drain coil l=3n
+xcore_side side_drain 0 0 side_p side_n dvdd dvdd dvdd dvdd dvdd dvdd side_vcm side_vbn side_vbp
++ vdd 0 side_mix side_cm side_dac side_cmfb side_cmfb core
 vside_p side_p 0 {0.3*vdd}
 vside_n side_n 0 {0.3*vdd}
 

@@ -45,12 +45,12 @@ covers the finding today and which part of the cover is still to come; the pendi
        between decisions, so the two searches see different errors that the average keeps. The
        residual budget came to 6.2 to 6.9 mV.
      - serious
-     - An RC low-pass per comparator input (2.5 kohm, 0.2 pF) ahead of the swap network. Ripple is
-       budgeted at 0.3 mV.
-     - Now: row ``comparator_ripple`` of our own, from the ``receiver`` bench at the four corners:
-       the comparator's filtered input at each decision against its mean over the next 10 ns, in
-       trim steps. It misses at tt, ss_hot and ff_cold and is on the pending list, because the
-       window still holds the kickback of the decision itself.
+     - An RC low-pass per comparator input (2.5 kohm, 0.2 pF). Ripple is budgeted at 0.3 mV. The RC
+       now sits behind the swap network (case R7), and the LO feedthrough that set most of the
+       ripple is balanced in the mixer (case R2).
+     - Row ``comparator_ripple`` of our own, from the ``receiver`` bench at the four corners: the
+       comparator's filtered input at each decision against its mean over the next 10 ns, in trim
+       steps. Row ``mixer_lo_feedthrough`` holds the LO-rate ripple at the filtered input.
    * - DR4
      - With a DC-coupled LO and VCM at 0.3 VDD the PMOS halves never conduct, so the composite
        switch is an NMOS switch. At ss_cold no common mode lets both halves conduct.
@@ -96,8 +96,11 @@ covers the finding today and which part of the cover is still to come; the pendi
        switches are off. A plain AC analysis of the common-mode loop sees 2 x 3 pF and misses the
        4 pF of Cy that the running LO adds, about 10 pF in all, and overstates the phase margin.
      - serious
-     - ``cm_loop`` loads the baseband with Cy in series with the follower's output resistance and
-       the switch on-resistance, and the result is checked once against a common-mode step with
-       the LO running.
-     - Now: ``cm_loop`` at the four corners with that load (81 to 88 degrees). A 20 mV step on the
-       amplifier's reference with the LO running overshoots by 0.01 to 0.03% at every corner.
+     - ``cm_loop`` runs on the whole receiver, opened at the core's CMO and CT pins. For its AC
+       runs the switch gates are held at the levels of one conducting switch, so Cy is loaded
+       through a real switch and the follower. A 20 uA step into CT with the LO running checks the
+       margin.
+     - ``cm_loop`` at the four corners and in the ``crossing`` configuration. Here the load is the
+       dominant pole, so Cy lowers the crossover (48 to 34 MHz at tt) and raises the margin (60 to
+       70 degrees). The step overshoots 1.5 to 4.6%, against 3.5 to 5.4% that a two-pole loop with
+       the AC margin predicts.
