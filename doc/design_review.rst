@@ -104,3 +104,98 @@ covers the finding today and which part of the cover is still to come; the pendi
        dominant pole, so Cy lowers the crossover (48 to 34 MHz at tt) and raises the margin (60 to
        70 degrees). The step overshoots 1.5 to 4.6%, against 3.5 to 5.4% that a two-pole loop with
        the AC margin predicts.
+
+Review of the first whole run
+-----------------------------
+
+The receiver of the first whole run was read netlist by netlist and record by record, and extra
+cases were run outside CI (six mismatch samples of the receiver at tt, the crossings). The findings
+below were fixed in the circuits and benches, or are carried by the next part of the work (R8 and
+R9 belong to the Verilog-A model). Figures are from ``signoff sim signoff/orrery.toml BENCH``
+on the schematic at the corner named, at the commit of 2026-12-22 that merged the repairs, unless
+an entry says that it is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The schematics carried junction areas but no estimated wire loads (5 fF on DOUT only).
+     - serious
+     - An estimated load on every analog net of the LNA (5 to 15 fF), the bias block (1 to
+       20 fF) and the comparator (2 to 6 fF), each labelled with its length and layer. The core's
+       blocks carry their extracted wiring instead, since they are drawn.
+     - ``input_match`` and ``lna_noise`` at the four corners with the loads in: S11 -20.7 dB at tt
+       and -13.7 dB at ss_hot, NF 2.12 dB at tt and 2.77 dB at ss_hot.
+   * - R2
+     - BBP - BBN carried 22.8 mV peak to peak at the LO rate, mostly at the fundamental, because
+       each baseband node took LOP charge through a 30 um NMOS and LON charge through a 120 um PMOS.
+     - serious
+     - Each baseband node also carries a shorted dummy pair (68 um PMOS, 17 um NMOS) driven from
+       the other phase's gates, so every node sees both device types from both phases.
+     - Row ``mixer_lo_feedthrough`` (0.08 mV at tt, 0.24 mV at ff_cold at the filtered input,
+       from 3.5 and 5.0 mV) and row ``comparator_ripple`` (0.021 trim steps at tt).
+   * - R3
+     - The forced threshold ramp showed decisions changing back over 5 to 10 mV at ss_cold and
+       ff_cold.
+     - serious
+     - On the comparator alone the band was the simulator's default tolerance (a non-monotonic
+       decision, the same on the way up and down), not a dependence on the decision before. The
+       threshold searches run with reltol 1e-5, vntol 1e-8 and abstol 1e-14.
+     - Rows ``comparator_memory`` (20 samples at tt) and ``comparator_memory_corners`` (10 at each
+       other corner): a 0.25 mV ramp up and down about each threshold, band at most 0.5 mV.
+   * - R4
+     - The common-mode loop had 21 to 29 dB of DC gain, and power_up read 29.0 mV at ff, 85 C,
+       1.62 V with high R and C.
+     - serious
+     - 600 uA in the amplifier's pair, 320/0.35 cascodes and a 120/3 mirror, for about 33 dB. The
+       trim DAC's sinks, which load CT with about 22 kohm, had set the limit.
+     - ``signoff/crossing.toml``, a configuration of its own with that crossing as its corner:
+       power_up 7.8 mV, phase margin 73 degrees, gain margin 23.8 dB.
+   * - R5
+     - Residuals of 0.13 and 0.17 mV were refused as not printed in mV.
+     - serious
+     - ``as_printed`` for the receiver's residual and ripple figures and for the comparator's
+       offset and band figures.
+     - ``receiver`` at every corner (0.24 mV at tt).
+   * - R6
+     - cm_loop, power_up and mixer_gain put resistors and capacitors in place of the trim DAC, the
+       comparator and the LNA, and named the kit by a machine path.
+     - minor
+     - Real next stages in every bench, no ``.lib`` lines, and CMO and CT as two core pins joined
+       in ``orrery_rx``, so that cm_loop opens the loop at the drawn core's pins.
+     - ``cm_loop``, ``power_up`` and ``mixer_gain`` on the whole receiver.
+   * - R7
+     - In six mismatch samples at tt the residual reached -5.43 and +4.57 mV, because up to
+       4.08 mV of the comparator's offset did not reverse with SWAP.
+     - fatal
+     - With the RC ahead of the swap network, each StrongARM gate was a small node that recovered
+       from the kickback through one swap path, and the two paths differ. The RC now sits behind
+       the swap network with its MIM on the gate, so its mismatch reverses with SWAP.
+     - Rows ``comparator_nonreversing`` (20 samples at tt, 0.015 mV at most) and
+       ``comparator_nonreversing_corners`` (10 at each other corner, 0.073 mV at most), and row
+       ``receiver_mismatch``: five samples at tt, residual 0.007 to 1.16 mV.
+   * - R8
+     - A model without the chain's phase, or fitted on the schematic, would hold offset_held ten
+       or more codes away.
+     - serious
+     - Carried by the model: characterise on the netlists that the row simulates.
+     - Later: offset_held at every corner (pending).
+   * - R9
+     - The trim DAC's MSB fault patched into the schematic alone would never reach the extracted
+       core.
+     - serious
+     - Carried by the model's part: one patch to the schematic and the layout script together.
+     - Later: the fault against calibration_bench (pending).
+   * - R10
+     - Sampled runs of the whole receiver would bring CI to about 85 minutes.
+     - serious
+     - The comparator's thresholds, memory and non-reversing offset are searched on a comparator
+       alone by bisection (about 45 CPU-s a trim_coverage sample, from about 110), and bit weights
+       are DC currents on the core.
+     - The CPU table of the whole run in the README.
