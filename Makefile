@@ -15,7 +15,7 @@ netlist: $(NETLISTS)
 
 rtl: build/rtl/cal_fsm.vvp
 
-layout: build/layout/trim_dac.gds build/layout/mixer.gds
+layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/core.gds
 
 # xschem exits 0 even when it writes nothing, so the subckt line is checked
 build/sch/%.spice: xschem/%.sch
@@ -30,6 +30,13 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
+
+# the core script draws every block cell again before it places them
+build/layout/core.gds: $(wildcard layout/trim_dac.tcl layout/mixer.tcl layout/bb_load.tcl)
+
+# core schematic for LVS: the three blocks and the core's own netlist
+build/sch/core.spice: build/sch/mixer.spice build/sch/bb_load.spice build/sch/trim_dac.spice spice/core.spice
+	cat $^ > $@
 
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p build/rtl
