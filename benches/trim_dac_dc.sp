@@ -1,6 +1,7 @@
 * trim DAC DC bit weights on the core, baseband held at VCM
 .include spice/coil.spice
 .include spice/core.spice
+.include build/sch/bias.spice
 .include benches/common/environment.spice
 
 * mixer input at VDD through Ld, as the LNA drain sits at DC
