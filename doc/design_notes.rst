@@ -162,6 +162,18 @@ A rebuilt layout drew over the previous one
 Receiver integration
 --------------------
 
+Core layout: block ports read as the whole cell
+   The core script reads each block's port boxes with Magic's ``findlabel``. Right after ``load``
+   there is no box in the cell, so ``findlabel`` only printed "Put the box in a window first" and
+   every mixer port came back as the mixer's outline. The script now selects the top cell before
+   each ``findlabel``.
+
+Core layout: BBP and BBN loaded unequally by the trim DAC
+   In the extracted core BBP carries 537 fF of wiring capacitance and BBN 514 fF. The core's own
+   BBP and BBN wires add about 13 and 11 fF. Most of the difference is inside the trim DAC
+   (325 against 304 fF when it is extracted alone, 82 against 47 fF to VDD). Where in the DAC
+   the extra coupling to VDD sits has not been traced yet, and nothing is changed in the layout.
+
 Reference current of the wrong sign
    The first receiver benches pulled the 50 uA reference out of the bias block's IREF pin, so
    nothing was biased and the conversion gain read -15.5 dB. The bench source now pushes the current
