@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 all: netlist rtl receiver
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/sch/core.spice
 
 rtl: build/rtl/cal_fsm.vvp
 
@@ -31,8 +31,9 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
 
-# the core script draws every block cell again before it places them
-build/layout/core.gds: $(wildcard layout/trim_dac.tcl layout/mixer.tcl layout/bb_load.tcl)
+# The core script draws every block cell again before it places them. It waits for the
+# blocks' own builds, since both write the same .mag files under make -j.
+build/layout/core.gds: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds
 
 # core schematic for LVS: the three blocks and the core's own netlist
 build/sch/core.spice: build/sch/mixer.spice build/sch/bb_load.spice build/sch/trim_dac.spice spice/core.spice
@@ -50,7 +51,7 @@ test: netlist rtl
 	tclsh tests/run.tcl build/tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
