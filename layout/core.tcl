@@ -51,7 +51,10 @@ namespace eval core {
         load $block -silent
         # findlabel needs a box in the cell
         select top cell
+        set outline [box values]
         findlabel $net
+        # a label that is not found leaves the box on the cell's outline
+        if {[box values] eq $outline} { error "no port $net in $block" }
         lassign [box values] x1 y1 x2 y2
         lassign [dict get $floorplan $block] px py
         lassign $bbox($block) bx by
