@@ -58,7 +58,7 @@ signoff: netlist rtl layout
 	done; exit $$status
 
 # crossings of the specification's ranges, outside CI; results go into doc/crossings.rst
-crossings: netlist rtl
+crossings: netlist rtl layout
 	signoff run sweeps/crossings.toml | tee build/crossings.log
 
 clean:

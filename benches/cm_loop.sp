@@ -36,13 +36,13 @@ iinj 0 ct dc 0 ac 0 pwl(0 0 {tstep} 0 {tstep+100p} {istep})
 * S+ on and S- off, as at any instant with the LO running. The holding resistors are opened
 * for the transient.
 vhold_gnp hold_gnp vbn {0.47*vdd}
-rhold_gnp hold_gnp xcore.xmixer.gnp {rforce}
+rhold_gnp hold_gnp xcore.xmixer_gnp {rforce}
 vhold_gpp vbp hold_gpp {0.43*vdd}
-rhold_gpp hold_gpp xcore.xmixer.gpp {rforce}
+rhold_gpp hold_gpp xcore.xmixer_gpp {rforce}
 vhold_gnn vbn hold_gnn {0.47*vdd}
-rhold_gnn hold_gnn xcore.xmixer.gnn {rforce}
+rhold_gnn hold_gnn xcore.xmixer_gnn {rforce}
 vhold_gpn hold_gpn vbp {0.43*vdd}
-rhold_gpn hold_gpn xcore.xmixer.gpn {rforce}
+rhold_gpn hold_gpn xcore.xmixer_gpn {rforce}
 
 .control
 set num_threads=1

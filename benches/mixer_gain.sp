@@ -50,7 +50,6 @@ let i2 = floor(64n/5p)
 let i3 = floor(86n/5p)
 let i4 = floor(94n/5p)
 let follow = 0
-let followma = 0
 let sourcemv = 0
 let rdmoff = 0
 let gain = 0
@@ -62,10 +61,9 @@ let ripple_idle = 0
 let filtered_idle = 0
 
 * follower bias
-save v(xrx.xcore.xmixer.follow) v(vdd) @m.xrx.xcore.xmixer.xmbs.msky130_fd_pr__pfet_01v8[id]
+save v(xrx.xcore.xmixer_follow) v(vdd)
 op
-let follow = v(xrx.xcore.xmixer.follow)
-let followma = abs(@m.xrx.xcore.xmixer.xmbs.msky130_fd_pr__pfet_01v8[id])*1000
+let follow = v(xrx.xcore.xmixer_follow)
 let sourcemv = (v(vdd) - follow)*1000
 
 * Rdm with the LO stopped, for comparison
@@ -174,7 +172,6 @@ echo "ripple_idle_filtered_pp_mv = $&idlefmv"
 echo "ripple_tone_pp_mv = $&tonepp"
 echo "ripple_tone_filtered_pp_mv = $&tonefpp"
 echo "follower_source_v = $&follow"
-echo "follower_ma = $&followma"
 echo "current_source_vsd_mv = $&sourcemv"
 quit 0
 .endc

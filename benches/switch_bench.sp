@@ -1,5 +1,8 @@
 * composite switch current shares and on-resistance over the switch-node range
 
+* The mixer is drawn inside the core and not a cell of its own, so its schematic is read here.
+.include build/sch/mixer.spice
+
 .param flo=2.43g period={1/flo}
 .param swingn=0.8 swingp=0.8
 
