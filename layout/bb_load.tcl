@@ -44,29 +44,9 @@ namespace eval bb_load {
         CMO  6.8 0.6
     }
 
-    proc part {name} {
-        variable mos
-        lassign [dict get $mos $name] type w l nf parts
-        if {$nf % $parts} { error "$name: $nf fingers do not split into $parts equal parts" }
-        list $type [expr {$w / double($parts)}] $l [expr {$nf / $parts}] $parts
-    }
-
-    proc mos_width {name} {
-        lassign [part $name] type w l nf
-        expr {2 * ($nf * max($l + 0.29, 0.48) / 2.0 + 0.655)}
-    }
-    proc mos_height {name} {
-        lassign [part $name] type w l nf
-        expr {$w / $nf + 2 * (($type eq "pfet" ? 0.83 : 0.785) + 0.085)}
-    }
-    proc finger {name} {
-        lassign [part $name] type w l nf
-        expr {$w / $nf}
-    }
-
     # One part with its lower left corner at x y
     proc device {name label x y} {
-        lassign [part $name] type w l nf
+        lassign [mos_part $name] type w l nf
         gate_framed_mos $type $label [expr {$w / $nf}] $l $nf $x $y
     }
 
@@ -175,15 +155,6 @@ namespace eval bb_load {
             area metal2 [expr {$x - 0.15}] [expr {$u2 - 0.2}] [expr {$x + 0.15}] [expr {$ring_y + 0.31}]
         }
     }
-
-    proc pin {net index use class layer x1 y1 x2 y2} {
-        area $layer $x1 $y1 $x2 $y2
-        label $net c $layer
-        port make $index
-        port use $use
-        port class $class
-    }
-
     # A row of parts mirrored about the axis, gap apart; returns name -> place
     # lists in drawing order, left to right
     proc mirrored_row {names labels y gap} {
@@ -339,9 +310,9 @@ namespace eval bb_load {
             via via2 [expr {$land_x - 0.4}] [expr {$join_y - 0.2}] [expr {$land_x + 0.4}] [expr {$join_y + 0.2}]
             set rl [expr {$side > 0 ? [dict get $strip(RLP) cx] : [dict get $strip(RLN) cx]}]
             area metal2 [expr {min($land_x, $rl) - 0.4}] [expr {$join_y - 0.3}] [expr {max($land_x, $rl) + 0.4}] [expr {$join_y + 0.3}]
-            pin $net $index signal bidirectional metal3 [expr {min($near, $far)}] $y [expr {max($near, $far)}] [expr {$y + 1.0}]
+            port_pin $net $index signal bidirectional metal3 [expr {min($near, $far)}] $y [expr {max($near, $far)}] [expr {$y + 1.0}]
         }
-        pin CT 8 signal bidirectional metal3 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$y + 1.0}]
+        port_pin CT 8 signal bidirectional metal3 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$y + 1.0}]
 
         # PMOS row: MBD and MT's first half left of the pair, the second half right of it
         set pair [mirrored_row $pair_row {MIS0 MIR0 MIR1 MIS1} $pair_base 0.6]
@@ -355,8 +326,8 @@ namespace eval bb_load {
         area nwell [expr {$pair_left - 0.18}] [expr {[dict get $mt0 bottom] - 0.18}] \
             [expr {$pair_right + 0.18}] [expr {[dict get $mt0 top] + 0.18}]
 
-        lassign [part MT] - - - mt_nf
-        lassign [part MIS] - - - pair_nf
+        lassign [mos_part MT] - - - mt_nf
+        lassign [mos_part MIS] - - - pair_nf
         bar_paint $mbd $mt0 lower
         bar_paint $mt1 $mt1 lower
         bar_paint $mbd $mbd upper
@@ -406,7 +377,7 @@ namespace eval bb_load {
         set cmo_y [expr {$vss_gate_y + 0.9}]
         set mirror_y [expr {$cmo_y + 0.9}]
         set mirror_base [expr {$mirror_y + 1.0}]
-        lassign [part MCS] - - - cascode_nf
+        lassign [mos_part MCS] - - - cascode_nf
         # straps mirrored between the two, clear of the pair's and the mirror's straps
         foreach {unit source drain source_y drain_y lower upper} [list \
                 $mcs CASS CMO $cass_y $cmo_y {0.2 0.6} {0.4 0.8} \
@@ -430,7 +401,7 @@ namespace eval bb_load {
         # NMOS mirror: drains below to CMO and MIRROR, sources and ring up to the VSS rail
         set mirror_parts [mirrored_row $mirror_row {MLO0 MLD0 MLD1 MLO1} $mirror_base 0.6]
         set vss_top_y [expr {[dict get [lindex $mirror_parts 0] top] + 0.9}]
-        lassign [part MLD] - - - mirror_nf
+        lassign [mos_part MLD] - - - mirror_nf
         foreach unit $mirror_parts name $mirror_row {
             set drain [expr {$name eq "MLD" ? "MIRROR" : "CMO"}]
             bar_paint $unit $unit lower
@@ -458,7 +429,7 @@ namespace eval bb_load {
             lassign [spine $net] left width
             set high [dict get [list VCM $vcm_y VDD [lindex $vdd_rail 1] VSS $vss_top_y IBCM $ibcm_y CMO $cmo_y] $net]
             area metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$high + 0.3}]
-            pin $net [incr index] $use $class metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$y + 1.0}]
+            port_pin $net [incr index] $use $class metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$y + 1.0}]
         }
     }
 
@@ -473,28 +444,7 @@ namespace eval bb_load {
         }
     }
 
-    # Draws the block into its own cell bb_load
-    proc cell {x y} {
-        load bb_load -silent
-        # a bb_load.mag left by an earlier build would be drawn over, so it is emptied first
-        select top cell
-        select area
-        delete
-        box 0 0 0 0
-        draw $x $y
-    }
+    proc cell {x y} { block_cell bb_load $x $y }
 }
 
-# Run alone, the script writes the cell. The core script sets core_layout,
-# sources this file and calls bb_load::cell itself.
-if {![info exists core_layout]} {
-    units internal
-    snap internal
-    bb_load::cell 0 0
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "bb_load: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-    writeall force
-    gds write bb_load
-    quit -noprompt
-}
+if {![info exists core_layout]} { block_write bb_load }

@@ -61,15 +61,6 @@ namespace eval core {
         list [expr {$px + $x1 / 200.0 - $bx}] [expr {$py + $y1 / 200.0 - $by}] \
              [expr {$px + $x2 / 200.0 - $bx}] [expr {$py + $y2 / 200.0 - $by}]
     }
-
-    proc pin {net index use class layer x1 y1 x2 y2} {
-        area $layer $x1 $y1 $x2 $y2
-        label $net c $layer
-        port make $index
-        port use $use
-        port class $class
-    }
-
     # Single via3 centred on a narrow metal3 line
     proc via3_at {x y} {
         area via3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
@@ -244,26 +235,26 @@ namespace eval core {
         } {
             incr index
             switch -- $net {
-                RF { pin RF $index $use $class metal4 [expr {$rf_x - 0.8}] 0 [expr {$rf_x + 0.8}] 1 }
+                RF { port_pin RF $index $use $class metal4 [expr {$rf_x - 0.8}] 0 [expr {$rf_x + 0.8}] 1 }
                 LOP - LON {
                     lassign $port(mixer,$net) x1 y1 x2 y2
-                    pin $net $index $use $class metal5 $x1 $y1 $x2 $y2
+                    port_pin $net $index $use $class metal5 $x1 $y1 $x2 $y2
                 }
                 VCM - VBN - VBP - IBMIX {
                     set x [centre $port(mixer,$net)]
-                    pin $net $index $use $class metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1
+                    port_pin $net $index $use $class metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1
                 }
                 VDD - VSS {
                     lassign $port(mixer,$net) x1 - x2 -
-                    pin $net $index $use $class metal3 $x1 0 $x2 1
+                    port_pin $net $index $use $class metal3 $x1 0 $x2 1
                 }
                 IBCM - CMO - CT {
                     if {![info exists port(core,$net)]} continue
-                    pin $net $index $use $class metal3 {*}$port(core,$net)
+                    port_pin $net $index $use $class metal3 {*}$port(core,$net)
                 }
                 default {
                     lassign $port(trim_dac,$net) x1 - x2 -
-                    pin $net $index $use $class metal3 $x1 0 $x2 1
+                    port_pin $net $index $use $class metal3 $x1 0 $x2 1
                 }
             }
         }

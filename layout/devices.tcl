@@ -366,3 +366,66 @@ proc res_high_po_sized {name w l x y} {
         ring_top [expr {$cy + $l / 2.0 + 2.645}] ring_bottom [expr {$cy - $l / 2.0 - 2.645}] \
         left $x right [expr {$x + $w + 1.3}] bottom $y top [expr {$y + $l + 5.46}]
 }
+
+# Device tables
+# A block keeps its devices in a namespace variable mos, one entry per device:
+# {type w l nf parts}, where parts equal parallel parts are drawn and LVS merges
+# them again. These look the table up in the calling block's namespace.
+proc mos_split {block name} {
+    lassign [dict get [set ${block}::mos] $name] type w l nf parts
+    if {$nf % $parts} { error "$name: $nf fingers do not split into $parts equal parts" }
+    list $type [expr {$w / double($parts)}] $l [expr {$nf / $parts}] $parts
+}
+
+proc mos_part {name} { mos_split [uplevel 1 {namespace current}] $name }
+
+# Ring extents of a gate-framed part
+proc mos_width {name} {
+    lassign [mos_split [uplevel 1 {namespace current}] $name] type w l nf
+    expr {2 * ($nf * max($l + 0.29, 0.48) / 2.0 + 0.655)}
+}
+
+proc mos_height {name} {
+    lassign [mos_split [uplevel 1 {namespace current}] $name] type w l nf
+    expr {$w / $nf + 2 * (($type eq "pfet" ? 0.83 : 0.785) + 0.085)}
+}
+
+proc mos_finger {name} {
+    lassign [mos_split [uplevel 1 {namespace current}] $name] type w l nf
+    expr {$w / $nf}
+}
+
+# A port on a drawn box of its own metal
+proc port_pin {net index use class layer x1 y1 x2 y2} {
+    area $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+    port use $use
+    port class $class
+}
+
+# Blocks
+# load reads a .mag left by an earlier build, and drawing on top of it would
+# join old and new wires, so whatever the cell holds goes first.
+proc block_cell {block x y} {
+    load $block -silent
+    select top cell
+    select area
+    delete
+    box 0 0 0 0
+    ${block}::draw $x $y
+}
+
+# A block script run alone writes its cell; the core script sets core_layout
+# and calls the block's cell procedure itself.
+proc block_write {block} {
+    units internal
+    snap internal
+    ${block}::cell 0 0
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "$block: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    writeall force
+    gds write $block
+    quit -noprompt
+}

@@ -41,30 +41,9 @@ namespace eval mixer {
         IBMIX 8.1 0.6
     }
 
-    proc part {name} {
-        variable mos
-        lassign [dict get $mos $name] type w l nf parts
-        if {$nf % $parts} { error "$name: $nf fingers do not split into $parts equal parts" }
-        list $type [expr {$w / double($parts)}] $l [expr {$nf / $parts}] $parts
-    }
-
-    # Ring extents of a gate-framed device
-    proc mos_width {name} {
-        lassign [part $name] type w l nf
-        expr {2 * ($nf * max($l + 0.29, 0.48) / 2.0 + 0.655)}
-    }
-    proc mos_height {name} {
-        lassign [part $name] type w l nf
-        expr {$w / $nf + 2 * (($type eq "pfet" ? 0.83 : 0.785) + 0.085)}
-    }
-    proc finger {name} {
-        lassign [part $name] type w l nf
-        expr {$w / $nf}
-    }
-
     # Places one part with its diffusion centred at cy
     proc device {name label x cy} {
-        lassign [part $name] type w l nf
+        lassign [mos_part $name] type w l nf
         set finger [expr {$w / $nf}]
         gate_framed_mos $type $label $finger $l $nf $x [expr {$cy - [mos_height $name] / 2.0}]
     }
@@ -129,15 +108,6 @@ namespace eval mixer {
         via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         via via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
-
-    proc pin {net index use class layer x1 y1 x2 y2} {
-        area $layer $x1 $y1 $x2 $y2
-        label $net c $layer
-        port make $index
-        port use $use
-        port class $class
-    }
-
     proc draw {x y} {
         variable mim
         variable poly
@@ -174,7 +144,7 @@ namespace eval mixer {
         area nwell [expr {[dict get $mbd left] - 0.18}] [expr {[dict get $mbs_a bottom] - 0.18}] \
             [expr {[dict get $mbs_a right] + 0.18}] [expr {[dict get $mbs_a top] + 0.18}]
 
-        set bar_half [expr {min([finger MBS], [finger MF], [finger MBD]) / 2.0}]
+        set bar_half [expr {min([mos_finger MBS], [mos_finger MF], [mos_finger MBD]) / 2.0}]
         set lower [list [expr {$row_cy - $bar_half + 0.1}] [expr {$row_cy - 0.2}]]
         set upper [list [expr {$row_cy + 0.2}] [expr {$row_cy + $bar_half - 0.1}]]
 
@@ -186,8 +156,8 @@ namespace eval mixer {
         area metal2 [expr {[dict get $mf left] + 0.3}] $l1 [expr {[dict get $mf right] - 0.3}] $l2
         area metal2 [expr {[dict get $mbs_a left] + 0.3}] $u1 [expr {[dict get $mbs_b right] - 0.3}] $u2
         area metal2 [expr {[dict get $mbd left] + 0.3}] $u1 [expr {[dict get $mbd right] - 0.3}] $u2
-        lassign [part MBS] - - - mbs_nf
-        lassign [part MF] - - - mf_nf
+        lassign [mos_part MBS] - - - mbs_nf
+        lassign [mos_part MF] - - - mf_nf
         foreach unit [list $mbs_a $mbs_b] {
             strip_vias $unit [alternate $mbs_nf VDD FOLLOW] VDD $l1 $l2
             strip_vias $unit [alternate $mbs_nf VDD FOLLOW] FOLLOW $u1 $u2
@@ -355,7 +325,7 @@ namespace eval mixer {
                 via via4 [expr {$cx - 0.8}] [expr {$ly - 0.8}] [expr {$cx + 0.8}] [expr {$ly + 0.8}]
             }
             area metal5 $x [expr {$ly - 1.0}] [expr {[dict get [lindex $caps 1] cx] + 1.0}] [expr {$ly + 1.0}]
-            pin $net $index signal input metal5 $x [expr {$ly - 1.0}] [expr {$x + 2.0}] [expr {$ly + 1.0}]
+            port_pin $net $index signal input metal5 $x [expr {$ly - 1.0}] [expr {$x + 2.0}] [expr {$ly + 1.0}]
         }
 
         # switch row, PMOS halves by the axis on one VCM well
@@ -383,7 +353,7 @@ namespace eval mixer {
         area nwell [expr {[dict get $place(MDPP) left] - 0.18}] [expr {$well_low - 0.18}] \
             [expr {[dict get $place(MDPN) right] + 0.18}] [expr {$well_high + 0.18}]
 
-        set switch_half [expr {min([finger MNP], [finger MPP], [finger MDPP], [finger MDNP]) / 2.0}]
+        set switch_half [expr {min([mos_finger MNP], [mos_finger MPP], [mos_finger MDPP], [mos_finger MDNP]) / 2.0}]
         set s1 [expr {$switch_cy - $switch_half + 0.1}]
         set s2 [expr {$switch_cy - 0.2}]
         set d1 [expr {$switch_cy + 0.2}]
@@ -399,13 +369,13 @@ namespace eval mixer {
         area metal2 [expr {[dict get $place(MDNP) left] + 0.3}] $d1 [expr {[dict get $place(MPP) right] - 0.3}] $d2
         area metal2 [expr {[dict get $place(MPN) left] + 0.3}] $d1 [expr {[dict get $place(MDNN) right] - 0.3}] $d2
         foreach {name output gate} {MNP BBP GNP MPP BBP GPP MNN BBN GNN MPN BBN GPN} {
-            lassign [part $name] - - - nf
+            lassign [mos_part $name] - - - nf
             strip_vias $place($name) [alternate $nf SWITCH $output] SWITCH $s1 $s2
             strip_vias $place($name) [alternate $nf SWITCH $output] $output $d1 $d2
             gate_drops $place($name) $track($gate)
         }
         foreach {name output gate} {MDPP BBP GPN MDNP BBP GNN MDPN BBN GPP MDNN BBN GNP} {
-            lassign [part $name] - - - nf
+            lassign [mos_part $name] - - - nf
             strip_vias $place($name) [alternate $nf $output $output] $output $d1 $d2
             gate_drops $place($name) $track($gate)
         }
@@ -444,7 +414,7 @@ namespace eval mixer {
             }
             set outer [lindex [lsort -real $xs] [expr {$side < 0 ? 0 : "end"}]]
             set inner [lindex [lsort -real $xs] [expr {$side < 0 ? "end" : 0}]]
-            pin $net $index signal bidirectional metal3 [expr {min($outer, $inner) - 0.75}] $bb_bottom \
+            port_pin $net $index signal bidirectional metal3 [expr {min($outer, $inner) - 0.75}] $bb_bottom \
                 [expr {max($outer, $inner) + 0.75}] $bb_top
         }
 
@@ -467,38 +437,17 @@ namespace eval mixer {
                                  VDD power bidirectional VSS ground bidirectional IBMIX signal bidirectional} {
             lassign [spine $net] left width
             set low [expr {$net in {VDD VSS} ? $y : $y + 2.4}]
-            pin $net [incr index] $use $class metal3 [expr {$x + $left}] $low [expr {$x + $left + $width}] [expr {$low + 1.0}]
+            port_pin $net [incr index] $use $class metal3 [expr {$x + $left}] $low [expr {$x + $left + $width}] [expr {$low + 1.0}]
         }
 
         # RF on a metal4 tab off CC's top plate
         set rf_y [dict get $cc cy]
         set rf_right [expr {[dict get $cc right] + 0.5}]
         area metal4 [expr {[dict get $cc plate_right] - 1.0}] [expr {$rf_y - 1.5}] $rf_right [expr {$rf_y + 1.5}]
-        pin RF 1 signal input metal4 [expr {$rf_right - 1.0}] [expr {$rf_y - 1.5}] $rf_right [expr {$rf_y + 1.5}]
+        port_pin RF 1 signal input metal4 [expr {$rf_right - 1.0}] [expr {$rf_y - 1.5}] $rf_right [expr {$rf_y + 1.5}]
     }
 
-    # Draws the block into its own cell mixer
-    proc cell {x y} {
-        load mixer -silent
-        # a mixer.mag left by an earlier build would be drawn over, so it is emptied first
-        select top cell
-        select area
-        delete
-        box 0 0 0 0
-        draw $x $y
-    }
+    proc cell {x y} { block_cell mixer $x $y }
 }
 
-# Run alone, the script writes the cell. The core script sets core_layout,
-# sources this file and calls mixer::cell itself.
-if {![info exists core_layout]} {
-    units internal
-    snap internal
-    mixer::cell 0 0
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "mixer: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-    writeall force
-    gds write mixer
-    quit -noprompt
-}
+if {![info exists core_layout]} { block_write mixer }

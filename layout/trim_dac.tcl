@@ -168,29 +168,7 @@ namespace eval trim_dac {
         }
     }
 
-    # Draws the block into its own cell trim_dac
-    proc cell {x y} {
-        load trim_dac -silent
-        # load reads a trim_dac.mag left by an earlier build, and drawing on top
-        # of it would join old and new wires, so whatever it holds goes first
-        select top cell
-        select area
-        delete
-        box 0 0 0 0
-        draw $x $y
-    }
+    proc cell {x y} { block_cell trim_dac $x $y }
 }
 
-# Run alone, the script writes the cell. The core script sets core_layout,
-# sources this file and calls trim_dac::cell itself.
-if {![info exists core_layout]} {
-    units internal
-    snap internal
-    trim_dac::cell 0 0
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    puts [format "trim_dac: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-    writeall force
-    gds write trim_dac
-    quit -noprompt
-}
+if {![info exists core_layout]} { block_write trim_dac }
