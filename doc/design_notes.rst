@@ -219,3 +219,17 @@ Trim coverage cost a whole receiver run per threshold ramp
    ss_cold the thresholds moved by up to 0.75 mV and the non-reversing offset read 0.66 mV against
    0.04 mV at 20 ps. With 50 ps the same sample reads within 0.03 mV of the 20 ps run, and a whole
    sample costs about 45 CPU-s.
+
+Benches lost their probes inside the drawn core
+   The extracted core is flat, so the mixer's inner nets are named ``xmixer_gnp`` and
+   ``xmixer_follow`` there, and its devices are renumbered (MBS alone becomes 62 devices).
+   cm_loop now holds the switch gates through the flat names, and mixer_gain reads the
+   follower's source voltage but no longer prints the follower current, which needed a device
+   probe. switch_bench characterises the switch on the mixer's schematic, which it includes itself,
+   since the mixer is no longer a cell of its own.
+
+Extracted core runs slower
+   With about 1,000 parasitic capacitors and the split devices, the benches on the extracted core
+   take two to four times the CPU of the schematic at tt (cm_loop about 1,100 s against 250 s,
+   baseband_pole about 490 s against 220 s, with eight runs sharing the machine). The whole run
+   grows with it; see the CPU table in the README.
