@@ -75,9 +75,17 @@ CPU of the first whole run (8 runs at a time on 8 cores, 154 core-minutes and 23
 | trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, two NMOS sinks of 31.5 units |
 | comparator | xschem/comparator.sch | swap network, RC low-pass per gate, PMOS-input StrongARM, NOR SR latch |
 | bias | xschem/bias.sch | IREF mirrors, VCM, VBN and VBP from one res_high_po divider |
-| core | spice/core.spice | mixer, bb_load and trim_dac |
+| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 211.0 um) |
 | orrery_rx | spice/orrery_rx.spice | coils, lna, core, comparator and bias |
 | cal_fsm | rtl/cal_fsm.sv | start-up calibration logic, co-simulated in ngspice through d_cosim and Icarus |
+
+The core is drawn by one Magic Tcl script per block (`layout/trim_dac.tcl`, `layout/mixer.tcl`,
+`layout/bb_load.tcl`) and `layout/core.tcl`, which places and wires them, all with the kit's own
+device generators. Its floorplan and matching are described in `doc/core_layout.rst` and the block
+notes beside it. `signoff/core.toml` holds DRC, LVS and a row of its own on the core, and every
+transistor bench of `signoff/orrery.toml` runs on the core's extraction.
+
+![core layout](doc/core_layout.png)
 
 The calibration logic sits outside `orrery_rx`: it drives D5 to D0 and SWAP and reads DOUT, and its
 own pins are CLK, RST_N, CAL_EN, TRIM[5:0] and DONE.
@@ -85,14 +93,16 @@ own pins are CLK, RST_N, CAL_EN, TRIM[5:0] and DONE.
 ## Building and sign-off
 
 The project needs the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 with its Icarus
-co-simulation library, Icarus Verilog, tclsh and `signoff`, the project's sign-off command. signoff
+co-simulation library, Icarus Verilog, Magic, netgen, KLayout, tclsh and `signoff`, the project's sign-off command. signoff
 judges every bench against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list in `signoff/pending`.
 
 ```
 make                       # netlists, logic image, and the receiver bench at tt with its figures
+make layout                # the drawn core and its blocks, into build/layout
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
+make crossings             # each block's shortest bench at the crossings, outside CI
 ```
 
 `make test` runs the tests of the measurement scripts in `scripts/` alone. One bench at one corner
