@@ -233,3 +233,11 @@ Extracted core runs slower
    take two to four times the CPU of the schematic at tt (cm_loop about 1,100 s against 250 s,
    baseband_pole about 490 s against 220 s, with eight runs sharing the machine). The whole run
    grows with it; see the CPU table in the README.
+
+Weaker switches on the extracted core at ss_cold
+   The first CI run on the extracted core read a 2.68 mV trim step at ss_cold against 2.13 mV on
+   the schematic, and a baseband pole fit of 82 MHz whose pi pole step C / Iu is 0.39 where the
+   other corners read 0.78 to 1.17. The drawn gate tracks and the feedthrough dummies load the
+   LO coupling capacitors, so the switches see less gate swing and conduct less. The same cause
+   makes switch flatness miss at the slow, cold crossing with low R and C (27.5%). Not fixed yet:
+   the LO coupling capacitors must grow against the gate load, in the schematic and the layout.

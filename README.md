@@ -24,45 +24,54 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
 
 ## Results
 
-All figures are from one whole run, `signoff run signoff/orrery.toml`, on the schematic netlists
-(no block is drawn yet), at the commit of 2026-12-22 that added the pending list. Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C). The
-trim_coverage row holds the lowest of 20 mismatch samples at tt and 10 at each other corner, its
-corner margins are from the same records after the threshold-band change to the extraction script.
+Figures marked extracted are from the CI run of a clean clone at the commit of 2026-12-22 that
+listed the drawn core (`bash .ci/run`, which runs `signoff run signoff/orrery.toml`), with the core
+as its Magic extraction and the LNA, comparator and bias block as schematics. The receiver rows
+had not finished in that run when this table was written, so their figures are from
+`signoff sim signoff/orrery.toml receiver --corner CORNER` on the schematic at the commit that
+merged the comparator repairs, the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| conversion gain, zero IF | >= 14 dB | 18.11 | 19.19 | 18.51 | 17.14 | schematic |
-| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.10 | 1.80 | 2.71 | 1.56 | schematic, .noise estimate |
-| S11, 2.400 to 2.4835 GHz | <= -9 dB | -25.39 | -16.50 | -15.58 | -15.13 | schematic with package |
-| supply current | <= 13 mA | 9.32 | | | | schematic |
-| baseband pole, LO on | >= 80 MHz | 353 | 211 | 237 | 457 | schematic |
-| CM loop phase margin | >= 45 deg | 84.2 | 81.5 | 87.7 | 83.3 | schematic |
-| CM loop gain margin | >= 10 dB | 32.6 | 31.6 | 32.4 | 33.2 | schematic |
-| power-up CM error | <= 20 mV | 12.6 | 10.4 | 14.7 | 12.6 | schematic |
-| trim coverage margin, worst sample | >= 0 mV | 21.3 | 56.4 | 38.4 | 9.1 | schematic, mismatch |
-| residual offset after calibration | <= 6 mV | 1.48 | 1.56 | 0.65 | 0.50 | schematic, logic in d_cosim |
-| calibration time, enable to DONE | (model row) | 316 ns | 316 ns | 316 ns | 316 ns | schematic, logic in d_cosim |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.98 | 0.25 | 0.58 | 1.59 | schematic, unmet |
+| conversion gain, zero IF | >= 14 dB | 17.29 | 18.23 | 17.41 | 16.45 | extracted core |
+| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.11 | 1.83 | 2.75 | 1.55 | schematic, .noise estimate |
+| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.56 | -14.60 | -13.70 | -17.73 | schematic with package |
+| supply current | <= 13 mA | 9.56 | | | | extracted core |
+| baseband pole, LO on | >= 80 MHz | 332 | 82.1 | 207 | 477 | extracted core |
+| trim step, same run | (1.27 to 2.5 mV planned) | 1.78 | 2.68 | 2.16 | 1.53 | extracted core |
+| CM loop phase margin | >= 45 deg | 69.6 | 70.2 | 71.3 | 68.3 | extracted core |
+| CM loop gain margin | >= 10 dB | 19.3 | 19.6 | 20.0 | 18.7 | extracted core |
+| power-up CM error | <= 20 mV | 4.02 | 5.56 | 5.45 | 3.11 | extracted core |
+| trim coverage margin, worst sample | >= 0 mV | 34.3 | 64.5 | 54.8 | 18.8 | extracted core, 20 samples at tt, 10 elsewhere |
+| residual offset after calibration | <= 6 mV | 0.24 | 0.92 to 1.57 over the three other corners | | | schematic, logic in d_cosim |
+| residual offset, five samples | <= 6 mV (own row) | 1.16 worst | | | | schematic, logic in d_cosim |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.021 | 0.058 to 0.119 over the three other corners | | | schematic |
+| non-reversing comparator offset | <= 1 mV (own row) | 0.015 | 0.073 worst of the three other corners | | | schematic, 20 samples at tt, 10 elsewhere |
 
-The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage. It sets a
-pre-calibration offset of 15.7, 15.7, 14.5 and 14.6 mV at the four corners. The searches ended at
-codes 23/21, 23/23, 24/24 and 24/21 with trim steps of 1.75, 2.13, 2.03 and 1.57 mV. The model
-rows, the logic's own bench and flow rows, and the drawn core are still to come. Each one is named
-in `signoff/pending` with its reason.
+At ss_cold the extracted core's trim step (2.68 mV) is above the plan's 2.5 mV and its pole fit
+reads 82 MHz with pi pole step C / Iu at 0.39 where the other corners read 0.78 to 1.17. The
+drawn switch gates carry more load than the schematic's, so the LO swing is smaller there and the
+switches conduct less (see the crossings in `doc/crossings.rst`). The receiver bench puts a
+zero-IF tone at the antenna port that stands for LO leakage, setting a pre-calibration offset of
+14 to 18 mV. The model rows and the logic's own bench and flow are still to come, each named in
+`signoff/pending` with its reason.
 
-CPU of the first whole run (8 runs at a time on 8 cores, 154 core-minutes and 23.5 minutes in all):
+CPU of the benches that had finished in that CI run, summed over their runs, in wall seconds with
+eight runs sharing the eight cores (so about one CPU-second each):
 
 | bench | runs | seconds, all runs |
 |---|---|---|
-| trim_coverage | 50 | 5578 |
-| receiver | 4 | 1734 |
-| baseband_pole | 4 | 883 |
-| conversion_gain | 4 | 743 |
-| cm_loop | 4 | 280 |
-| power_up | 4 | 88 |
-| supply_current | 1 | 70 |
-| input_match, lna_noise | 4 each | 11 each |
+| trim_coverage | 50 | 10673 |
+| power_up | 4 | 2981 |
+| cm_loop | 4 | 4406 |
+| baseband_pole | 4 | 2359 |
+| conversion_gain | 4 | 1261 |
+| supply_current | 1 | 97 |
+| input_match, lna_noise | 4 each | 24 and 17 |
+
+On the schematic the comparator's searches cost 27 to 47 s a sample (comparator_offset) and the
+receiver about 210 s a run; the extracted core runs two to four times slower than its schematic.
 
 ## Blocks
 
