@@ -139,7 +139,9 @@ an entry says that it is extracted.
      - Each baseband node also carries a shorted dummy pair (68 um PMOS, 17 um NMOS) driven from
        the other phase's gates, so every node sees both device types from both phases.
      - Row ``mixer_lo_feedthrough`` (0.08 mV at tt, 0.24 mV at ff_cold at the filtered input,
-       from 3.5 and 5.0 mV) and row ``comparator_ripple`` (0.021 trim steps at tt).
+       from 3.5 and 5.0 mV; 0.03 and 0.09 mV on the extracted core) and row ``comparator_ripple``
+       (0.021 trim steps at tt on the schematic). On the extracted core comparator_ripple reads
+       0.39 to 0.61 steps and is on the pending list.
    * - R3
      - The forced threshold ramp showed decisions changing back over 5 to 10 mV at ss_cold and
        ff_cold.

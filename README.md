@@ -26,8 +26,8 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
 
 Figures marked extracted are from the CI run of a clean clone at the commit of 2026-12-22 that
 listed the drawn core (`bash .ci/run`, which runs `signoff run signoff/orrery.toml`), with the core
-as its Magic extraction and the LNA, comparator and bias block as schematics. The receiver rows
-had not finished in that run when this table was written, so their figures are from
+as its Magic extraction and the LNA, comparator and bias block as schematics. The receiver's four corners had finished in that run and are marked extracted; its mismatch
+samples had not, so the schematic figures of the receiver rows are from
 `signoff sim signoff/orrery.toml receiver --corner CORNER` on the schematic at the commit that
 merged the comparator repairs, the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
@@ -47,6 +47,8 @@ ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
 | residual offset after calibration | <= 6 mV | 0.24 | 0.92 to 1.57 over the three other corners | | | schematic, logic in d_cosim |
 | residual offset, five samples | <= 6 mV (own row) | 1.16 worst | | | | schematic, logic in d_cosim |
 | comparator ripple at decision | <= 0.25 step (own row) | 0.021 | 0.058 to 0.119 over the three other corners | | | schematic |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.51 | 0.39 | 0.53 | 0.61 | extracted core, unmet |
+| residual offset after calibration | <= 6 mV | 1.68 | 1.80 | 1.68 | 0.37 | extracted core, logic in d_cosim |
 | non-reversing comparator offset | <= 1 mV (own row) | 0.015 | 0.073 worst of the three other corners | | | schematic, 20 samples at tt, 10 elsewhere |
 
 At ss_cold the extracted core's trim step (2.68 mV) is above the plan's 2.5 mV and its pole fit
