@@ -59,21 +59,26 @@ zero-IF tone at the antenna port that stands for LO leakage, setting a pre-calib
 14 to 18 mV. The model rows and the logic's own bench and flow are still to come, each named in
 `signoff/pending` with its reason.
 
-CPU of the benches that had finished in that CI run, summed over their runs, in wall seconds with
+CPU of the benches of that CI run (86 minutes in all on 8 cores), summed over their runs, in wall seconds with
 eight runs sharing the eight cores (so about one CPU-second each):
 
 | bench | runs | seconds, all runs |
 |---|---|---|
 | trim_coverage | 50 | 10673 |
-| power_up | 4 | 2981 |
+| receiver | 9 | 6520 |
 | cm_loop | 4 | 4406 |
+| power_up | 4 | 2981 |
 | baseband_pole | 4 | 2359 |
+| mixer_gain | 4 | 1892 |
+| comparator_offset | 50 | 1443 |
 | conversion_gain | 4 | 1261 |
+| trim_dac_dc | 4 | 117 |
 | supply_current | 1 | 97 |
-| input_match, lna_noise | 4 each | 24 and 17 |
+| comparator | 4 | 58 |
+| input_match, lna_noise, switch_bench | 4 each | 24, 17 and 12 |
 
-On the schematic the comparator's searches cost 27 to 47 s a sample (comparator_offset) and the
-receiver about 210 s a run; the extracted core runs two to four times slower than its schematic.
+The extracted core runs two to four times slower than its schematic, and the run is well over the
+30 minutes we aim at. crossing.toml took 987 s beside it and core.toml about 2 minutes.
 
 ## Blocks
 
