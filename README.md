@@ -79,7 +79,7 @@ eight runs sharing the eight cores (so about one CPU-second each):
 | input_match, lna_noise, switch_bench | 4 each | 24, 17 and 12 |
 
 The extracted core runs two to four times slower than its schematic, and the run is well over the
-30 minutes we aim at. crossing.toml took 987 s beside it and core.toml about 2 minutes.
+30 minutes we aim at. crossing.toml took 987 s and core.toml about 2 minutes of it.
 
 ## Blocks
 
