@@ -59,6 +59,8 @@ proc nfet {name w l nf x y} { mos nfet $name $w $l $nf $x $y }
 # or below it, and a metal1 drop runs from each terminal to its track. A net
 # with no spine (a unit's drain) gets a short segment on the first track.
 set track_pitch 0.5
+# Gate nets that are bias lines: each gets a shielded track (see row)
+set quiet_gates {}
 set track_width 0.3
 set spine_pitch 0.8
 set spine_width 0.4
@@ -201,19 +203,44 @@ proc row {devices x y} {
         track $net $track_level($net) $xs($net)
     }
 
-    # gate tracks
+    # gate tracks; a quiet gate (a bias line) takes the lowest track, with a
+    # track of the row's supply above it as a shield from the switching gates
     set gate_level [expr {$top + 0.6}]
     set gate_nets [lsort -unique [lmap terminal $gate_terminals {lindex $terminal 0}]]
+    set quiet {}
+    foreach net $gate_nets {
+        if {[lsearch -exact $::quiet_gates $net] >= 0} { lappend quiet $net }
+    }
+    if {[llength $quiet]} {
+        set shield [supply [lindex $devices 0 0]]
+        set others [lmap net $gate_nets {
+            if {$net in $quiet || $net eq $shield} continue
+            set net
+        }]
+        set gate_nets [concat $quiet [list $shield] $others]
+    }
     foreach net $gate_nets {
         set glevel($net) $gate_level
         set gate_level [expr {$gate_level + $track_pitch}]
+    }
+    if {[llength $quiet]} {
+        set span {}
+        foreach terminal $gate_terminals {
+            if {[lindex $terminal 0] in $quiet} { lappend span [lindex $terminal 1] }
+        }
+        foreach terminal $gate_terminals {
+            if {[lindex $terminal 0] eq $shield} { lappend span [lindex $terminal 1] }
+        }
+        track $shield $glevel($shield) $span
     }
     foreach terminal $gate_terminals {
         lassign $terminal net tx ty
         drop $tx $ty $glevel($net)
         lappend gxs($net) $tx
     }
-    foreach net $gate_nets { track $net $glevel($net) $gxs($net) }
+    foreach net $gate_nets {
+        if {[info exists gxs($net)]} { track $net $glevel($net) $gxs($net) }
+    }
 
     return [dict create right $right top [expr {$gate_level - $track_pitch}] ring_top $top]
 }

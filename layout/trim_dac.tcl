@@ -87,6 +87,10 @@ namespace eval trim_dac {
         variable count
         set ::spines $spines
         set ::origin_x $x
+        # the unit bias line sits on the lowest gate track of each row, under a
+        # VDD shield: a code edge on a steering gate track beside it kicks every
+        # unit's gate, and the line recovers only through the mirror diode
+        set ::quiet_gates {IBDAC}
         centroid_check $unit_pattern
         array unset count
 
@@ -106,11 +110,13 @@ namespace eval trim_dac {
         # mirror diode and bit drivers, PMOS halves then NMOS halves
         set top_row [list [list pfet MD 15 2 1 {VDD IBDAC} IBDAC]]
         set inverters_n {}
+        set driver_widths {5 {8 4} 4 {4 2} 3 {2 1} 2 {2 1} 1 {2 1} 0 {2 1}}
         foreach bit {5 4 3 2 1 0} {
-            lappend top_row [list pfet MIP$bit 2 0.15 1 [list VDD DB$bit] D$bit]
-            lappend top_row [list pfet MBP$bit 2 0.15 1 [list VDD DT$bit] DB$bit]
-            lappend inverters_n [list nfet MIN$bit 1 0.15 1 [list VSS DB$bit] D$bit]
-            lappend inverters_n [list nfet MBN$bit 1 0.15 1 [list VSS DT$bit] DB$bit]
+            lassign [dict get $driver_widths $bit] wp wn
+            lappend top_row [list pfet MIP$bit $wp 0.15 1 [list VDD DB$bit] D$bit]
+            lappend top_row [list pfet MBP$bit $wp 0.15 1 [list VDD DT$bit] DB$bit]
+            lappend inverters_n [list nfet MIN$bit $wn 0.15 1 [list VSS DB$bit] D$bit]
+            lappend inverters_n [list nfet MBN$bit $wn 0.15 1 [list VSS DT$bit] DB$bit]
         }
         lappend rows [concat $top_row $inverters_n]
 
@@ -141,6 +147,7 @@ namespace eval trim_dac {
         pin VDD [incr index] power bidirectional $y
         pin VSS [incr index] ground bidirectional $y
         pin IBDAC [incr index] signal bidirectional $y
+        set ::quiet_gates {}
     }
 
     # Every bit and the reference pair must share the array's centre

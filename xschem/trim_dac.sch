@@ -203,22 +203,23 @@ C {lab_pin.sym} 4280 0 0 0 {name=l145 sig_type=std_logic lab=DT3}
 C {lab_pin.sym} 4320 -30 0 1 {name=l146 sig_type=std_logic lab=U3[7:0]}
 C {lab_pin.sym} 4320 0 0 1 {name=l147 sig_type=std_logic lab=VDD}
 T {Bit 4, 16 units} 4800 -250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 300 0 0 {name=MIP4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drivers 4 / 2 for 16 steering gates} 4800 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 300 0 0 {name=MIP4 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 330 0 1 {name=l148 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 4780 300 0 0 {name=l149 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 4820 270 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 300 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=MIN4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 400 0 0 {name=MIN4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 370 0 1 {name=l152 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 4780 400 0 0 {name=l153 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 4820 430 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 400 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 300 0 0 {name=MBP4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 300 0 0 {name=MBP4 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120 330 0 1 {name=l156 sig_type=std_logic lab=DT4}
 C {lab_pin.sym} 5080 300 0 0 {name=l157 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 5120 270 0 1 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5120 300 0 1 {name=l159 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5100 400 0 0 {name=MBN4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 400 0 0 {name=MBN4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120 370 0 1 {name=l160 sig_type=std_logic lab=DT4}
 C {lab_pin.sym} 5080 400 0 0 {name=l161 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 5120 430 0 1 {name=l162 sig_type=std_logic lab=VSS}
@@ -239,22 +240,24 @@ C {lab_pin.sym} 5080 0 0 0 {name=l173 sig_type=std_logic lab=DT4}
 C {lab_pin.sym} 5120 -30 0 1 {name=l174 sig_type=std_logic lab=U4[15:0]}
 C {lab_pin.sym} 5120 0 0 1 {name=l175 sig_type=std_logic lab=VDD}
 T {Bit 5, 32 units} 5600 -250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5600 300 0 0 {name=MIP5 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {drivers 8 / 4: DB5 and DT5 carry 32 steering gates and an array-wide track,
+so a code edge lands within about 1 ns at ss_cold} 5600 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 300 0 0 {name=MIP5 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 330 0 1 {name=l176 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 5580 300 0 0 {name=l177 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 5620 270 0 1 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5620 300 0 1 {name=l179 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5600 400 0 0 {name=MIN5 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 400 0 0 {name=MIN5 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 370 0 1 {name=l180 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 5580 400 0 0 {name=l181 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 5620 430 0 1 {name=l182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5620 400 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 5900 300 0 0 {name=MBP5 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5900 300 0 0 {name=MBP5 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5920 330 0 1 {name=l184 sig_type=std_logic lab=DT5}
 C {lab_pin.sym} 5880 300 0 0 {name=l185 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 5920 270 0 1 {name=l186 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5920 300 0 1 {name=l187 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5900 400 0 0 {name=MBN5 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5900 400 0 0 {name=MBN5 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5920 370 0 1 {name=l188 sig_type=std_logic lab=DT5}
 C {lab_pin.sym} 5880 400 0 0 {name=l189 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 5920 430 0 1 {name=l190 sig_type=std_logic lab=VSS}
