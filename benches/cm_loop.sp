@@ -4,7 +4,7 @@ orrery-downmix baseband common-mode loop margins and step response
 .include spice/core.spice
 .include benches/common/environment.spice
 
-.param tstep=150n istep=0 rforce=1
+.param tstep=100n istep=0 rforce=1
 
 * receiver as in orrery_rx, with the loop open at the core's CMO and CT pins
 rantenna port 0 50
@@ -102,7 +102,7 @@ alter @rhold_gnp[resistance] = 1e12
 alter @rhold_gpp[resistance] = 1e12
 alter @rhold_gnn[resistance] = 1e12
 alter @rhold_gpn[resistance] = 1e12
-tran 5p 300n 0 5p
+tran 10p 220n 0 10p
 linearize i(vprobe)
 let amp = i(vprobe)
 set reference = $curplot
@@ -114,22 +114,22 @@ alter @rhold_gnp[resistance] = 1e12
 alter @rhold_gpp[resistance] = 1e12
 alter @rhold_gnn[resistance] = 1e12
 alter @rhold_gpn[resistance] = 1e12
-tran 5p 300n 0 5p
+tran 10p 220n 0 10p
 linearize i(vprobe)
 let runs = runs + 1
 let out = i(vprobe) - {$reference}.amp
 let tm = time
-let after = out[floor(150n/5p), floor(300n/5p) - 1]
-let tafter = tm[floor(150n/5p), floor(300n/5p) - 1]
-let before = mean(out[floor(130n/5p), floor(150n/5p)])
-let final = mean(out[floor(280n/5p), floor(300n/5p) - 1])
+let after = out[floor(100n/10p), floor(220n/10p) - 1]
+let tafter = tm[floor(100n/10p), floor(220n/10p) - 1]
+let before = mean(out[floor(80n/10p), floor(100n/10p)])
+let final = mean(out[floor(200n/10p), floor(220n/10p) - 1])
 let rise = final - before
 if runs lt 2 or abs(rise) lt 5u
   let fail = 1
 end
 let overshoot = 100*vecmax((after - final)/rise)
 let outside = abs(after - final) gt 0.02*abs(rise)
-let settle = (vecmax(outside*tafter) - 150n)/1n
+let settle = (vecmax(outside*tafter) - 100n)/1n
 let riseua = rise*1e6
 
 if fail gt 0

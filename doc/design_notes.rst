@@ -241,3 +241,36 @@ Weaker switches on the extracted core at ss_cold
    LO coupling capacitors, so the switches see less gate swing and conduct less. The same cause
    makes switch flatness miss at the slow, cold crossing with low R and C (27.5%). Not fixed yet:
    the LO coupling capacitors must grow against the gate load, in the schematic and the layout.
+
+A code edge kicked the trim DAC's bias line
+   On the extracted core comparator_ripple read 0.39 to 0.61 trim steps (0.02 to 0.12 on the
+   schematic). The baseband after a code step crept by about 2 mV over the next 10 ns, so the
+   comparator's input at a decision sat up to 1 mV from its mean over the half cycle after it:
+   settling, not LO ripple or kickback. The extraction showed why: the unit bias line IBDAC ran on
+   the gate track next to the MSB's steering line DT5 in every unit row (65 fF, against 7 fF to
+   DB5). A 1.8 V edge on DT5 moved IBDAC by some tens of mV, every unit's current with it, and the
+   line recovers only through the mirror diode (tens of ns). IBDAC now takes the lowest gate track
+   of each row under a VDD shield track, which brings its coupling to DT5 and DB5 to 4.2 and
+   3.3 fF. comparator_ripple at tt on the extracted core: 0.12 steps (``signoff sim
+   signoff/orrery.toml receiver --corner tt``, 2026-12-22).
+
+The MSB landed late on a major-carry step
+   With the bias line shielded, ss_cold and ss_hot still read 0.49 and 0.62 trim steps. At 32 to
+   16 and 26 to 32 the baseband first swung the wrong way by up to 33 mV and settled only 4 to
+   5 ns after the falling clock edge, because every bit had the same 2/1 inverter pair and bit 5's
+   drives 32 steering gates and a track across the whole array. The comparator's RC then had half
+   the time it was planned to have. Bit 5's drivers are now 8/4 and bit 4's 4/2, so that the three
+   upper bits see about the same load per unit of driver width. ss_hot reads 0.13 steps
+   (``signoff sim signoff/orrery.toml receiver --corner ss_hot --samples 0``, 2026-12-22).
+
+CI ran 86 minutes on the extracted core
+   Three changes cut the CPU without dropping a sample or a corner. Every configuration now asks
+   ngspice for its KLU solver, which ran trim_coverage's range run at tt in 43 s against 62 s,
+   with waveforms within 10 uV (lna_noise falls back to the default solver for .noise by itself
+   and reads the same 2.11 dB). trim_coverage is a command bench with two decks, so that the
+   comparator's 620 ns threshold search runs on the comparator alone instead of carrying the
+   whole receiver and the extracted core through it (28 s against about 150 s). cm_loop's two
+   closed-loop runs use a 10 ps step and 220 ns, with the current step at 100 ns, instead of 5 ps
+   and 300 ns. The step still settles to 2% within 26 ns at tt and its overshoot reads 2.70%
+   against 2.65%. power_up keeps its 600 ns: at 280 ns the supply current still read 8.5 mA
+   against 9.55 mA settled, so some bias is still starting there.

@@ -1,34 +1,15 @@
-orrery-downmix trim coverage: half range and pre-calibration offset of the receiver, comparator thresholds alone
+orrery-downmix trim coverage, threshold run: a comparator alone, searched by bisection
 
-.include spice/coil.spice
-.include spice/core.spice
-.include spice/orrery_rx.spice
-.include benches/common/environment.spice
+* supplies, and the calibration clock of the receiver's environment: 50 MHz, 100 ps edges, through
+* 50 ohm, first rising edge at 5 ns
+vsupply vdd 0 {vdd}
+vdigital dvdd 0 {dvdd}
+vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
+rclock clock_src clk 50
 
-* the receiver bench's leakage tone
-.param leak_amplitude=3.7m leak_phase=242
-vantenna antenna 0 sin(0 {leak_amplitude} 2.43e9 0 0 {leak_phase})
-rantenna antenna port 50
-xpackage port pad package
-
-xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
-
-* code 0 until 25 ns, then 63
-vcode code 0 pwl(0 0 25n 0 25.1n {dvdd})
-rcode5 code d5 1k
-rcode4 code d4 1k
-rcode3 code d3 1k
-rcode2 code d2 1k
-rcode1 code d1 1k
-rcode0 code d0 1k
-
-vswap swap_drive 0 0
-rswap swap_drive swap 1k
-
-* A second comparator with its own mismatch draw, on the receiver's clock, searched alone. Its
-* inputs sit at the baseband common mode of the first run, 150 ohm a side as the baseband with the
-* LO running; vtrial and vtrial_swap are altered between clock cycles.
-.param common_mode={0.3*vdd}
+* The comparator with its own mismatch draw, on the receiver's clock. Its inputs sit at the
+* baseband common mode of the range run (common_mode, set by the driver), 150 ohm a side as the
+* baseband with the LO running; vtrial and vtrial_swap are altered between clock cycles.
 vtrial trial 0 dc 0
 bplus trial_plus 0 v = {common_mode} + 0.5 * v(trial)
 bminus trial_minus 0 v = {common_mode} - 0.5 * v(trial)
@@ -43,13 +24,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* trial record, in the const plot so that it outlives each run's plot
+* trial record, in the const plot so that it outlives the run's plot
 let span = 50m
 let trial = vector(28)
 let swap_state = vector(28)
 let input = vector(28)
 let decision = vector(28) * 0 - 1
-let common = 0
 let cycle = 0
 let count = 0
 let state = 0
@@ -63,26 +43,11 @@ let level = 0
 let stop_time = 0
 let out = 0
 
-* first run, LO on
-save v(bbp) v(bbn)
-tran 10p 45n 0 10p
-linearize
-let vdiff = v(bbp) - v(bbn)
-wrdata coverage_range.dat vdiff
-let vsum = v(bbp) + v(bbn)
-let common = 0.5 * mean(vsum[1500,2499])
-destroy all
-
-* Second run, LO held and tone off: 14 trials (two ends, then 12 halvings) with SWAP low, one
-* idle cycle for the swap network, then 14 with SWAP high. A trial is applied just after a falling
-* clock edge, decided at the next rising edge and read at the falling edge after it. The default
-* tolerances move a decision by a few mV, so they are tightened for this run only.
+* 14 trials (two ends, then 12 halvings) with SWAP low, one idle cycle for the swap network,
+* then 14 with SWAP high. A trial is applied just after a falling clock edge, decided at the next
+* rising edge and read at the falling edge after it. The default tolerances move a decision by a
+* few mV, so they are tightened.
 option reltol=1e-5 vntol=1e-8 abstol=1e-14
-alterparam lo_swing=0
-alterparam lo_period=1
-alterparam leak_amplitude=0
-alterparam common_mode = $&common
-reset
 save v(alone_dout) v(vdd) v(dvdd)
 stop when time = 15.2n
 tran 20p 620n 0 50p
@@ -142,5 +107,6 @@ resume
 setplot const
 setscale trial
 wrdata coverage_thresholds.dat swap_state input decision
+quit 0
 .endc
 .end
