@@ -140,8 +140,11 @@ an entry says that it is extracted.
        the other phase's gates, so every node sees both device types from both phases.
      - Row ``mixer_lo_feedthrough`` (0.08 mV at tt, 0.24 mV at ff_cold at the filtered input,
        from 3.5 and 5.0 mV; 0.03 and 0.09 mV on the extracted core) and row ``comparator_ripple``
-       (0.021 trim steps at tt on the schematic). On the extracted core comparator_ripple reads
-       0.39 to 0.61 steps and is on the pending list.
+       (0.021 trim steps at tt on the schematic). The extracted core first read 0.39 to 0.61
+       steps, from settling rather than ripple: a code edge kicked the trim DAC's bias line, and
+       bit 5 landed late on a major-carry step (see the design notes). With the bias track
+       shielded and stronger bit 5 and bit 4 drivers it reads 0.12 at tt, 0.11 at ss_cold,
+       0.13 at ss_hot and 0.05 at ff_cold.
    * - R3
      - The forced threshold ramp showed decisions changing back over 5 to 10 mV at ss_cold and
        ff_cold.
