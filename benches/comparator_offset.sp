@@ -6,6 +6,10 @@ orrery-downmix comparator alone: thresholds by bisection with SWAP low and high,
 * At the default tolerances the simulator's own error moves a decision by 1 to 3 mV, and a fine
 * ramp then shows false bands of changes; these hold it well under the 0.25 mV ramp step.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
+
+* KLU, which the configuration sets for the extracted core, fails this deck's operating point at
+* ss_cold and ff_cold under these tolerances and then stalls in timestep too small; Sparse does not.
+.options sparse
 vsupply vdd 0 {vdd}
 
 * clock as in the receiver environment: 50 MHz through 50 ohm, 100 ps edges, rising at 5 and 25 ns

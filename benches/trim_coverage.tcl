@@ -52,7 +52,7 @@ proc simulate {deck log} {
         exit 1
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [string match "*simulation(s) aborted*" $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation(\(s\))? aborted|[Tt]imestep too small} $line]} {
             puts stderr "trim_coverage: $deck: $line (see $log)"
             exit 1
         }

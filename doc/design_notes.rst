@@ -274,3 +274,12 @@ CI ran 86 minutes on the extracted core
    and 300 ns. The step still settles to 2% within 26 ns at tt and its overshoot reads 2.70%
    against 2.65%. power_up keeps its 600 ns: at 280 ns the supply current still read 8.5 mA
    against 9.55 mA settled, so some bias is still starting there.
+
+KLU stalled the comparator's own searches
+   The first whole run with KLU for every simulation failed at the cold corners. The comparator
+   alone, under the tolerances its threshold search needs (reltol 1e-5, vntol 10 nV), lost its
+   operating point with KLU in 11 of 20 comparator_offset samples at ss_cold and ff_cold, and then
+   stopped in timestep too small or ran on for more than 17 minutes. trim_coverage's threshold
+   run failed the same way in 2 of its 50 runs. ss_cold sample 1 runs through in 31 s with
+   Sparse. The two comparator-alone decks now ask for Sparse, and trim_coverage's driver fails on
+   a log that says the simulation was aborted or the timestep too small, which it missed before.

@@ -19,6 +19,9 @@ vtrial_swap trial_swap_drive 0 dc 0
 rtrial_swap trial_swap_drive trial_swap 1k
 xalone alone_p alone_n trial_swap clk alone_dout vdd 0 comparator
 
+* The search runs under tight tolerances, where KLU fails some samples with timestep too small
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale
