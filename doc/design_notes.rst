@@ -283,3 +283,15 @@ KLU stalled the comparator's own searches
    run failed the same way in 2 of its 50 runs. ss_cold sample 1 runs through in 31 s with
    Sparse. The two comparator-alone decks now ask for Sparse, and trim_coverage's driver fails on
    a log that says the simulation was aborted or the timestep too small, which it missed before.
+
+A missed pause left the threshold search reading one state
+   In the next whole run, tt sample 7 of trim_coverage reported no threshold with SWAP high. Its
+   threshold run had paused for the first three trials and then run on to 620 ns, so the other 25
+   trials all read the final state. The deck paused on ``stop when time = T``, and in the HSPICE
+   compatibility mode that the sign-off sets for ngspice (``ngbehavior=hsa``) the pause at 75.2 ns
+   was missed; the same deck without that mode paused 31 times. It now pauses at the first step
+   after each time (``stop when time > T``) and deletes the pause before, which stays true. Sample
+   7 then reads a plain threshold of 6.43 mV, where comparator_offset's separate runs read
+   6.46 mV (``signoff sim signoff/orrery.toml trim_coverage --corner tt --samples 7``,
+   2026-12-23). The failed run had failed as it should: its extraction found no threshold and
+   said so.

@@ -52,7 +52,11 @@ let out = 0
 * few mV, so they are tightened.
 option reltol=1e-5 vntol=1e-8 abstol=1e-14
 save v(alone_dout) v(vdd) v(dvdd)
-stop when time = 15.2n
+
+* Each pause comes at the first step after its time, and the one before is deleted first since it
+* stays true. Under the HSPICE compatibility mode that the sign-off sets (ngbehavior=hsa) an
+* equal-time stop was missed, and the run went on to its end.
+stop when time > 15.2n
 tran 20p 620n 0 50p
 while cycle lt 30
   if applied eq 1
@@ -102,7 +106,8 @@ while cycle lt 30
   end
   let cycle = cycle + 1
   let stop_time = 15.2n + 20n * cycle
-  stop when time = $&stop_time
+  delete all
+  stop when time > $&stop_time
   resume
 end
 resume
