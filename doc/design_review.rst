@@ -37,7 +37,8 @@ covers the finding today and which part of the cover is still to come; the pendi
      - The unit current is set from the LO-on differential resistance measured on the core. Step
        1.27 to 2.5 mV and half range 40 mV or more at every corner, pole of 100 MHz or more.
      - Now: ``baseband_pole`` prints the pole, the trim step of a +-1 code change from the same run
-       and pi pole step C / Iu (0.78 to 1.03 over the corners); ``mixer_gain`` prints the LO-on and
+       and pi pole step C / Iu (0.55 to 0.80 over the corners on the extracted core, where the
+       pole reads 119 to 330 MHz and the step 1.52 to 2.62 mV); ``mixer_gain`` prints the LO-on and
        LO-stopped differential resistance; ``trim_coverage`` with 20 mismatch samples at tt and
        ``trim_coverage_corners`` with 10 at each other corner.
    * - DR3
@@ -143,8 +144,8 @@ an entry says that it is extracted.
        (0.021 trim steps at tt on the schematic). The extracted core first read 0.39 to 0.61
        steps, from settling rather than ripple: a code edge kicked the trim DAC's bias line, and
        bit 5 landed late on a major-carry step (see the design notes). With the bias track
-       shielded and stronger bit 5 and bit 4 drivers it reads 0.12 at tt, 0.11 at ss_cold,
-       0.13 at ss_hot and 0.05 at ff_cold.
+       shielded and stronger bit 5 and bit 4 drivers it reads 0.023 at tt, 0.111 at ss_cold,
+       0.129 at ss_hot and 0.050 at ff_cold (CI run of 2026-12-23, extracted core).
    * - R3
      - The forced threshold ramp showed decisions changing back over 5 to 10 mV at ss_cold and
        ff_cold.
@@ -167,7 +168,7 @@ an entry says that it is extracted.
      - serious
      - ``as_printed`` for the receiver's residual and ripple figures and for the comparator's
        offset and band figures.
-     - ``receiver`` at every corner (0.24 mV at tt).
+     - ``receiver`` at every corner (0.37 to 1.79 mV on the extracted core).
    * - R6
      - cm_loop, power_up and mixer_gain put resistors and capacitors in place of the trim DAC, the
        comparator and the LNA, and named the kit by a machine path.
@@ -184,7 +185,8 @@ an entry says that it is extracted.
        the swap network with its MIM on the gate, so its mismatch reverses with SWAP.
      - Rows ``comparator_nonreversing`` (20 samples at tt, 0.015 mV at most) and
        ``comparator_nonreversing_corners`` (10 at each other corner, 0.073 mV at most), and row
-       ``receiver_mismatch``: five samples at tt, residual 0.007 to 1.16 mV.
+       ``receiver_mismatch``: five samples at tt, residual 0.23 to 0.91 mV on the extracted
+       core (0.007 to 1.16 mV on the schematic).
    * - R8
      - A model without the chain's phase, or fitted on the schematic, would hold offset_held ten
        or more codes away.
@@ -201,6 +203,8 @@ an entry says that it is extracted.
      - Sampled runs of the whole receiver would bring CI to about 85 minutes.
      - serious
      - The comparator's thresholds, memory and non-reversing offset are searched on a comparator
-       alone by bisection (about 45 CPU-s a trim_coverage sample, from about 110), and bit weights
-       are DC currents on the core.
-     - The CPU table of the whole run in the README.
+       alone by bisection (about 62 CPU-s a trim_coverage sample on the extracted core), and bit
+       weights are DC currents on the core.
+     - The CPU table of the whole run in the README: 40 minutes for the whole CI run of a clean
+       clone on 8 cores, from 86 before KLU on the extracted core and the comparator-alone
+       threshold search. The model's rows are still to come and will add to it.

@@ -24,62 +24,63 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
 
 ## Results
 
-Figures marked extracted are from the CI run of a clean clone at the commit of 2026-12-22 that
-listed the drawn core (`bash .ci/run`, which runs `signoff run signoff/orrery.toml`), with the core
-as its Magic extraction and the LNA, comparator and bias block as schematics. The receiver rows were run on the extracted core in that run too; their schematic figures, kept
-for comparison, are from
-`signoff sim signoff/orrery.toml receiver --corner CORNER` on the schematic at the commit that
-merged the comparator repairs, the same day. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
+Every figure below is from one CI run of a clean clone at the commit of 2026-12-23 that made the
+comparator-alone searches robust (2b0174a; `bash .ci/run`, which runs `signoff run` on
+`signoff/orrery.toml`, `signoff/core.toml` and `signoff/crossing.toml`). In that run the core
+(mixer, bb_load and trim DAC) is its Magic extraction and the LNA, comparator and bias block are
+schematics, so "extracted" below means transistors with the extracted core. Corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| conversion gain, zero IF | >= 14 dB | 17.29 | 18.23 | 17.41 | 16.45 | extracted core |
-| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.11 | 1.83 | 2.75 | 1.55 | schematic, .noise estimate |
-| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.56 | -14.60 | -13.70 | -17.73 | schematic with package |
-| supply current | <= 13 mA | 9.56 | | | | extracted core |
-| baseband pole, LO on | >= 80 MHz | 332 | 82.1 | 207 | 477 | extracted core |
-| trim step, same run | (1.27 to 2.5 mV planned) | 1.78 | 2.68 | 2.16 | 1.53 | extracted core |
-| CM loop phase margin | >= 45 deg | 69.6 | 70.2 | 71.3 | 68.3 | extracted core |
-| CM loop gain margin | >= 10 dB | 19.3 | 19.6 | 20.0 | 18.7 | extracted core |
-| power-up CM error | <= 20 mV | 4.02 | 5.56 | 5.45 | 3.11 | extracted core |
-| trim coverage margin, worst sample | >= 0 mV | 34.3 | 64.5 | 54.8 | 18.8 | extracted core, 20 samples at tt, 10 elsewhere |
-| residual offset after calibration | <= 6 mV | 0.24 | 0.92 to 1.57 over the three other corners | | | schematic, logic in d_cosim |
-| residual offset, five samples | <= 6 mV (own row) | 1.16 worst | | | | schematic, logic in d_cosim |
-| residual offset, five samples | <= 6 mV (own row) | 1.53 worst | | | | extracted core, logic in d_cosim |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.021 | 0.058 to 0.119 over the three other corners | | | schematic |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.51 | 0.39 | 0.53 | 0.61 | extracted core, unmet |
-| residual offset after calibration | <= 6 mV | 1.68 | 1.80 | 1.68 | 0.37 | extracted core, logic in d_cosim |
-| non-reversing comparator offset | <= 1 mV (own row) | 0.015 | 0.073 worst of the three other corners | | | schematic, 20 samples at tt, 10 elsewhere |
+| conversion gain, zero IF | >= 14 dB | 17.29 | 18.23 | 17.41 | 16.45 | extracted |
+| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.11 | 1.83 | 2.75 | 1.55 | schematic LNA, .noise estimate |
+| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.56 | -14.60 | -13.70 | -17.73 | schematic LNA with package |
+| supply current | <= 13 mA | 9.56 | | | | extracted |
+| baseband pole, LO on | >= 80 MHz | 242 | 119 | 166 | 330 | extracted |
+| trim step, same run | (1.27 to 2.5 mV planned) | 1.78 | 2.62 | 2.15 | 1.52 | extracted |
+| CM loop phase margin | >= 45 deg | 69.6 | 70.3 | 71.3 | 68.4 | extracted |
+| CM loop gain margin | >= 10 dB | 19.3 | 19.6 | 20.0 | 18.7 | extracted |
+| power-up CM error | <= 20 mV | 4.02 | 5.58 | 5.44 | 3.13 | extracted |
+| trim coverage margin, worst sample | >= 0 mV | 43.3 | 85.9 | 69.3 | 27.3 | extracted, 20 samples at tt, 10 elsewhere |
+| residual offset after calibration | <= 6 mV | 1.67 | 1.79 | 1.66 | 0.37 | extracted, logic in d_cosim |
+| residual offset, five samples | <= 6 mV (own row) | 0.23 to 0.91 | | | | extracted, logic in d_cosim |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.023 | 0.111 | 0.129 | 0.050 | extracted |
+| LO ripple at the comparator's filtered input | <= 0.3 mV (own row) | 0.027 | 0.009 | 0.033 | 0.088 | extracted |
+| non-reversing comparator offset | <= 1 mV (own row) | 0.015 | 0.073 | 0.029 | 0.029 | schematic comparator, 20 samples at tt, 10 elsewhere |
+| comparator memory band | <= 0.5 mV (own row) | 0 | 0 | 0.25 | 0.25 | schematic comparator, same samples |
+| switch on-resistance spread | <= 25% (own row) | 7.0 | 21.8 | 4.6 | 7.9 | schematic mixer devices |
+| DOUT hold errors | 0 (own row) | 0 | 0 | 0 | 0 | schematic comparator |
+| trim bit weight errors | 0 (own row) | 0 | 0 | 0 | 0 | extracted |
 
-At ss_cold the extracted core's trim step (2.68 mV) is above the plan's 2.5 mV and its pole fit
-reads 82 MHz with pi pole step C / Iu at 0.39 where the other corners read 0.78 to 1.17. The
-drawn switch gates carry more load than the schematic's, so the LO swing is smaller there and the
-switches conduct less (see the crossings in `doc/crossings.rst`). The receiver bench puts a
-zero-IF tone at the antenna port that stands for LO leakage, setting a pre-calibration offset of
-14 to 18 mV. The model rows and the logic's own bench and flow are still to come, each named in
-`signoff/pending` with its reason.
+The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage, setting a
+pre-calibration offset of 14 to 18 mV. At ss_cold the trim step (2.62 mV) is above the plan's
+2.5 mV, because the drawn switch gates carry more load than the schematic's and the LO swing is
+smaller there (see `doc/crossings.rst`); the residual still reads 1.79 mV. The core alone
+(`signoff/core.toml`) passes DRC, LVS and its own row. The crossing configuration passes all its
+rows but switch_flatness at ss, -40 C, 1.62 V with low R and C (27.5% against 25%), which is on
+the pending list. The model rows and the logic's own bench and flow are still to come, each named
+in `signoff/pending` with its reason.
 
-CPU of the benches of that CI run (86 minutes in all on 8 cores), summed over their runs, in wall seconds with
-eight runs sharing the eight cores (so about one CPU-second each):
+CPU of the benches of that run, summed over their runs, in wall seconds with eight runs sharing
+the eight cores (so about one CPU-second each). The whole CI run took 40 minutes from the clone
+to its last line, with `signoff/crossing.toml` and `signoff/core.toml` running beside the main
+configuration on two cores each (done 14 and 3 minutes after the start).
 
 | bench | runs | seconds, all runs |
 |---|---|---|
-| trim_coverage | 50 | 10673 |
-| receiver | 9 | 6520 |
-| cm_loop | 4 | 4406 |
-| power_up | 4 | 2981 |
-| baseband_pole | 4 | 2359 |
-| mixer_gain | 4 | 1892 |
-| comparator_offset | 50 | 1443 |
-| conversion_gain | 4 | 1261 |
-| trim_dac_dc | 4 | 117 |
-| supply_current | 1 | 97 |
-| comparator | 4 | 58 |
-| input_match, lna_noise, switch_bench | 4 each | 24, 17 and 12 |
-
-The extracted core runs two to four times slower than its schematic, and the run is well over the
-30 minutes we aim at. crossing.toml took 987 s and core.toml about 2 minutes of it.
+| receiver | 9 | 4234 |
+| trim_coverage | 50 | 3102 |
+| power_up | 4 | 2454 |
+| baseband_pole | 4 | 1906 |
+| cm_loop | 4 | 1755 |
+| mixer_gain | 4 | 1547 |
+| comparator_offset | 50 | 1408 |
+| conversion_gain | 4 | 1329 |
+| supply_current | 1 | 103 |
+| comparator | 4 | 52 |
+| trim_dac_dc | 4 | 48 |
+| lna_noise, input_match, switch_bench | 4 each | 22, 14 and 11 |
 
 ## Blocks
 
