@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl layout test signoff receiver crossings clean
+.PHONY: all netlist rtl layout test signoff receiver crossings logic flow clean
 
 all: netlist rtl receiver
 
@@ -46,6 +46,14 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 # receiver bench at the typical corner, figures printed
 receiver: netlist rtl
 	signoff sim signoff/orrery.toml receiver --corner tt
+
+# calibration logic's RTL bench and reset test in Icarus, figures printed
+logic:
+	tclsh benches/logic_rtl.tcl build/logic
+
+# calibration logic through the stock OpenROAD flow, into build/flow (about 4 CPU-minutes)
+flow:
+	tclsh flow/cal_fsm.tcl build/flow
 
 test: netlist rtl
 	tclsh tests/run.tcl build/tests
