@@ -295,3 +295,24 @@ A missed pause left the threshold search reading one state
    6.46 mV (``signoff sim signoff/orrery.toml trim_coverage --corner tt --samples 7``,
    2026-12-23). The failed run had failed as it should: its extraction found no threshold and
    said so.
+
+Calibration logic
+-----------------
+
+The reset test started from known state
+   The first reset test held CAL_EN low until the reset and counted no unknown output, even with
+   the reset of SWAP removed from a copy of the logic. With CAL_EN low the logic loads TRIM and
+   clears SWAP and DONE by itself on the third falling edge, so every register was known before
+   the reset came. The test now holds CAL_EN high until the first reset, and the copy without the
+   SWAP reset reads 14 unknown outputs.
+
+Icarus took known bits for unknown
+   The offset path model first flagged an unknown code with ``$isunknown({code, swap})``, which
+   Icarus 13 returned as 1 for fully known values, so every decision came out unknown. The model
+   now tests the reduction XOR of the same bits against ``1'bx``.
+
+The router spent minutes on a dense floorplan
+   At 30% core utilisation and a placement density of 0.6 the detailed router cleared its last
+   six violations only in a stubborn-tiles pass of 106 s, and the flow took 236 CPU-seconds. At
+   20% and 0.4 it finishes with no violation in 48 s, and the whole flow in 111 CPU-seconds
+   (``signoff sim signoff/orrery.toml logic_flow``, 2026-12-23).

@@ -74,8 +74,10 @@ covers the finding today and which part of the cover is still to come; the pendi
      - Both searches truncate, so the rounded average is off by up to 1 LSB, not 0.75 LSB.
      - minor
      - Quantisation budgeted at 1 LSB, with the step held at 2.5 mV or less.
-     - Later: the logic's own bench sweeping the null across a code with comparator offsets up to
-       +-20 codes, and a model calibration case with the null 0.99 LSB above a code.
+     - Now: row ``logic_bench`` from ``logic_rtl``, which sweeps the null across one code in
+       0.05-code steps with comparator offsets up to +-20 codes and holds the average within
+       (-1, +0.5] codes, and the planted fault that drops the rounding bit, which it catches.
+       Later: a model calibration case with the null 0.99 LSB above a code.
    * - DR7
      - A whole run makes about 110 simulator runs, not one. The planted MSB fault of the trim DAC
        converges at every corner without mismatch, so only sampled model runs could catch it.
