@@ -7,7 +7,7 @@ set_clock_transition 0.1 [get_clocks clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # Every register works on the falling edge, so a port timed from the rising edge has half a
-# period. DOUT settles about 1 ns after the rising edge; 4 ns covers it with the bridge.
+# period. DOUT settles about 1 ns after the rising edge, and 4 ns leaves room for its wire.
 set_input_delay 4.0 -clock clk [all_inputs -no_clocks]
 set_input_transition 0.1 [all_inputs -no_clocks]
 
