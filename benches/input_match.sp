@@ -50,6 +50,17 @@ if length(gain) <> 1
 end
 set gain_text = "$&gain"
 
+* S11 over 2.3 to 2.6 GHz for the datasheet's plot
+ac lin 301 2.3e9 2.6e9
+let s11_plot = db(2*v(port) - 1)
+if length(s11_plot) <> 301
+  echo "input_match: plot sweep incomplete"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata input_match.dat s11_plot
+
 echo "s11_db = $s11_text"
 echo "gain_db = $gain_text"
 .endc
