@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl layout test signoff receiver crossings clean
+.PHONY: all netlist rtl layout test signoff receiver crossings plots area clean
 
 all: netlist rtl receiver
 
@@ -60,6 +60,25 @@ signoff: netlist rtl layout
 # crossings of the specification's ranges, outside CI; results go into doc/crossings.rst
 crossings: netlist rtl layout
 	signoff run sweeps/crossings.toml | tee build/crossings.log
+
+# Datasheet plots from one run's records: make plots RUN=build/signoff/orrery/spec
+# (a single-bench run keeps its records in build/signoff/orrery.sim.BENCH/spec)
+RUN ?= build/signoff/orrery/spec
+S11_RECORD ?= $(RUN)/input_match/tt/input_match.dat
+TRACE_RECORD ?= $(RUN)/receiver/tt/receiver.dat
+
+plots: layout
+	tclsh scripts/plot_s11.tcl $(S11_RECORD) doc/input_match_s11.png
+	tclsh scripts/plot_calibration.tcl $(TRACE_RECORD) doc/calibration_trace.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+
+# Drawn core's area from its GDS, and the undrawn blocks estimated from their device sizes
+CORE_AREA = $(PYTHON_EXE) -c "import klayout.db as db; layout = db.Layout(); \
+  layout.read('build/layout/core.gds'); box = layout.top_cell().dbbox(); print(box.width() * box.height())"
+
+area: netlist layout
+	tclsh scripts/area_estimate.tcl core "$$($(CORE_AREA))" "lna comparator bias" \
+	  build/sch/core.spice build/sch/lna.spice build/sch/comparator.spice build/sch/bias.spice
 
 clean:
 	rm -rf build
