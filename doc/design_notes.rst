@@ -295,3 +295,23 @@ A missed pause left the threshold search reading one state
    6.46 mV (``signoff sim signoff/orrery.toml trim_coverage --corner tt --samples 7``,
    2026-12-23). The failed run had failed as it should: its extraction found no threshold and
    said so.
+
+Datasheet
+---------
+
+The receiver's pre-calibration window begins before the baseband settles
+   The receiver bench prints the pre-calibration offset as the mean over the 20 ns before CAL_EN
+   rises at 40 ns. The code is 0 until the logic's first falling clock edge at 15 ns, so the
+   baseband is still settling to the static code's level in that window at the slow corners. The
+   CI run of a clean clone at 2b0174a reads 5.54 mV at ss_cold and 9.10 mV at ss_hot, where the
+   same records average 14.03 mV and 11.35 mV from 60 to 110 ns, with the code still at 32. The
+   datasheet gives both figures. The bench itself is unchanged so far, and a later CAL_EN or a
+   later window would fix it.
+
+The trim coverage range run steps the code before code 0 has settled
+   The range run holds code 0 from the start and steps to code 63 at 25 ns, but the baseband is
+   still rising from its start-up level then, by 15 to 17 mV over the last 10 ns at tt, 51 to
+   56 mV at ss_hot and 148 to 157 mV at ss_cold (same CI run). The code-0 level reads low, so the
+   half range and the mid-scale offset are off, and the coverage margin can read high. The
+   datasheet marks those figures and leaves out the ss_cold mid-scale offset. The fix is a longer
+   code-0 interval before the step, which is not made yet.
