@@ -464,6 +464,10 @@ Runs
    * - area
      - ``make area`` at the commit of 2026-12-23 that added the area estimate (53c1a6c)
 
+The plots were drawn from those two records with ``make plots``, giving each record's path as
+``S11_RECORD`` and ``TRACE_RECORD``. After a whole ``signoff run``, ``make plots`` finds both
+records by itself.
+
 Pre-calibration offset
 ----------------------
 
@@ -536,7 +540,8 @@ The calibration at tt on transistors, from the receiver bench's record (trace pl
 ``make plots``. The top panel shows V(BBP) - V(BBN) as simulated and as its mean over one LO
 period. The trace starts 20 ns before CAL_EN rises, after the first clock edge has set the static
 code. The code is read from D5 to D0 at half the supply, and a code that lasts less than 0.5 ns
-while the bits cross is drawn as the code before it.
+while the bits cross is drawn as the code before it. Both searches end at code 24, and 1.67 mV of
+offset is left, as in the CI run at tt.
 
 .. image:: calibration_trace.png
    :width: 620
