@@ -1,9 +1,4 @@
-# Area of undrawn cells from their device sizes, scaled by the drawn core's own ratio
-#
-# Usage: tclsh area_estimate.tcl REFERENCE AREA_UM2 CELLS NETLIST...
-# REFERENCE is a drawn cell and AREA_UM2 its drawn area; CELLS is a list of undrawn cells. Each
-# cell's device footprint is summed through its hierarchy, and every undrawn cell is given the
-# drawn cell's ratio of area to footprint.
+# Area estimate of undrawn cells: tclsh area_estimate.tcl REFERENCE AREA_UM2 CELLS NETLIST...
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -105,6 +100,7 @@ proc cell_footprint {cell {depth 0}} {
     return $total
 }
 
+# Every undrawn cell gets the drawn reference cell's ratio of area to device footprint
 set reference_footprint [cell_footprint $reference]
 if {$reference_footprint <= 0} {
     waveform::fail "$reference has no devices"
