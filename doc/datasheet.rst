@@ -439,7 +439,7 @@ still rising from its start-up level in that window, by 15 to 17 mV at tt, 51 to
 level therefore reads low, so the half range reads high at every corner but ff_cold, and the
 margin can read high by up to the error of the code-0 level.
 
-The trim step at ss_cold (2.62 mV) is above the 2.5 mV that the design plan allowed, yet the
+The trim step at ss_cold (2.62 mV) is above the 2.5 mV budgeted for it, yet the
 residual offset there is 1.79 mV. The calibration time on transistors is 316.06 to 316.07 ns at
 every corner. The specification holds calibration time on the model, so that row is still to come.
 
