@@ -77,7 +77,7 @@ foreach record {coverage_range.dat coverage_thresholds.dat} {
     }
 }
 puts "range_common_mode_v = $common"
-if {[catch {exec tclsh [file join $root scripts coverage_extract.tcl] coverage_range.dat coverage_thresholds.dat 25e-9} figures]} {
+if {[catch {exec tclsh [file join $root scripts coverage_extract.tcl] coverage_range.dat coverage_thresholds.dat 60e-9} figures]} {
     puts stderr "trim_coverage: $figures"
     exit 1
 }

@@ -334,5 +334,9 @@ The trim coverage range run steps the code before code 0 has settled
    still rising from its start-up level then, by 15 to 17 mV over the last 10 ns at tt, 51 to
    56 mV at ss_hot and 148 to 157 mV at ss_cold (same CI run). The code-0 level reads low, so the
    half range and the mid-scale offset are off, and the coverage margin can read high. The
-   datasheet marks those figures and leaves out the ss_cold mid-scale offset. The fix is a longer
-   code-0 interval before the step, which is not made yet.
+   datasheet marks those figures and leaves out the ss_cold mid-scale offset. The range run now
+   holds code 0 until 60 ns and ends at 90 ns, and reads each level over the last 10 ns before
+   the step and before the end. Without mismatch ss_cold then reads a half range of 82.2 mV
+   (31.4 steps of 2.62 mV) where it read 139 mV, and a margin of 70.5 mV; tt reads 56.2 mV and
+   44.6 mV (``signoff sim signoff/orrery.toml trim_coverage --corner ss_cold --samples 0``, and
+   the same at tt, 2026-12-23).

@@ -12,8 +12,10 @@ xpackage port pad package
 
 xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* code 0 until 25 ns, then 63, each bit through a standard cell's output resistance
-vcode code 0 pwl(0 0 25n 0 25.1n {dvdd})
+* code 0 until 60 ns, then 63, each bit through a standard cell's output resistance. At ss_cold
+* the baseband takes about 45 ns to settle from its start-up level, so each level is read over
+* the last 10 ns before the step and before the end.
+vcode code 0 pwl(0 0 60n 0 60.1n {dvdd})
 rcode5 code d5 1k
 rcode4 code d4 1k
 rcode3 code d3 1k
@@ -29,13 +31,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bbp) v(bbn)
-tran 10p 45n 0 10p
+tran 10p 90n 0 10p
 linearize
 let vdiff = v(bbp) - v(bbn)
 wrdata coverage_range.dat vdiff
-* baseband common mode at code 0 (15 to 25 ns), for the threshold run
+* baseband common mode at code 0 (50 to 60 ns), for the threshold run
 let vsum = v(bbp) + v(bbn)
-let common = 0.5 * mean(vsum[1500,2499])
+let common = 0.5 * mean(vsum[5000,5999])
 echo "range_common_mode_v = $&common"
 quit 0
 .endc
