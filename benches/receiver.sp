@@ -13,11 +13,12 @@ xpackage port pad package
 
 xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* Logic pins: reset pulsed low from 1 to 3 ns, calibration enabled at 40 ns, static trim at
-* mid-scale. The co-simulator does not pass a level held from time zero as an edge, so the reset
-* must fall after the start.
+* Logic pins: reset pulsed low from 1 to 3 ns, calibration enabled at 80 ns, static trim at
+* mid-scale. At ss_cold the baseband takes about 45 ns to settle from its start-up level, and the
+* pre-calibration offset is read over the 20 ns before the enable. The co-simulator does not pass
+* a level held from time zero as an edge, so the reset must fall after the start.
 vreset reset 0 pwl(0 {dvdd} 1n {dvdd} 1.1n 0 3n 0 3.1n {dvdd})
-venable cal_en 0 pwl(0 0 40n 0 40.1n {dvdd})
+venable cal_en 0 pwl(0 0 80n 0 80.1n {dvdd})
 vtrim_high trim_high 0 {dvdd}
 vtrim_low trim_low 0 0
 
@@ -45,7 +46,7 @@ rswap swap_drive swap 1k
 set num_threads=1
 save v(bbp) v(bbn) v(xrx.xcmp.fp) v(xrx.xcmp.fn) v(clk) v(cal_en) v(done)
 + v(swap) v(dout) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 10p 420n 0 10p
+tran 10p 460n 0 10p
 linearize
 let vdiff = v(bbp) - v(bbn)
 let vcmp = v(xrx.xcmp.fp) - v(xrx.xcmp.fn)

@@ -326,8 +326,10 @@ The receiver's pre-calibration window begins before the baseband settles
    baseband is still settling to the static code's level in that window at the slow corners. The
    CI run of a clean clone at 2b0174a reads 5.54 mV at ss_cold and 9.10 mV at ss_hot, where the
    same records average 14.03 mV and 11.35 mV from 60 to 110 ns, with the code still at 32. The
-   datasheet gives both figures. The bench itself is unchanged so far, and a later CAL_EN or a
-   later window would fix it.
+   datasheet gives both figures. CAL_EN now rises at 80 ns and the run ends at 460 ns. ss_cold
+   then prints 14.02 mV before calibration, and the calibration ends at the same code (26) with
+   the same residual of 1.79 mV (``signoff sim signoff/orrery.toml receiver --corner ss_cold
+   --samples 0``, 2026-12-23).
 
 The trim coverage range run steps the code before code 0 has settled
    The range run holds code 0 from the start and steps to code 63 at 25 ns, but the baseband is

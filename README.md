@@ -54,7 +54,10 @@ schematics, so "extracted" below means transistors with the extracted core. Corn
 | trim bit weight errors | 0 (own row) | 0 | 0 | 0 | 0 | extracted |
 
 The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage, setting a
-pre-calibration offset of 14 to 18 mV. At ss_cold the trim step (2.62 mV) is above the plan's
+pre-calibration offset of 11 to 15 mV. After that run two benches were mended, each run since at
+one corner only (see the design notes): trim_coverage's range run now reads code 0 after the
+baseband has settled from start-up, so the margins above read high by up to 24 mV (ss_cold
+nominal now reads 70.5 mV against 93.7 mV), and the receiver's calibration now starts at 80 ns. At ss_cold the trim step (2.62 mV) is above the plan's
 2.5 mV, because the drawn switch gates carry more load than the schematic's and the LO swing is
 smaller there (see `doc/crossings.rst`); the residual still reads 1.79 mV. The core alone
 (`signoff/core.toml`) passes DRC, LVS and its own row. The crossing configuration passes all its
