@@ -392,52 +392,56 @@ to the list of runs that follows the table.
      - model
      - to come
    * - Calibration logic RTL bench failures, reset test included
-     - to come
-     - to come
-     - to come
+     -
+     - 0
+     -
      -
      - 0
      - RTL in Icarus
-     - to come
+     - logic
    * - Calibration logic outputs unknown after reset
-     - to come
-     - to come
-     - to come
+     -
+     - 0
+     -
      -
      - 0
      - RTL in Icarus
-     - to come
+     - logic
    * - Calibration logic route violations
-     - to come
-     - to come
-     - to come
+     -
+     - 0
+     -
      -
      - 0
      - routed on sky130_fd_sc_hd
-     - to come
+     - logic
    * - Calibration logic setup slack at 50 MHz, 5% derate
-     - to come
-     - to come
-     - to come
+     -
+     - 0.449
+     -
      - ns
      - at least 0
      - routed, slow and fast corners
-     - to come
+     - logic
    * - Calibration logic hold slack, 5% derate
-     - to come
-     - to come
-     - to come
+     -
+     - 0.097
+     -
      - ns
      - at least 0
      - routed, slow and fast corners
-     - to come
+     - logic
 
 Note 1. The trim coverage bench holds the code at 0 from the start of its run and takes the
 code-0 level as the mean over the 10 ns before it steps the code to 63 at 25 ns. The baseband is
 still rising from its start-up level in that window, by 15 to 17 mV at tt, 51 to 56 mV at ss_hot,
 148 to 157 mV at ss_cold and 3 mV at ff_cold (read from the records of the CI run). The code-0
 level therefore reads low, so the half range reads high at every corner but ff_cold, and the
-margin can read high by up to the error of the code-0 level.
+margin can read high by up to the error of the code-0 level. The bench has since been mended
+to hold code 0 until 60 ns. Without mismatch it then reads a margin of 44.6 mV at tt and 70.5 mV
+at ss_cold, against 93.7 mV at ss_cold before (``signoff sim signoff/orrery.toml trim_coverage
+--corner ss_cold --samples 0`` and the same at tt, 2026-12-23, b3dd97f). The table keeps the CI
+run's figures until the next whole run.
 
 The trim step at ss_cold (2.62 mV) is above the 2.5 mV budgeted for it, yet the
 residual offset there is 1.79 mV. The calibration time on transistors is 316.06 to 316.07 ns at
@@ -461,6 +465,11 @@ Runs
        that added the S11 record to the bench (a6d23c0)
    * - trace plot
      - ``signoff sim signoff/orrery.toml receiver --corner tt`` at the same commit (a6d23c0)
+   * - logic
+     - ``signoff sim signoff/orrery.toml logic_rtl`` and ``signoff sim signoff/orrery.toml
+       logic_flow`` at the commit of 2026-12-23 that added the logic's bench and flow (64a4b21).
+       Both are corner-free, so one figure is given. The flow times the slow (1.60 V, 100 C) and
+       fast (1.95 V, -40 C) Liberty corners of sky130_fd_sc_hd, and the worst is given.
    * - area
      - ``make area`` at the commit of 2026-12-23 that added the area estimate (53c1a6c)
 
@@ -487,7 +496,9 @@ Without mismatch the same bench prints 12.33 mV at tt, 11.93 mV at ff_cold, 9.10
 5.54 mV at ss_cold. At ss_hot and ss_cold the 20 ns window begins while the baseband still settles
 from the code change at the first clock edge. The mean over 60 to 110 ns of the same records,
 where the code is still 32 and the baseband has settled, is 12.67 mV at tt, 11.89 mV at ff_cold,
-11.35 mV at ss_hot and 14.03 mV at ss_cold.
+11.35 mV at ss_hot and 14.03 mV at ss_cold. The receiver bench now enables the calibration at 80 ns,
+and at ss_cold it prints 14.02 mV (``signoff sim signoff/orrery.toml receiver --corner ss_cold
+--samples 0``, 2026-12-23, a407ece).
 
 The trim coverage bench prints the offset at mid-scale, halfway between the baseband at code 0 and
 at code 63, over its mismatch samples. Note 1 applies to it, so the code-0 level that is still
