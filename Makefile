@@ -7,13 +7,16 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl layout test signoff receiver crossings clean
+.PHONY: all netlist model rtl layout test signoff receiver crossings clean
 
 all: netlist rtl receiver
 
 netlist: $(NETLISTS) build/sch/core.spice
 
-rtl: build/rtl/cal_fsm.vvp
+model: build/model/orrery_rx.osdi
+
+# the model is loaded by every simulation of signoff/orrery.toml, so it is built with the logic
+rtl: build/rtl/cal_fsm.vvp model
 
 layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds build/layout/core.gds
 
@@ -38,6 +41,10 @@ build/layout/core.gds: build/layout/trim_dac.gds build/layout/mixer.gds build/la
 # core schematic for LVS: the three blocks and the core's own netlist
 build/sch/core.spice: build/sch/mixer.spice build/sch/bb_load.spice build/sch/trim_dac.spice spice/core.spice
 	cat $^ > $@
+
+build/model/orrery_rx.osdi: model/orrery_rx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p build/rtl

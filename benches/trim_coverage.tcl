@@ -10,63 +10,13 @@
 # tolerances; on its own it does not carry the extracted core through them. The figures come from
 # scripts/coverage_extract.tcl. Exits non-zero when a run fails or a record is missing.
 
-set root [pwd]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "trim_coverage: $name is not set"
-        exit 1
-    }
-}
-set dir $env(SIGNOFF_DIR)
-
-# Writes DECK: the body's title line, the header, the netlist, any extra lines, then the body with
-# its includes made absolute
-proc compose {body deck extra} {
-    global root env
-    set in [open [file join $root $body]]
-    set lines [split [read $in] \n]
-    close $in
-    set out [open $deck w]
-    puts $out [lindex $lines 0]
-    puts $out ".include $env(SIGNOFF_HEADER)"
-    puts $out ".include $env(SIGNOFF_NETLIST)"
-    foreach line $extra { puts $out $line }
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $root $path]"
-        }
-        puts $out $line
-    }
-    close $out
-}
-
-# Runs ngspice on DECK in the run folder; fails on a non-zero exit or an error line in its log
-proc simulate {deck log} {
-    global dir
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set in [open $log]
-    set text [read $in]
-    close $in
-    if {$status} {
-        puts stderr "trim_coverage: ngspice failed on $deck: $message (see $log)"
-        exit 1
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation(\(s\))? aborted|[Tt]imestep too small} $line]} {
-            puts stderr "trim_coverage: $deck: $line (see $log)"
-            exit 1
-        }
-    }
-    return $text
-}
+set bench trim_coverage
+source [file join [file dirname [info script]] common simulate.tcl]
 
 cd $dir
 compose benches/trim_coverage/range.sp range.sp {}
 set text [simulate range.sp range.log]
-if {![regexp -line {^range_common_mode_v = (\S+)$} $text -> common] || ![string is double -strict $common]} {
-    puts stderr "trim_coverage: range.log prints no common mode"
-    exit 1
-}
+set common [printed $text range_common_mode_v range.log]
 compose benches/trim_coverage/threshold.sp threshold.sp [list ".param common_mode=$common"]
 simulate threshold.sp threshold.log
 

@@ -1,0 +1,61 @@
+# Deck composition and ngspice runs for the command benches
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "$bench: $name is not set"
+        exit 1
+    }
+}
+set root [pwd]
+set dir $env(SIGNOFF_DIR)
+
+# Writes DECK: the body's title line, the header, the netlist, any extra lines, then the body with
+# its includes made absolute and $ROOT set to the project's root
+proc compose {body deck extra} {
+    global root env
+    set in [open [file join $root $body]]
+    set lines [split [read $in] \n]
+    close $in
+    set out [open $deck w]
+    puts $out [lindex $lines 0]
+    puts $out ".include $env(SIGNOFF_HEADER)"
+    puts $out ".include $env(SIGNOFF_NETLIST)"
+    foreach line $extra { puts $out $line }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        puts $out [string map [list {$ROOT} $root] $line]
+    }
+    close $out
+}
+
+# Runs ngspice on DECK in the run folder; fails on a non-zero exit or an error line in its log
+proc simulate {deck log} {
+    global bench
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        puts stderr "$bench: ngspice failed on $deck: $message (see $log)"
+        exit 1
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation(\(s\))? aborted|[Tt]imestep too small} $line]} {
+            puts stderr "$bench: $deck: $line (see $log)"
+            exit 1
+        }
+    }
+    return $text
+}
+
+# Value printed as "NAME = number" in a run's log; a missing or non-numeric value fails the bench
+proc printed {text name log} {
+    global bench
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        puts stderr "$bench: $log prints no $name"
+        exit 1
+    }
+    return $value
+}

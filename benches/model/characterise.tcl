@@ -1,0 +1,129 @@
+# Model parameters from block simulations at the run's corner and mismatch sample. Needs
+# benches/common/simulate.tcl sourced first and the run folder as the working directory.
+
+namespace eval model {
+    variable codes {0 1 2 4 8 16 32 48}
+}
+
+# Offset path: the whole receiver at code 32 with the leakage tone and the LO on, a code step from
+# 16 to 48 in the same run, and the trim DAC's DC currents on the core at the run's common mode.
+# The LO-on differential resistance is the step's voltage over its DC current.
+proc model::offset_path {} {
+    variable codes
+    compose benches/model/offset.sp offset.sp {}
+    set text [simulate offset.sp offset.log]
+    foreach name {offset_code32_v level_code16_v level_code48_v pole_hz common_mode_v} {
+        set figure($name) [printed $text $name offset.log]
+    }
+
+    compose benches/model/weights.sp weights.sp [list ".param common_mode=$figure(common_mode_v)"]
+    set text [simulate weights.sp weights.log]
+    foreach code $codes {
+        set current($code) [printed $text idiff_code$code weights.log]
+    }
+    set span [expr {$current(48) - $current(16)}]
+    if {$span == 0} {
+        puts stderr "$::bench: the trim DAC's current does not move from code 16 to 48"
+        exit 1
+    }
+
+    set parameters [dict create \
+        offset_code32 $figure(offset_code32_v) \
+        rdm [expr {($figure(level_code48_v) - $figure(level_code16_v)) / $span}] \
+        pole_frequency $figure(pole_hz)]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set parameters weight$bit [expr {0.5 * ($current([expr {1 << $bit}]) - $current(0))}]
+    }
+    return [list $parameters $figure(common_mode_v)]
+}
+
+# Comparator alone by bisection, at the receiver's common mode
+proc model::comparator {common_mode} {
+    compose benches/model/comparator.sp comparator.sp [list ".param common_mode=$common_mode"]
+    set text [simulate comparator.sp comparator.log]
+    return [dict create \
+        threshold_plain [expr {1e-3 * [printed $text threshold_plain_mv comparator.log]}] \
+        threshold_swapped [expr {1e-3 * [printed $text threshold_swapped_mv comparator.log]}]]
+}
+
+# Baseband offset of the model at CODE with the LO on, from the characterised parameters
+proc model::level {parameters code} {
+    set sum 0.0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set sum [expr {$sum + (($code >> $bit) & 1) * [dict get $parameters weight$bit]}]
+    }
+    return [expr {[dict get $parameters offset_code32] + 2.0 * [dict get $parameters rdm] \
+        * ($sum - [dict get $parameters weight5])}]
+}
+
+# Mean trim step over the whole range
+proc model::step {parameters} {
+    return [expr {([level $parameters 63] - [level $parameters 0]) / 63.0}]
+}
+
+# Code where the model's offset crosses LEVEL, interpolated within its step; -1 or 64 beyond the range
+proc model::crossing {parameters target} {
+    if {[level $parameters 0] >= $target} { return -1 }
+    for {set code 0} {$code < 63} {incr code} {
+        set low [level $parameters $code]
+        set high [level $parameters [expr {$code + 1}]]
+        if {$low < $target && $high >= $target} {
+            return [expr {$code + ($target - $low) / ($high - $low)}]
+        }
+    }
+    return 64
+}
+
+# Code that a truncating binary search ends at: the highest code below the threshold
+proc model::search {parameters threshold} {
+    set code 0
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[level $parameters $trial] < $threshold} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# Trim DAC checks: a rising offset at every code, and each bit within 25% of twice the one below
+proc model::weight_failures {parameters} {
+    set failures {}
+    for {set code 1} {$code < 64} {incr code} {
+        if {[level $parameters $code] <= [level $parameters [expr {$code - 1}]]} {
+            lappend failures "the characterised trim DAC falls from code [expr {$code - 1}] to $code"
+        }
+    }
+    for {set bit 1} {$bit < 6} {incr bit} {
+        set ratio [expr {[dict get $parameters weight$bit] / (2.0 * [dict get $parameters weight[expr {$bit - 1}]])}]
+        if {abs($ratio - 1.0) > 0.25} {
+            lappend failures [format "bit %d weighs %.3f of twice bit %d" $bit $ratio [expr {$bit - 1}]]
+        }
+    }
+    return $failures
+}
+
+# .param lines for a model deck
+proc model::parameter_lines {parameters} {
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    return $lines
+}
+
+# Figure lines of the offset path and comparator
+proc model::print {parameters} {
+    puts [format "offset_code32_mv = %.4f" [expr {1e3 * [dict get $parameters offset_code32]}]]
+    puts [format "rdm_ohm = %.2f" [dict get $parameters rdm]]
+    puts [format "pole_mhz = %.2f" [expr {1e-6 * [dict get $parameters pole_frequency]}]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        puts [format "weight%d_ua = %.4f" $bit [expr {1e6 * [dict get $parameters weight$bit]}]]
+    }
+    puts [format "step_mv = %.4f" [expr {1e3 * [step $parameters]}]]
+    foreach name {threshold_plain threshold_swapped} {
+        if {[dict exists $parameters $name]} {
+            puts [format "%s_mv = %.4f" $name [expr {1e3 * [dict get $parameters $name]}]]
+        }
+    }
+}
