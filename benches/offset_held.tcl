@@ -4,12 +4,9 @@
 set bench offset_held
 source [file join [file dirname [info script]] common simulate.tcl]
 source [file join [file dirname [info script]] model characterise.tcl]
-source [file join [file dirname [info script]] model calibrate.tcl]
 
 cd $dir
-lassign [model::offset_path] parameters common_mode
-set parameters [dict merge $parameters [model::comparator $common_mode]]
-model::print $parameters
+set parameters [model::offset_parameters]
 set held [dict get [model::calibrate $parameters characterised] code]
 
 set bits {}

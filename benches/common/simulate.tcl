@@ -10,7 +10,8 @@ set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
 # Writes DECK: the body's title line, the header, the netlist, any extra lines, then the body with
-# its includes made absolute and $ROOT set to the project's root
+# its includes made absolute and $ROOT set to the project's root. The body's own include of the
+# core is dropped, since the netlist carries the core that the run simulates.
 proc compose {body deck extra} {
     global root env
     set in [open [file join $root $body]]
@@ -22,6 +23,9 @@ proc compose {body deck extra} {
     puts $out ".include $env(SIGNOFF_NETLIST)"
     foreach line $extra { puts $out $line }
     foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+spice/core\.spice\s*$} $line]} {
+            continue
+        }
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file join $root $path]"
         }

@@ -5,6 +5,27 @@ namespace eval model {
     variable codes {0 1 2 4 8 16 32 48}
 }
 
+# Runs BODY as DECK.sp and keeps the RECORD it writes as DECK.dat; a missing record fails the bench
+proc model::run {body deck record extra} {
+    compose $body $deck.sp $extra
+    file delete $record
+    set text [simulate $deck.sp $deck.log]
+    if {![file exists $record] || [file size $record] == 0} {
+        puts stderr "$::bench: $deck.log left no record"
+        exit 1
+    }
+    file rename -force $record $deck.dat
+    return $text
+}
+
+# Offset path and comparator, printed
+proc model::offset_parameters {} {
+    lassign [offset_path] parameters common_mode
+    set parameters [dict merge $parameters [comparator $common_mode]]
+    print $parameters
+    return $parameters
+}
+
 # Offset path: the whole receiver at code 32 with the leakage tone and the LO on, a code step from
 # 16 to 48 in the same run, and the trim DAC's DC currents on the core at the run's common mode.
 # The LO-on differential resistance is the step's voltage over its DC current.
@@ -126,4 +147,92 @@ proc model::print {parameters} {
             puts [format "%s_mv = %.4f" $name [expr {1e3 * [dict get $parameters $name]}]]
         }
     }
+}
+
+# LNA and mixer on transistors: two tones beside the LO at AMPLITUDE each from the port, read at
+# the port, the LNA drain and the baseband. NAME keeps each run's files apart.
+proc model::blocks {amplitude name} {
+    global root
+    source [file join $root scripts waveform.tcl]
+    run benches/model/blocks.sp blocks_$name blocks.dat [list ".param tone_amplitude=$amplitude"]
+    set record [waveform::read blocks_$name.dat {time port drain vdiff}]
+    set times [dict get $record time]
+    set lo 2.43e9
+    set offset [expr {$lo / 100}]
+    set stop [lindex $times end]
+    set start [expr {$stop - 100 / $lo}]
+    set tones [dict create]
+    foreach {key column frequency} [list \
+            port_upper port [expr {$lo + $offset}] port_lower port [expr {$lo - 2 * $offset}] \
+            drain_upper drain [expr {$lo + $offset}] drain_lower drain [expr {$lo - 2 * $offset}] \
+            baseband_upper vdiff $offset baseband_lower vdiff [expr {2 * $offset}]] {
+        lassign [waveform::phasor $times [dict get $record $column] $frequency $start $stop] real imaginary
+        dict set tones $key [expr {hypot($real, $imaginary)}]
+    }
+    dict for {key value} $tones {
+        if {!($value > 0)} {
+            puts stderr "$::bench: blocks_$name.dat has no $key tone"
+            exit 1
+        }
+    }
+    return $tones
+}
+
+# Small-signal gains: the LNA's at the LO frequency, interpolated between the two tones, and the
+# mixer's at zero IF, with the baseband pole taken out of its two baseband frequencies
+proc model::gains {tones} {
+    dict with tones {
+        set lna_upper [expr {$drain_upper / $port_upper}]
+        set lna_lower [expr {$drain_lower / $port_lower}]
+        set mixer_upper [expr {$baseband_upper / $drain_upper}]
+        set mixer_lower [expr {$baseband_lower / $drain_lower}]
+    }
+    set ratio [expr {($mixer_upper / $mixer_lower) ** 2}]
+    if {$ratio < 1.0 || $ratio >= 4.0} {
+        error [format "the mixer's gain at 24.3 and 48.6 MHz (ratio %.4f in power) fits no single pole" $ratio]
+    }
+    set square [expr {($ratio - 1.0) / (4.0 - $ratio)}]
+    set pole [expr {$square > 0 ? 2.43e9 / 100 / sqrt($square) : 1e12}]
+    return [dict create \
+        lna_gain [expr {(2.0 * $lna_upper + $lna_lower) / 3.0}] \
+        mixer_gain [expr {$mixer_upper * sqrt(1.0 + $square)}] \
+        pole_frequency $pole]
+}
+
+# Third-order terms from a large run against a small one. With both tones at amplitudes a and b
+# into g (v + c v^3), the first tone's gain grows by c (3/4 a^2 + 3/2 b^2).
+proc model::cubic {small large input output} {
+    set sum 0.0
+    foreach {this other} {upper lower lower upper} {
+        set growth [expr {([dict get $large ${output}_$this] / [dict get $large ${input}_$this]) \
+            / ([dict get $small ${output}_$this] / [dict get $small ${input}_$this]) - 1.0}]
+        set a [dict get $large ${input}_$this]
+        set b [dict get $large ${input}_$other]
+        set sum [expr {$sum + $growth / (0.75 * $a * $a + 1.5 * $b * $b)}]
+    }
+    return [expr {$sum / 2.0}]
+}
+
+# One calibration of the receiver model in d_cosim. Returns the figures of
+# scripts/receiver_extract.tcl as a dict; a failed run or extraction fails the bench.
+proc model::calibrate {parameters name} {
+    global root
+    run benches/model/calibration.sp calibration_$name calibration.dat [parameter_lines $parameters]
+    if {[catch {exec tclsh [file join $root scripts receiver_extract.tcl] calibration_$name.dat calibration_$name.log} text]} {
+        puts stderr "$::bench: $name: $text"
+        exit 1
+    }
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    foreach key {c1 c2 code cal_time_ns residual_mv residual_signed_mv} {
+        if {![dict exists $figures $key]} {
+            puts stderr "$::bench: $name: no $key from the record"
+            exit 1
+        }
+    }
+    return $figures
 }

@@ -32,15 +32,14 @@ set num_threads=1
 save v(bbp) v(bbn)
 let period = 1/2.43e9
 let step = period/40
-tran $&step 30n 0 $&step
+tran $&step 50n 0 $&step
 linearize v(bbp) v(bbn)
 let vdiff = v(bbp) - v(bbn)
 
-* offset over the last 24 LO periods, which hold the comparator's rising edge at 25 ns as the
-* offset run's windows do
-let from = 30n - 24*period
+* offset over the last 24 LO periods, after the same start-up as the offset run's code 32
+let from = 50n - 24*period
 let held = 1e30
-meas tran held avg vdiff from=$&from to=30n
+meas tran held avg vdiff from=$&from to=50n
 if held gt 1e29
   echo "ERROR: the held offset was not measured"
   quit 1

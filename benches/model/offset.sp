@@ -12,10 +12,11 @@ xpackage port pad package
 
 xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
 
-* Code 32 until 27 ns, 16 until 47 ns, then 48. The steps sit 2 ns after the comparator's rising
-* edges (5, 25, 45 and 65 ns), so no step meets a decision.
-vmsb msb 0 pwl(0 {dvdd} 27n {dvdd} 27.1n 0 47n 0 47.1n {dvdd})
-vbit4 bit4 0 pwl(0 0 27n 0 27.1n {dvdd})
+* Code 32 until 50 ns, 16 until 70 ns, then 48. The steps sit 5 ns after the comparator's rising
+* edges (45 and 65 ns), so no step meets a decision. The first 40 ns are start-up, since the
+* LO coupling and the baseband common mode still move 15 mV of offset at 30 ns at ss_cold.
+vmsb msb 0 pwl(0 {dvdd} 50n {dvdd} 50.1n 0 70n 0 70.1n {dvdd})
+vbit4 bit4 0 pwl(0 0 50n 0 50.1n {dvdd})
 rcode5 msb d5 1k
 rcode4 bit4 d4 1k
 rcode3 0 d3 1k
@@ -31,30 +32,30 @@ save v(bbp) v(bbn)
 * 40 points an LO period, so each window and the running mean span whole periods
 let period = 1/2.43e9
 let step = period/40
-tran $&step 67n 0 $&step
+tran $&step 90n 0 $&step
 linearize v(bbp) v(bbn)
 let vdiff = v(bbp) - v(bbn)
 let vsum = v(bbp) + v(bbn)
 
 * levels over 24 LO periods before each step and at the end
 let window = 24*period
-let from32 = 27n - window
-let from16 = 47n - window
-let from48 = 67n - window
+let from32 = 50n - window
+let from16 = 70n - window
+let from48 = 90n - window
 let level32 = 1e30
 let level16 = 1e30
 let level48 = 1e30
 let common = 1e30
-meas tran level32 avg vdiff from=$&from32 to=27n
-meas tran level16 avg vdiff from=$&from16 to=47n
-meas tran level48 avg vdiff from=$&from48 to=67n
-meas tran common avg vsum from=$&from32 to=27n
+meas tran level32 avg vdiff from=$&from32 to=50n
+meas tran level16 avg vdiff from=$&from16 to=70n
+meas tran level48 avg vdiff from=$&from48 to=90n
+meas tran common avg vsum from=$&from32 to=50n
 if level32 gt 1e29 or level16 gt 1e29 or level48 gt 1e29 or common gt 1e29
   echo "ERROR: a level was not measured"
   quit 1
 end
 
-* pole from the 63 percent point of the one-period running mean after the step at 47 ns
+* pole from the 63 percent point of the one-period running mean after the step at 70 ns
 let n = 40
 let stop = length(vdiff) - 1
 let top = stop - n
@@ -62,13 +63,13 @@ let area = integ(vdiff)
 let runmean = (area[n,stop] - area[0,top])/(n*step)
 let middle = time[0,top] + n*step/2
 let target = level16 + 0.632*(level48 - level16)
-let crossed = (runmean gt target)*(middle gt 47n)
+let crossed = (runmean gt target)*(middle gt 70n)
 let crossing = vecmin(middle + 1 - crossed)
-if crossing gt 66n
+if crossing gt 89n
   echo "ERROR: the code step never reached 63 percent"
   quit 1
 end
-let pole = 1/(2*pi*(crossing - 47n))
+let pole = 1/(2*pi*(crossing - 70n))
 let common = common/2
 
 echo "offset_code32_v = $&level32"
