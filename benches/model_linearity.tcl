@@ -23,11 +23,11 @@ puts [format "mixer_gain_db = %.3f" [expr {20 * log10([dict get $parameters mixe
 puts [format "lna_cubic_per_v2 = %.4f" [dict get $parameters lna_cubic]]
 puts [format "mixer_cubic_per_v2 = %.4f" [dict get $parameters mixer_cubic]]
 
-# Model at three levels. Each output is read over the 500 ns beat at the baseband products:
-# fundamentals at 10 and 12 MHz, third order at 8 and 14 MHz.
+# Model at -30, -25 and -20 dBm a tone. Each output is read over the 500 ns beat at the baseband
+# products, fundamentals at 10 and 12 MHz and third order at 8 and 14 MHz.
 set levels {}
 set intercepts {}
-foreach amplitude {6.32e-3 11.2e-3 20e-3} {
+foreach amplitude {20e-3 35.6e-3 63.2e-3} {
     set input [dbm $amplitude]
     set name [format "two_tone_%.0f" [expr {-$input}]]
     model::run benches/model/two_tone.sp $name two_tone.dat \

@@ -4,10 +4,10 @@ orrery-downmix model characterisation: LNA and mixer gain from two tones beside 
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
 
-* Tones at LO + 24.3 MHz and LO - 48.6 MHz, each tone_amplitude from the 50 ohm port. Over a
-* window of 100 LO periods the LO, both tones and both baseband products run whole cycles, so
-* each phasor is read free of the others. Their intermodulation lands at other frequencies.
-.param tone_amplitude=6.32m
+* Tones at LO + 24.3 MHz and LO - 48.6 MHz, each tone_amplitude (set by the driver) from the
+* 50 ohm port. Over a window of 100 LO periods the LO, both tones and both baseband products run
+* whole cycles, so each phasor is read free of the others. Their intermodulation lands at other
+* frequencies.
 .param lo_frequency=2.43e9 offset_frequency={2.43e9/100}
 btone antenna 0 v = {tone_amplitude} * (sin(2*pi*(lo_frequency + offset_frequency)*time)
 + + sin(2*pi*(lo_frequency - 2*offset_frequency)*time + 1))

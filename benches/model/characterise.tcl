@@ -1,6 +1,8 @@
 # Model parameters from block simulations at the run's corner and mismatch sample. Needs
 # benches/common/simulate.tcl sourced first and the run folder as the working directory.
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] scripts waveform.tcl]
+
 namespace eval model {
     variable codes {0 1 2 4 8 16 32 48}
 }
@@ -152,8 +154,6 @@ proc model::print {parameters} {
 # LNA and mixer on transistors: two tones beside the LO at AMPLITUDE each from the port, read at
 # the port, the LNA drain and the baseband. NAME keeps each run's files apart.
 proc model::blocks {amplitude name} {
-    global root
-    source [file join $root scripts waveform.tcl]
     run benches/model/blocks.sp blocks_$name blocks.dat [list ".param tone_amplitude=$amplitude"]
     set record [waveform::read blocks_$name.dat {time port drain vdiff}]
     set times [dict get $record time]

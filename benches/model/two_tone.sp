@@ -11,6 +11,10 @@ nrx port lop lon bbp bbn d5 d4 d3 d2 d1 d0 swap dout vdd 0 receiver_model
 + pole_frequency={pole_frequency}
 .model receiver_model orrery_rx
 
+* The third-order products sit 50 to 70 dB under the fundamentals, below the simulator's own error
+* at its default tolerance.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
 * trim held at mid-scale
 rcode5 dvdd d5 1k
 rcode4 0 d4 1k
