@@ -295,3 +295,28 @@ A missed pause left the threshold search reading one state
    6.46 mV (``signoff sim signoff/orrery.toml trim_coverage --corner tt --samples 7``,
    2026-12-23). The failed run had failed as it should: its extraction found no threshold and
    said so.
+
+The receiver still starts up at 30 ns at ss_cold
+   The first offset_held run at ss_cold held code 27, where the model put the offset at
+   -0.18 mV, and read -14.9 mV on transistors. The same held run carried on to 90 ns read
+   -61 mV over 10 to 20 ns, -14.9 mV over 20 to 30 ns, 0.75 mV over 50 to 60 ns and 0.88 mV over
+   80 to 90 ns, so the LO coupling and the baseband common mode were still settling where both
+   the characterisation and the held run read their offsets. The model's offset run now holds
+   code 32 until 50 ns and reads it over the 24 LO periods before, and the held run reads the
+   same window. At ss_cold the model then finds code 26, with -1.81 mV on the model and -2.34 mV
+   on transistors (``signoff sim signoff/orrery.toml offset_held --corner ss_cold``, 2026-12-23).
+
+The start-up drift also spoiled the block gains
+   The first model_gain run at tt stopped because the mixer's gain at 48.6 MHz read higher than at
+   24.3 MHz, which no pole fits. The window of the two-tone block run started at 20 ns, and a
+   drifting baseband puts a ramp under a 41 ns window that leaks into its first and second
+   harmonics. The window now starts at 40 ns, and model_gain at tt reads 17.19 dB on the model
+   against 17.29 dB on transistors.
+
+The model's third-order products sat at the simulator's error
+   The first model_linearity run at tt read the intercept at -8.8, -7.3 and -6.6 dBm at -40,
+   -35 and -30 dBm a tone. Its third-order products rose by 2.4 dB a dB, not 3, because at
+   -40 dBm they sat 62 dB under the fundamentals, within ngspice's error at its default
+   tolerance. The two-tone deck now runs with reltol 1e-6 at -30, -25 and -20 dBm, where the
+   intercept reads -6.38, -6.35 and -6.24 dBm, close to the -6.4 dBm that the fitted third-order
+   terms give by hand.
