@@ -13,10 +13,15 @@ set failures [model::weight_failures $parameters]
 set result [model::calibrate $parameters characterised]
 set c1 [dict get $result c1]
 set c2 [dict get $result c2]
-set expected [list [model::search $parameters [dict get $parameters threshold_plain]] \
-    [model::search $parameters [dict get $parameters threshold_swapped]]]
-if {[list $c1 $c2] ne $expected} {
-    lappend failures "the searches end at $c1 and $c2, the characterised model's at [join $expected { and }]"
+
+# A trial within 0.1 mV of a threshold may go either way, since DOUT is 20 uV wide
+foreach code [list $c1 $c2] name {threshold_plain threshold_swapped} search {first second} {
+    set threshold [dict get $parameters $name]
+    set low [model::search $parameters [expr {$threshold - 1e-4}]]
+    set high [model::search $parameters [expr {$threshold + 1e-4}]]
+    if {$code != $low && $code != $high} {
+        lappend failures "the $search search ends at $code, the characterised model's at $low"
+    }
 }
 puts "c1 = $c1"
 puts "c2 = $c2"
@@ -32,7 +37,6 @@ puts [format "residual_mv = %.4f" [dict get $result residual_mv]]
 set step [model::step $parameters]
 set null_code [model::crossing $parameters 0.0]
 set base [expr {max(1, min(61, int(floor($null_code))))}]
-set cases {}
 foreach {name fraction comparator} {null_099 0.99 0 offset_plus_20 0.5 20 offset_minus_20 0.5 -20} {
     set below [model::level $parameters $base]
     set above [model::level $parameters [expr {$base + 1}]]

@@ -182,37 +182,73 @@ commit of 2026-12-23 that added this page.
      - 12.62
      - 13.87
      - 11.06
-     -
+     - 11.90
    * - trim step, mV
      - 1.79
      - 2.61
      - 2.17
-     -
+     - 1.53
    * - held code
      - 24
      - 26
      - 26
-     -
+     - 24
    * - model at the held code, mV
      - -1.66
      - -1.81
      - -1.93
-     -
+     - -0.31
    * - transistors at the held code (residual offset), mV
      - -1.69
      - -2.34
      - -2.09
-     -
-   * - model gain less transistor gain, dB
+     - -0.31
+   * - calibration time, ns
+     - 316.06
+     - 316.06
+     - 316.06
+     - 316.06
+   * - calibration failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - LNA gain, dB
+     - 19.29
+     - 19.60
+     - 19.25
+     - 18.83
+   * - mixer gain at zero IF, dB
+     - -2.10
+     - -1.28
+     - -1.96
+     - -2.42
+   * - conversion gain on the model, dB
+     - 17.19
+     - 18.32
+     - 17.31
+     - 16.42
+   * - conversion gain on transistors, dB
+     - 17.29
+     - 18.23
+     - 17.41
+     - 16.45
+   * - model less transistors, dB
+     - -0.09
      - 0.09
-     -
-     -
-     -
+     - -0.11
+     - -0.04
    * - IIP3, dBm
      - -6.38
-     -
-     -
-     -
+     - -7.71
+     - -7.14
+     - -5.52
+
+``model_calibration`` finds the same codes as ``offset_held`` at every corner, with its
+model-only cases ending 0.99 and 0.5 step below their nulls. CPU time per run, from ``time`` around each
+``signoff sim`` on a machine shared with other runs, was 100 to 123 s for ``model_calibration``,
+128 to 149 s for ``offset_held``, 222 to 240 s for ``model_gain`` (166 s of it the conversion gain
+bench's own two runs on transistors) and 156 to 207 s for ``model_linearity``.
 
 .. image:: two_tone.png
 
