@@ -151,11 +151,11 @@ transistors. Three parts add up:
      - Budget
      - Basis
    * - quantisation
-     - 1 step, 1.8 to 2.6 mV
+     - 1 step, 1.5 to 2.6 mV
      - both searches truncate, so the code ends up to one step below the null
    * - model error
      - 1 mV
-     - model less transistors at the held code, 0.03 to 0.53 mV in the runs below
+     - model less transistors at the held code, 0.00 to 0.53 mV in the runs below
    * - comparator offset that SWAP does not reverse
      - 1 mV
      - the ``comparator_nonreversing`` rows
@@ -244,8 +244,8 @@ commit of 2026-12-23 that added this page.
      - -7.14
      - -5.52
 
-``model_calibration`` finds the same codes as ``offset_held`` at every corner, with its
-model-only cases ending 0.99 and 0.5 step below their nulls. CPU time per run, from ``time`` around each
+``model_calibration`` finds the same codes as ``offset_held`` at every corner, with its model-only
+cases ending 0.99 and 0.5 step below their nulls. CPU time per run, from ``time`` around each
 ``signoff sim`` on a machine shared with other runs, was 100 to 123 s for ``model_calibration``,
 128 to 149 s for ``offset_held``, 222 to 240 s for ``model_gain`` (166 s of it the conversion gain
 bench's own two runs on transistors) and 156 to 207 s for ``model_linearity``.

@@ -2,8 +2,8 @@ orrery-downmix model characterisation: comparator thresholds by bisection with S
 
 .param trial_mv=0 previous_mv=0 swap_level=0
 
-* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV, and a fine
-* bisection ends on false steps; these hold it well under a tenth of a trim step.
+* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV, so these are
+* the tolerances of the comparator's own offset bench.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 * KLU, which the configuration sets for the extracted core, fails this deck's operating point at
