@@ -244,6 +244,10 @@ commit of 2026-12-23 that added this page.
      - -7.14
      - -5.52
 
+Over the 20 fixed-seed mismatch samples at tt (``signoff sim signoff/orrery.toml
+model_calibration --corner tt --samples 20``), the comparator's thresholds spread from -10.0 to
++9.9 mV, c1 and c2 end between 19 and 30, the smallest distance from either end of the code is
+19, the model's residual offset is at most 1.32 mV and no self-check fails.
 ``model_calibration`` finds the same codes as ``offset_held`` at every corner, with its model-only
 cases ending 0.99 and 0.5 step below their nulls. CPU time per run, from ``time`` around each
 ``signoff sim`` on a machine shared with other runs, was 100 to 123 s for ``model_calibration``,
