@@ -328,69 +328,69 @@ to the list of runs that follows the table.
      - extracted, logic in d_cosim
      - CI
    * - Residual offset, code held at the model's calibration code
-     - to come
-     - to come
-     - to come
+     - 0.31
+     - 1.69
+     - 2.34
      - mV
      - at most 6
      - extracted
-     - to come
+     - model
    * - Conversion gain, model less transistors
-     - to come
-     - to come
-     - to come
+     - 0.036
+     - 0.093
+     - 0.105
      - dB
      - magnitude at most 1
      - model against extracted
-     - to come
+     - model
    * - Calibration time, enable to DONE
-     - to come
-     - to come
-     - to come
+     - 316.06
+     - 316.06
+     - 316.06
      - ns
      - at most 400
      - model, logic in d_cosim
-     - to come
+     - model
    * - Calibration bench self-check failures
-     - to come
-     - to come
-     - to come
+     - 0
+     - 0
+     - 0
      -
      - 0
      - model, logic in d_cosim
-     - to come
+     - model
    * - Distance of each search's final code from 0 and 63
-     - to come
-     - to come
-     - to come
+     - 24
+     - 24
+     - 26
      - codes
      - at least 1
      - model, logic in d_cosim
-     - to come
+     - model
    * - Distance of each search's final code from 0 and 63, mismatch set
-     - to come
-     - to come
-     - to come
+     - 19
+     - 
+     - 19
      - codes
      - at least 1
      - model, 20 samples
-     - to come
+     - model
    * - Residual offset after calibration, mismatch set
-     - to come
-     - to come
-     - to come
+     - 
+     - 
+     - 1.32
      - mV
      - at most 6
      - model, logic in d_cosim, 20 samples
-     - to come
+     - model
    * - Two-tone IIP3, tones at 2.440 and 2.442 GHz
-     - to come
-     - to come
-     - to come
+     - -7.71
+     - -6.38
+     - -5.52
      - dBm
      - at least -18 (stretch -14)
      - model
-     - to come
+     - model
    * - Calibration logic RTL bench failures, reset test included
      -
      - 0
@@ -445,7 +445,7 @@ run's figures until the next whole run.
 
 The trim step at ss_cold (2.62 mV) is above the 2.5 mV budgeted for it, yet the
 residual offset there is 1.79 mV. The calibration time on transistors is 316.06 to 316.07 ns at
-every corner. The specification holds calibration time on the model, so that row is still to come.
+every corner. The specification holds calibration time on the model, which reads the same 316.06 ns.
 
 Runs
 ----
@@ -465,6 +465,13 @@ Runs
        that added the S11 record to the bench (a6d23c0)
    * - trace plot
      - ``signoff sim signoff/orrery.toml receiver --corner tt`` at the same commit (a6d23c0)
+   * - model
+     - ``signoff sim signoff/orrery.toml BENCH --corner CORNER --samples 0`` for offset_held,
+       model_gain, model_calibration and model_linearity at each corner, at the commits of
+       2026-12-23 that added them (8245c8e for the figures at the four corners), and
+       ``signoff sim signoff/orrery.toml model_calibration --corner tt --samples 20`` for the
+       mismatch rows, which were run at tt only so far. The model's parameters are characterised
+       on the extracted core in each run. See ``doc/model.rst``.
    * - logic
      - ``signoff sim signoff/orrery.toml logic_rtl`` and ``signoff sim signoff/orrery.toml
        logic_flow`` at the commit of 2026-12-23 that added the logic's bench and flow (64a4b21).
@@ -563,4 +570,10 @@ The drawn core, rendered from ``build/layout/core.gds`` by ``scripts/layout_png.
 .. image:: core_layout.png
    :width: 600
 
-The two-tone plot of the model's linearity bench is to come.
+The model's two-tone test at tt, from ``two_tone_levels.dat`` of ``signoff sim
+signoff/orrery.toml model_linearity --corner tt --samples 0`` (2026-12-23, bcf804b), through
+``tclsh scripts/plot_two_tone.tcl``. Lines of slope 1 and 3 pass through the lowest level's
+outputs.
+
+.. image:: two_tone.png
+   :width: 560
