@@ -77,7 +77,8 @@ covers the finding today and which part of the cover is still to come; the pendi
      - Now: row ``logic_bench`` from ``logic_rtl``, which sweeps the null across one code in
        0.05-code steps with comparator offsets up to +-20 codes and holds the average within
        (-1, +0.5] codes, and the planted fault that drops the rounding bit, which it catches.
-       Later: a model calibration case with the null 0.99 LSB above a code.
+       ``model_calibration`` runs the null 0.99 step above a code and comparator offsets of
+       +-20 codes on the model in every run (-0.99 and -0.5 steps at tt).
    * - DR7
      - A whole run makes about 110 simulator runs, not one. The planted MSB fault of the trim DAC
        converges at every corner without mismatch, so only sampled model runs could catch it.
@@ -86,7 +87,10 @@ covers the finding today and which part of the cover is still to come; the pendi
        The calibration bench checks that each weight is within 25% of twice the one below.
      - Now: row ``trim_weights`` of our own at the four corners, from ``trim_dac_dc``, which takes
        each bit weight as a DC current; the CPU table of the first whole run is in the README.
-       Later: the MSB fault against the model's calibration bench.
+       ``model_calibration`` counts a failure for a characterised DAC that breaks that rule, and
+       the planted MSB fault gives 5 failures at tt and ss_cold, with bit 5 equal to bit 4
+       (90.06 uA at tt), in a patched copy with ``signoff sim``. The fault check of a whole run
+       will take it to all four corners.
    * - DR8
      - The plan said Cex holds the input resonance over process; the MIM moves 11.5% and Cgs about
        4%. S11 holds because the input Q is about 1.3.
@@ -194,13 +198,17 @@ an entry says that it is extracted.
        or more codes away.
      - serious
      - Carried by the model: characterise on the netlists that the row simulates.
-     - Later: offset_held at every corner (pending).
+     - ``offset_held`` at every corner, characterised on the extracted core with the offset taken
+       at code 32: residual 0.31 to 2.34 mV, and the model within 0.53 mV of the transistors at
+       the held code (``signoff sim``, 2026-12-23).
    * - R9
      - The trim DAC's MSB fault patched into the schematic alone would never reach the extracted
        core.
      - serious
      - Carried by the model's part: one patch to the schematic and the layout script together.
-     - Later: the fault against calibration_bench (pending).
+     - ``tests/faults/trim_dac_msb_16_units.patch`` changes the schematic and the layout script
+       together. LVS of the core still matches with it, and calibration_bench fails at tt and
+       ss_cold (``signoff sim`` in a patched copy).
    * - R10
      - Sampled runs of the whole receiver would bring CI to about 85 minutes.
      - serious
