@@ -53,6 +53,26 @@ schematics, so "extracted" below means transistors with the extracted core. Corn
 | DOUT hold errors | 0 (own row) | 0 | 0 | 0 | 0 | schematic comparator |
 | trim bit weight errors | 0 (own row) | 0 | 0 | 0 | 0 | extracted |
 
+The rows below came after that run and have not yet been through a whole run. Each is from
+`signoff sim signoff/orrery.toml BENCH --corner CORNER --samples 0` at the commits of 2026-12-23
+that added them; the model's parameters are characterised on the extracted core in each run
+(`doc/model.rst`), and the logic's rows have no corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| residual offset, code held at the model's code | <= 6 mV | 1.69 | 2.34 | 2.09 | 0.31 | extracted, offset_held |
+| model less transistors, zero-IF gain | <= 1 dB | 0.093 | 0.089 | 0.105 | 0.036 | model against extracted |
+| calibration time | <= 400 ns | 316.06 | 316.06 | 316.06 | 316.06 | model, logic in d_cosim |
+| calibration bench failures | 0 | 0 | 0 | 0 | 0 | model, logic in d_cosim |
+| search end from codes 0 and 63 | >= 1 | 24 | 26 | 26 | 24 | model; 19 at least over 20 samples at tt |
+| residual offset on the model | <= 6 mV | 1.66 | 1.81 | 1.93 | 0.31 | model; 1.32 at most over 20 samples at tt |
+| IIP3 | >= -18 dBm (stretch -14) | -6.38 | -7.71 | -7.14 | -5.52 | model |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus, 6341 calibrations |
+| logic route violations, setup and hold slack | 0, >= 0 ns | 0, 0.449, 0.097 | | | | stock flow on sky130_fd_sc_hd, slow and fast corners |
+
+The mismatch rows of the model were run at tt only so far, and the MSB fault at tt and ss_cold,
+in a patched copy.
+
 The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage, setting a
 pre-calibration offset of 11 to 15 mV. After that run two benches were mended, each run since at
 one corner only (see the design notes): trim_coverage's range run now reads code 0 after the
@@ -62,8 +82,8 @@ nominal now reads 70.5 mV against 93.7 mV), and the receiver's calibration now s
 smaller there (see `doc/crossings.rst`); the residual still reads 1.79 mV. The core alone
 (`signoff/core.toml`) passes DRC, LVS and its own row. The crossing configuration passes all its
 rows but switch_flatness at ss, -40 C, 1.62 V with low R and C (27.5% against 25%), which is on
-the pending list. The model rows and the logic's own bench and flow are still to come, each named
-in `signoff/pending` with its reason.
+the pending list. The datasheet, with the pins, operating conditions and every figure over the
+corners, is `doc/datasheet.rst`.
 
 CPU of the benches of that run, summed over their runs, in wall seconds with eight runs sharing
 the eight cores (so about one CPU-second each). The whole CI run took 40 minutes from the clone
@@ -114,7 +134,9 @@ own pins are CLK, RST_N, CAL_EN, TRIM[5:0] and DONE.
 ## Building and sign-off
 
 The project needs the sky130A PDK under `$PDK_ROOT`, xschem, ngspice 45 with its Icarus
-co-simulation library, Icarus Verilog, Magic, netgen, KLayout, tclsh and `signoff`, the project's sign-off command. signoff
+co-simulation library, Icarus Verilog, Magic, netgen, KLayout, OpenVAF, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh and `signoff`, the project's sign-off command
+(gnuplot for `make plots` only, which installs Debian's gnuplot-nox when it is missing). signoff
 judges every bench against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list in `signoff/pending`.
@@ -124,6 +146,11 @@ make                       # netlists, logic image, and the receiver bench at tt
 make layout                # the drawn core and its blocks, into build/layout
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
 make crossings             # each block's shortest bench at the crossings, outside CI
+make model                 # the Verilog-A model, compiled by OpenVAF into build/model
+make logic                 # the calibration logic's RTL bench and reset test in Icarus
+make flow                  # the calibration logic through the stock OpenROAD flow
+make plots RUN=FOLDER      # the datasheet's plots from a run's records
+make area                  # the area estimate of the blocks not drawn yet
 ```
 
 `make test` runs the tests of the measurement scripts in `scripts/` alone. One bench at one corner
