@@ -9,8 +9,7 @@ source [file join [file dirname [info script]] model characterise.tcl]
 proc zero_if_gain {record_0 record_90 log} {
     global root
     if {[catch {exec tclsh [file join $root scripts gain_extract.tcl] $record_0 $record_90 2.43e9 40e-9 9.8765e-9} text]} {
-        puts stderr "$::bench: $log: $text"
-        exit 1
+        command::fail $::bench "$log: $text"
     }
     return [printed $text gain_db $log]
 }
@@ -34,8 +33,7 @@ compose benches/conversion_gain.sp conversion_gain.sp {}
 simulate conversion_gain.sp conversion_gain.log
 foreach record {gain_0.dat gain_90.dat} {
     if {![file exists $record] || [file size $record] == 0} {
-        puts stderr "$bench: conversion_gain.log left no $record"
-        exit 1
+        command::fail $bench "conversion_gain.log left no $record"
     }
 }
 set transistors [zero_if_gain gain_0.dat gain_90.dat conversion_gain.log]

@@ -22,13 +22,11 @@ simulate threshold.sp threshold.log
 
 foreach record {coverage_range.dat coverage_thresholds.dat} {
     if {![file exists $record] || [file size $record] == 0} {
-        puts stderr "trim_coverage: no $record"
-        exit 1
+        command::fail trim_coverage "no $record"
     }
 }
 puts "range_common_mode_v = $common"
 if {[catch {exec tclsh [file join $root scripts coverage_extract.tcl] coverage_range.dat coverage_thresholds.dat 60e-9} figures]} {
-    puts stderr "trim_coverage: $figures"
-    exit 1
+    command::fail trim_coverage "$figures"
 }
 puts $figures

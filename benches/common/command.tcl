@@ -1,4 +1,4 @@
-# Procedures shared by the command benches that run no SPICE deck
+# Procedures shared by the command benches
 
 namespace eval command {}
 

@@ -1,11 +1,7 @@
 # Deck composition and ngspice runs for the command benches
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "$bench: $name is not set"
-        exit 1
-    }
-}
+source [file join [file dirname [info script]] command.tcl]
+command::require $bench {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR}
 set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
@@ -42,13 +38,11 @@ proc simulate {deck log} {
     set text [read $in]
     close $in
     if {$status} {
-        puts stderr "$bench: ngspice failed on $deck: $message (see $log)"
-        exit 1
+        command::fail $bench "ngspice failed on $deck: $message (see $log)"
     }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {simulation(\(s\))? aborted|[Tt]imestep too small} $line]} {
-            puts stderr "$bench: $deck: $line (see $log)"
-            exit 1
+            command::fail $bench "$deck: $line (see $log)"
         }
     }
     return $text
@@ -58,8 +52,7 @@ proc simulate {deck log} {
 proc printed {text name log} {
     global bench
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "$bench: $log prints no $name"
-        exit 1
+        command::fail $bench "$log prints no $name"
     }
     return $value
 }

@@ -13,8 +13,7 @@ proc model::run {body deck record extra} {
     file delete $record
     set text [simulate $deck.sp $deck.log]
     if {![file exists $record] || [file size $record] == 0} {
-        puts stderr "$::bench: $deck.log left no record"
-        exit 1
+        command::fail $::bench "$deck.log left no record"
     }
     file rename -force $record $deck.dat
     return $text
@@ -46,8 +45,7 @@ proc model::offset_path {} {
     }
     set span [expr {$current(48) - $current(16)}]
     if {$span == 0} {
-        puts stderr "$::bench: the trim DAC's current does not move from code 16 to 48"
-        exit 1
+        command::fail $::bench "the trim DAC's current does not move from code 16 to 48"
     }
 
     set parameters [dict create \
@@ -171,8 +169,7 @@ proc model::blocks {amplitude name} {
     }
     dict for {key value} $tones {
         if {!($value > 0)} {
-            puts stderr "$::bench: blocks_$name.dat has no $key tone"
-            exit 1
+            command::fail $::bench "blocks_$name.dat has no $key tone"
         }
     }
     return $tones
@@ -219,8 +216,7 @@ proc model::calibrate {parameters name} {
     global root
     run benches/model/calibration.sp calibration_$name calibration.dat [parameter_lines $parameters]
     if {[catch {exec tclsh [file join $root scripts receiver_extract.tcl] calibration_$name.dat calibration_$name.log} text]} {
-        puts stderr "$::bench: $name: $text"
-        exit 1
+        command::fail $::bench "$name: $text"
     }
     set figures {}
     foreach line [split $text \n] {
@@ -230,8 +226,7 @@ proc model::calibrate {parameters name} {
     }
     foreach key {c1 c2 code cal_time_ns residual_mv residual_signed_mv} {
         if {![dict exists $figures $key]} {
-            puts stderr "$::bench: $name: no $key from the record"
-            exit 1
+            command::fail $::bench "$name: no $key from the record"
         }
     }
     return $figures
