@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist model rtl layout test signoff receiver crossings logic flow plots area clean
+.PHONY: all netlist model rtl layout pex test signoff receiver crossings logic flow plots area clean
 
 all: netlist rtl receiver
 
@@ -18,7 +18,18 @@ model: build/model/orrery_rx.osdi
 # the model is loaded by every simulation of signoff/orrery.toml, so it is built with the logic
 rtl: build/rtl/cal_fsm.vvp model
 
-layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds build/layout/core.gds
+layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds build/layout/core.gds pex
+
+# Simulation netlist of the drawn core: Magic's extraction, as the sign-off's extract command
+# writes it for signoff/core.toml with the schematic's net names, with each transistor's fingers
+# merged into one instance
+pex: build/pex/core.spice
+
+build/pex/core.spice: build/layout/core.gds build/sch/core.spice scripts/merge_parallel.tcl
+	@mkdir -p build/pex
+	@rm -f build/extracted/core.spice
+	signoff extract signoff/core.toml core
+	tclsh scripts/merge_parallel.tcl build/extracted/core.spice $@
 
 # xschem exits 0 even when it writes nothing, so the subckt line is checked
 build/sch/%.spice: xschem/%.sch

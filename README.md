@@ -124,7 +124,19 @@ The core is drawn by one Magic Tcl script per block (`layout/trim_dac.tcl`, `lay
 `layout/bb_load.tcl`) and `layout/core.tcl`, which places and wires them, all with the kit's own
 device generators. Its floorplan and matching are described in `doc/core_layout.rst` and the block
 notes beside it. `signoff/core.toml` holds DRC, LVS and a row of its own on the core, and every
-transistor bench of `signoff/orrery.toml` runs on the core's extraction.
+transistor bench of `signoff/orrery.toml` and `signoff/crossing.toml` runs on the core's extraction.
+
+That extraction is the project's own, named by the core's `extracted` key: `make layout` (or
+`make pex`) takes Magic's extraction as `signoff extract signoff/core.toml core` writes it, with the
+schematic's net names, and `scripts/merge_parallel.tcl` merges the fingers of each transistor, which
+Magic lists one by one on the same four nets, into one instance with the kit's multiplier
+(`mult=n m=n`), and drops the 138 transistors whose four terminals are one net. Every wire
+capacitance stays. The 895 transistors become 240 instances and a transient runs about 4.8 times
+faster. On the model's offset run at tt (LO on, whole receiver, 90 ns) the two netlists read
+12.6205 and 12.6253 mV at code 32, -16.0016 and -15.9856 mV at code 16, 41.1295 and 41.1136 mV at
+code 48 and the same pole, in 119 s and 25 s (ngspice alone on the deck that `signoff sim
+signoff/orrery.toml model_calibration --corner tt` composed, 2026-12-23, with the sign-off's
+`.spiceinit`). `signoff/core.toml` simulates Magic's extraction as it is.
 
 ![core layout](doc/core_layout.png)
 
