@@ -22,12 +22,17 @@ venable cal_en 0 pwl(0 0 80n 0 80.1n {dvdd})
 vtrim_high trim_high 0 {dvdd}
 vtrim_low trim_low 0 0
 
-* calibration logic, co-simulated in Icarus
+* calibration logic, co-simulated in Icarus. clock_latency stands for the routed logic's clock
+* tree, which benches/receiver_latency.tcl sets.
+.param clock_latency=0
 .model logic_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
+.model logic_clock adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay={10p+clock_latency}
++ fall_delay={10p+clock_latency}
 .model logic_out dac_bridge out_low=0 out_high={dvdd} t_rise=100p t_fall=100p
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"]
-ainputs [clk reset cal_en trim_high trim_low trim_low trim_low trim_low trim_low dout]
-+ [dclk dreset denable dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp] logic_in
+aclock [clk] [dclk] logic_clock
+ainputs [reset cal_en trim_high trim_low trim_low trim_low trim_low trim_low dout]
++ [dreset denable dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp] logic_in
 afsm [dclk dreset denable dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcmp]
 + [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone] calibration
 aoutputs [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone]

@@ -26,8 +26,12 @@ covers the finding today and which part of the cover is still to come; the pendi
        the next one. The logic reads DOUT on the falling edge, about 9 ns from either edge.
      - Now: row ``comparator_hold`` of our own at the four corners (hold errors before each falling
        and rising edge, both SWAP states, +-0.2 and +-1 mV), and the ``receiver`` bench, whose
-       extraction fails when a search ends at code 0 or 63. Later: a receiver run with the clock
-       latency of the routed logic.
+       extraction fails when a search ends at code 0 or 63, and row ``receiver_clock_latency``
+       of our own at ss_cold and ff_cold, the receiver bench with the logic's clock 0.61 ns late
+       (the routed clock tree's latency at the flow's slow corner). At ss_cold it ends at the
+       same code 26 with 1.78 mV left, and the comparator ripple grows from 0.106 to 0.179 trim
+       steps (``signoff sim signoff/orrery.toml receiver_latency --corner ss_cold`` and the same
+       for ``receiver``, 2026-12-23).
    * - DR2
      - With the LO on, Cy commutated at 2.43 GHz is a switched-capacitor resistor of about
        1/(fLO Cy) across BBP and BBN, so the LO-on differential resistance is a few hundred ohm,
@@ -59,8 +63,9 @@ covers the finding today and which part of the cover is still to come; the pendi
      - LO AC-coupled into the switch gates through about 1 pF, NMOS gates biased at VBN near
        VCM + 0.4 V and PMOS gates at VBP near VCM - 0.4 V, PMOS wells at VCM.
      - Now: row ``switch_flatness`` of our own at the four corners, from ``switch_bench``, which
-       prints the NMOS and PMOS current shares and the on-resistance spread over VCM +- 0.2 V. Later:
-       the crossings, and a compression sweep against the model.
+       prints the NMOS and PMOS current shares and the on-resistance spread over VCM +- 0.2 V, and
+       the same bench at the crossings in ``signoff/crossing.toml`` (unmet at ss, -40 C, 1.62 V with
+       low R and C, on the pending list). Later: a compression sweep against the model.
    * - DR5
      - Two zero-IF runs give two equations for three unknowns (gain, phase, offset), so a 4 mV offset
        moves the gain read by -4.4 to +2.9 dB.

@@ -7,20 +7,34 @@ set dir $env(SIGNOFF_DIR)
 
 # Writes DECK: the body's title line, the header, the netlist, any extra lines, then the body with
 # its includes made absolute and $ROOT set to the project's root. The body's own include of the
-# core is dropped, since the netlist carries the core that the run simulates.
+# core is dropped, since the netlist carries the core that the run simulates. An extra line
+# '.param NAME=VALUE' takes the place of the body's own '.param NAME=...' line, since ngspice
+# keeps the last value given.
 proc compose {body deck extra} {
     global root env
     set in [open [file join $root $body]]
     set lines [split [read $in] \n]
     close $in
+    set replaced [dict create]
+    foreach line $extra {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name]
+                && [lsearch -regexp $lines "^\\.param\\s+$name\\s*=\\s*\\S+\\s*\$"] >= 0} {
+            dict set replaced $name $line
+        }
+    }
     set out [open $deck w]
     puts $out [lindex $lines 0]
     puts $out ".include $env(SIGNOFF_HEADER)"
     puts $out ".include $env(SIGNOFF_NETLIST)"
-    foreach line $extra { puts $out $line }
+    foreach line $extra {
+        if {$line ni [dict values $replaced]} { puts $out $line }
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+spice/core\.spice\s*$} $line]} {
             continue
+        }
+        if {[regexp {^\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name] && [dict exists $replaced $name]} {
+            set line [dict get $replaced $name]
         }
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file join $root $path]"
