@@ -76,8 +76,9 @@ parameter is printed as a figure line.
        48 with the baseband held at the common mode of the offset run. ``rdm`` is the offset run's
        step from 16 to 48 over the DC current step between the same codes.
    * - ``threshold_plain``, ``threshold_swapped``
-     - ``comparator.sp``: the comparator alone, 12 bisection steps over +-60 mV with each SWAP state,
-       at the receiver's common mode.
+     - ``benches/common/comparator_thresholds.sp``, the threshold search that comparator_offset and
+       trim_coverage run as well: the comparator alone, 12 bisection steps over +-60 mV with each
+       SWAP state, at the receiver's common mode.
    * - ``lna_gain``, ``mixer_gain``, ``pole_frequency`` (gain and linearity)
      - ``blocks.sp``: the whole receiver with tones at LO + 24.3 MHz and LO - 48.6 MHz, -40 dBm each,
        read at the port, at the LNA drain and at the baseband over 100 LO periods after 40 ns. The

@@ -1,22 +1,40 @@
 # Trim coverage of one mismatch sample
 #
-# Usage: tclsh coverage_extract.tcl RANGE_RECORD TRIAL_RECORD CODE_STEP_TIME
+# Usage: tclsh coverage_extract.tcl RANGE_RECORD CODE_STEP_TIME SPAN_MV PLAIN_MV SWAPPED_MV RESOLUTION_MV
 # RANGE_RECORD (time, vdiff) holds the baseband with the LO on at code 0 until CODE_STEP_TIME and at
 # code 63 after it; each level is averaged over the 10 ns before the step and before the end.
-# TRIAL_RECORD (trial, swap_state, input, decision) holds the bisection trials of a comparator alone,
-# SWAP low then high. Each search must reach the code at which the baseband equals that state's
-# threshold, and the margin is the distance from the farther of the two to the nearer end of the
-# trim range, less half the final bracket.
+# PLAIN_MV and SWAPPED_MV are a comparator's thresholds with SWAP low and high, found by bisection
+# over +-SPAN_MV to RESOLUTION_MV. Each search must reach the code at which the baseband equals that
+# state's threshold, and the margin is the distance from the farther of the two to the nearer end
+# of the trim range, less half the resolution.
 
 source [file join [file dirname [info script]] waveform.tcl]
 
-if {$argc != 3} {
-    waveform::fail "usage: coverage_extract.tcl RANGE_RECORD TRIAL_RECORD CODE_STEP_TIME"
+if {$argc != 6} {
+    waveform::fail "usage: coverage_extract.tcl RANGE_RECORD CODE_STEP_TIME SPAN_MV PLAIN_MV SWAPPED_MV RESOLUTION_MV"
 }
-lassign $argv range_path trial_path step
+lassign $argv range_path step span_mv plain_mv swapped_mv resolution_mv
 if {![string is double -strict $step] || $step <= 10e-9} {
     waveform::fail "'$step' is not a code step time of 10 ns or more"
 }
+foreach value [list $span_mv $plain_mv $swapped_mv $resolution_mv] {
+    if {![string is double -strict $value]} {
+        waveform::fail "'$value' is not a number"
+    }
+}
+if {$span_mv <= 0 || $resolution_mv <= 0 || $resolution_mv >= $span_mv} {
+    waveform::fail "a resolution of $resolution_mv mV over a span of $span_mv mV is no bisection"
+}
+
+# A search with no threshold inside its span ends in the span's last bracket
+foreach threshold [list $plain_mv $swapped_mv] state {low high} {
+    if {abs($threshold) > $span_mv - $resolution_mv} {
+        waveform::fail "with SWAP $state the search ends at $threshold mV, in the last bracket of its span: no threshold within the span"
+    }
+}
+set plain [expr {1e-3 * $plain_mv}]
+set swapped [expr {1e-3 * $swapped_mv}]
+set resolution [expr {1e-3 * $resolution_mv}]
 
 # Trim range with the LO on
 set range [waveform::read $range_path {time vdiff}]
@@ -32,57 +50,6 @@ if {$high <= $low} {
 }
 set half_range [expr {0.5 * ($high - $low)}]
 set midscale [expr {0.5 * ($high + $low)}]
-
-# Trials by SWAP state; a trial the bench never decided keeps a decision of -1
-set trials [waveform::read $trial_path {trial swap_state input decision}]
-set decisions {0 {} 1 {}}
-foreach trial [dict get $trials trial] swapped [dict get $trials swap_state] \
-        input [dict get $trials input] decision [dict get $trials decision] {
-    if {$decision != 0 && $decision != 1} {
-        waveform::fail "trial [expr {int($trial)}] in $trial_path has no decision: the record is truncated"
-    }
-    dict lappend decisions [expr {$swapped > 0.5}] [list $input [expr {int($decision)}]]
-}
-foreach swapped {0 1} {
-    if {[llength [dict get $decisions $swapped]] < 8} {
-        waveform::fail "$trial_path holds [llength [dict get $decisions $swapped]] trials with SWAP at $swapped: truncated"
-    }
-}
-
-# With SWAP low DOUT is 1 above the threshold; with SWAP high it is 1 below it. The threshold lies
-# between the highest input decided on the low side and the lowest decided on the high side.
-proc threshold {decisions swapped} {
-    set ordered [lsort -real -index 0 $decisions]
-    set low_side [expr {$swapped ? 1 : 0}]
-    set state [expr {$swapped ? "high" : "low"}]
-    set lowest [lindex $ordered 0 1]
-    set highest [lindex $ordered end 1]
-    if {$lowest == $highest} {
-        waveform::fail "with SWAP $state DOUT is $lowest at every trial: no threshold within the span"
-    }
-    if {$lowest != $low_side} {
-        waveform::fail "with SWAP $state DOUT changes the wrong way: the comparator polarity is reversed"
-    }
-    set below -Inf
-    set above Inf
-    foreach entry $ordered {
-        lassign $entry input decision
-        if {$decision == $low_side} {
-            set below [expr {max($below, $input)}]
-        } else {
-            set above [expr {min($above, $input)}]
-        }
-    }
-    if {$below > $above} {
-        waveform::fail [format "with SWAP %s the decisions contradict each other between %.3f and %.3f mV" \
-            $state [expr {1e3 * $above}] [expr {1e3 * $below}]]
-    }
-    return [list [expr {0.5 * ($below + $above)}] [expr {$above - $below}]]
-}
-
-lassign [threshold [dict get $decisions 0] 0] plain plain_bracket
-lassign [threshold [dict get $decisions 1] 1] swapped swapped_bracket
-set resolution [expr {max($plain_bracket, $swapped_bracket)}]
 
 set reach [expr {max(abs($plain - $midscale), abs($swapped - $midscale))}]
 set margin [expr {$half_range - $reach - 0.5 * $resolution}]

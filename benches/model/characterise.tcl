@@ -60,11 +60,10 @@ proc model::offset_path {} {
 
 # Comparator alone by bisection, at the receiver's common mode
 proc model::comparator {common_mode} {
-    compose benches/model/comparator.sp comparator.sp [list ".param common_mode=$common_mode"]
-    set text [simulate comparator.sp comparator.log]
+    set search [comparator_thresholds $common_mode]
     return [dict create \
-        threshold_plain [expr {1e-3 * [printed $text threshold_plain_mv comparator.log]}] \
-        threshold_swapped [expr {1e-3 * [printed $text threshold_swapped_mv comparator.log]}]]
+        threshold_plain [expr {1e-3 * [dict get $search threshold_plain_mv]}] \
+        threshold_swapped [expr {1e-3 * [dict get $search threshold_swapped_mv]}]]
 }
 
 # Baseband offset of the model at CODE with the LO on, from the characterised parameters

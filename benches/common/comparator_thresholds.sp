@@ -1,9 +1,9 @@
-orrery-downmix model characterisation: comparator thresholds by bisection with SWAP low and high, alone
+orrery-downmix comparator alone: thresholds by bisection with SWAP low and high
 
+* The composing bench sets common_mode, the input common mode of the search
 .param trial_mv=0 previous_mv=0 swap_level=0
 
-* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV, so these are
-* the tolerances of the comparator's own offset bench.
+* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 * KLU, which the configuration sets for the extracted core, fails this deck's operating point at
@@ -37,6 +37,7 @@ save v(dout) v(vdd)
 let span = 60
 let trials = 0
 let thresholds = vector(2)
+let brackets = vector(2)
 let state = 0
 let ends = vector(2)
 let end = 0
@@ -99,13 +100,18 @@ while state lt 2
     let step = step + 1
   end
   let thresholds[state] = 0.5 * (below + above)
+  let brackets[state] = above - below
   let state = state + 1
 end
 
 let plain = thresholds[0]
 let swapped = thresholds[1]
+let resolution = vecmax(brackets)
+echo "trials = $&trials"
+echo "span_mv = $&span"
 echo "threshold_plain_mv = $&plain"
 echo "threshold_swapped_mv = $&swapped"
+echo "resolution_mv = $&resolution"
 quit 0
 .endc
 .end

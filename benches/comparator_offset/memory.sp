@@ -1,7 +1,8 @@
-orrery-downmix comparator alone: thresholds by bisection with SWAP low and high, memory on a fine ramp
+orrery-downmix comparator alone: memory on a fine ramp about each threshold, SWAP low and high
 
-.param trial_mv=0 previous_mv=0 swap_level=0 vcm={0.3*vdd}
-.param ramp=0 centre_mv=0 ramp_step_mv=0.25
+* The composing bench sets common_mode, and centre_plain_mv and centre_swapped_mv, the thresholds
+* that its search found with SWAP low and high; each ramp is centred on its own state's threshold.
+.param swap_level=0 ramp_step_mv=0.25
 
 * At the default tolerances the simulator's own error moves a decision by 1 to 3 mV, and a fine
 * ramp then shows false bands of changes; these hold it well under the 0.25 mV ramp step.
@@ -19,16 +20,12 @@ rclock clock_src clk 50
 vswap swap_src 0 {swap_level*dvdd}
 rswap swap_src swap 1k
 
-* input difference in mV: the previous trial until the falling edge at 15 ns, then this trial
-vdiff trial 0 pwl(0 {previous_mv} 15n {previous_mv} 15.1n {trial_mv})
-
-* ramp, one step at each falling edge: 32 steps up from centre - 4 mV, then 32 down
-bramp staircase 0 v = {centre_mv} + {ramp_step_mv} * (min(floor((time + 5n) / 20n), 65 - floor((time + 5n) / 20n)) - 16)
-bdiff diff 0 v = {ramp} > 0.5 ? v(staircase) : v(trial)
+* ramp in mV, one step at each falling edge: 32 steps up from centre - 4 mV, then 32 down
+bdiff diff 0 v = {centre_plain_mv + swap_level * (centre_swapped_mv - centre_plain_mv)} + {ramp_step_mv} * (min(floor((time + 5n) / 20n), 65 - floor((time + 5n) / 20n)) - 16)
 
 * baseband as source: 150 ohm a side, about 300 ohm differential with the LO running
-bplus plus 0 v = {vcm} + 0.5e-3 * v(diff)
-bminus minus 0 v = {vcm} - 0.5e-3 * v(diff)
+bplus plus 0 v = {common_mode} + 0.5e-3 * v(diff)
+bminus minus 0 v = {common_mode} - 0.5e-3 * v(diff)
 rplus plus inp 150
 rminus minus inn 150
 
@@ -39,20 +36,8 @@ set num_threads=1
 save v(dout) v(vdd)
 
 * every control vector lives in the const plot, so each run's plot can be dropped
-let span = 60
-let trials = 0
-let thresholds = vector(2)
-let state = 0
-let ends = vector(2)
-let end = 0
-let trial = 0
-let previous = 0
-let below = 0
-let above = 0
-let step = 0
-let decision = 0
 let bands = vector(2)
-let centre = 0
+let state = 0
 let index = 0
 let count = 0
 let before = 0
@@ -63,69 +48,10 @@ let level = 0
 let change = 0
 let decisions = vector(66)
 let inputs = vector(66)
+
+* the band between the lowest and highest change on the ramp up and down
 while state lt 2
   alterparam swap_level = $&state
-
-  * decisions at both ends of the span, each after the other end's
-  let end = 0
-  while end lt 2
-    let trial = (2 * end - 1) * span
-    let previous = -trial
-    alterparam trial_mv = $&trial
-    alterparam previous_mv = $&previous
-    reset
-    tran 20p 34.8n 0 20p
-    let dout = v(dout)
-    let supply = v(vdd)
-    let ends[end] = dout[length(dout) - 1] gt 0.5 * supply[0]
-    destroy all
-    let trials = trials + 1
-    let end = end + 1
-  end
-  if ends[0] eq ends[1]
-    echo "ERROR: with SWAP at $&state DOUT is the same at -$&span and +$&span mV"
-    quit 1
-  end
-  if ends[1] ne 1 - state
-    echo "ERROR: with SWAP at $&state DOUT falls as the input rises: polarity reversed"
-    quit 1
-  end
-
-  * bisection, each trial decided right after the one before
-  let below = -span
-  let above = span
-  let previous = above
-  let step = 0
-  while step lt 12
-    let trial = 0.5 * (below + above)
-    alterparam trial_mv = $&trial
-    alterparam previous_mv = $&previous
-    reset
-    tran 20p 34.8n 0 20p
-    let dout = v(dout)
-    let supply = v(vdd)
-    let decision = dout[length(dout) - 1] gt 0.5 * supply[0]
-    destroy all
-    if decision eq ends[0]
-      let below = trial
-    else
-      let above = trial
-    end
-    let previous = trial
-    let trials = trials + 1
-    let step = step + 1
-  end
-  let thresholds[state] = 0.5 * (below + above)
-  let state = state + 1
-end
-
-* memory: the band between the lowest and highest change on the ramp up and down
-alterparam ramp = 1
-let state = 0
-while state lt 2
-  let centre = thresholds[state]
-  alterparam swap_level = $&state
-  alterparam centre_mv = $&centre
   reset
   tran 100p 1.32u 0 100p
   linearize v(dout) v(vdd) v(diff)
@@ -177,13 +103,6 @@ while state lt 2
   let state = state + 1
 end
 
-let plain = thresholds[0]
-let swapped = thresholds[1]
-let nonreversing = abs(0.5 * (plain + swapped))
-echo "trials = $&trials"
-echo "offset_plain_mv = $&plain"
-echo "offset_swapped_mv = $&swapped"
-echo "nonreversing_mv = $&nonreversing"
 let band = vecmax(bands)
 let band_plain = bands[0]
 let band_swapped = bands[1]
