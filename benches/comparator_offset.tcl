@@ -22,7 +22,7 @@ foreach name {band_plain_mv band_swapped_mv band_mv} {
 puts "trials = [dict get $search trials]"
 puts "offset_plain_mv = $plain"
 puts "offset_swapped_mv = $swapped"
-puts "nonreversing_mv = [expr {abs(0.5 * ($plain + $swapped))}]"
+puts "nonreversing_mv = [dict get $search nonreversing_mv]"
 foreach {name value} $bands {
     puts "$name = $value"
 }

@@ -384,3 +384,32 @@ The model's third-order products sat at the simulator's error
    tolerance. The two-tone deck now runs with reltol 1e-6 at -30, -25 and -20 dBm, where the
    intercept reads -6.38, -6.35 and -6.24 dBm, close to the -6.4 dBm that the fitted third-order
    terms give by hand.
+
+Benches
+-------
+
+The comparator's threshold search was written three times
+   comparator_offset, the model's characterisation and trim_coverage each had a bisection of the
+   comparator's threshold of their own, and trim_coverage's was the paused 620 ns run that once
+   missed a pause. All three now compose ``benches/common/comparator_thresholds.sp``, which decides
+   each trial in a run of its own from reset, at the common mode that the bench gives it. We kept
+   the 60 mV span of the other two, so that their trials and thresholds stay exactly as they were
+   and a sample keeps room beyond the 12.8 mV offsets seen at ff_cold. model_calibration and
+   offset_held print the same figures as before at tt and ss_cold and in tt samples 1 and 2.
+   trim_coverage's resolution goes from 0.024 to 0.029 mV, its thresholds move by up to 0.042 mV
+   and its margin by 0.04 mV (tt, samples 1 and 2), and its search takes 15 to 20 s of a run at tt
+   against 6 s, because 28 short runs of 34.8 ns at a 20 ps step take longer than one 620 ns run at
+   50 ps. A whole run at tt took 49 and 62 CPU-s against 48 s before.
+
+   comparator_offset's memory ramp is now a deck of its own, run after the search. Its thresholds
+   and non-reversing offsets read as before in tt samples 1 to 6, but in 20 samples at tt the band
+   read one 0.25 mV step in samples 1 and 4, where the single deck read 0 in every sample of the
+   last whole run. The ramp's middle step lies within 0.015 mV of the threshold, so its decision is
+   at the simulator's error. The single deck cut down to its ramp reads 0 in both SWAP states of
+   sample 1, and 0.25 mV in both once its trial source is taken out. That source does nothing
+   during the ramp, but its break points at 15 and 15.1 ns change the time steps, and the middle
+   decision with them. A band of one step is therefore no measured memory. The extreme corners read
+   as in the last whole run (0 at ss_cold, 0.25 mV at most at ss_hot and ff_cold, 10 samples each).
+   Figures from ``signoff sim signoff/orrery.toml comparator_offset --corner tt --samples 20`` and
+   the same with ``--corner ss_cold,ss_hot,ff_cold --samples 10``, with ``ngspice -b`` on the
+   composed decks of tt sample 1, 2026-12-23.

@@ -107,10 +107,12 @@ end
 let plain = thresholds[0]
 let swapped = thresholds[1]
 let resolution = vecmax(brackets)
+let nonreversing = abs(0.5 * (plain + swapped))
 echo "trials = $&trials"
 echo "span_mv = $&span"
 echo "threshold_plain_mv = $&plain"
 echo "threshold_swapped_mv = $&swapped"
+echo "nonreversing_mv = $&nonreversing"
 echo "resolution_mv = $&resolution"
 quit 0
 .endc

@@ -57,13 +57,12 @@ proc printed {text name log} {
     return $value
 }
 
-# Comparator alone at COMMON_MODE (a number or a brace expression): span, thresholds with SWAP
-# low and high and the search's resolution in mV, and its trial count, by name
+# Comparator alone at COMMON_MODE (a number or a brace expression): the search's figures by name
 proc comparator_thresholds {common_mode} {
     compose benches/common/comparator_thresholds.sp thresholds.sp [list ".param common_mode=$common_mode"]
     set text [simulate thresholds.sp thresholds.log]
     set figures [dict create]
-    foreach name {trials span_mv threshold_plain_mv threshold_swapped_mv resolution_mv} {
+    foreach name {trials span_mv threshold_plain_mv threshold_swapped_mv nonreversing_mv resolution_mv} {
         dict set figures $name [printed $text $name thresholds.log]
     }
     return $figures
