@@ -16,7 +16,7 @@ namespace eval core {
     variable floorplan {
         mixer    {0 7.5}
         trim_dac {127.3 7.5}
-        bb_load  {2.72 120.89}
+        bb_load  {2.72 144.89}
     }
 
     # Bottom channel: VSS and VDD rails on metal4 under both blocks, and the
@@ -36,7 +36,7 @@ namespace eval core {
     variable rf_x 123.7
     variable ct_x {125.5 126.1}
     # top of the mixer's VCM spine, where bb_load's VCM lands
-    variable mixer_spine_tops {VCM 102.79}
+    variable mixer_spine_tops {VCM 126.79}
 
     variable ports {
         mixer    {RF LOP LON BBP BBN VBN VBP VCM VDD VSS IBMIX}
@@ -204,6 +204,17 @@ namespace eval core {
             }
             set line_left [lindex $riser(BBP) 0]
             set line_right [expr {[lindex $port(trim_dac,BBN) 2] + 0.1}]
+
+            # The mixer is taller than the trim DAC, so the DAC's BBP and BBN spines
+            # go on up to the upper line, both to the same height.
+            set dac_top [expr {[lindex [dict get $floorplan trim_dac] 1] + [lindex $bbox(trim_dac) 3] - [lindex $bbox(trim_dac) 1]}]
+            set riser_top [expr {$mixer_top + max([dict get $levels BBP], [dict get $levels BBN]) + 0.6}]
+            if {$riser_top > $dac_top} {
+                foreach net {BBP BBN} {
+                    lassign $port(trim_dac,$net) x1 - x2 -
+                    area metal3 $x1 [expr {$dac_top - 1.0}] $x2 $riser_top
+                }
+            }
             foreach net {BBP BBN} {
                 set level [expr {$mixer_top + [dict get $levels $net]}]
                 area metal4 $line_left $level $line_right [expr {$level + 0.6}]

@@ -23,7 +23,7 @@ namespace eval mixer {
     variable mim {
         CC {22 22}
         CY {44 45}
-        CLO {22 22}
+        CLO {22 34}
     }
     # Poly resistors, 0.69 wide: total l and the number of equal parts in series
     variable poly {

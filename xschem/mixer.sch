@@ -73,30 +73,30 @@ C {lab_pin.sym} 1320 -220 0 0 {name=l45 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1320 -250 0 0 {name=l46 sig_type=std_logic lab=VCM}
 T {well at VCM} 1340 -270 0 0 0.3 0.3 {}
 T {LO coupling and gate bias} 700 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CNP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CNP model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l47 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 700 30 0 0 {name=l48 sig_type=std_logic lab=GNP}
-T {1 pF, about 0.85 V of gate swing} 720 -20 0 0 0.3 0.3 {}
+T {1.5 pF, about 0.85 V of gate swing} 720 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 700 150 0 0 {name=RGNP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 120 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 700 180 0 0 {name=l50 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 680 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {10 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 950 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
 C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RGPN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 950 120 0 0 {name=l54 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 950 180 0 0 {name=l55 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 930 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CPP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CPP model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l57 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 1200 30 0 0 {name=l58 sig_type=std_logic lab=GPP}
 C {sky130_fd_pr/res_high_po.sym} 1200 150 0 0 {name=RGPP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 120 0 0 {name=l59 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1200 180 0 0 {name=l60 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 1180 150 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=CNN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=CNN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -30 0 0 {name=l62 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 1450 30 0 0 {name=l63 sig_type=std_logic lab=GNN}
 C {sky130_fd_pr/res_high_po.sym} 1450 150 0 0 {name=RGNN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
