@@ -16,7 +16,7 @@ namespace eval core {
     variable floorplan {
         mixer    {0 7.5}
         trim_dac {127.3 7.5}
-        bb_load  {2.72 144.89}
+        bb_load  {2.72 145.14}
     }
 
     # Bottom channel: VSS and VDD rails on metal4 under both blocks, and the
@@ -36,7 +36,7 @@ namespace eval core {
     variable rf_x 123.7
     variable ct_x {125.5 126.1}
     # top of the mixer's VCM spine, where bb_load's VCM lands
-    variable mixer_spine_tops {VCM 126.79}
+    variable mixer_spine_tops {VCM 127.04}
 
     variable ports {
         mixer    {RF LOP LON BBP BBN VBN VBP VCM VDD VSS IBMIX}

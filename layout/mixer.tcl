@@ -14,8 +14,8 @@ namespace eval mixer {
         MNN  {nfet 30  0.15 6  1}
         MPP  {pfet 120 0.15 24 1}
         MPN  {pfet 120 0.15 24 1}
-        MDPP {pfet 68  0.15 8  1}
-        MDPN {pfet 68  0.15 8  1}
+        MDPP {pfet 70  0.15 8  1}
+        MDPN {pfet 70  0.15 8  1}
         MDNP {nfet 17  0.15 2  1}
         MDNN {nfet 17  0.15 2  1}
     }
@@ -28,7 +28,7 @@ namespace eval mixer {
     # Poly resistors, 0.69 wide: total l and the number of equal parts in series
     variable poly {
         RB {40 2}
-        RG {20 1}
+        RG {13 1}
     }
 
     # Spines at the left edge: net, left edge and width

@@ -77,35 +77,35 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CNP model=cap_mim_m3_1 W=22 L=
 C {lab_pin.sym} 700 -30 0 0 {name=l47 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 700 30 0 0 {name=l48 sig_type=std_logic lab=GNP}
 T {1.5 pF, about 0.85 V of gate swing} 720 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 700 150 0 0 {name=RGNP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 150 0 0 {name=RGNP W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 120 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 700 180 0 0 {name=l50 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 680 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {10 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
+T {6.5 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 950 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
-C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RGPN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RGPN W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 950 120 0 0 {name=l54 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 950 180 0 0 {name=l55 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 930 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CPP model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l57 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 1200 30 0 0 {name=l58 sig_type=std_logic lab=GPP}
-C {sky130_fd_pr/res_high_po.sym} 1200 150 0 0 {name=RGPP W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 150 0 0 {name=RGPP W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 120 0 0 {name=l59 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1200 180 0 0 {name=l60 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 1180 150 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=CNN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -30 0 0 {name=l62 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 1450 30 0 0 {name=l63 sig_type=std_logic lab=GNN}
-C {sky130_fd_pr/res_high_po.sym} 1450 150 0 0 {name=RGNN W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1450 150 0 0 {name=RGNN W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1450 120 0 0 {name=l64 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1450 180 0 0 {name=l65 sig_type=std_logic lab=GNN}
 C {lab_pin.sym} 1430 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {feedthrough dummies} 700 -860 0 0 0.3 0.3 {}
 T {Each baseband node sees one shorted dummy pair driven from the opposite LO phase, so the NMOS and PMOS gate charge from LOP and LON balance at every corner} 700 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MDPP L=0.15 W=68 nf=8 mult=1 ad=9.86 pd=70.32 as=12.325 ps=87.9 nrd=0.0043 nrs=0.0043 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MDPP L=0.15 W=70 nf=8 mult=1 ad=10.15 pd=72.32 as=12.6875 ps=90.4 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -730 0 0 {name=l67 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 680 -700 0 0 {name=l68 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 720 -670 0 0 {name=l69 sig_type=std_logic lab=BBP}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 680 -600 0 0 {name=l72 sig_type=std_logic lab=GNN}
 C {lab_pin.sym} 720 -570 0 0 {name=l73 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 720 -600 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {17: a quarter of its PMOS, as in the switch} 740 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -700 0 0 {name=MDPN L=0.15 W=68 nf=8 mult=1 ad=9.86 pd=70.32 as=12.325 ps=87.9 nrd=0.0043 nrs=0.0043 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -700 0 0 {name=MDPN L=0.15 W=70 nf=8 mult=1 ad=10.15 pd=72.32 as=12.6875 ps=90.4 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -730 0 0 {name=l75 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1280 -700 0 0 {name=l76 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 1320 -670 0 0 {name=l77 sig_type=std_logic lab=BBN}
