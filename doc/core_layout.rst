@@ -4,8 +4,8 @@ Core layout
 The core holds the mixer, the baseband load and the trim DAC, as in ``spice/core.spice``.
 ``layout/core.tcl`` sources the three block scripts, draws each block into its own cell, places
 the cells in the top cell ``core`` and wires them with painted metal and vias only. ``make layout``
-writes ``build/layout/core.gds`` and the ``.mag`` files beside it. The core is 272.9 by 211.0 um
-(57,579 um²).
+writes ``build/layout/core.gds`` and the ``.mag`` files beside it. The core is 272.9 by 235.2 um
+(64,197 um²).
 
 .. image:: core_layout.png
    :width: 600
@@ -21,7 +21,7 @@ block     origin       placement
 ========= ============ ============================================================
 mixer     0, 7.5       bottom left, LO lines on the core's left edge
 trim_dac  127.3, 7.5   bottom right, its spines facing the mixer across a 5 um gap
-bb_load   2.72, 120.89 above the mixer, 7 um higher than the mixer's top edge
+bb_load   2.72, 145.14 above the mixer, 7 um higher than the mixer's top edge
 ========= ============ ============================================================
 
 Both mirrored blocks share one axis. bb_load is shifted so that its BBP and BBN ports land
@@ -39,7 +39,8 @@ BBP and BBN are the comparator's inputs, so they are routed alike. Each has a me
 the mixer's bar straight up into bb_load's port, and a metal4 line from the trim DAC's spine to the
 riser. Both lines run the same x span (from BBP's riser to just past the DAC's BBN spine), so
 each crosses the other's riser once and the other's DAC spine once. The lines are 0.6 um wide at a
-1.5 um pitch.
+1.5 um pitch. The mixer is taller than the trim DAC, so the lines run above the DAC, and its BBP
+and BBN spines go on up past its top edge on metal3, both to the upper line's height.
 
 bb_load's VDD, VSS, IBCM and CMO step onto metal4 in the upper channel, one level each, and run
 down over the mixer's left edge as four strips. The mixer has no metal4 left of its capacitors,
@@ -77,8 +78,8 @@ lower left corner.
 port     direction layer   x, y (um)       comes from
 ======== ========= ======= =============== =============================
 RF       input     metal4  123.7, 0.5      mixer, right edge
-LOP      input     metal5  1.0, 82.3       mixer, upper LO line
-LON      input     metal5  1.0, 58.4       mixer, lower LO line
+LOP      input     metal5  1.0, 100.3      mixer, upper LO line
+LON      input     metal5  1.0, 64.4       mixer, lower LO line
 BBP      inout     metal3  130.0, 0.5      trim DAC spine
 BBN      inout     metal3  130.8, 0.5      trim DAC spine
 D5..D0   input     metal3  132.4 to 136.4  trim DAC spines, 0.8 um pitch
@@ -126,15 +127,15 @@ dummies (gate VDD). Its wiring capacitance (the sum of every ``Cw`` element on t
 ============== ====== =====================================================================
 net            total  largest parts
 ============== ====== =====================================================================
-BBP            537.4  180.7 to VSS, 114.8 to BBN, 82.0 to VDD, 32.7 to xmixer_switch
-BBN            513.7  173.9 to VSS, 114.8 to BBP, 46.9 to VDD, 32.7 to xmixer_switch
-xmixer_switch  302.8  172.7 to xmixer_follow, 32.7 to each of BBP, BBN and VSS
+BBP            539.7  181.1 to VSS, 116.4 to BBN, 81.9 to VDD, 32.7 to xmixer_switch
+BBN            516.0  174.9 to VSS, 116.4 to BBP, 44.3 to VDD, 32.7 to xmixer_switch
+xmixer_switch  310.0  172.7 to xmixer_follow, 39.7 to VSS, 32.7 to each of BBP and BBN
 ============== ====== =====================================================================
 
-The three blocks extracted alone give 57.6 (mixer), 141.2 (bb_load) and 325.1 fF (trim DAC) on
-BBP and 57.2, 141.1 and 304.1 fF on BBN, so the core's own BBP and BBN wiring adds about 13 and
-11 fF. The difference between BBP and BBN comes from inside the trim DAC. The mixer's switch node
-is unchanged from the mixer alone.
+The three blocks extracted alone give 57.7 (mixer), 141.2 (bb_load) and 325.1 fF (trim DAC) on
+BBP and 57.3, 141.1 and 304.1 fF on BBN, so the core's own BBP and BBN wiring, with the DAC
+spines' extension above the DAC, adds about 16 and 14 fF. The difference between BBP and BBN
+comes from inside the trim DAC. The mixer's switch node is unchanged from the mixer alone.
 
 Benches that reach into the mixer
 ---------------------------------

@@ -43,9 +43,12 @@ LNA, comparator and bias block are schematics. switch_bench reads the mixer's sc
      - 0.015
      - 0.015
 
-The switch misses its flatness row at slow, cold and low supply with low R and C. The dummy pairs
-that balance the LO feedthrough load the LO-coupled gates, so the gate swing there is 765 mV
-(NMOS) and 694 mV (PMOS), and the PMOS half carries under 1% of the current at VCM - 0.2 V. The
-case is kept as a row of ``signoff/crossing.toml`` and stands on the pending list until the LO
-coupling is mended. The common-mode loop's weakest crossing (ff, 85 C, 1.62 V, high R and C) is
-kept there too.
+The switch missed its flatness row at slow, cold and low supply with low R and C. The dummy pairs
+that balance the LO feedthrough load the LO-coupled gates, so the gate swing there was 765 mV
+(NMOS) and 694 mV (PMOS), and the PMOS half carried under 1% of the current at VCM - 0.2 V. The
+LO coupling capacitors have since grown from 22 by 22 to 22 by 34 um (see the design notes), and
+switch_bench now reads 21.2% there, with 774 and 723 mV of gate swing, 7.0% at ff, 85 C, 1.62 V
+with high R and C and 6.2% at ff, -40 C, 1.98 V with high R and C (``signoff sim
+sweeps/crossings.toml switch_bench --corner CORNER``, 2026-12-23). The case stays a row of
+``signoff/crossing.toml``. The common-mode loop's weakest crossing (ff, 85 C, 1.62 V, high R and
+C) is kept there too.

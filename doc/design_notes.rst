@@ -239,8 +239,8 @@ Weaker switches on the extracted core at ss_cold
    the schematic, and a baseband pole fit of 82 MHz whose pi pole step C / Iu is 0.39 where the
    other corners read 0.78 to 1.17. The drawn gate tracks and the feedthrough dummies load the
    LO coupling capacitors, so the switches see less gate swing and conduct less. The same cause
-   makes switch flatness miss at the slow, cold crossing with low R and C (27.5%). Not fixed yet:
-   the LO coupling capacitors must grow against the gate load, in the schematic and the layout.
+   makes switch flatness miss at the slow, cold crossing with low R and C (27.5%). The LO coupling
+   capacitors have since grown against the gate load (see LO coupling below).
 
 A code edge kicked the trim DAC's bias line
    On the extracted core comparator_ripple read 0.39 to 0.61 trim steps (0.02 to 0.12 on the
@@ -384,3 +384,64 @@ The model's third-order products sat at the simulator's error
    tolerance. The two-tone deck now runs with reltol 1e-6 at -30, -25 and -20 dBm, where the
    intercept reads -6.38, -6.35 and -6.24 dBm, close to the -6.4 dBm that the fitted third-order
    terms give by hand.
+
+LO coupling
+-----------
+
+Switch flatness missed at the slow, cold crossing
+   switch_bench read a 27.5% on-resistance spread at ss, -40 C, 1.62 V with low R and C, where
+   the switch gates swung 765 mV (NMOS) and 694 mV (PMOS). With the LO's 0.81 V amplitude and
+   863 fF per 22 by 22 um capacitor at low C, those swings put about 51 fF of gate load on each
+   NMOS gate and 144 fF on each PMOS gate, most of it from the 120 um switch PMOS and the 68 um
+   dummy on the same net. The same loads predict 774 and 717 mV at ss_cold with high C, where
+   switch_bench reads 777 and 718 mV. The four LO capacitors were grown against that load on the
+   schematic first (``signoff sim signoff/crossing.toml switch_bench --corner ss_cold_low_rc``,
+   2026-12-23):
+
+   ================== ============ ============ ============
+   CNP, CPN, CPP, CNN NMOS swing   PMOS swing   spread
+   ================== ============ ============ ============
+   22 by 22 um        765 mV       694 mV       27.5%
+   24 by 24 um        771 mV       709 mV       24.0%
+   26 by 26 um        776 mV       722 mV       21.3%
+   28 by 28 um        780 mV       733 mV       19.0%
+   30 by 30 um        785 mV       742 mV       17.1%
+   22 by 32 um        777 mV       725 mV       20.6%
+   22 by 34 um        779 mV       729 mV       19.7%
+   22 by 36 um        781 mV       733 mV       18.9%
+   ================== ============ ============ ============
+
+   We drew 28 by 28 um first. The mixer's axis then moved 6 um to the right, and bb_load with it,
+   so bb_load's left spines landed on the metal4 strips that carry them down over the mixer's
+   left edge and LVS found VCM shorted to VDD, VSS, IBCM and CMO. The capacitors are now 22 by
+   34 um, grown upwards only. The mixer is 24.25 um taller and so is the core (272.9 by
+   235.2 um), and the trim DAC's BBP and BBN spines go on up to the baseband lines above it.
+   Note that the extracted gate nets carry more than the schematic. Summing the extraction's
+   wire capacitance before the change, and counting the tracks of the other LO phase twice, each
+   NMOS gate had about 56 fF more and each PMOS gate 83 fF more. By the same divider the drawn
+   PMOS gates at the crossing should now swing about as much as the schematic's did before
+   (about 695 mV). That figure is an estimate and was not simulated.
+
+The larger LO capacitors slowed the start-up at ss_cold
+   With the gate-bias resistors left at 0.69/20 (9.9 kohm at tt), the gate bias settled with a time
+   constant of about 15 ns instead of 10 ns. baseband_pole at ss_cold read 93.2 MHz against
+   118.7 MHz before the change, because the baseband still read -108 mV (-55 mV before) and was still
+   moving when the code stepped at 30 ns, and the fit took some of the start-up tail as its pole.
+   The same start-up had already moved the windows of offset_held and model_gain. The resistors are
+   now 0.69/13 (6.6 kohm at tt), so the time constant is about 10 ns again, and the pole reads
+   127.0 MHz (``signoff sim signoff/orrery.toml baseband_pole --corner ss_cold --samples 0``,
+   2026-12-23). The slower bias also lifted the NMOS gate peak to 2.02 V at ff, -40 C, 1.98 V with
+   high R and C, above VDD. With 0.69/13 it reads 1.96 V there (1.95 V before the change). The
+   shorter resistors let the gates droop a little more in each LO half period, so the spread at the
+   slow, cold crossing reads 21.2% with 774 and 723 mV of swing.
+
+The LO feedthrough balance shifted with the swing ratio
+   The dummy pairs balance the gate charge of the two phases at each baseband node, and that
+   balance depends on the ratio of NMOS to PMOS gate swing, which fell from 1.11 to 1.07 at tt.
+   With the 68 um PMOS dummies mixer_lo_feedthrough read 0.063, 0.034, 0.038 and 0.180 mV at tt,
+   ss_cold, ss_hot and ff_cold, against 0.026 mV at tt and 0.092 mV at ff_cold before. With
+   70 um dummies it reads 0.109 and 0.122 mV at tt and ff_cold. tt rose and ff_cold fell, so no
+   one width nulls both, and 70 um is kept as the width that gives the lowest worst corner. With the
+   0.69/13 gate resistors it reads 0.115, 0.032, 0.078 and 0.120 mV (``signoff sim
+   signoff/orrery.toml mixer_gain --corner CORNER --samples 0``, 2026-12-23), within the
+   0.3 mV limit.

@@ -56,7 +56,7 @@ covers the finding today and which part of the cover is still to come; the pendi
      - With a DC-coupled LO and VCM at 0.3 VDD the PMOS halves never conduct, so the composite
        switch is an NMOS switch. At ss_cold no common mode lets both halves conduct.
      - serious
-     - LO AC-coupled into the switch gates through about 1 pF, NMOS gates biased at VBN near
+     - LO AC-coupled into the switch gates through about 1.5 pF, NMOS gates biased at VBN near
        VCM + 0.4 V and PMOS gates at VBP near VCM - 0.4 V, PMOS wells at VCM.
      - Now: row ``switch_flatness`` of our own at the four corners, from ``switch_bench``, which
        prints the NMOS and PMOS current shares and the on-resistance spread over VCM +- 0.2 V. Later:
@@ -143,11 +143,12 @@ an entry says that it is extracted.
      - BBP - BBN carried 22.8 mV peak to peak at the LO rate, mostly at the fundamental, because
        each baseband node took LOP charge through a 30 um NMOS and LON charge through a 120 um PMOS.
      - serious
-     - Each baseband node also carries a shorted dummy pair (68 um PMOS, 17 um NMOS) driven from
+     - Each baseband node also carries a shorted dummy pair (70 um PMOS, 17 um NMOS) driven from
        the other phase's gates, so every node sees both device types from both phases.
      - Row ``mixer_lo_feedthrough`` (0.08 mV at tt, 0.24 mV at ff_cold at the filtered input,
-       from 3.5 and 5.0 mV; 0.03 and 0.09 mV on the extracted core) and row ``comparator_ripple``
-       (0.021 trim steps at tt on the schematic). The extracted core first read 0.39 to 0.61
+       from 3.5 and 5.0 mV, with 68 um dummies; 0.03 and 0.09 mV on the extracted core, and
+       0.11 and 0.12 mV with the larger LO capacitors and 70 um dummies) and row
+       ``comparator_ripple`` (0.021 trim steps at tt on the schematic). The extracted core first read 0.39 to 0.61
        steps, from settling rather than ripple: a code edge kicked the trim DAC's bias line, and
        bit 5 landed late on a major-carry step (see the design notes). With the bias track
        shielded and stronger bit 5 and bit 4 drivers it reads 0.023 at tt, 0.111 at ss_cold,

@@ -5,8 +5,8 @@ The mixer is drawn by ``layout/mixer.tcl`` in Magic. Every device comes from the
 generators (``magic::gencell sky130::sky130_fd_pr__pfet_01v8``, ``..._nfet_01v8``,
 ``..._res_high_po_0p69`` and ``..._cap_mim_m3_1``) through one procedure per kind in
 ``layout/devices.tcl``, and every wire is painted as plain boxes and vias. ``make layout`` writes
-``build/layout/mixer.gds`` and the ``.mag`` files beside it. The cell is 122.2 by 106.4 um
-(13,005 um²).
+``build/layout/mixer.gds`` and the ``.mag`` files beside it. The cell is 122.2 by 130.6 um
+(15,969 um²).
 
 .. image:: mixer_layout.png
    :width: 600
@@ -26,13 +26,18 @@ The follower band holds MF on the axis, the PMOS source MBS drawn as two parts o
 either side of it, and the bias diode MBD at the left end. MBS shares its n-well with MBD on VDD.
 MF has its own n-well, tied to FOLLOW through taps on the top edge of its ring, and it is kept
 2 um from the VDD wells. The gate resistor RB is drawn as two 0.69/20 units in series at the left
-(the same unit as the gate-bias resistors) and the input capacitor Cc at the right.
+and the input capacitor Cc at the right.
 
-The MIM band holds Cy (44 by 45) on the axis and the four LO capacitors in two columns beside
-it, with the gate-bias resistors outside the columns. The LO capacitors of LOP (CNP, CPN) form
-the upper row and those of LON (CPP, CNN) the lower row, so LOP and LON are two identical metal5
-lines one row apart. The two rows are point-symmetric rather than mirrored, because a mirrored
-pair of rows would need the LO lines to cross.
+The MIM band holds Cy (44 by 45) on the axis and the four LO capacitors (22 by 34) in two
+columns beside it, with the gate-bias resistors (0.69/13) outside the columns. The LO capacitors
+of LOP (CNP, CPN) form the upper row and those of LON (CPP, CNN) the lower row, so LOP and LON
+are two identical metal5 lines one row apart. The two rows are point-symmetric rather than
+mirrored, because a mirrored pair of rows would need the LO lines to cross.
+
+The columns are 23 um taller than Cy, which sits at the bottom of the band, so SWITCH reaches the
+switch row on longer straps. The LO capacitors were made taller rather than wider to keep the
+axis where it was. A wider mixer moves bb_load, and with it bb_load's left spines, onto the
+core's metal4 strips over the mixer's left edge (see the design notes).
 
 The switch row sits above the MIM band. From the axis outwards each half holds its switch PMOS,
 the PMOS dummy, the switch NMOS and the NMOS dummy::
@@ -54,7 +59,7 @@ gate leaves through metal1 drops from both sides of the frame. Each device keeps
 that the generator draws, and the ring is the well or substrate tap.
 
 Note that the generator places a new cell on the box, and Magic refuses to place a cell on top of
-an identical one (as happened with the second 22 by 22 capacitor of a column). The procedures
+an identical one (as happened with the second LO capacitor of a column). The procedures
 therefore set the box at the device's own centre before they call the generator.
 
 Wiring
@@ -84,10 +89,10 @@ x and y are the label positions from the cell's lower left corner.
 port     direction layer   x, y (um)     where
 ======== ========= ======= ============= ===========================================
 RF       input     metal4  121.7, 18.6   tab off Cc's top plate, right edge
-LOP      input     metal5  1.0, 74.8     upper LO line, left edge
-LON      input     metal5  1.0, 50.9     lower LO line, left edge
-BBP      inout     metal3  49.5, 105.4   top edge, left half
-BBN      inout     metal3  81.7, 105.4   top edge, right half
+LOP      input     metal5  1.0, 92.8     upper LO line, left edge
+LON      input     metal5  1.0, 56.9     lower LO line, left edge
+BBP      inout     metal3  49.5, 129.6   top edge, left half
+BBN      inout     metal3  81.7, 129.6   top edge, right half
 VBN      input     metal3  6.4, 2.9      spine at the left edge
 VBP      input     metal3  7.4, 2.9      spine
 VCM      input     metal3  5.4, 2.9      spine
@@ -109,16 +114,16 @@ drawing origin, so there is no offset to allow for::
 Checks
 ------
 
-A throw-away analog configuration with the cell's GDS and schematic and the corners tt,
-ss_cold and ff_cold gives the results below (``signoff run CONFIG --only drc,lvs``, then
-``signoff extract CONFIG mixer``).
+A throw-away analog configuration with the cell's GDS and schematic and the corner tt gives the
+results below (``signoff run CONFIG --only drc,lvs``, then ``signoff extract CONFIG mixer``, at
+the commit of 2026-12-23 that grew the LO capacitors).
 
 ================================= ==========================================================
 check                             result
 ================================= ==========================================================
 DRC, KLayout deck and Magic rules no violation
 LVS against build/sch/mixer.spice 22 devices and 11 ports match (MBS and RB merged)
-area                              13,005 um²
+area                              15,969 um²
 ================================= ==========================================================
 
 Wiring capacitance in ``build/extracted/mixer.spice`` (the sum of every ``Cw`` element on the
@@ -127,14 +132,16 @@ net, in fF):
 ======== ====== ==============================================================
 net      total  largest parts
 ======== ====== ==============================================================
-BBP      57.6   32.7 to SWITCH, 6.3 to VSS, 5.8 to VCM
-BBN      57.2   32.7 to SWITCH, 6.6 to VSS, 5.1 to VCM
-SWITCH   302.8  172.7 to FOLLOW, 32.7 to each of BBP, BBN and VSS
-FOLLOW   406.6  172.7 to SWITCH, 113.3 to VSS, 61.6 to VDD, 12.9 to each LO line
+BBP      57.7   32.7 to SWITCH, 6.3 to VSS, 5.8 to VCM, 5.0 to GPN
+BBN      57.3   32.7 to SWITCH, 6.6 to VSS, 5.1 to VCM, 5.0 to GPP
+SWITCH   310.0  172.7 to FOLLOW, 39.7 to VSS, 32.7 to each of BBP and BBN
+FOLLOW   393.6  172.7 to SWITCH, 113.6 to VSS, 61.6 to VDD, 12.9 to each LO line
+GNP      117.4  67.3 to LOP, 25.6 to VSS, 13.8 to GPP, 3.5 to SWITCH
+GPP      138.1  67.2 to LON, 21.2 to VSS, 13.8 to GNP, 9.5 to GPN
 ======== ====== ==============================================================
 
-Most of SWITCH to FOLLOW (and about 44 fF on each LO capacitor and on Cc) is metal4 over metal3
-across the whole MIM area, which Magic extracts on top of the MIM device. A bare 22 by 22 kit
+Most of SWITCH to FOLLOW (and about 67 fF on each LO capacitor and 44 fF on Cc) is metal4 over
+metal3 across the whole MIM area, which Magic extracts on top of the MIM device. A bare 22 by 22 kit
 capacitor extracted alone gets the same 43 fF between its plates, so this comes from the kit's
 extraction rules and not from our wiring. Since the top plate shields metal4 from the bottom
 plate, we expect the extracted netlist to carry about 4.5% too much on each MIM.

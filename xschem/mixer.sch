@@ -81,7 +81,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 150 0 0 {name=RGNP W=0.69 L=13 model=res_hi
 C {lab_pin.sym} 700 120 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 700 180 0 0 {name=l50 sig_type=std_logic lab=GNP}
 C {lab_pin.sym} 680 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {6.5 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
+T {6.6 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 950 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 720 -730 0 0 {name=l67 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 680 -700 0 0 {name=l68 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 720 -670 0 0 {name=l69 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 720 -700 0 0 {name=l70 sig_type=std_logic lab=VCM}
-T {68: nulls the LO-rate ripple at tt, ss and ff (0.57 of the switch)} 740 -720 0 0 0.3 0.3 {}
+T {70: balances the LO-rate ripple at tt, ss and ff (0.58 of the switch)} 740 -720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MDNP L=0.15 W=17 nf=2 mult=1 ad=2.465 pd=17.58 as=4.93 ps=35.16 nrd=0.017 nrs=0.017 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 0 {name=l71 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 680 -600 0 0 {name=l72 sig_type=std_logic lab=GNN}
