@@ -445,3 +445,13 @@ The LO feedthrough balance shifted with the swing ratio
    0.69/13 gate resistors it reads 0.115, 0.032, 0.078 and 0.120 mV (``signoff sim
    signoff/orrery.toml mixer_gain --corner CORNER --samples 0``, 2026-12-23), within the
    0.3 mV limit.
+
+The mixer's gain fit found a rising gain at tt
+   With the larger LO capacitors model_gain stopped at tt, because the mixer's gain read 0.03%
+   higher at 48.6 MHz than at 24.3 MHz (a power ratio of 0.9997), which no single pole fits.
+   Before the change the ratio was 1.0022, a pole at 898 MHz. The baseband tones alone fall by
+   2.8% in power between the two frequencies, and the LNA drain's tones by 2.9%, so the mixer's
+   own gain is flat to within the reading and its side of 1 is chance. The fit now takes a rise
+   of less than 1% in power (0.04 dB) as no pole and fails on anything larger. model_gain reads
+   0.091 dB at tt with no pole, and 0.042, 0.109 and 0.028 dB at ss_cold, ss_hot and ff_cold
+   (``signoff sim signoff/orrery.toml model_gain --corner CORNER --samples 0``, 2026-12-23).

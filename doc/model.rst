@@ -97,7 +97,8 @@ between 20 and 30 ns.
 The gain runs hold the comparator's clock low so that its kickback adds nothing at 24.3 and
 48.6 MHz. Their pole (860 MHz at tt) is not the pole of a code step (141 MHz at tt), since the
 tones enter through the switches and the trim current does not. Each bench uses the pole of the
-path it exercises.
+path it exercises. At tt the mixer's gains at the two frequencies agree within 0.3%, so the fit
+takes a gain that rises by less than 1% in power as no pole at all and fails on a larger rise.
 
 Benches
 -------

@@ -53,6 +53,14 @@ report model_gains_tilt [close_to [dict get $gains lna_gain] 11 1e-9] $gains
 # A baseband that rises with frequency fits no pole and must fail
 set rising [dict replace $tones baseband_upper 40e-3 baseband_lower 60e-3]
 report model_gains_rising [catch {model::gains $rising}] "passed where it must fail"
+set rising [dict replace $tones baseband_upper 60e-3 baseband_lower [expr {40e-3 * sqrt(1.02)}]]
+report model_gains_rising_2pct [catch {model::gains $rising}] "passed where it must fail"
+
+# A rise of 0.5% in power is a pole beyond reach: no pole, and the gain at 24.3 MHz
+set flat [dict replace $tones baseband_upper 60e-3 baseband_lower [expr {40e-3 * sqrt(1.005)}]]
+set gains [model::gains $flat]
+report model_gains_flat [expr {[dict get $gains pole_frequency] >= 1e12 \
+    && [close_to [dict get $gains mixer_gain] 2 1e-9]}] $gains
 
 # Third-order term: c = -0.5 per V^2 with unequal tones of 0.2 and 0.1 V
 set small [dict create port_upper 1e-3 port_lower 1e-3 drain_upper 10e-3 drain_lower 10e-3]

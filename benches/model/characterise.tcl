@@ -185,10 +185,14 @@ proc model::gains {tones} {
         set mixer_lower [expr {$baseband_lower / $drain_lower}]
     }
     set ratio [expr {($mixer_upper / $mixer_lower) ** 2}]
-    if {$ratio < 1.0 || $ratio >= 4.0} {
+
+    # A gain that rises by less than 1% in power (0.04 dB) is taken as a pole too far out to
+    # resolve. At tt the two gains agree within 0.3%, and which of them is the larger changes
+    # with small changes to the switches.
+    if {$ratio < 0.99 || $ratio >= 4.0} {
         error [format "the mixer's gain at 24.3 and 48.6 MHz (ratio %.4f in power) fits no single pole" $ratio]
     }
-    set square [expr {($ratio - 1.0) / (4.0 - $ratio)}]
+    set square [expr {max(0.0, ($ratio - 1.0) / (4.0 - $ratio))}]
     set pole [expr {$square > 0 ? 2.43e9 / 100 / sqrt($square) : 1e12}]
     return [dict create \
         lna_gain [expr {(2.0 * $lna_upper + $lna_lower) / 3.0}] \
