@@ -300,7 +300,7 @@ The extracted core's fingers set the cost of CI
    With the model's benches added, CI came to an estimated 60 to 70 minutes on 8 cores, about
    33,000 CPU-seconds, most of it transients on the extracted core. ngspice's own count on the
    model's offset run at tt put 84 s of its 114 s in loading the matrix, 2.7 ms a Newton
-   iteration, for 895 transistors on the core: Magic lists each finger as a transistor of its own
+   iteration, for 875 transistors on the core: Magic lists each finger as a transistor of its own
    (the mixer's follower source alone is 62), and the matching dummies, whose four terminals are
    all VDD, are evaluated at every step too. The schematic core ran the same deck in 34 s. The
    core's benches now run on the project's own extraction (``make pex``): Magic's netlist with each
@@ -308,7 +308,8 @@ The extracted core's fingers set the cost of CI
    the shorted transistors dropped. The deck runs in 25 s and reads within 16 uV of the unmerged
    netlist at codes 16, 32 and 48 (README, Blocks). The mismatch samples draw one value for each
    merged instance, with the kit's spread for its whole area, so sampled figures move by a
-   sample's chance.
+   sample's chance. The whole CI run of a clean clone then took 27.6 minutes with the model's
+   rows in it (239dac4, 2026-12-23).
 
 Calibration logic
 -----------------

@@ -28,10 +28,10 @@ covers the finding today and which part of the cover is still to come; the pendi
        and rising edge, both SWAP states, +-0.2 and +-1 mV), and the ``receiver`` bench, whose
        extraction fails when a search ends at code 0 or 63, and row ``receiver_clock_latency``
        of our own at ss_cold and ff_cold, the receiver bench with the logic's clock 0.61 ns late
-       (the routed clock tree's latency at the flow's slow corner). At ss_cold it ends at the
-       same code 26 with 1.78 mV left, and the comparator ripple grows from 0.106 to 0.179 trim
-       steps (``signoff sim signoff/orrery.toml receiver_latency --corner ss_cold`` and the same
-       for ``receiver``, 2026-12-23).
+       (the routed clock tree's latency at the flow's slow corner). In the CI run of 239dac4
+       (2026-12-23) it ends at the same codes as the receiver bench (26 at ss_cold, 25 at
+       ff_cold) with 2.07 and 0.11 mV left, and the comparator ripple at ss_cold grows from 0.112
+       to 0.177 trim steps.
    * - DR2
      - With the LO on, Cy commutated at 2.43 GHz is a switched-capacitor resistor of about
        1/(fLO Cy) across BBP and BBN, so the LO-on differential resistance is a few hundred ohm,
@@ -220,8 +220,9 @@ an entry says that it is extracted.
      - Sampled runs of the whole receiver would bring CI to about 85 minutes.
      - serious
      - The comparator's thresholds, memory and non-reversing offset are searched on a comparator
-       alone by bisection (about 62 CPU-s a trim_coverage sample on the extracted core), and bit
-       weights are DC currents on the core.
-     - The CPU table of the whole run in the README: 40 minutes for the whole CI run of a clean
-       clone on 8 cores, from 86 before KLU on the extracted core and the comparator-alone
-       threshold search. The model's rows are still to come and will add to it.
+       alone by bisection (about 47 CPU-s a trim_coverage sample on the extracted core), bit
+       weights are DC currents on the core, and the core's benches run on its extraction with
+       each transistor's fingers merged (about 4.8 times faster than Magic's netlist as it is).
+     - The CPU table of the whole run in the README: 27.6 minutes for the whole CI run of a clean
+       clone on 8 cores with the model's rows, from 40 minutes without them before the merged
+       extraction, and 86 before KLU and the comparator-alone threshold search.

@@ -148,7 +148,9 @@ edge registers has half a period. The worst setup path runs from ``cmp`` through
 the averaging adder into ``code`` at the slow corner.
 
 The figures below come from ``signoff sim signoff/orrery.toml logic_flow`` on the commit of
-2026-12-23 that added the flow (486c836). The flow's CPU time was 111 s.
+2026-12-23 that added the flow (486c836). The flow's CPU time was 111 s. The CI run of a clean
+clone at 239dac4 (2026-12-23) printed the same figures, in 130 s with eight runs sharing the
+machine.
 
 ======================== ==========
 figure                   value

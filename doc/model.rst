@@ -169,8 +169,8 @@ Results
 -------
 
 Transistor figures are on the extracted core with the LNA, comparator and bias as schematics.
-Each comes from ``signoff sim signoff/orrery.toml BENCH --corner CORNER --samples 0`` at the
-commit of 2026-12-23 that added this page.
+Each comes from the CI run of a clean clone at the commit of 2026-12-23 that merged the larger LO
+coupling capacitors (239dac4, ``bash .ci/run``), read from each bench's log.
 
 .. list-table::
    :header-rows: 1
@@ -181,30 +181,30 @@ commit of 2026-12-23 that added this page.
      - ss_hot
      - ff_cold
    * - offset at code 32, mV
-     - 12.62
-     - 13.87
-     - 11.06
-     - 11.90
+     - 10.50
+     - 12.57
+     - 8.32
+     - 10.41
    * - trim step, mV
-     - 1.79
-     - 2.61
-     - 2.17
-     - 1.53
+     - 1.74
+     - 2.44
+     - 2.09
+     - 1.50
    * - held code
-     - 24
+     - 25
      - 26
-     - 26
-     - 24
+     - 28
+     - 25
    * - model at the held code, mV
      - -1.66
-     - -1.81
-     - -1.93
-     - -0.31
+     - -2.05
+     - -0.05
+     - -0.06
    * - transistors at the held code (residual offset), mV
-     - -1.69
-     - -2.34
-     - -2.09
-     - -0.31
+     - -1.68
+     - -2.50
+     - -0.13
+     - -0.05
    * - calibration time, ns
      - 316.06
      - 316.06
@@ -216,45 +216,43 @@ commit of 2026-12-23 that added this page.
      - 0
      - 0
    * - LNA gain, dB
-     - 19.29
-     - 19.60
+     - 19.28
+     - 19.58
      - 19.25
      - 18.83
    * - mixer gain at zero IF, dB
-     - -2.10
-     - -1.28
-     - -1.96
-     - -2.42
+     - -2.09
+     - -1.19
+     - -1.92
+     - -2.41
    * - conversion gain on the model, dB
-     - 17.19
-     - 18.32
-     - 17.31
-     - 16.42
+     - 17.20
+     - 18.41
+     - 17.34
+     - 16.43
    * - conversion gain on transistors, dB
      - 17.29
-     - 18.23
-     - 17.41
+     - 18.36
+     - 17.44
      - 16.45
    * - model less transistors, dB
      - -0.09
-     - 0.09
+     - 0.04
      - -0.11
-     - -0.04
+     - -0.03
    * - IIP3, dBm
-     - -6.38
-     - -7.71
-     - -7.14
-     - -5.52
+     - -6.52
+     - -7.90
+     - -7.08
+     - -5.65
 
-Over the 20 fixed-seed mismatch samples at tt (``signoff sim signoff/orrery.toml
-model_calibration --corner tt --samples 20``), the comparator's thresholds spread from -10.0 to
-+9.9 mV, c1 and c2 end between 19 and 30, the smallest distance from either end of the code is
-19, the model's residual offset is at most 1.32 mV and no self-check fails.
-``model_calibration`` finds the same codes as ``offset_held`` at every corner, with its model-only
-cases ending 0.99 and 0.5 step below their nulls. CPU time per run, from ``time`` around each
-``signoff sim`` on a machine shared with other runs, was 100 to 123 s for ``model_calibration``,
-128 to 149 s for ``offset_held``, 222 to 240 s for ``model_gain`` (166 s of it the conversion gain
-bench's own two runs on transistors) and 156 to 207 s for ``model_linearity``.
+Over the 20 fixed-seed mismatch samples at tt the comparator's thresholds spread from -10.4 to
++10.4 mV, c1 and c2 end between 19 and 32, the smallest distance from either end of the code is
+19, the model's residual offset is at most 1.33 mV and no self-check fails. ``model_calibration`` finds the same codes as
+``offset_held`` at every corner, with its model-only cases ending 0.99 and 0.5 step below their
+nulls. CPU time per run in that run, with eight runs sharing eight cores, was about 54 s for
+``model_calibration``, 88 s for ``offset_held``, 79 s for ``model_gain`` and 57 s for
+``model_linearity``.
 
 .. image:: two_tone.png
 

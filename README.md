@@ -24,86 +24,84 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
 
 ## Results
 
-Every figure below is from one CI run of a clean clone at the commit of 2026-12-23 that made the
-comparator-alone searches robust (2b0174a; `bash .ci/run`, which runs `signoff run` on
-`signoff/orrery.toml`, `signoff/core.toml` and `signoff/crossing.toml`). In that run the core
-(mixer, bb_load and trim DAC) is its Magic extraction and the LNA, comparator and bias block are
-schematics, so "extracted" below means transistors with the extracted core. Corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
+Every figure below is from one CI run of a clean clone at the commit of 2026-12-23 that merged the
+larger LO coupling capacitors (239dac4; `HOME=$(mktemp -d) bash .ci/run`, which runs `signoff run`
+on `signoff/orrery.toml`, `signoff/core.toml` and `signoff/crossing.toml`). All three ended
+SIGNOFF PASS and the run printed "5 passed, 0 failed". In that run the core (mixer, bb_load and
+trim DAC) is its extraction (see Blocks) and the LNA, comparator and bias block are schematics, so
+"extracted" below means transistors with the extracted core. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| conversion gain, zero IF | >= 14 dB | 17.29 | 18.23 | 17.41 | 16.45 | extracted |
+| conversion gain, zero IF | >= 14 dB | 17.29 | 18.36 | 17.44 | 16.45 | extracted |
 | LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.11 | 1.83 | 2.75 | 1.55 | schematic LNA, .noise estimate |
 | S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.56 | -14.60 | -13.70 | -17.73 | schematic LNA with package |
 | supply current | <= 13 mA | 9.56 | | | | extracted |
-| baseband pole, LO on | >= 80 MHz | 242 | 119 | 166 | 330 | extracted |
-| trim step, same run | (1.27 to 2.5 mV planned) | 1.78 | 2.62 | 2.15 | 1.52 | extracted |
-| CM loop phase margin | >= 45 deg | 69.6 | 70.3 | 71.3 | 68.4 | extracted |
-| CM loop gain margin | >= 10 dB | 19.3 | 19.6 | 20.0 | 18.7 | extracted |
-| power-up CM error | <= 20 mV | 4.02 | 5.58 | 5.44 | 3.13 | extracted |
-| trim coverage margin, worst sample | >= 0 mV | 43.3 | 85.9 | 69.3 | 27.3 | extracted, 20 samples at tt, 10 elsewhere |
-| residual offset after calibration | <= 6 mV | 1.67 | 1.79 | 1.66 | 0.37 | extracted, logic in d_cosim |
-| residual offset, five samples | <= 6 mV (own row) | 0.23 to 0.91 | | | | extracted, logic in d_cosim |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.023 | 0.111 | 0.129 | 0.050 | extracted |
-| LO ripple at the comparator's filtered input | <= 0.3 mV (own row) | 0.027 | 0.009 | 0.033 | 0.088 | extracted |
+| baseband pole, LO on | >= 80 MHz | 251 | 127 | 173 | 340 | extracted |
+| trim step, same run | (1.27 to 2.5 mV planned) | 1.74 | 2.44 | 2.09 | 1.49 | extracted |
+| CM loop phase margin | >= 45 deg | 69.1 | 69.8 | 70.8 | 67.9 | extracted |
+| CM loop gain margin | >= 10 dB | 19.2 | 19.5 | 19.8 | 18.6 | extracted |
+| power-up CM error | <= 20 mV | 3.98 | 5.53 | 5.40 | 3.00 | extracted |
+| trim coverage margin, worst sample | >= 0 mV | 31.3 | 51.0 | 44.5 | 23.7 | extracted, 20 samples at tt, 10 elsewhere |
+| residual offset, code held at the model's code | <= 6 mV | 1.68 | 2.50 | 0.13 | 0.05 | extracted, offset_held |
+| residual offset, whole receiver | <= 6 mV | 0.007 | 2.07 | 1.94 | 0.11 | extracted, logic in d_cosim |
+| residual offset, five samples | <= 6 mV (own row) | 0.003 to 0.71 | | | | extracted, logic in d_cosim |
+| residual offset, logic clock 0.61 ns late | <= 6 mV (own row) | | 2.07 | | 0.11 | extracted, logic in d_cosim |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.044 | 0.112 | 0.118 | 0.099 | extracted |
+| the same, logic clock 0.61 ns late | <= 0.25 step (own row) | | 0.177 | | 0.097 | extracted |
+| LO ripple at the comparator's filtered input | <= 0.3 mV (own row) | 0.115 | 0.032 | 0.078 | 0.120 | extracted |
 | non-reversing comparator offset | <= 1 mV (own row) | 0.015 | 0.073 | 0.029 | 0.029 | schematic comparator, 20 samples at tt, 10 elsewhere |
-| comparator memory band | <= 0.5 mV (own row) | 0 | 0 | 0.25 | 0.25 | schematic comparator, same samples |
-| switch on-resistance spread | <= 25% (own row) | 7.0 | 21.8 | 4.6 | 7.9 | schematic mixer devices |
+| comparator memory band | <= 0.5 mV (own row) | 0.25 | 0 | 0.25 | 0.25 | schematic comparator, same samples |
+| switch on-resistance spread | <= 25% (own row) | 6.6 | 17.0 | 5.0 | 6.8 | schematic mixer devices |
 | DOUT hold errors | 0 (own row) | 0 | 0 | 0 | 0 | schematic comparator |
 | trim bit weight errors | 0 (own row) | 0 | 0 | 0 | 0 | extracted |
-
-The rows below came after that run and have not yet been through a whole run. Each is from
-`signoff sim signoff/orrery.toml BENCH --corner CORNER --samples 0` at the commits of 2026-12-23
-that added them; the model's parameters are characterised on the extracted core in each run
-(`doc/model.rst`), and the logic's rows have no corner.
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | source |
-|---|---|---|---|---|---|---|
-| residual offset, code held at the model's code | <= 6 mV | 1.69 | 2.34 | 2.09 | 0.31 | extracted, offset_held |
-| model less transistors, zero-IF gain | <= 1 dB | 0.093 | 0.089 | 0.105 | 0.036 | model against extracted |
+| model less transistors, zero-IF gain | <= 1 dB | 0.091 | 0.042 | 0.109 | 0.028 | model against extracted |
 | calibration time | <= 400 ns | 316.06 | 316.06 | 316.06 | 316.06 | model, logic in d_cosim |
 | calibration bench failures | 0 | 0 | 0 | 0 | 0 | model, logic in d_cosim |
-| search end from codes 0 and 63 | >= 1 | 24 | 26 | 26 | 24 | model; 19 at least over 20 samples at tt |
-| residual offset on the model | <= 6 mV | 1.66 | 1.81 | 1.93 | 0.31 | model; 1.32 at most over 20 samples at tt |
-| IIP3 | >= -18 dBm (stretch -14) | -6.38 | -7.71 | -7.14 | -5.52 | model |
+| search end from codes 0 and 63 | >= 1 | 25 | 26 | 28 | 25 | model; 19 at least over 20 samples at tt |
+| residual offset on the model | <= 6 mV | 1.66 | 2.05 | 0.05 | 0.06 | model; 1.33 at most over 20 samples at tt |
+| IIP3 | >= -18 dBm (stretch -14) | -6.52 | -7.90 | -7.08 | -5.65 | model |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus, 6341 calibrations |
 | logic route violations, setup and hold slack | 0, >= 0 ns | 0, 0.449, 0.097 | | | | stock flow on sky130_fd_sc_hd, slow and fast corners |
 
-The mismatch rows of the model were run at tt only so far, and the MSB fault at tt and ss_cold,
-in a patched copy.
-
 The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage, setting a
-pre-calibration offset of 11 to 15 mV. After that run two benches were mended, each run since at
-one corner only (see the design notes): trim_coverage's range run now reads code 0 after the
-baseband has settled from start-up, so the margins above read high by up to 24 mV (ss_cold
-nominal now reads 70.5 mV against 93.7 mV), and the receiver's calibration now starts at 80 ns. At ss_cold the trim step (2.62 mV) is above the plan's
-2.5 mV, because the drawn switch gates carry more load than the schematic's and the LO swing is
-smaller there (see `doc/crossings.rst`); the residual still reads 1.79 mV. The core alone
-(`signoff/core.toml`) passes DRC, LVS and its own row. The crossing configuration passes all its
-rows but switch_flatness at ss, -40 C, 1.62 V with low R and C (27.5% against 25%), which is on
-the pending list. The datasheet, with the pins, operating conditions and every figure over the
-corners, is `doc/datasheet.rst`.
+pre-calibration offset of 8.5 to 12.7 mV over the corners. At tt the model's calibration finds
+code 25 and the whole receiver on transistors ends at 26, so offset_held, which holds the model's
+code, reads 1.68 mV where the receiver reads 0.007 mV. The four planted faults were caught: M1's
+source tied to VSS inside the LNA (input_match), the average's rounding bit dropped
+(logic_bench), the trim DAC's MSB built from 16 units in schematic and layout together
+(calibration_bench at all four corners, with bit 5 characterised at the weight of bit 4, 84 to
+94 uA) and one steering device of bit 0 drawn onto the wrong output (the core's LVS). The crossing
+configuration reads 21.2% switch spread at ss, -40 C, 1.62 V with low R and C, and 6.21 mV
+power-up error and 72.5 degrees of CM phase margin at ff, 85 C, 1.62 V with high R and C. The
+datasheet, with the pins, operating conditions and every figure over the corners, is
+`doc/datasheet.rst`.
 
 CPU of the benches of that run, summed over their runs, in wall seconds with eight runs sharing
-the eight cores (so about one CPU-second each). The whole CI run took 40 minutes from the clone
+the eight cores (so about one CPU-second each). The whole CI run took 27.6 minutes from its start
 to its last line, with `signoff/crossing.toml` and `signoff/core.toml` running beside the main
-configuration on two cores each (done 14 and 3 minutes after the start).
+configuration on two cores each; in the main configuration the rows took 1,428 s and the faults
+185 s.
 
 | bench | runs | seconds, all runs |
 |---|---|---|
-| receiver | 9 | 4234 |
-| trim_coverage | 50 | 3102 |
-| power_up | 4 | 2454 |
-| baseband_pole | 4 | 1906 |
-| cm_loop | 4 | 1755 |
-| mixer_gain | 4 | 1547 |
-| comparator_offset | 50 | 1408 |
-| conversion_gain | 4 | 1329 |
-| supply_current | 1 | 103 |
-| comparator | 4 | 52 |
-| trim_dac_dc | 4 | 48 |
-| lna_noise, input_match, switch_bench | 4 each | 22, 14 and 11 |
+| trim_coverage | 50 | 2333 |
+| comparator_offset | 50 | 1762 |
+| receiver | 9 | 1617 |
+| model_calibration | 24 | 1306 |
+| power_up | 4 | 768 |
+| mixer_gain | 4 | 576 |
+| cm_loop | 4 | 558 |
+| baseband_pole | 4 | 427 |
+| receiver_latency | 2 | 362 |
+| offset_held | 4 | 350 |
+| conversion_gain | 4 | 339 |
+| model_gain | 4 | 315 |
+| model_linearity | 4 | 229 |
+| logic_flow | 1 | 130 |
+| comparator, supply_current, trim_dac_dc | 4, 1 and 4 | 61, 27 and 20 |
+| switch_bench, input_match, lna_noise, logic_rtl | 4, 4, 4 and 1 | 11, 7, 6 and 3 |
 
 ## Blocks
 
@@ -116,7 +114,7 @@ configuration on two cores each (done 14 and 3 minutes after the start).
 | trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, two NMOS sinks of 31.5 units |
 | comparator | xschem/comparator.sch | swap network, RC low-pass per gate, PMOS-input StrongARM, NOR SR latch |
 | bias | xschem/bias.sch | IREF mirrors, VCM, VBN and VBP from one res_high_po divider |
-| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 211.0 um) |
+| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 235.2 um) |
 | orrery_rx | spice/orrery_rx.spice | coils, lna, core, comparator and bias |
 | cal_fsm | rtl/cal_fsm.sv | start-up calibration logic, co-simulated in ngspice through d_cosim and Icarus |
 
@@ -131,12 +129,14 @@ That extraction is the project's own, named by the core's `extracted` key: `make
 schematic's net names, and `scripts/merge_parallel.tcl` merges the fingers of each transistor, which
 Magic lists one by one on the same four nets, into one instance with the kit's multiplier
 (`mult=n m=n`), and drops the 138 transistors whose four terminals are one net. Every wire
-capacitance stays. The 895 transistors become 240 instances and a transient runs about 4.8 times
+capacitance stays. The 875 transistors become 240 instances and a transient runs about 4.8 times
 faster. On the model's offset run at tt (LO on, whole receiver, 90 ns) the two netlists read
 12.6205 and 12.6253 mV at code 32, -16.0016 and -15.9856 mV at code 16, 41.1295 and 41.1136 mV at
 code 48 and the same pole, in 119 s and 25 s (ngspice alone on the deck that `signoff sim
 signoff/orrery.toml model_calibration --corner tt` composed, 2026-12-23, with the sign-off's
-`.spiceinit`). `signoff/core.toml` simulates Magic's extraction as it is.
+`.spiceinit`). That comparison was made on the core as drawn before the LO capacitors grew, and
+the present core merges to the same counts. `signoff/core.toml` simulates Magic's extraction as
+it is.
 
 ![core layout](doc/core_layout.png)
 
@@ -151,11 +151,12 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh and `signoff`, the project's sig
 (gnuplot for `make plots` only, which installs Debian's gnuplot-nox when it is missing). signoff
 judges every bench against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list in `signoff/pending`.
+list in `signoff/pending`, which CI prints before it builds. The list holds no row at present.
 
 ```
 make                       # netlists, logic image, and the receiver bench at tt with its figures
-make layout                # the drawn core and its blocks, into build/layout
+make layout                # the drawn core, its blocks and its merged extraction, into build/
+make pex                   # the merged extraction alone, into build/pex/core.spice
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
 make crossings             # each block's shortest bench at the crossings, outside CI
 make model                 # the Verilog-A model, compiled by OpenVAF into build/model
