@@ -15,25 +15,30 @@ proc compose {body deck extra} {
     set in [open [file join $root $body]]
     set lines [split [read $in] \n]
     close $in
+    set single {^\.param\s+(\w+)\s*=\s*\S+\s*$}
+    set defaults {}
+    foreach line $lines {
+        if {[regexp $single $line -> name]} { lappend defaults $name }
+    }
     set replaced [dict create]
+    set leading {}
     foreach line $extra {
-        if {[regexp {^\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name]
-                && [lsearch -regexp $lines "^\\.param\\s+$name\\s*=\\s*\\S+\\s*\$"] >= 0} {
+        if {[regexp $single $line -> name] && $name in $defaults} {
             dict set replaced $name $line
+        } else {
+            lappend leading $line
         }
     }
     set out [open $deck w]
     puts $out [lindex $lines 0]
     puts $out ".include $env(SIGNOFF_HEADER)"
     puts $out ".include $env(SIGNOFF_NETLIST)"
-    foreach line $extra {
-        if {$line ni [dict values $replaced]} { puts $out $line }
-    }
+    foreach line $leading { puts $out $line }
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+spice/core\.spice\s*$} $line]} {
             continue
         }
-        if {[regexp {^\.param\s+(\w+)\s*=\s*\S+\s*$} $line -> name] && [dict exists $replaced $name]} {
+        if {[regexp $single $line -> name] && [dict exists $replaced $name]} {
             set line [dict get $replaced $name]
         }
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
