@@ -27,7 +27,9 @@ comparator inputs swapped and averaging the two codes so that the comparator's o
 Every figure below is from one CI run of a clean clone at the commit of 2026-12-23 that merged the
 larger LO coupling capacitors (239dac4; `HOME=$(mktemp -d) bash .ci/run`, which runs `signoff run`
 on `signoff/orrery.toml`, `signoff/core.toml` and `signoff/crossing.toml`). All three ended
-SIGNOFF PASS and the run printed "5 passed, 0 failed". In that run the core (mixer, bb_load and
+SIGNOFF PASS and the run printed "5 passed, 0 failed". A second CI run of a clean clone at
+3856bc5, which only tidied the deck composition of the command benches, printed every row's value
+of the first again, in 27.8 minutes. In that run the core (mixer, bb_load and
 trim DAC) is its extraction (see Blocks) and the LNA, comparator and bias block are schematics, so
 "extracted" below means transistors with the extracted core. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
