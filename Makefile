@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlist model rtl layout pex test signoff receiver crossings logic flow plots area clean
 
-all: netlist rtl receiver
+all: netlist rtl layout receiver
 
 netlist: $(NETLISTS) build/sch/core.spice
 
@@ -61,8 +61,8 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# receiver bench at the typical corner, figures printed
-receiver: netlist rtl
+# receiver bench at the typical corner on the extracted core, figures printed
+receiver: netlist rtl pex
 	signoff sim signoff/orrery.toml receiver --corner tt
 
 # calibration logic's RTL bench and reset test in Icarus, figures printed
