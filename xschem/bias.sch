@@ -8,9 +8,12 @@ C {ipin.sym} -400 -400 0 0 {name=p1 lab=IREF}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=VSS}
 C {opin.sym} -400 -280 0 0 {name=p4 lab=IBLNA}
-C {opin.sym} -400 -240 0 0 {name=p5 lab=IBMIX}
-C {opin.sym} -400 -200 0 0 {name=p6 lab=IBCM}
-C {opin.sym} -400 -160 0 0 {name=p7 lab=IBDAC}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=IBMIXI}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=IBCMI}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=IBDACI}
+C {opin.sym} -520 -240 0 0 {name=p11 lab=IBMIXQ}
+C {opin.sym} -520 -200 0 0 {name=p12 lab=IBCMQ}
+C {opin.sym} -520 -160 0 0 {name=p13 lab=IBDACQ}
 C {opin.sym} -400 -120 0 0 {name=p8 lab=VCM}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=VBN}
 C {opin.sym} -400 -40 0 0 {name=p10 lab=VBP}
@@ -21,20 +24,20 @@ C {lab_pin.sym} -220 -400 0 0 {name=l12 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 -370 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -400 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {five 2 um units} -160 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MMIX L=1 W=10 nf=5 mult=1 ad=1.74 pd=13.74 as=1.74 ps=13.74 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 0 {name=l15 sig_type=std_logic lab=IBMIX}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MMIXI L=1 W=7.1 nf=5 mult=1 ad=1.2354 pd=10.26 as=1.2354 ps=10.26 nrd=0.0408 nrs=0.0408 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l15 sig_type=std_logic lab=IBMIXI}
 C {lab_pin.sym} -20 -400 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -370 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {50 uA} 40 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MCM L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 0 {name=l19 sig_type=std_logic lab=IBCM}
+T {35.5 uA, follower at 2.2 mA} 40 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MCMI L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l19 sig_type=std_logic lab=IBCMI}
 C {lab_pin.sym} 180 -400 0 0 {name=l20 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 220 -370 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {20 uA} 240 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MDAC L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -430 0 0 {name=l23 sig_type=std_logic lab=IBDAC}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MDACI L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 0 {name=l23 sig_type=std_logic lab=IBDACI}
 C {lab_pin.sym} 380 -400 0 0 {name=l24 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 420 -370 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -400 0 0 {name=l26 sig_type=std_logic lab=VSS}
@@ -180,30 +183,30 @@ C {capa.sym} -20 300 0 0 {name=Cwire_IBLNA m=1 value=15f footprint=1206 device="
 C {lab_pin.sym} -20 270 0 1 {name=lw2 sig_type=std_logic lab=IBLNA}
 C {lab_pin.sym} -20 330 0 1 {name=lwg2 sig_type=std_logic lab=VSS}
 T {150 um met1 to the LNA} 0 345 0 0 0.2 0.2 {}
-C {capa.sym} 160 300 0 0 {name=Cwire_IBMIX m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 270 0 1 {name=lw3 sig_type=std_logic lab=IBMIX}
+C {capa.sym} 160 300 0 0 {name=Cwire_IBMIXI m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 270 0 1 {name=lw3 sig_type=std_logic lab=IBMIXI}
 C {lab_pin.sym} 160 330 0 1 {name=lwg3 sig_type=std_logic lab=VSS}
-T {150 um met1 to the core} 180 345 0 0 0.2 0.2 {}
-C {capa.sym} 340 300 0 0 {name=Cwire_IBCM m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 340 270 0 1 {name=lw4 sig_type=std_logic lab=IBCM}
+T {150 um met1 to core I} 180 345 0 0 0.2 0.2 {}
+C {capa.sym} 340 300 0 0 {name=Cwire_IBCMI m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 340 270 0 1 {name=lw4 sig_type=std_logic lab=IBCMI}
 C {lab_pin.sym} 340 330 0 1 {name=lwg4 sig_type=std_logic lab=VSS}
-T {150 um met1 to the core} 360 345 0 0 0.2 0.2 {}
-C {capa.sym} 520 300 0 0 {name=Cwire_IBDAC m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 270 0 1 {name=lw5 sig_type=std_logic lab=IBDAC}
+T {150 um met1 to core I} 360 345 0 0 0.2 0.2 {}
+C {capa.sym} 520 300 0 0 {name=Cwire_IBDACI m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 520 270 0 1 {name=lw5 sig_type=std_logic lab=IBDACI}
 C {lab_pin.sym} 520 330 0 1 {name=lwg5 sig_type=std_logic lab=VSS}
-T {150 um met1 to the core} 540 345 0 0 0.2 0.2 {}
-C {capa.sym} 700 300 0 0 {name=Cwire_VCM m=1 value=20f footprint=1206 device="ceramic capacitor"}
+T {150 um met1 to core I} 540 345 0 0 0.2 0.2 {}
+C {capa.sym} 700 300 0 0 {name=Cwire_VCM m=1 value=35f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 270 0 1 {name=lw6 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 700 330 0 1 {name=lwg6 sig_type=std_logic lab=VSS}
-T {200 um met1 to core and switch wells} 720 345 0 0 0.2 0.2 {}
-C {capa.sym} 880 300 0 0 {name=Cwire_VBN m=1 value=15f footprint=1206 device="ceramic capacitor"}
+T {350 um met1 to both cores and their switch wells} 720 345 0 0 0.2 0.2 {}
+C {capa.sym} 880 300 0 0 {name=Cwire_VBN m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 880 270 0 1 {name=lw7 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 330 0 1 {name=lwg7 sig_type=std_logic lab=VSS}
-T {150 um met1 to the core} 900 345 0 0 0.2 0.2 {}
-C {capa.sym} 1060 300 0 0 {name=Cwire_VBP m=1 value=15f footprint=1206 device="ceramic capacitor"}
+T {300 um met1 to both cores} 900 345 0 0 0.2 0.2 {}
+C {capa.sym} 1060 300 0 0 {name=Cwire_VBP m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1060 270 0 1 {name=lw8 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1060 330 0 1 {name=lwg8 sig_type=std_logic lab=VSS}
-T {150 um met1 to the core} 1080 345 0 0 0.2 0.2 {}
+T {300 um met1 to both cores} 1080 345 0 0 0.2 0.2 {}
 C {capa.sym} 1240 300 0 0 {name=Cwire_PDIODE m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1240 270 0 1 {name=lw9 sig_type=std_logic lab=PDIODE}
 C {lab_pin.sym} 1240 330 0 1 {name=lwg9 sig_type=std_logic lab=VSS}
@@ -296,3 +299,34 @@ C {capa.sym} 5200 300 0 0 {name=Cwire_B1 m=1 value=1f footprint=1206 device="cer
 C {lab_pin.sym} 5200 270 0 1 {name=lw31 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 5200 330 0 1 {name=lwg31 sig_type=std_logic lab=VSS}
 T {10 um met1 divider link} 5220 345 0 0 0.2 0.2 {}
+T {core Q branch} 0 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MMIXQ L=1 W=7.1 nf=5 mult=1 ad=1.2354 pd=10.26 as=1.2354 ps=10.26 nrd=0.0408 nrs=0.0408 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -680 0 0 {name=l200 sig_type=std_logic lab=IBMIXQ}
+C {lab_pin.sym} -20 -650 0 0 {name=l201 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 -620 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -650 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {as MMIXI} 40 -670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -650 0 0 {name=MCMQ L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -680 0 0 {name=l204 sig_type=std_logic lab=IBCMQ}
+C {lab_pin.sym} 180 -650 0 0 {name=l205 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 220 -620 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -650 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {as MCMI} 240 -670 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -650 0 0 {name=MDACQ L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -680 0 0 {name=l208 sig_type=std_logic lab=IBDACQ}
+C {lab_pin.sym} 380 -650 0 0 {name=l209 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 420 -620 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -650 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {as MDACI} 440 -670 0 0 0.3 0.3 {}
+C {capa.sym} 5380 300 0 0 {name=Cwire_IBMIXQ m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5380 270 0 1 {name=lw32 sig_type=std_logic lab=IBMIXQ}
+C {lab_pin.sym} 5380 330 0 1 {name=lwg32 sig_type=std_logic lab=VSS}
+T {150 um met1 to core Q} 5400 345 0 0 0.2 0.2 {}
+C {capa.sym} 5560 300 0 0 {name=Cwire_IBCMQ m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5560 270 0 1 {name=lw33 sig_type=std_logic lab=IBCMQ}
+C {lab_pin.sym} 5560 330 0 1 {name=lwg33 sig_type=std_logic lab=VSS}
+T {150 um met1 to core Q} 5580 345 0 0 0.2 0.2 {}
+C {capa.sym} 5740 300 0 0 {name=Cwire_IBDACQ m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 5740 270 0 1 {name=lw34 sig_type=std_logic lab=IBDACQ}
+C {lab_pin.sym} 5740 330 0 1 {name=lwg34 sig_type=std_logic lab=VSS}
+T {150 um met1 to core Q} 5760 345 0 0 0.2 0.2 {}
