@@ -10,16 +10,24 @@ vport source 0 dc 0 ac 1
 rport source port 50
 xpackage port pad package
 
-xrx pad lop lon bbp bbn clk d5 d4 d3 d2 d1 d0 swap dout iref vdd 0 orrery_rx
+xrx pad loip loin loqp loqn bbip bbin bbqp bbqn clk di5 di4 di3 di2 di1 di0 swapi douti
++ dq5 dq4 dq3 dq2 dq1 dq0 swapq doutq iref vdd 0 orrery_rx
 
-* trim at mid-scale, calibration idle
-rcode5 dvdd d5 1k
-rcode4 0 d4 1k
-rcode3 0 d3 1k
-rcode2 0 d2 1k
-rcode1 0 d1 1k
-rcode0 0 d0 1k
-rswap 0 swap 1k
+* trim at mid-scale on both paths, calibration idle
+rcodei5 dvdd di5 1k
+rcodei4 0 di4 1k
+rcodei3 0 di3 1k
+rcodei2 0 di2 1k
+rcodei1 0 di1 1k
+rcodei0 0 di0 1k
+rswapi 0 swapi 1k
+rcodeq5 dvdd dq5 1k
+rcodeq4 0 dq4 1k
+rcodeq3 0 dq3 1k
+rcodeq2 0 dq2 1k
+rcodeq1 0 dq1 1k
+rcodeq0 0 dq0 1k
+rswapq 0 swapq 1k
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ equal finger width keeps one model bin} 740 -210 0 0 0.25 0.25 {}
 T {gate feed, about 10 kohm} 930 -210 0 0 0.25 0.25 {}
 T {tank damping, about 100 ohm
 sets the gain near 19 dB} 530 -410 0 0 0.25 0.25 {}
-T {tank C, tunes Ld near 2.44 GHz} 730 -410 0 0 0.25 0.25 {}
+T {tank C, drain peak at 2.385 GHz with both mixers on DRN} 730 -410 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -80 -560 0 0 {name=p1 lab=RFG}
 C {devices/iopin.sym} -80 -530 0 0 {name=p2 lab=SRC}
 C {devices/iopin.sym} -80 -500 0 0 {name=p3 lab=DRN}
@@ -101,7 +101,7 @@ mult=1}
 C {devices/lab_pin.sym} 500 -430 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 -370 0 0 {name=l21 sig_type=std_logic lab=DRN}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=Ctank model=cap_mim_m3_1 W=21.9 L=21.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=Ctank model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -430 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 700 -370 0 0 {name=l24 sig_type=std_logic lab=DRN}
 T {wire loads, estimated at 0.1 fF/um on met1 and met2, 0.06 fF/um on met3} -100 -890 0 0 0.3 0.3 {}
@@ -124,7 +124,7 @@ T {60 um met1 M1 to M2} 460 -755 0 0 0.2 0.2 {}
 C {devices/capa.sym} 620 -800 0 0 {name=Cwire_DRN m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 620 -830 0 1 {name=lw5 sig_type=std_logic lab=DRN}
 C {devices/lab_pin.sym} 620 -770 0 1 {name=lwg5 sig_type=std_logic lab=VSS}
-T {120 um met3 to tank and core} 640 -755 0 0 0.2 0.2 {}
+T {120 um met3 to tank and the two cores} 640 -755 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 -800 0 0 {name=Cwire_IBLNA m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 800 -830 0 1 {name=lw6 sig_type=std_logic lab=IBLNA}
 C {devices/lab_pin.sym} 800 -770 0 1 {name=lwg6 sig_type=std_logic lab=VSS}
