@@ -1,4 +1,4 @@
-lna_noise: LNA noise figure at 2.44 GHz, loaded by the mixer, with the package and coils
+lna_noise: LNA noise figure at 2.44 GHz, loaded by both mixers, and baseband noise of the I and Q paths with the LO stopped
 
 .include spice/coil.spice
 .include spice/core.spice
@@ -30,10 +30,15 @@ rcodeq1 0 dq1 1k
 rcodeq0 0 dq0 1k
 rswapq 0 swapq 1k
 
+
 .control
 set num_threads=1
 * KLU breaks .noise, so Sparse 1.3 is forced
 option sparse
+let nf = 0
+let noise_i = 0
+let noise_q = 0
+let noise_worse = 0
 
 * Schematic estimate from .noise at the LNA drain
 noise v(xrx.drn) vport lin 1 2.44e9 2.44e9 1
@@ -51,6 +56,28 @@ if onoise_r.xrx.xlna.xrdamp.rbody <= 0
   quit 1
 end
 
+* Baseband noise of each path at 5 MHz in the operating point, where the LO is stopped and the
+* switches are off. Holding one switch of each pair on changes it by less than 0.01%, since Cy
+* blocks the follower at 5 MHz. With the LO running the switched Cy lowers the baseband
+* resistance about tenfold, which .noise cannot see, so this is only a bound for the estimate
+* of the receiver's noise.
+noise v(bbip,bbin) vport lin 1 5e6 5e6 1
+if length(onoise_spectrum) <> 1
+  echo "lna_noise: no baseband noise point on path I"
+  quit 1
+end
+let noise_i = 1e9*onoise_spectrum
+noise v(bbqp,bbqn) vport lin 1 5e6 5e6 1
+if length(onoise_spectrum) <> 1
+  echo "lna_noise: no baseband noise point on path Q"
+  quit 1
+end
+let noise_q = 1e9*onoise_spectrum
+let noise_worse = max(noise_i, noise_q)
+
 echo "nf_db = $&nf"
+echo "baseband_noise_lo_stopped_i_nv = $&noise_i"
+echo "baseband_noise_lo_stopped_q_nv = $&noise_q"
+echo "baseband_noise_lo_stopped_nv = $&noise_worse"
 .endc
 .end

@@ -1,4 +1,4 @@
-orrery-downmix baseband common mode after VDD ramps from 0 V with the LO running
+orrery-downmix baseband common mode of the I and Q paths after VDD ramps from 0 V with the LO running
 
 .include spice/coil.spice
 .include spice/core.spice
@@ -54,29 +54,36 @@ rswapq 0 swapq 1k
 
 .control
 set num_threads=1
-save v(bbp) v(bbn) v(xrx.vcm) v(vdd) i(vsupply)
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.vcm) v(vdd) i(vsupply)
 tran 10p 600n 0 10p
-let cm = (v(bbp) + v(bbn))/2
+let cm_i = (v(bbip) + v(bbin))/2
+let cm_q = (v(bbqp) + v(bbqn))/2
 let tper = 1/2.43e9
 let t1 = 560n
 let t2 = t1 + 48*tper
-let cmavg = 1e30
+let cmavg_i = 1e30
+let cmavg_q = 1e30
 let vcmavg = 1e30
 let vddend = 1e30
 let supply = 1e30
-meas tran cmavg avg cm from=$&t1 to=$&t2
+meas tran cmavg_i avg cm_i from=$&t1 to=$&t2
+meas tran cmavg_q avg cm_q from=$&t1 to=$&t2
 meas tran vcmavg avg v(xrx.vcm) from=$&t1 to=$&t2
 meas tran vddend find v(vdd) at=$&t2
 meas tran supply avg i(vsupply) from=$&t1 to=$&t2
-if cmavg gt 1e29 or vcmavg gt 1e29 or vddend gt 1e29 or supply gt 1e29
+if cmavg_i gt 1e29 or cmavg_q gt 1e29 or vcmavg gt 1e29 or vddend gt 1e29 or supply gt 1e29
   echo "ERROR: a measurement failed"
   quit 1
 end
-let err = abs(cmavg - vcmavg)*1000
+let err_i = abs(cmavg_i - vcmavg)*1000
+let err_q = abs(cmavg_q - vcmavg)*1000
+let err = max(err_i, err_q)
 let vcmmv = vcmavg*1000
 let iddma = -supply*1000
 echo "vcm_mv = $&vcmmv"
 echo "idd_ma = $&iddma"
+echo "cm_error_i_mv = $&err_i"
+echo "cm_error_q_mv = $&err_q"
 echo "cm_error_mv = $&err"
 quit 0
 .endc
