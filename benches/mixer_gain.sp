@@ -60,6 +60,24 @@ let filtered_tone_i = vector(2)
 let filtered_tone_q = vector(2)
 let rfamp = 0
 let k = 0
+let follow_i = 0
+let source_i = 0
+let rdmoff_i = 0
+let gain_i = 0
+let tonemv_i = 0
+let rdm_i = 0
+let tau_i = 0
+let ripple_idle_i = 0
+let filtered_idle_i = 0
+let follow_q = 0
+let source_q = 0
+let rdmoff_q = 0
+let gain_q = 0
+let tonemv_q = 0
+let rdm_q = 0
+let tau_q = 0
+let ripple_idle_q = 0
+let filtered_idle_q = 0
 
 * follower bias
 save v(xrx.xcorei.xmixer_follow) v(xrx.xcoreq.xmixer_follow) v(vdd)
