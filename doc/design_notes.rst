@@ -485,3 +485,83 @@ The mixer's gain fit found a rising gain at tt
    of less than 1% in power (0.04 dB) as no pole and fails on anything larger. model_gain reads
    0.091 dB at tt with no pole, and 0.042, 0.109 and 0.028 dB at ss_cold, ss_hot and ff_cold
    (``signoff sim signoff/orrery.toml model_gain --corner CORNER --samples 0``, 2026-12-23).
+
+Quadrature pair
+---------------
+
+The I/Q receiver places the drawn core twice (core Q mirrored) on the LNA's drain, each with its
+own comparator, and the bias block feeds each path from its own mirror branch. Unless an entry
+says otherwise, figures below come from ``signoff sim signoff/orrery.toml BENCH --corner CORNER
+--samples 0`` on 2026-12-23, with the extracted core in both paths and the LNA, comparators and
+bias as schematics.
+
+Follower current
+   Each follower runs at 2.2 mA (bias mirror MMIXI and MMIXQ at 7.8/1, 39 uA; the follower's
+   source reads 2.22 mA at tt in the operating point). The plan allowed 2.7 mA if 2.2 mA cost more
+   than 1 dB of gain. It costs 0.35 dB at tt: conversion_gain reads 17.50 and 17.55 dB (I, Q) at
+   2.2 mA, and 17.85 and 17.90 dB with both mirrors at 9.49/1 for 2.7 mA (the composed tt deck of
+   conversion_gain with those two widths changed, run with ``ngspice -b``). 2.2 mA is kept.
+
+The LNA's tank with two mixers
+   With Ctank left at 21.9 by 21.9 um the second mixer moves the drain's gain peak from 2.380 GHz
+   (the same deck with core Q taken out) to 2.355 GHz. An AC sweep of the drain against the port at tt (the composed input_match deck with
+   Ctank changed, ``ngspice -b``) gives:
+
+   ============== =========== ============ ============ ============
+   Ctank          peak        2.400 GHz    2.440 GHz    2.4835 GHz
+   ============== =========== ============ ============ ============
+   21.9 by 21.9   2.355 GHz   20.69 dB     20.50 dB     20.17 dB
+   20.5 by 20.5   2.385 GHz   20.58 dB     20.49 dB     20.28 dB
+   19.5 by 19.5   2.405 GHz   20.38 dB     20.34 dB     20.19 dB
+   18.0 by 18.0   2.430 GHz   19.93 dB     19.95 dB     19.87 dB
+   ============== =========== ============ ============ ============
+
+   The plan expected Ctank to fall by a mixer's input capacitance, about 0.3 pF. The follower
+   bootstraps most of its gate capacitance, so one mixer adds only about 0.1 pF at the drain.
+   A 0.3 pF cut (18.0 um) centres the peak at 2.43 GHz but loses 0.55 dB at 2.44 GHz, since the
+   peak itself falls as it moves up (20.77 dB at 2.355 GHz, 19.95 dB at 2.430 GHz). Ctank is now
+   20.5 by 20.5 um (0.12 pF less), which puts the peak back where the single path had it and
+   flattens the band to 0.3 dB.
+
+Supply current
+   supply_current reads each block's current from the drop across its own VDD rail branch in
+   orrery_rx (0.2 to 2 ohm, estimated met4 rails), so the table comes from one run at tt:
+
+   ============= ========
+   block         current
+   ============= ========
+   LNA           5.555 mA
+   core I        3.157 mA
+   core Q        3.157 mA
+   comparators   0.020 mA
+   bias          0.154 mA
+   total         12.042 mA
+   ============= ========
+
+   Each core is its follower (2.22 mA), the CM amplifier and the trim DAC. The total is 0.96 mA
+   under the specification's 13 mA.
+
+KLU failed the first time step of cm_loop
+   cm_loop holds the switch gates at their LO-on levels for the AC runs through 1 ohm resistors
+   from bench sources, and opens them for the transient. With one source holding the same gate of
+   both cores, every transient stopped with "Timestep too small; initial timepoint", even with the
+   resistors at 1e12 ohm. Sparse 1.3 ran the same deck, and so did a deck with any one of the four
+   sources. Each core now has its own holding sources, and KLU runs it. The transient was also
+   shortened from 220 to 160 ns (step at 60 ns): at tt the margins are unchanged and the step
+   settles within 2% in 42.1 ns against 42.4 ns, in 197 s against 360 s.
+
+The lagging path has the lower baseband resistance
+   From the same run the two paths read different trim steps and poles: baseband_pole at tt
+   gives a step of 2.04 mV on I and 1.68 mV on Q, and mixer_gain gives 368 and 298 ohm of LO-on
+   differential resistance. The baseband had settled (levels flat within 0.05 mV over each 10 ns
+   window). With Q's LO moved to lead I by a quarter period (the composed tt deck of
+   baseband_pole with ``lo_delay_q`` at three quarters of a period) the steps swap to 1.67 mV on I
+   and 2.05 mV on Q, so the difference follows which path lags and comes from the two cores
+   commutating on the shared drain a quarter period apart. The cores themselves are identical.
+   At ss_cold I's step reads 2.76 mV (Q 2.40 mV), above the 2.5 mV that the plan gives the trim
+   step, and the whole receiver's calibration benches see both.
+
+Figures lost between analyses
+   As in the LNA's bench, a vector made by ``let`` in one analysis's plot is gone after the next
+   analysis, and mixer_gain and lna_noise printed empty figures for the I path. Every figure
+   vector is now created before the first analysis.
