@@ -565,3 +565,16 @@ Figures lost between analyses
    As in the LNA's bench, a vector made by ``let`` in one analysis's plot is gone after the next
    analysis, and mixer_gain and lna_noise printed empty figures for the I path. Every figure
    vector is now created before the first analysis.
+
+Gain imbalance of the pair in mismatch samples
+   ``signoff sim signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 1`` (2026-12-23)
+   reads a gain imbalance of -0.119, -0.046, -0.114, -0.281 and +0.113 dB (I less Q) in samples 1
+   to 5, so iq_gain_imbalance_mismatch misses its 0.2 dB in sample 4, where image rejection falls
+   to 35.82 dB. The phase error stays within 0.62 degrees. Each path's gain moves by 0.3 dB
+   (sigma) over the samples. In sample 4 the operating point puts core I's follower at 2.036 mA
+   and core Q's at 2.289 mA, while the bias block's two mixer branches differ by 0.5% (37.46 and
+   37.28 uA). The difference comes from the follower's current mirror inside the mixer, whose
+   diode is one 5/0.25 um device against 62 units of the same size on the source side. The
+   follower's gain rises with its transconductance, and 12% of current can account for the 0.28 dB.
+   The fix belongs in the mixer and its layout (a diode of more area with the same ratio) and is
+   not made here; the row stays as it is.
