@@ -81,75 +81,18 @@ if ok lt 64
   quit 1
 end
 
-* bit weights, half the differential step of each bit alone
-let w0 = (idiff[1] - idiff[0]) / 2e-6
-let w1 = (idiff[2] - idiff[0]) / 2e-6
-let w2 = (idiff[4] - idiff[0]) / 2e-6
-let w3 = (idiff[8] - idiff[0]) / 2e-6
-let w4 = (idiff[16] - idiff[0]) / 2e-6
-let w5 = (idiff[32] - idiff[0]) / 2e-6
-let iu = (idiff[63] - idiff[0]) / 126e-6
-let full_scale = (idiff[63] - idiff[0]) / 1e-6
-let idiff_low = idiff[0] / 1e-6
-let idiff_high = idiff[63] / 1e-6
-
-let weight_errors = 0
-if abs(w1 / (2 * w0) - 1) gt 0.25
-  let weight_errors = weight_errors + 1
-end
-if abs(w2 / (2 * w1) - 1) gt 0.25
-  let weight_errors = weight_errors + 1
-end
-if abs(w3 / (2 * w2) - 1) gt 0.25
-  let weight_errors = weight_errors + 1
-end
-if abs(w4 / (2 * w3) - 1) gt 0.25
-  let weight_errors = weight_errors + 1
-end
-if abs(w5 / (2 * w4) - 1) gt 0.25
-  let weight_errors = weight_errors + 1
-end
-
-* steps of every code, in LSB of 2 Iu
-let falls = 0
-let dnl_max = 0
-let code = 1
+* one row a code for scripts/trim_extract.tcl
+echo "code idiff_ua idd_ma icm_ua" > trim_dac_dc.dat
+let code = 0
 while code lt 64
-  let dnl = (idiff[code] - idiff[code - 1]) / (2e-6 * iu) - 1
-  if dnl lt -1
-    let falls = falls + 1
-  end
-  if abs(dnl) gt dnl_max
-    let dnl_max = abs(dnl)
-  end
+  let current = idiff[code] / 1e-6
+  let supply = idd[code] / 1e-3
+  let common = icm[code] / 1e-6
+  echo "$&code $&current $&supply $&common" >> trim_dac_dc.dat
   let code = code + 1
 end
-let monotonic = 0
-if falls eq 0
-  if weight_errors eq 0
-    let monotonic = 1
-  end
-end
-let idd_ma = mean(idd) / 1e-3
-let icm_ua = mean(icm) / 1e-6
 let ibdac_v = bias[0]
-
-echo "w0_ua = $&w0"
-echo "w1_ua = $&w1"
-echo "w2_ua = $&w2"
-echo "w3_ua = $&w3"
-echo "w4_ua = $&w4"
-echo "w5_ua = $&w5"
-echo "iu_ua = $&iu"
-echo "idiff_low_ua = $&idiff_low"
-echo "idiff_high_ua = $&idiff_high"
-echo "full_scale_ua = $&full_scale"
-echo "dnl_max_lsb = $&dnl_max"
-echo "weight_errors = $&weight_errors"
-echo "monotonic = $&monotonic"
-echo "icm_ua = $&icm_ua"
 echo "ibdac_v = $&ibdac_v"
-echo "idd_ma = $&idd_ma"
 quit 0
 .endc
 .end
