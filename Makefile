@@ -102,9 +102,13 @@ plots: layout
 CORE_AREA = $(PYTHON_EXE) -c "import klayout.db as db; layout = db.Layout(); \
   layout.read('build/layout/core.gds'); box = layout.top_cell().dbbox(); print(box.width() * box.height())"
 
+# The coils are on-chip spirals outside the drawn core, estimated from the inductances in orrery_rx
+COILS = $(shell sed -n 's/^x\(l[gsd]\) .* coil l=\([0-9.]*\)n.*/\1=\2e-9/p' spice/orrery_rx.spice)
+
 area: netlist layout
 	tclsh scripts/area_estimate.tcl core "$$($(CORE_AREA))" "lna comparator bias" \
 	  build/sch/core.spice build/sch/lna.spice build/sch/comparator.spice build/sch/bias.spice
+	tclsh scripts/coil_area.tcl $(COILS)
 
 clean:
 	rm -rf build
