@@ -1,64 +1,65 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the receiver, with its cause and the fix. Figures
-come from ``signoff sim signoff/orrery.toml BENCH --corner CORNER`` on the schematic unless an entry
-says otherwise.
+Each entry is a design failure met while building the receiver, with its cause and the fix. An
+entry's title names the commit that last changed its text and that commit's date. Its figures are
+those of the ``signoff sim signoff/orrery.toml BENCH --corner CORNER`` runs made for that commit, on
+the schematic unless the entry says extracted. Later runs do not update them.
 
 LNA
 ---
 
-Bias current ran away at ff_cold
+Bias current ran away at ff_cold (dd4ac5d, 2026-12-22)
    The LNA drew 10 mA at ff_cold against 6 mA at tt. The bias replica was one 1.55 um finger and M1
    was built from 5 um fingers, so the two sat in different model bins and the mirror did not track
    over process. M1 is now 126 fingers of exactly the replica's 1.33 um, and ff_cold draws 6.2 mA.
 
-Hand-run decks disagreed with signoff
+Hand-run decks disagreed with signoff (dd4ac5d, 2026-12-22)
    Early sizing decks run in plain ngspice, without the kit's ``ngbehavior=hsa`` setting, read W and
    nf differently and gave a wrong match and current. Tuning is now done only through signoff, or
    with the kit's spinit copied beside the deck.
 
-A deck's own supply parameter overrode the corner
+A deck's own supply parameter overrode the corner (dd4ac5d, 2026-12-22)
    A ``.param vdd=1.8`` left in a deck comes after signoff's corner value and wins, so every corner
    ran at 1.8 V. Decks now take ``vdd`` and ``dvdd`` from signoff only.
 
-Noise of the port resistor
+Noise of the port resistor (dd4ac5d, 2026-12-22)
    Setting ``temp=`` on the 50 ohm port resistor to hold it at 290 K acted as an offset on the
    circuit temperature (about 317 K at 27 C). The port resistor is now ``noisy=0`` and its 290 K
    noise is added back in the noise figure.
 
-Figures lost after a second analysis
+Figures lost after a second analysis (dd4ac5d, 2026-12-22)
    ``$&vector`` fails once a later analysis changes the current plot, so each figure is copied
    into a control variable as soon as it is computed.
 
 Mixer, baseband load and bias
 -----------------------------
 
-PMOS thresholds higher than planned
+PMOS thresholds higher than planned (31d4990, 2026-12-22)
    The plan took 0.60 V for the PMOS threshold, which holds on this kit only near L = 0.15 um. A
    5/0.35 diode needs 1.25 V of Vsg at 50 uA and L = 1 needs 1.54 V. Mirrors moved to L = 0.25,
    which also avoids the third of the current that L = 0.15 mirrors lost to DIBL at low Vsd.
 
-Wrong drain and source resistance on wide devices
+Wrong drain and source resistance on wide devices (31d4990, 2026-12-22)
    nrd and nrs were first entered per finger, which cut a 60-finger mirror's current by 60%. They
    are now 0.29/W on the total width, as the symbol's template has it. The trim DAC's sinks had the
    same slip, with 20 mV of source drop and 120 uA of common-mode error.
 
-Common-mode loop gain too low
+Common-mode loop gain too low (31d4990, 2026-12-22)
    With L = 0.15 PMOS loads the loop gain was 15 dB. The amplifier's PMOS pair is now cascoded with
    gates at VSS, and the loop keeps 81 to 88 degrees of phase margin over the corners with Cy
    loaded as the running LO loads it (case SR1).
 
-PMOS switch halves too weak at ss_cold
+PMOS switch halves too weak at ss_cold (31d4990, 2026-12-22)
    With 60 um of PMOS the on-resistance spread over VCM +- 0.2 V was 65% at ss_cold. 120 um brings
    it to 16%. The PMOS half still carries only 1.7% of the current at VCM - 0.2 V there.
 
-LO-stopped baseband resistance
+LO-stopped baseband resistance (31d4990, 2026-12-22)
    With the LO stopped the differential resistance reads about ten times the LO-on value (3.6 kohm
    against 356 ohm at tt), not the three to four times the plan expected, because the switches are
    fully off with their gates at VBN and VBP.
 
-LO feedthrough at the baseband
+LO feedthrough at the baseband (b9f6dde, 2026-12-22)
    Each baseband node took LOP-phase gate charge through its 30 um NMOS and LON-phase charge
    through its 120 um PMOS, and the two did not cancel. With no RF and no offset, BBP - BBN
    carried 22.6 mV peak to peak at the LO fundamental and the comparator's filtered input 3.5 mV
@@ -69,14 +70,14 @@ LO feedthrough at the baseband
    from 40 um at tt to 34 um at ff_cold). The dummies load the switch gates, so the gate swing
    fell and switch_flatness at ss_cold now reads 21.8% against its 25% limit.
 
-Common-mode loop gain limited by the trim DAC
+Common-mode loop gain limited by the trim DAC (a8c9343, 2026-12-22)
    The DAC's NMOS sinks load CT with about 22 kohm, and the amplifier's L = 0.15 cascodes gave
    only 34 kohm of output resistance at 1.8 mS of pair gm. The loop gain was 26 dB at tt and
    power_up read 29.4 mV at ff, 85 C, 1.62 V with high R and C. The tail now carries 600 uA, the
    cascodes are 320/0.35 and the NMOS mirror 120/3, for 32.9 dB at tt and 7.8 mV of power-up
    error at that crossing.
 
-Cy hidden from the common-mode margin
+Cy hidden from the common-mode margin (b9f6dde, 2026-12-22)
    In an operating point the AC-coupled switch gates sit at VBN and VBP, both switches are off,
    and an .ac run sees only the two 3 pF load capacitors. cm_loop holds the gates at the LO-on
    levels of one conducting switch for its .ac runs, and checks the margin against a step with
@@ -84,43 +85,43 @@ Cy hidden from the common-mode margin
    at tt) and raises the margin from 60 to 70 degrees. The step's 3.3% overshoot agrees with
    the 70 degrees.
 
-Comparator kickback in the common-mode step
+Comparator kickback in the common-mode step (a8c9343, 2026-12-22)
    The comparator's 50 MHz kickback moves CMO by about 4 mV peak to peak, more than the 2% band
    of a 20 mV step, so the step never read as settled. The step response is now the difference
    of two runs, with and without the step.
 
-Mixer layout: gate contacts on both sides
+Mixer layout: gate contacts on both sides (bdd270f, 2026-12-22)
    Under L = 0.26 um the kit's MOS generator puts the gate contacts of a multi-finger device on
    alternate sides, so the trim DAC's top-only placing procedure did not fit the mixer's switches,
    follower and source. ``gate_framed_mos`` draws a metal1 frame that joins both sides, and the
    strips leave through via1 only.
 
-Mixer layout: devices placed far off their row
+Mixer layout: devices placed far off their row (bdd270f, 2026-12-22)
    The first draw placed MBS, MBD and the switch row 28 to 195 um above their rows, because the
    ring height was worked out from the total width instead of the finger width. It now uses w/nf.
 
-Mixer layout: second LO capacitor missing
+Mixer layout: second LO capacitor missing (bdd270f, 2026-12-22)
    The generator places a new cell on the box, and Magic refused a second 22 by 22 MIM on top of
    the first ("Can't place a cell on an exact copy of itself"), so CNP was never drawn. Each device
    procedure now sets the box at the device's own centre first.
 
-Mixer layout: Cy above the generator's size limit
+Mixer layout: Cy above the generator's size limit (bdd270f, 2026-12-22)
    The MIM generator stops at 30 um a side by default, below Cy's 44 by 45. Its wmax and lmax are
    parameters, so the call raises them to 60, and Cy stays one device that LVS matches directly.
 
-Mixer layout: MIM plates extracted twice
+Mixer layout: MIM plates extracted twice (bdd270f, 2026-12-22)
    Magic extracts metal4 over metal3 across a MIM's whole area on top of the device, 43 fF on a
    bare 22 by 22 kit capacitor and 173 fF on Cy, about 4.5% too much. Nothing is changed in the
    layout; the extracted netlist is read with this in mind.
 
-Baseband load layout: via1 wider than the mirror's strips
+Baseband load layout: via1 wider than the mirror's strips (50f0989, 2026-12-22)
    The first draw had 160 via.5a errors in Magic's rules on the strips of the 3 um NMOS mirror,
    where the generator's 0.23 um strip metal1 is narrower than a 0.26 um via1. Widening the metal1
    under every strip via to 0.32 um then put the outer strips 0.115 um from the gate frame (1,552
    met1.2 errors in Magic, 26 m1.2 in KLayout). The outer strips now keep 0.13 um on the frame's
    side, and both decks are clean.
 
-Baseband load layout: MIM plates extracted twice
+Baseband load layout: MIM plates extracted twice (50f0989, 2026-12-22)
    BBP and BBN read 141 fF of wiring capacitance, of which 128.9 fF is the metal4-over-metal3
    overlap that Magic extracts on top of a bare 38.5 by 38.5 MIM, as in the mixer. The wiring
    itself is about 12 fF on each side. Nothing is changed in the layout.
@@ -128,15 +129,15 @@ Baseband load layout: MIM plates extracted twice
 Trim DAC and comparator
 -----------------------
 
-Steering switches starved the units
+Steering switches starved the units (31d4990, 2026-12-22)
    A 1/0.5 steering switch left the 4/2 unit source at the edge of saturation at ss_cold. Short
    4/0.15 switches keep 0.55 V across the unit there.
 
-State-dependent comparator decisions
+State-dependent comparator decisions (31d4990, 2026-12-22)
    With the NOR latch loading the StrongARM outputs directly, the comparator made two hold errors
    at +-0.2 mV at ss_cold. Two inverters per side now sit ahead of the latch.
 
-Offset that SWAP did not reverse
+Offset that SWAP did not reverse (2405d0e, 2026-12-22)
    The input low-pass sat ahead of the swap network, so each StrongARM gate was a small node fed
    through one of the swap paths. When the tail turned on, the pair's gate charge pulled both gates
    and they recovered through the path they were on, whose resistance differs between the straight
@@ -150,7 +151,7 @@ Offset that SWAP did not reverse
    bisection's step. The filtered gate nets keep the names FP and FN, so that the receiver bench's
    probes still find them.
 
-Comparator memory was the simulator's tolerance
+Comparator memory was the simulator's tolerance (2405d0e, 2026-12-22)
    On the comparator alone at tt without mismatch and with the default tolerances, a 0.25 mV ramp
    up and down about the threshold gave decisions that changed back over 2.75 to 3.25 mV, the same
    way on the way up and the way down. That is a non-monotonic decision, not a dependence on the
@@ -160,16 +161,16 @@ Comparator memory was the simulator's tolerance
    runs. The bands of 5 to 10 mV seen earlier on the whole receiver were not rerun with the tight
    tolerances, so their cause there is inferred from the comparator alone.
 
-Diode missing from the first trim DAC layout
+Diode missing from the first trim DAC layout (c69517d, 2026-12-22)
    LVS of the first draw found one PMOS too few, on IBDAC and VDD: the mirror diode MD had been
    left out of the script. It now sits in the top row with the PMOS halves of the bit drivers.
 
-Supply tie lost its contact cover
+Supply tie lost its contact cover (c69517d, 2026-12-22)
    When the source and drain tracks of the unit rows moved over the devices, the metal1 drop of
    each row's supply tie started above its li-to-metal1 contact and left it bare (met1.4, m1.5 and
    m1.6 in both decks). The tie now has its own metal1 pad around the contact.
 
-A rebuilt layout drew over the previous one
+A rebuilt layout drew over the previous one (c69517d, 2026-12-22)
    Magic's ``load`` reads a ``trim_dac.mag`` left by an earlier build, and the script drew on top
    of it. signoff's copy for the fault run holds build/, so the patched BBP drain and the old BBN
    drain were both drawn and LVS reported BBP and BBN shorted instead of the moved drain. The
@@ -179,39 +180,39 @@ A rebuilt layout drew over the previous one
 Receiver integration
 --------------------
 
-Core layout: block ports read as the whole cell
+Core layout: block ports read as the whole cell (32cea76, 2026-12-22)
    The core script reads each block's port boxes with Magic's ``findlabel``. Right after ``load``
    there is no box in the cell, so ``findlabel`` only printed "Put the box in a window first" and
    every mixer port came back as the mixer's outline. The script now selects the top cell before
    each ``findlabel``.
 
-Core layout: BBP and BBN loaded unequally by the trim DAC
+Core layout: BBP and BBN loaded unequally by the trim DAC (32cea76, 2026-12-22)
    In the extracted core BBP carries 537 fF of wiring capacitance and BBN 514 fF. The core's own
    BBP and BBN wires add about 13 and 11 fF. Most of the difference is inside the trim DAC
    (325 against 304 fF when it is extracted alone, 82 against 47 fF to VDD). Where in the DAC
    the extra coupling to VDD sits has not been traced yet, and nothing is changed in the layout.
 
-Reference current of the wrong sign
+Reference current of the wrong sign (31d4990, 2026-12-22)
    The first receiver benches pulled the 50 uA reference out of the bias block's IREF pin, so
    nothing was biased and the conversion gain read -15.5 dB. The bench source now pushes the current
    into the pin, and the gain reads 18.1 dB at tt.
 
-Calibration logic never reset
+Calibration logic never reset (31d4990, 2026-12-22)
    d_cosim hands Icarus a level that is held from time zero without an edge, so a reset held low
    from the start never triggered the asynchronous reset and the registers stayed unknown. The
    benches now pulse the reset low after the start.
 
-Trim code did not follow TRIM before calibration
+Trim code did not follow TRIM before calibration (31d4990, 2026-12-22)
    The code output was a combinational choice between TRIM and the search register. Under d_cosim it
    stayed at 0 until the first input change, so the pre-calibration offset read at code 0. The code
    is now a register that loads TRIM every cycle while calibration is off.
 
-Held LO still slowed the simulation
+Held LO still slowed the simulation (31d4990, 2026-12-22)
    The comparator-threshold run of trim_coverage held the LO at zero swing, but the pulse sources
    still broke the time step at every LO edge and one sample took over 8 minutes. Stretching the LO
    period for that run brought a sample to about 80 seconds.
 
-Trim coverage cost a whole receiver run per threshold ramp
+Trim coverage cost a whole receiver run per threshold ramp (32d508c, 2026-12-22)
    trim_coverage forced a ramp through the whole receiver for the comparator's thresholds, about
    110 CPU-s per sample. A second comparator instance in the same deck is now searched alone by
    bisection in one transient (stop, alter and resume at each falling clock edge), with the LO
@@ -220,7 +221,7 @@ Trim coverage cost a whole receiver run per threshold ramp
    0.04 mV at 20 ps. With 50 ps the same sample reads within 0.03 mV of the 20 ps run, and a whole
    sample costs about 45 CPU-s.
 
-Benches lost their probes inside the drawn core
+Benches lost their probes inside the drawn core (e494c17, 2026-12-22)
    The extracted core is flat, so the mixer's inner nets are named ``xmixer_gnp`` and
    ``xmixer_follow`` there, and its devices are renumbered (MBS alone becomes 62 devices).
    cm_loop now holds the switch gates through the flat names, and mixer_gain reads the
@@ -228,13 +229,13 @@ Benches lost their probes inside the drawn core
    probe. switch_bench characterises the switch on the mixer's schematic, which it includes itself,
    since the mixer is no longer a cell of its own.
 
-Extracted core runs slower
+Extracted core runs slower (e494c17, 2026-12-22)
    With about 1,000 parasitic capacitors and the split devices, the benches on the extracted core
    take two to four times the CPU of the schematic at tt (cm_loop about 1,100 s against 250 s,
    baseband_pole about 490 s against 220 s, with eight runs sharing the machine). The whole run
    grows with it; see the CPU table in the README.
 
-Weaker switches on the extracted core at ss_cold
+Weaker switches on the extracted core at ss_cold (61efe8b, 2026-12-23)
    The first CI run on the extracted core read a 2.68 mV trim step at ss_cold against 2.13 mV on
    the schematic, and a baseband pole fit of 82 MHz whose pi pole step C / Iu is 0.39 where the
    other corners read 0.78 to 1.17. The drawn gate tracks and the feedthrough dummies load the
@@ -242,7 +243,7 @@ Weaker switches on the extracted core at ss_cold
    makes switch flatness miss at the slow, cold crossing with low R and C (27.5%). The LO coupling
    capacitors have since grown against the gate load (see LO coupling below).
 
-A code edge kicked the trim DAC's bias line
+A code edge kicked the trim DAC's bias line (394c038, 2026-12-22)
    On the extracted core comparator_ripple read 0.39 to 0.61 trim steps (0.02 to 0.12 on the
    schematic). The baseband after a code step crept by about 2 mV over the next 10 ns, so the
    comparator's input at a decision sat up to 1 mV from its mean over the half cycle after it:
@@ -254,7 +255,7 @@ A code edge kicked the trim DAC's bias line
    3.3 fF. comparator_ripple at tt on the extracted core: 0.12 steps (``signoff sim
    signoff/orrery.toml receiver --corner tt``, 2026-12-22).
 
-The MSB landed late on a major-carry step
+The MSB landed late on a major-carry step (394c038, 2026-12-22)
    With the bias line shielded, ss_cold and ss_hot still read 0.49 and 0.62 trim steps. At 32 to
    16 and 26 to 32 the baseband first swung the wrong way by up to 33 mV and settled only 4 to
    5 ns after the falling clock edge, because every bit had the same 2/1 inverter pair and bit 5's
@@ -263,7 +264,7 @@ The MSB landed late on a major-carry step
    upper bits see about the same load per unit of driver width. ss_hot reads 0.13 steps
    (``signoff sim signoff/orrery.toml receiver --corner ss_hot --samples 0``, 2026-12-22).
 
-CI ran 86 minutes on the extracted core
+CI ran 86 minutes on the extracted core (394c038, 2026-12-22)
    Three changes cut the CPU without dropping a sample or a corner. Every configuration now asks
    ngspice for its KLU solver, which ran trim_coverage's range run at tt in 43 s against 62 s,
    with waveforms within 10 uV (lna_noise falls back to the default solver for .noise by itself
@@ -275,7 +276,7 @@ CI ran 86 minutes on the extracted core
    against 2.65%. power_up keeps its 600 ns: at 280 ns the supply current still read 8.5 mA
    against 9.55 mA settled, so some bias is still starting there.
 
-KLU stalled the comparator's own searches
+KLU stalled the comparator's own searches (0fe8a17, 2026-12-23)
    The first whole run with KLU for every simulation failed at the cold corners. The comparator
    alone, under the tolerances its threshold search needs (reltol 1e-5, vntol 10 nV), lost its
    operating point with KLU in 11 of 20 comparator_offset samples at ss_cold and ff_cold, and then
@@ -284,7 +285,7 @@ KLU stalled the comparator's own searches
    Sparse. The two comparator-alone decks now ask for Sparse, and trim_coverage's driver fails on
    a log that says the simulation was aborted or the timestep too small, which it missed before.
 
-A missed pause left the threshold search reading one state
+A missed pause left the threshold search reading one state (2b0174a, 2026-12-23)
    In the next whole run, tt sample 7 of trim_coverage reported no threshold with SWAP high. Its
    threshold run had paused for the first three trials and then run on to 620 ns, so the other 25
    trials all read the final state. The deck paused on ``stop when time = T``, and in the HSPICE
@@ -296,7 +297,7 @@ A missed pause left the threshold search reading one state
    2026-12-23). The failed run had failed as it should: its extraction found no threshold and
    said so.
 
-The extracted core's fingers set the cost of CI
+The extracted core's fingers set the cost of CI (7f543cc, 2026-12-23)
    With the model's benches added, CI came to an estimated 60 to 70 minutes on 8 cores, about
    33,000 CPU-seconds, most of it transients on the extracted core. ngspice's own count on the
    model's offset run at tt put 84 s of its 114 s in loading the matrix, 2.7 ms a Newton
@@ -314,19 +315,19 @@ The extracted core's fingers set the cost of CI
 Calibration logic
 -----------------
 
-The reset test started from known state
+The reset test started from known state (6b0bae2, 2026-12-23)
    The first reset test held CAL_EN low until the reset and counted no unknown output, even with
    the reset of SWAP removed from a copy of the logic. With CAL_EN low the logic loads TRIM and
    clears SWAP and DONE by itself on the third falling edge, so every register was known before
    the reset came. The test now holds CAL_EN high until the first reset, and the copy without the
    SWAP reset reads 14 unknown outputs.
 
-Icarus took known bits for unknown
+Icarus took known bits for unknown (6b0bae2, 2026-12-23)
    The offset path model first flagged an unknown code with ``$isunknown({code, swap})``, which
    Icarus 13 returned as 1 for fully known values, so every decision came out unknown. The model
    now tests the reduction XOR of the same bits against ``1'bx``.
 
-The router spent minutes on a dense floorplan
+The router spent minutes on a dense floorplan (6b0bae2, 2026-12-23)
    At 30% core utilisation and a placement density of 0.6 the detailed router cleared its last
    six violations only in a stubborn-tiles pass of 106 s, and the flow took 236 CPU-seconds. At
    20% and 0.4 it finishes with no violation in 48 s, and the whole flow in 111 CPU-seconds
@@ -335,7 +336,7 @@ The router spent minutes on a dense floorplan
 Datasheet
 ---------
 
-The receiver's pre-calibration window begins before the baseband settles
+The receiver's pre-calibration window begins before the baseband settles (a407ece, 2026-12-23)
    The receiver bench prints the pre-calibration offset as the mean over the 20 ns before CAL_EN
    rises at 40 ns. The code is 0 until the logic's first falling clock edge at 15 ns, so the
    baseband is still settling to the static code's level in that window at the slow corners. The
@@ -346,7 +347,7 @@ The receiver's pre-calibration window begins before the baseband settles
    the same residual of 1.79 mV (``signoff sim signoff/orrery.toml receiver --corner ss_cold
    --samples 0``, 2026-12-23).
 
-The trim coverage range run steps the code before code 0 has settled
+The trim coverage range run steps the code before code 0 has settled (b3dd97f, 2026-12-23)
    The range run holds code 0 from the start and steps to code 63 at 25 ns, but the baseband is
    still rising from its start-up level then, by 15 to 17 mV over the last 10 ns at tt, 51 to
    56 mV at ss_hot and 148 to 157 mV at ss_cold (same CI run). The code-0 level reads low, so the
@@ -361,7 +362,7 @@ The trim coverage range run steps the code before code 0 has settled
 Model
 -----
 
-The receiver still starts up at 30 ns at ss_cold
+The receiver still starts up at 30 ns at ss_cold (163aab0, 2026-12-23)
    The first offset_held run at ss_cold held code 27, where the model put the offset at
    -0.18 mV, and read -14.9 mV on transistors. The same held run carried on to 90 ns read
    -61 mV over 10 to 20 ns, -14.9 mV over 20 to 30 ns, 0.75 mV over 50 to 60 ns and 0.88 mV over
@@ -371,14 +372,14 @@ The receiver still starts up at 30 ns at ss_cold
    same window. At ss_cold the model then finds code 26, with -1.81 mV on the model and -2.34 mV
    on transistors (``signoff sim signoff/orrery.toml offset_held --corner ss_cold``, 2026-12-23).
 
-The start-up drift also spoiled the block gains
+The start-up drift also spoiled the block gains (163aab0, 2026-12-23)
    The first model_gain run at tt stopped because the mixer's gain at 48.6 MHz read higher than at
    24.3 MHz, which no pole fits. The window of the two-tone block run started at 20 ns, and a
    drifting baseband puts a ramp under a 41 ns window that leaks into its first and second
    harmonics. The window now starts at 40 ns, and model_gain at tt reads 17.19 dB on the model
    against 17.29 dB on transistors.
 
-The model's third-order products sat at the simulator's error
+The model's third-order products sat at the simulator's error (163aab0, 2026-12-23)
    The first model_linearity run at tt read the intercept at -8.8, -7.3 and -6.6 dBm at -40,
    -35 and -30 dBm a tone. Its third-order products rose by 2.4 dB a dB, not 3, because at
    -40 dBm they sat 62 dB under the fundamentals, within ngspice's error at its default
@@ -389,7 +390,7 @@ The model's third-order products sat at the simulator's error
 Benches
 -------
 
-The comparator's threshold search was written three times
+The comparator's threshold search was written three times (d626e04, 2026-12-23)
    comparator_offset, the model's characterisation and trim_coverage each had a bisection of the
    comparator's threshold of their own, and trim_coverage's was the paused 620 ns run that once
    missed a pause. All three now compose ``benches/common/comparator_thresholds.sp``, which decides
@@ -418,7 +419,7 @@ The comparator's threshold search was written three times
 LO coupling
 -----------
 
-Switch flatness missed at the slow, cold crossing
+Switch flatness missed at the slow, cold crossing (61efe8b, 2026-12-23)
    switch_bench read a 27.5% on-resistance spread at ss, -40 C, 1.62 V with low R and C, where
    the switch gates swung 765 mV (NMOS) and 694 mV (PMOS). With the LO's 0.81 V amplitude and
    863 fF per 22 by 22 um capacitor at low C, those swings put about 51 fF of gate load on each
@@ -452,7 +453,7 @@ Switch flatness missed at the slow, cold crossing
    PMOS gates at the crossing should now swing about as much as the schematic's did before
    (about 695 mV). That figure is an estimate and was not simulated.
 
-The larger LO capacitors slowed the start-up at ss_cold
+The larger LO capacitors slowed the start-up at ss_cold (61efe8b, 2026-12-23)
    With the gate-bias resistors left at 0.69/20 (9.9 kohm at tt), the gate bias settled with a time
    constant of about 15 ns instead of 10 ns. baseband_pole at ss_cold read 93.2 MHz against
    118.7 MHz before the change, because the baseband still read -108 mV (-55 mV before) and was still
@@ -465,7 +466,7 @@ The larger LO capacitors slowed the start-up at ss_cold
    shorter resistors let the gates droop a little more in each LO half period, so the spread at the
    slow, cold crossing reads 21.2% with 774 and 723 mV of swing.
 
-The LO feedthrough balance shifted with the swing ratio
+The LO feedthrough balance shifted with the swing ratio (61efe8b, 2026-12-23)
    The dummy pairs balance the gate charge of the two phases at each baseband node, and that
    balance depends on the ratio of NMOS to PMOS gate swing, which fell from 1.11 to 1.07 at tt.
    With the 68 um PMOS dummies mixer_lo_feedthrough read 0.063, 0.034, 0.038 and 0.180 mV at tt,
@@ -476,7 +477,7 @@ The LO feedthrough balance shifted with the swing ratio
    signoff/orrery.toml mixer_gain --corner CORNER --samples 0``, 2026-12-23), within the
    0.3 mV limit.
 
-The mixer's gain fit found a rising gain at tt
+The mixer's gain fit found a rising gain at tt (f368696, 2026-12-23)
    With the larger LO capacitors model_gain stopped at tt, because the mixer's gain read 0.03%
    higher at 48.6 MHz than at 24.3 MHz (a power ratio of 0.9997), which no single pole fits.
    Before the change the ratio was 1.0022, a pole at 898 MHz. The baseband tones alone fall by
