@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the product
-specification and the plan. They worked cases by hand and with small numeric checks; nothing was
-simulated in the review. A second reading of the plan later added case SR1. Every finding below was
+specification and the plan. The review worked cases as calculations from the plan and the kit's
+model cards, with small numeric checks, and simulated nothing. A second reading of the plan later added case SR1. Every finding below was
 accepted and the plan was changed before design started. The last column says which bench or test
 covers the finding today and which part of the cover is still to come; the pending list in
 ``signoff/pending`` carries the parts that are not built.
@@ -24,14 +24,13 @@ covers the finding today and which part of the cover is still to come; the pendi
      - fatal
      - NOR SR latch after the StrongARM, so DOUT holds from about 1 ns after each rising edge to
        the next one. The logic reads DOUT on the falling edge, about 9 ns from either edge.
-     - Now: row ``comparator_hold`` of our own at the four corners (hold errors before each falling
-       and rising edge, both SWAP states, +-0.2 and +-1 mV), and the ``receiver`` bench, whose
-       extraction fails when a search ends at code 0 or 63, and row ``receiver_clock_latency``
-       of our own at ss_cold and ff_cold, the receiver bench with the logic's clock 0.61 ns late
-       (the routed clock tree's latency at the flow's slow corner). In the CI run of 239dac4
-       (2026-12-23) it ends at the same codes as the receiver bench (26 at ss_cold, 25 at
-       ff_cold) with 2.07 and 0.11 mV left, and the comparator ripple at ss_cold grows from 0.112
-       to 0.177 trim steps.
+     - Row ``comparator_hold`` of our own at the four corners (hold errors before each falling
+       and rising edge, both SWAP states, +-0.2 and +-1 mV), whose counting has known-answer
+       tests on a stand-in comparator; the ``receiver`` bench, whose extraction fails when a
+       search ends at code 0 or 63; rows ``receiver_clock_latency`` and
+       ``comparator_ripple_clock_latency`` of our own at ss_cold and ff_cold, the receiver with
+       the logic's clock 0.61 ns late (the routed clock tree's latency at the flow's slow
+       corner).
    * - DR2
      - With the LO on, Cy commutated at 2.43 GHz is a switched-capacitor resistor of about
        1/(fLO Cy) across BBP and BBN, so the LO-on differential resistance is a few hundred ohm,
@@ -40,11 +39,10 @@ covers the finding today and which part of the cover is still to come; the pendi
      - fatal
      - The unit current is set from the LO-on differential resistance measured on the core. Step
        1.27 to 2.5 mV and half range 40 mV or more at every corner, pole of 100 MHz or more.
-     - Now: ``baseband_pole`` prints the pole, the trim step of a +-1 code change from the same run
-       and pi pole step C / Iu (0.55 to 0.80 over the corners on the extracted core, where the
-       pole reads 119 to 330 MHz and the step 1.52 to 2.62 mV); ``mixer_gain`` prints the LO-on and
-       LO-stopped differential resistance; ``trim_coverage`` with 20 mismatch samples at tt and
-       ``trim_coverage_corners`` with 10 at each other corner.
+     - ``baseband_pole`` prints the pole, the trim step of a +-1 code change from the same run
+       and pi pole step C / Iu; ``mixer_gain`` prints the LO-on and LO-stopped differential
+       resistance; ``trim_coverage`` with 20 mismatch samples at tt and ``trim_coverage_corners``
+       with 10 at each other corner.
    * - DR3
      - LO-rate ripple of about +-1.6 mV reaches the StrongARM gates, and the sampling phase moves
        between decisions, so the two searches see different errors that the average keeps. The
@@ -62,47 +60,46 @@ covers the finding today and which part of the cover is still to come; the pendi
      - serious
      - LO AC-coupled into the switch gates through about 1.5 pF, NMOS gates biased at VBN near
        VCM + 0.4 V and PMOS gates at VBP near VCM - 0.4 V, PMOS wells at VCM.
-     - Now: row ``switch_flatness`` of our own at the four corners, from ``switch_bench``, which
+     - Row ``switch_flatness`` of our own at the four corners, from ``switch_bench``, which
        prints the NMOS and PMOS current shares and the on-resistance spread over VCM +- 0.2 V, and
-       the same bench at the crossings in ``signoff/crossing.toml`` (21.2% at ss, -40 C, 1.62 V
-       with low R and C since the LO capacitors grew to 22 by 34 um). Later: a compression sweep
-       against the model.
+       the same bench at the slow, cold, low-RC crossing in ``signoff/crossing.toml`` (case R12
+       moved it onto the extracted core). The model's compression against the transistors is
+       case R17.
    * - DR5
      - Two zero-IF runs give two equations for three unknowns (gain, phase, offset), so a 4 mV offset
        moves the gain read by -4.4 to +2.9 dB.
      - serious
      - Each of the two runs flips the tone's phase by 180 degrees halfway; half of each DC
        difference is the signal and the offset cancels.
-     - Now: ``conversion_gain``, and the tests of ``scripts/gain_extract.tcl``: known gain and offset
+     - ``conversion_gain``, and the tests of ``scripts/gain_extract.tcl``: known gain and offset
        recovered, halves in either order, a record without the flip and a lagging second run both
        refused, truncated, garbled and missing records refused.
    * - DR6
      - Both searches truncate, so the rounded average is off by up to 1 LSB, not 0.75 LSB.
      - minor
      - Quantisation budgeted at 1 LSB, with the step held at 2.5 mV or less.
-     - Now: row ``logic_bench`` from ``logic_rtl``, which sweeps the null across one code in
+     - Row ``logic_bench`` from ``logic_rtl``, which sweeps the null across one code in
        0.05-code steps with comparator offsets up to +-20 codes and holds the average within
        (-1, +0.5] codes, and the planted fault that drops the rounding bit, which it catches.
        ``model_calibration`` runs the null 0.99 step above a code and comparator offsets of
-       +-20 codes on the model in every run (-0.99 and -0.5 steps at tt).
+       +-20 codes on the model in every run. Case R24 asks for rounding searches.
    * - DR7
      - A whole run makes about 110 simulator runs, not one. The planted MSB fault of the trim DAC
        converges at every corner without mismatch, so only sampled model runs could catch it.
      - serious
      - Bit weights taken as DC currents, with one LO-on transient for the differential resistance.
        The calibration bench checks that each weight is within 25% of twice the one below.
-     - Now: row ``trim_weights`` of our own at the four corners, from ``trim_dac_dc``, which takes
-       each bit weight as a DC current; the CPU table of the first whole run is in the README.
+     - Row ``trim_weights`` of our own at the four corners, from ``trim_dac_dc``, which takes
+       each bit weight as a DC current; the CPU table of the whole run in the README.
        ``model_calibration`` counts a failure for a characterised DAC that breaks that rule, and
-       the planted MSB fault gives 5 failures at tt and ss_cold, with bit 5 equal to bit 4
-       (90.06 uA at tt), in a patched copy with ``signoff sim``. The fault check of a whole run
-       will take it to all four corners.
+       the planted MSB fault fails ``calibration_bench`` at all four corners in the fault check
+       of every whole run.
    * - DR8
      - The plan said Cex holds the input resonance over process; the MIM moves 11.5% and Cgs about
        4%. S11 holds because the input Q is about 1.3.
      - minor
      - Reason restated as the low input Q.
-     - Now: ``input_match`` at the four corners, and the planted fault that returns Ls to VSS,
+     - ``input_match`` at the four corners, and the planted fault that returns Ls to VSS,
        which the fault check catches.
    * - SR1
      - The switch gates are AC-coupled, so in any operating point they sit at VBN and VBP and both
@@ -114,19 +111,17 @@ covers the finding today and which part of the cover is still to come; the pendi
        through a real switch and the follower. A 20 uA step into CT with the LO running checks the
        margin.
      - ``cm_loop`` at the four corners and in the ``crossing`` configuration. Here the load is the
-       dominant pole, so Cy lowers the crossover (48 to 34 MHz at tt) and raises the margin (60 to
-       70 degrees). The step overshoots 1.5 to 4.6%, against 3.5 to 5.4% that a two-pole loop with
-       the AC margin predicts.
+       dominant pole, so Cy lowers the crossover and raises the margin (design notes, "Cy hidden
+       from the common-mode margin").
 
 Review of the first whole run
 -----------------------------
 
 The receiver of the first whole run was read netlist by netlist and record by record, and extra
 cases were run outside CI (six mismatch samples of the receiver at tt, the crossings). The findings
-below were fixed in the circuits and benches, or are carried by the next part of the work (R8 and
-R9 belong to the Verilog-A model). Figures are from ``signoff sim signoff/orrery.toml BENCH``
-on the schematic at the corner named, at the commit of 2026-12-22 that merged the repairs, unless
-an entry says that it is extracted.
+below were fixed in the circuits and benches (R8 and R9 in the Verilog-A model). The failing
+cases give the figures of the runs that found them. The rows that cover each finding are printed
+by every CI run, and their figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -143,22 +138,17 @@ an entry says that it is extracted.
      - An estimated load on every analog net of the LNA (5 to 15 fF), the bias block (1 to
        20 fF) and the comparator (2 to 6 fF), each labelled with its length and layer. The core's
        blocks carry their extracted wiring instead, since they are drawn.
-     - ``input_match`` and ``lna_noise`` at the four corners with the loads in: S11 -20.7 dB at tt
-       and -13.7 dB at ss_hot, NF 2.12 dB at tt and 2.77 dB at ss_hot.
+     - ``input_match`` and ``lna_noise`` at the four corners with the loads in.
    * - R2
      - BBP - BBN carried 22.8 mV peak to peak at the LO rate, mostly at the fundamental, because
        each baseband node took LOP charge through a 30 um NMOS and LON charge through a 120 um PMOS.
      - serious
      - Each baseband node also carries a shorted dummy pair (70 um PMOS, 17 um NMOS) driven from
        the other phase's gates, so every node sees both device types from both phases.
-     - Row ``mixer_lo_feedthrough`` (0.08 mV at tt, 0.24 mV at ff_cold at the filtered input,
-       from 3.5 and 5.0 mV, with 68 um dummies; 0.03 and 0.09 mV on the extracted core, and
-       0.11 and 0.12 mV with the larger LO capacitors and 70 um dummies) and row
-       ``comparator_ripple`` (0.021 trim steps at tt on the schematic). The extracted core first read 0.39 to 0.61
-       steps, from settling rather than ripple: a code edge kicked the trim DAC's bias line, and
-       bit 5 landed late on a major-carry step (see the design notes). With the bias track
-       shielded and stronger bit 5 and bit 4 drivers it reads 0.023 at tt, 0.111 at ss_cold,
-       0.129 at ss_hot and 0.050 at ff_cold (CI run of 2026-12-23, extracted core).
+     - Rows ``mixer_lo_feedthrough`` and ``comparator_ripple`` at the four corners. The extracted
+       core first read 0.39 to 0.61 steps of comparator ripple, from settling rather than ripple:
+       a code edge kicked the trim DAC's bias line, and bit 5 landed late on a major-carry step
+       (design notes, "A code edge kicked the trim DAC's bias line").
    * - R3
      - The forced threshold ramp showed decisions changing back over 5 to 10 mV at ss_cold and
        ff_cold.
@@ -174,14 +164,14 @@ an entry says that it is extracted.
      - serious
      - 600 uA in the amplifier's pair, 320/0.35 cascodes and a 120/3 mirror, for about 33 dB. The
        trim DAC's sinks, which load CT with about 22 kohm, had set the limit.
-     - ``signoff/crossing.toml``, a configuration of its own with that crossing as its corner:
-       power_up 7.8 mV, phase margin 73 degrees, gain margin 23.8 dB.
+     - ``signoff/crossing.toml``, a configuration of its own with that crossing as its corner
+       (rows ``power_up``, ``cm_loop_phase_margin`` and ``cm_loop_gain_margin``).
    * - R5
      - Residuals of 0.13 and 0.17 mV were refused as not printed in mV.
      - serious
      - ``as_printed`` for the receiver's residual and ripple figures and for the comparator's
        offset and band figures.
-     - ``receiver`` at every corner (0.37 to 1.79 mV on the extracted core).
+     - ``receiver`` at every corner.
    * - R6
      - cm_loop, power_up and mixer_gain put resistors and capacitors in place of the trim DAC, the
        comparator and the LNA, and named the kit by a machine path.
@@ -196,33 +186,29 @@ an entry says that it is extracted.
      - With the RC ahead of the swap network, each StrongARM gate was a small node that recovered
        from the kickback through one swap path, and the two paths differ. The RC now sits behind
        the swap network with its MIM on the gate, so its mismatch reverses with SWAP.
-     - Rows ``comparator_nonreversing`` (20 samples at tt, 0.015 mV at most) and
-       ``comparator_nonreversing_corners`` (10 at each other corner, 0.073 mV at most), and row
-       ``receiver_mismatch``: five samples at tt, residual 0.23 to 0.91 mV on the extracted
-       core (0.007 to 1.16 mV on the schematic).
+     - Rows ``comparator_nonreversing`` (20 samples at tt) and
+       ``comparator_nonreversing_corners`` (10 at each other corner), and row
+       ``receiver_mismatch`` (five samples at tt).
    * - R8
      - A model without the chain's phase, or fitted on the schematic, would hold offset_held ten
        or more codes away.
      - serious
      - Carried by the model: characterise on the netlists that the row simulates.
      - ``offset_held`` at every corner, characterised on the extracted core with the offset taken
-       at code 32: residual 0.31 to 2.34 mV, and the model within 0.53 mV of the transistors at
-       the held code (``signoff sim``, 2026-12-23).
+       at code 32; it prints the model's and the transistors' offset at the held code.
    * - R9
      - The trim DAC's MSB fault patched into the schematic alone would never reach the extracted
        core.
      - serious
      - Carried by the model's part: one patch to the schematic and the layout script together.
      - ``tests/faults/trim_dac_msb_16_units.patch`` changes the schematic and the layout script
-       together. LVS of the core still matches with it, and calibration_bench fails at tt and
-       ss_cold (``signoff sim`` in a patched copy).
+       together. LVS of the core still matches with it, and the fault check fails
+       ``calibration_bench`` at all four corners in every whole run.
    * - R10
      - Sampled runs of the whole receiver would bring CI to about 85 minutes.
      - serious
      - The comparator's thresholds, memory and non-reversing offset are searched on a comparator
-       alone by bisection (about 47 CPU-s a trim_coverage sample on the extracted core), bit
+       alone by bisection, bit
        weights are DC currents on the core, and the core's benches run on its extraction with
        each transistor's fingers merged (about 4.8 times faster than Magic's netlist as it is).
-     - The CPU table of the whole run in the README: 27.6 minutes for the whole CI run of a clean
-       clone on 8 cores with the model's rows, from 40 minutes without them before the merged
-       extraction, and 86 before KLU and the comparator-alone threshold search.
+     - The CPU table of the whole run in the README.
