@@ -316,7 +316,7 @@ Verilog-A model. Every figure comes from the CI run listed under Runs.
      - 0.25
      - mV
      - at most 0.5
-     - schematic comparator, same samples
+     - schematic comparator, 20 samples at tt, 10 elsewhere
    * - LO ripple at the comparator's filtered input, idle
      - 0.032
      - 0.115
@@ -472,7 +472,10 @@ trim_coverage, 10 at ss_hot   7.13 mV  0.65 mV 8.06 mV (sample 8)
 trim_coverage, 10 at ff_cold  9.55 mV  0.69 mV 10.53 mV (sample 8)
 ============================= ======== ======= =========================
 
-The same samples give the comparator's own offset, which the two searches cancel. Its worst
+Each trim_coverage sample also searches the comparator's own thresholds, in a deck of its own, so
+the comparator's offset below is drawn afresh and is not the offset of the receiver sample with the
+same number (every deck draws its mismatch in its own instance order). The two searches cancel
+this offset. Its worst
 magnitude is 10.44 mV at tt (spread 6.08 mV over 20 samples), 8.57 mV at ss_cold, 10.12 mV at
 ss_hot and 12.52 mV at ff_cold.
 
