@@ -212,3 +212,140 @@ by every CI run, and their figures are in the README's results table.
        weights are DC currents on the core, and the core's benches run on its extraction with
        each transistor's fingers merged (about 4.8 times faster than Magic's netlist as it is).
      - The CPU table of the whole run in the README.
+
+Review of the signed-off receiver and of the quadrature plan
+------------------------------------------------------------
+
+The signed-off receiver of 2026-12-23 was read in four parts (the signal path, the offset path and
+the model, the layout and extraction, the documents and a new user's first steps), and short runs
+were made outside CI. The quadrature plan and the plan of the switched LNA gain step were then read
+against the specification, with calculations and small numeric checks and no simulation. Each
+finding was accepted and none eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - ``make`` stopped on a fresh clone with "there is no file build/pex/core.spice".
+     - serious
+     - The default target builds the drawn core and its merged extraction before the receiver
+       bench, and the README says what ``make`` runs and how long it takes.
+     - ``make`` in a fresh clone with an empty HOME, before each release.
+   * - R12
+     - switch_flatness was judged on the mixer schematic with ideal bias dividers. With the drawn
+       gate tracks the same deck read 25 to 26% at ss_cold and 32.5% at the slow, cold, low-RC
+       crossing (limit 25%).
+     - serious
+     - (to be written from the layout work)
+     - Row ``switch_flatness`` at the four corners and in ``signoff/crossing.toml``, on the
+       extraction.
+   * - R13
+     - Only LON crossed Cy (12.9 fF to the follower node against 0.04 fF from LOP), which added
+       about 2.2 mV of self-mixing offset at tt.
+     - serious
+     - (to be written from the layout work)
+     - Extracted coupling of each LO line to the follower node in the core's layout notes;
+       ``mixer_gain``'s offset and LO figures.
+   * - R14
+     - offset_held and the model's code-32 offset were read at 40 to 50 ns, before the baseband
+       settled, which moved the model's code by one at ss_hot.
+     - serious
+     - (to be written from the model work)
+     - ``offset_held`` at every corner with its drift figure.
+   * - R15
+     - The datasheet put Lg, Ls and Ld off chip, while ``orrery_rx`` joins them in the cell with no
+       package between.
+     - serious
+     - They are on-chip spirals outside the drawn core, lumped with a Q of 10. The datasheet and
+       its diagram say so, and ``make area`` estimates each spiral's size from its inductance
+       (``scripts/coil_area.tcl``, with tests).
+     - The datasheet's pins, diagram and area table; ``make test``.
+   * - R16
+     - Figures of earlier runs that named no run stood in the review page, the design notes and the
+       model notes, and this page said that cases were worked by a person.
+     - serious
+     - Each design note names the commit whose runs gave its figures. The review tables name the
+       rows that cover each finding, and their figures are in the README's results table, from
+       one CI run that it names.
+     - The README's results table and the datasheet, both from one named CI run.
+   * - R17
+     - The model covered compression in the specification, but no compression figure existed, and
+       the datasheet had no receiver noise, gain over the band or LO input load.
+     - serious
+     - (to be written from the model and quadrature work)
+     - Rows of our own and the datasheet's plots.
+   * - R18
+     - trim_weights promised monotonicity but judged only the 25% ratios, DNL was never sampled in
+       mismatch, and a coverage threshold inside the last step counted as covered.
+     - minor
+     - ``scripts/trim_extract.tcl`` counts a code whose current does not rise above the code
+       below as a weight error. Rows ``trim_dnl`` (20 samples at tt) and ``trim_dnl_corners``
+       (10 at each other corner) hold the DNL at 0.5 step, the residual budget's share.
+     - Rows ``trim_weights``, ``trim_dnl`` and ``trim_dnl_corners``; known-answer tests of the
+       script with a flat step, an MSB of 16 units and a wide step.
+   * - R19
+     - Figures computed in decks had no known-answer test: the phase and gain margin, hold
+       errors, on-resistance spread, bit weights, power-up error and the IIP3 intercept.
+     - minor
+     - (to be written)
+     - ``make test``.
+   * - R20
+     - One sample number is not one die across decks, but the datasheet said that the same samples
+       gave the comparator's own offset.
+     - minor
+     - The datasheet says that each deck draws its mismatch afresh.
+     - The datasheet's offset section.
+   * - R21
+     - The merged extraction carried the whole BBP and BBN diffusion on one dummy finger beside each
+       device's own share, and the merged-against-Magic comparison was older than the larger LO
+       capacitors and covered tt alone.
+     - minor
+     - (to be written from the layout work)
+     - (to be written)
+   * - R22
+     - A quarter of the core was empty, the trim centroid was checked on slot indices, and BBP's
+       tracks sat beside VDD (81.9 against 44.3 fF).
+     - minor
+     - (to be written from the layout work)
+     - The core's layout notes with extracted figures.
+   * - R23
+     - Antennas, density and voltage across devices were unchecked, and the layout notes did not
+       say so.
+     - minor
+     - (to be written from the layout work)
+     - The core's layout notes.
+   * - R24
+     - Both searches truncate, so with no comparator offset the average is floor(null): -1.94 mV
+       at ss_hot, -2.07 mV at ss_cold.
+     - minor
+     - (to be written)
+     - ``receiver`` at every corner.
+   * - R25
+     - model_gain's signal pole rested on a gain ratio under 1%.
+     - minor
+     - (to be written from the model work)
+     - ``model_gain``'s printed pole.
+   * - R26
+     - The CM amplifier's tail had 129 mV of V_sd against 102 mV of V_dsat at ss_cold, and its
+       comment gave 600 uA where it carried 493 uA.
+     - minor
+     - (to be written from the layout work)
+     - ``cm_loop`` and ``power_up`` at ss_cold with mismatch samples.
+   * - R27
+     - baseband_pole fitted its step from 20 ns while the baseband still slewed at ss_cold.
+     - minor
+     - (to be written from the quadrature work)
+     - ``baseband_pole`` at every corner.
+   * - R28
+     - Conversion gain at ff, 85 C, 1.62 V with low R and C read 14.88 dB, 0.9 dB above the limit,
+       and no row held it.
+     - serious
+     - A corner of ``signoff/crossing.toml`` at that crossing, with the conversion gain row on each
+       path.
+     - ``conversion_gain`` at that crossing in every CI run.
