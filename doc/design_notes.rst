@@ -491,19 +491,18 @@ Quadrature pair
 ---------------
 
 The I/Q receiver places the drawn core twice (core Q mirrored) on the LNA's drain, each with its
-own comparator, and the bias block feeds each path from its own mirror branch. Unless an entry
-says otherwise, figures below come from ``signoff sim signoff/orrery.toml BENCH --corner CORNER
---samples 0`` on 2026-12-23, with the extracted core in both paths and the LNA, comparators and
-bias as schematics.
+own comparator, and the bias block feeds each path from its own mirror branch. The runs below
+used ``--samples 0`` unless an entry says otherwise, and simulate the extracted core in both
+paths.
 
-Follower current
+Follower current (be15658, 2026-12-23)
    Each follower runs at 2.2 mA (bias mirror MMIXI and MMIXQ at 7.8/1, 39 uA; the follower's
    source reads 2.22 mA at tt in the operating point). The plan allowed 2.7 mA if 2.2 mA cost more
    than 1 dB of gain. It costs 0.35 dB at tt: conversion_gain reads 17.50 and 17.55 dB (I, Q) at
    2.2 mA, and 17.85 and 17.90 dB with both mirrors at 9.49/1 for 2.7 mA (the composed tt deck of
    conversion_gain with those two widths changed, run with ``ngspice -b``). 2.2 mA is kept.
 
-The LNA's tank with two mixers
+The LNA's tank with two mixers (be15658, 2026-12-23)
    With Ctank left at 21.9 by 21.9 um the second mixer moves the drain's gain peak from 2.380 GHz
    (the same deck with core Q taken out) to 2.355 GHz. An AC sweep of the drain against the port at tt (the composed input_match deck with
    Ctank changed, ``ngspice -b``) gives:
@@ -524,7 +523,7 @@ The LNA's tank with two mixers
    20.5 by 20.5 um (0.12 pF less), which puts the peak back where the single path had it and
    flattens the band to 0.3 dB.
 
-Supply current
+Supply current (be15658, 2026-12-23)
    supply_current reads each block's current from the drop across its own VDD rail branch in
    orrery_rx (0.2 to 2 ohm, estimated met4 rails), so the table comes from one run at tt:
 
@@ -542,7 +541,7 @@ Supply current
    Each core is its follower (2.22 mA), the CM amplifier and the trim DAC. The total is 0.96 mA
    under the specification's 13 mA.
 
-KLU failed the first time step of cm_loop
+KLU failed the first time step of cm_loop (be15658, 2026-12-23)
    cm_loop holds the switch gates at their LO-on levels for the AC runs through 1 ohm resistors
    from bench sources, and opens them for the transient. With one source holding the same gate of
    both cores, every transient stopped with "Timestep too small; initial timepoint", even with the
@@ -551,7 +550,7 @@ KLU failed the first time step of cm_loop
    shortened from 220 to 160 ns (step at 60 ns): at tt the margins are unchanged and the step
    settles within 2% in 42.1 ns against 42.4 ns, in 197 s against 360 s.
 
-The lagging path has the lower baseband resistance
+The lagging path has the lower baseband resistance (be15658, 2026-12-23)
    From the same run the two paths read different trim steps and poles: baseband_pole at tt
    gives a step of 2.04 mV on I and 1.68 mV on Q, and mixer_gain gives 368 and 298 ohm of LO-on
    differential resistance. The baseband had settled (levels flat within 0.05 mV over each 10 ns
@@ -562,12 +561,12 @@ The lagging path has the lower baseband resistance
    At ss_cold I's step reads 2.76 mV (Q 2.40 mV), above the 2.5 mV that the plan gives the trim
    step, and the whole receiver's calibration benches see both.
 
-Figures lost between analyses
+Figures lost between analyses (be15658, 2026-12-23)
    As in the LNA's bench, a vector made by ``let`` in one analysis's plot is gone after the next
    analysis, and mixer_gain and lna_noise printed empty figures for the I path. Every figure
    vector is now created before the first analysis.
 
-Gain imbalance of the pair in mismatch samples
+Gain imbalance of the pair in mismatch samples (be15658, 2026-12-23)
    ``signoff sim signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 1`` (2026-12-23)
    reads a gain imbalance of -0.119, -0.046, -0.114, -0.281 and +0.113 dB (I less Q) in samples 1
    to 5, so iq_gain_imbalance_mismatch misses its 0.2 dB in sample 4, where image rejection falls
