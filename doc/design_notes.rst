@@ -578,3 +578,55 @@ Gain imbalance of the pair in mismatch samples (be15658, 2026-12-23)
    follower's gain rises with its transconductance, and 12% of current can account for the 0.28 dB.
    The fix belongs in the mixer and its layout (a diode of more area with the same ratio) and is
    not made here; the row stays as it is.
+
+Figures of the pair over the corners (be15658, 2026-12-23)
+   The conversion gain is each path's zero-IF gain (conversion_gain), with the gain imbalance
+   (I less Q), the phase error P_I - P_Q - 90 degrees and the image rejection from the same two
+   runs. The crossing is ff, 85 C, 1.62 V with low R and C (``signoff sim signoff/crossing.toml
+   conversion_gain --corner ff_hot_low_rc``).
+
+   ========== ======== ======== ========= =========== ========
+   corner     gain I   gain Q   imbalance phase error IRR
+   ========== ======== ======== ========= =========== ========
+   tt         17.50 dB 17.55 dB -0.043 dB -0.45 deg   46.7 dB
+   ss_cold    18.66 dB 18.75 dB -0.093 dB +0.39 deg   44.0 dB
+   ss_hot     17.52 dB 17.55 dB -0.033 dB -0.70 deg   43.9 dB
+   ff_cold    16.72 dB 16.75 dB -0.035 dB -0.38 deg   48.3 dB
+   crossing   15.09 dB 15.12 dB -0.032 dB -0.67 deg   44.2 dB
+   ========== ======== ======== ========= =========== ========
+
+   baseband_pole holds code 16 to 60 ns, steps to 48 (rising), to 31 at 85 ns (falling) and to 33
+   at 110 ns, and fits each step. The falling step is the faster one on both paths, so the rising
+   step of the I path sets pole_mhz at every corner:
+
+   ========== ============ ============ ============ ============ ==============
+   corner     I rising     I falling    Q rising     Q falling    step I, Q
+   ========== ============ ============ ============ ============ ==============
+   tt         194.9 MHz    329.9 MHz    270.5 MHz    604.3 MHz    2.04, 1.68 mV
+   ss_cold    122.0 MHz    181.1 MHz    148.5 MHz    293.1 MHz    2.76, 2.40 mV
+   ss_hot     141.9 MHz    277.6 MHz    182.1 MHz    442.8 MHz    2.39, 2.06 mV
+   ff_cold    269.4 MHz    568.4 MHz    358.9 MHz    651.0 MHz    1.74, 1.46 mV
+   ========== ============ ============ ============ ============ ==============
+
+   cm_loop reads the same margins on both paths: 71.1, 71.6, 72.7 and 69.9 degrees of phase margin
+   and 19.3, 19.5, 19.9 and 18.8 dB of gain margin at tt, ss_cold, ss_hot and ff_cold, and 74.0
+   degrees and 20.0 dB at ff, 85 C, 1.62 V with high R and C (``signoff sim signoff/crossing.toml
+   cm_loop --corner ff_hot_low``). power_up reads 3.96, 5.46, 5.28 and 2.96 mV of common-mode error
+   at tt, ss_cold, ss_hot and ff_cold, the two paths within 0.003 mV of each other. input_match reads -20.17,
+   -14.48, -13.66 and -18.06 dB and lna_noise 2.15, 1.86, 2.80 and 1.58 dB at tt, ss_cold, ss_hot
+   and ff_cold.
+
+Gain over the band (be15658, 2026-12-23)
+   The LO follows the channel in a direct-conversion receiver, so the gain over the band is the
+   zero-IF gain with the LO and the tone moved together. The composed tt deck of conversion_gain
+   was run with ``ngspice -b`` at each channel (``lo_period`` and the tone's frequency changed,
+   gain_extract given the same frequency and a window of 24 LO periods):
+
+   ============ ======== ======== =========== ========
+   channel      gain I   gain Q   phase error IRR
+   ============ ======== ======== =========== ========
+   2.4000 GHz   17.64 dB 17.68 dB -0.49 deg   46.5 dB
+   2.4300 GHz   17.50 dB 17.55 dB -0.45 deg   46.7 dB
+   2.4415 GHz   17.43 dB 17.48 dB -0.42 deg   47.0 dB
+   2.4835 GHz   17.12 dB 17.17 dB -0.37 deg   47.4 dB
+   ============ ======== ======== =========== ========
