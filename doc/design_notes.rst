@@ -630,3 +630,26 @@ Gain over the band (be15658, 2026-12-23)
    2.4415 GHz   17.43 dB 17.48 dB -0.42 deg   47.0 dB
    2.4835 GHz   17.12 dB 17.17 dB -0.37 deg   47.4 dB
    ============ ======== ======== =========== ========
+
+Receiver noise, an estimate (be15658, 2026-12-23)
+   ngspice has no periodic noise analysis, so the receiver's noise figure is put together from
+   three benches of the same corner. lna_noise gives the LNA's noise figure and each path's
+   baseband noise at 5 MHz with the LO stopped (v_off, with the LO-stopped resistance R_off from
+   mixer_gain). Taking the thermal noise of R_off out of v_off leaves a noise current i_n (trim
+   DAC, CM amplifier). With the LO running the baseband sees R_on from mixer_gain instead, so its
+   noise is v_on^2 = 4 k T R_on + i_n^2 R_on^2. Referred to the port through the conversion gain G
+   of conversion_gain, against the source's noise in both sidebands, the back end adds
+   v_on^2 / (2 G^2 k T0 50 ohm) to the LNA's noise factor (a double-sideband figure). The estimate
+   leaves out the noise that the LO folds down from its harmonics and the switches' own noise.
+
+   ========== ========= ================ ================ ==============
+   corner     LNA NF    v_on I, Q        NF I             NF Q
+   ========== ========= ================ ================ ==============
+   tt         2.15 dB   3.88, 3.29 nV    3.63 dB          3.25 dB
+   ss_cold    1.86 dB   4.94, 4.31 nV    3.73 dB          3.33 dB
+   ss_hot     2.80 dB   4.82, 4.12 nV    4.67 dB          4.23 dB
+   ========== ========= ================ ================ ==============
+
+   The noise densities are per root hertz. The I path is the noisier because it lags least and
+   has the higher R_on (see the lagging path above). mixer_lo_feedthrough reads 0.127, 0.035 and
+   0.081 mV at tt, ss_cold and ss_hot on the worse path.
