@@ -612,7 +612,8 @@ Figures of the pair over the corners (be15658, 2026-12-23)
    and 19.3, 19.5, 19.9 and 18.8 dB of gain margin at tt, ss_cold, ss_hot and ff_cold, and 74.0
    degrees and 20.0 dB at ff, 85 C, 1.62 V with high R and C (``signoff sim signoff/crossing.toml
    cm_loop --corner ff_hot_low``). power_up reads 3.96, 5.46, 5.28 and 2.96 mV of common-mode error
-   at tt, ss_cold, ss_hot and ff_cold, the two paths within 0.003 mV of each other. input_match reads -20.17,
+   at tt, ss_cold, ss_hot and ff_cold, the two paths within 0.003 mV of each other, and 5.97 mV at
+   ff, 85 C, 1.62 V with high R and C. input_match reads -20.17,
    -14.48, -13.66 and -18.06 dB and lna_noise 2.15, 1.86, 2.80 and 1.58 dB at tt, ss_cold, ss_hot
    and ff_cold.
 
@@ -648,8 +649,9 @@ Receiver noise, an estimate (be15658, 2026-12-23)
    tt         2.15 dB   3.88, 3.29 nV    3.63 dB          3.25 dB
    ss_cold    1.86 dB   4.94, 4.31 nV    3.73 dB          3.33 dB
    ss_hot     2.80 dB   4.82, 4.12 nV    4.67 dB          4.23 dB
+   ff_cold    1.58 dB   3.19, 2.76 nV    2.96 dB          2.65 dB
    ========== ========= ================ ================ ==============
 
-   The noise densities are per root hertz. The I path is the noisier because it lags least and
-   has the higher R_on (see the lagging path above). mixer_lo_feedthrough reads 0.127, 0.035 and
-   0.081 mV at tt, ss_cold and ss_hot on the worse path.
+   The noise densities are per root hertz. The I path is the noisier because it leads Q and
+   has the higher R_on (see the lagging path above). mixer_lo_feedthrough reads 0.127, 0.035,
+   0.081 and 0.137 mV at tt, ss_cold, ss_hot and ff_cold on the worse path.
