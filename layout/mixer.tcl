@@ -317,16 +317,28 @@ namespace eval mixer {
             via via2 [expr {$sx - 0.4}] [expr {$track($gate) - 0.2}] [expr {$sx + 0.4}] [expr {$track($gate) + 0.2}]
         }
 
-        # LO lines on metal5 across the columns, LOP on the upper row
+        # LO lines on metal5, LOP on the upper row. Neither may cross CY, since a line over
+        # its top plate couples one LO phase into FOLLOW: LON climbs over the left column,
+        # crosses between CY's top edge and LOP's line, and drops over the right column.
+        set lop_y [dict get $cnp cy]
+        set lon_y [dict get $cpp cy]
+        set lon_cross [expr {$lop_y - 1.0 - 1.6 - 1.0 - 0.5}]
+        if {$lon_cross - 1.0 < [dict get $cy top] + 2.0} { error "no room for LON between CY and LOP's line" }
         foreach {net index caps} [list LOP 2 [list $cnp $cpn] LON 3 [list $cpp $cnn]] {
             set ly [dict get [lindex $caps 0] cy]
             foreach cap $caps {
                 set cx [dict get $cap cx]
                 via via4 [expr {$cx - 0.8}] [expr {$ly - 0.8}] [expr {$cx + 0.8}] [expr {$ly + 0.8}]
             }
-            area metal5 $x [expr {$ly - 1.0}] [expr {[dict get [lindex $caps 1] cx] + 1.0}] [expr {$ly + 1.0}]
             port_pin $net $index signal input metal5 $x [expr {$ly - 1.0}] [expr {$x + 2.0}] [expr {$ly + 1.0}]
         }
+        set left_x [dict get $cnp cx]
+        set right_x [dict get $cpn cx]
+        area metal5 $x [expr {$lop_y - 1.0}] [expr {$right_x + 1.0}] [expr {$lop_y + 1.0}]
+        area metal5 $x [expr {$lon_y - 1.0}] [expr {$left_x + 1.0}] [expr {$lon_y + 1.0}]
+        area metal5 [expr {$left_x - 1.0}] [expr {$lon_y - 1.0}] [expr {$left_x + 1.0}] [expr {$lon_cross + 1.0}]
+        area metal5 [expr {$left_x - 1.0}] [expr {$lon_cross - 1.0}] [expr {$right_x + 1.0}] [expr {$lon_cross + 1.0}]
+        area metal5 [expr {$right_x - 1.0}] [expr {$lon_y - 1.0}] [expr {$right_x + 1.0}] [expr {$lon_cross + 1.0}]
 
         # switch row, PMOS halves by the axis on one VCM well
         set row_devices {MPP MDPP MNP MDNP}

@@ -31,3 +31,58 @@ check_error merge_unknown_parameter [run_script merge_parallel.tcl \
     "parameter nf, which the merge does not know"
 check_error merge_missing_netlist [run_script merge_parallel.tcl \
     [list [file join $build absent.spice] [file join $build merge_absent.spice]]] "cannot read"
+
+# Magic's net total on a shorted dummy's source, on the first finger listed and on the last
+proc junction_sum {lines net type} {
+    set area 0
+    set perimeter 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match "sky130_fd_pr__${type}_01v8" [lindex $words 5]]} continue
+        set values [dict create mult 1]
+        foreach word [lrange $words 6 end] {
+            regexp {^(\w+)=(\S+)$} $word -> key value
+            dict set values $key $value
+        }
+        if {[lindex $words 1] eq $net} {
+            set area [expr {$area + [dict get $values mult] * [dict get $values ad]}]
+            set perimeter [expr {$perimeter + [dict get $values mult] * [dict get $values pd]}]
+        }
+        if {[lindex $words 3] eq $net} {
+            set area [expr {$area + [dict get $values mult] * [dict get $values as]}]
+            set perimeter [expr {$perimeter + [dict get $values mult] * [dict get $values ps]}]
+        }
+    }
+    list $area $perimeter
+}
+
+foreach {case dummy} {merge_dummy_total X2 merge_dummy_total_last X3} {
+    set merged [file join $build $case.spice]
+    set result [run_script merge_parallel.tcl [list [file join $here cases $case.spice] $merged]]
+    if {[lindex $result 0] != 0} {
+        report $case 0 [lindex $result 1]
+        continue
+    }
+    set in [open $merged]
+    set lines [split [read $in] \n]
+    close $in
+    set problems {}
+    set expect "$dummy OUT D OUT VCM sky130_fd_pr__pfet_01v8 ad=1.5 pd=2.5 as=0.5 ps=2 w=4 l=0.15 mult=2 m=2"
+    if {$expect ni $lines} { lappend problems "no corrected dummy line" }
+    lassign [junction_sum $lines OUT pfet] area perimeter
+    if {abs($area - 8) > 1e-6 || abs($perimeter - 20) > 1e-6} {
+        lappend problems "OUT's p-diffusion sums to $area um2 and $perimeter um, not 8 and 20"
+    }
+    lassign [junction_sum $lines OUT nfet] area perimeter
+    if {abs($area - 0.7) > 1e-6 || abs($perimeter - 3) > 1e-6} {
+        lappend problems "OUT's n-diffusion sums to $area um2 and $perimeter um, not 0.7 and 3"
+    }
+    if {![string match "* 1 net totals taken off a dummy's source (X2 on OUT)*" [lindex $lines 0]]} {
+        lappend problems "header: [lindex $lines 0]"
+    }
+    report $case [expr {![llength $problems]}] [join $problems "; "]
+}
+
+check_error merge_dummy_short_total [run_script merge_parallel.tcl \
+    [list [file join $here cases merge_dummy_short_total.spice] [file join $build merge_short_total.spice]]] \
+    "its source junction is not the net's total"
