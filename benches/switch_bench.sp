@@ -1,99 +1,178 @@
-* composite switch current shares and on-resistance over the switch-node range
+orrery-downmix composite switch on-resistance over the switch-node range, on the core
 
-* The mixer is drawn inside the core and not a cell of its own, so its schematic is read here.
-.include build/sch/mixer.spice
+.include spice/coil.spice
+.include spice/core.spice
+.include benches/common/environment.spice
 
-.param flo=2.43g period={1/flo}
-.param swingn=0.8 swingp=0.8
+* Gate levels of LO state A (LOP high) and B (LON high), filled in from the LO run
+.param gnp_level=0 gpp_level=0 gnn_level=0 gpn_level=0
+.param rforce=1e12 node_dc=0.5 test_p=0 test_n=0
 
-* bias levels at the divider ratios of the bias block
-vdd vdd 0 {vdd}
-vcm vcmsrc 0 {vdd*8/26}
-rvcm vcmsrc vcm 100
-vbn vbnsrc 0 {vdd*13/26}
-rvbn vbnsrc vbn 100
-vbp vbpsrc 0 {vdd*2/26}
-rvbp vbpsrc vbp 100
+* receiver blocks around the core, as in orrery_rx
+rantenna port 0 50
+xpackage port pad package
+xlg pad rfg coil l=9n
+xls src 0 coil l=0.5n
+xld vdd drn coil l=3n
+xlna rfg src drn vdd 0 iblna lna
+xcore drn lop lon bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmo cmo core
+xcmp bbp bbn swap clk dout vdd 0 comparator
+xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
 
-* gate swing with the LO running
-iref ibmix 0 50u
-riref ibmix 0 1meg
-ciref ibmix 0 1p
-vlop lopsrc 0 pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
-vlon lonsrc 0 pulse({vdd} 0 0 40p 40p {period/2-40p} {period})
-rlop lopsrc lop 50
-rlon lonsrc lon 50
-xlo 0 lop lon bbplo bbnlo vbn vbp vcm vdd 0 ibmix mixer
-rbbplo bbplo vcm 1k
-rbbnlo bbnlo vcm 1k
+* trim at mid-scale
+rcode5 dvdd d5 1k
+rcode4 0 d4 1k
+rcode3 0 d3 1k
+rcode2 0 d2 1k
+rcode1 0 d1 1k
+rcode0 0 d0 1k
+rswap 0 swap 1k
 
-* LO held high on LOP (xa) and on LON (xb). The coupled gates are forced to the measured
-* swing and the switch node is driven, so that the conducting switch carries DC.
-vnode node 0 0.5
-xa 0 0 0 bbpa bbna vbn vbp vcm vdd 0 ibmixa mixer
-ia ibmixa 0 50u
-ria ibmixa 0 1meg
-vgnpa xa.gnp 0 {vdd*13/26 + swingn}
-vgppa xa.gpp 0 {vdd*2/26 - swingp}
-vgnna xa.gnn 0 {vdd*13/26 - swingn}
-vgpna xa.gpn 0 {vdd*2/26 + swingp}
-vnodea xa.switch node 0
-vtesta bbpa node 10m
-rholda bbna vcm 1k
-xb 0 0 0 bbpb bbnb vbn vbp vcm vdd 0 ibmixb mixer
-ib ibmixb 0 50u
-rib ibmixb 0 1meg
-vgnpb xb.gnp 0 {vdd*13/26 - swingn}
-vgppb xb.gpp 0 {vdd*2/26 + swingp}
-vgnnb xb.gnn 0 {vdd*13/26 + swingn}
-vgpnb xb.gpn 0 {vdd*2/26 - swingp}
-vnodeb xb.switch node 0
-vtestb bbnb node 10m
-rholdb bbpb vcm 1k
+* DC fixture, open (1e12 ohm) during the LO run. The gates take the levels that the LO run
+* measured, the switch node is swept, and the conducting switch's output sits 10 mV above it
+* while the other output sits on it, so that only the conducting switch carries current.
+vgnp force_gnp 0 {gnp_level}
+rgnp force_gnp xcore.xmixer_gnp {rforce}
+vgpp force_gpp 0 {gpp_level}
+rgpp force_gpp xcore.xmixer_gpp {rforce}
+vgnn force_gnn 0 {gnn_level}
+rgnn force_gnn xcore.xmixer_gnn {rforce}
+vgpn force_gpn 0 {gpn_level}
+rgpn force_gpn xcore.xmixer_gpn {rforce}
+vnode node 0 {node_dc}
+vswitch node switch_force 0
+rswitch switch_force xcore.xmixer_switch {rforce}
+vtestp node test_p_src {-test_p}
+rtestp test_p_src bbp {rforce}
+vtestn node test_n_src {-test_n}
+rtestn test_n_src bbn {rforce}
 
 .control
 set num_threads=1
-let swn = 0
-let swp = 0
-let vc = 0
-let swnmv = 0
-let swpmv = 0
+let fail = 0
+let tper = 1/2.43e9
 
-* coupled LO swing at the gates
-save v(xlo.gnp) v(xlo.gpp) v(vcm)
-tran 5p 60n 0 5p
-let nmax = 1e30
-let nmin = 1e30
-let pmax = 1e30
-let pmin = 1e30
-meas tran nmax max v(xlo.gnp) from=50n to=60n
-meas tran nmin min v(xlo.gnp) from=50n to=60n
-meas tran pmax max v(xlo.gpp) from=50n to=60n
-meas tran pmin min v(xlo.gpp) from=50n to=60n
-if nmax gt 1e29 or nmin gt 1e29 or pmax gt 1e29 or pmin gt 1e29
+* declared here so that the DC runs can read them
+let gnp_a = 0
+let gnp_b = 0
+let gpp_a = 0
+let gpp_b = 0
+let gnn_a = 0
+let gnn_b = 0
+let gpn_a = 0
+let gpn_b = 0
+let vc = 0
+let lo = 0
+let hi = 0
+let swing_n = 0
+let swing_p = 0
+let peak_n = 0
+let peak_p = 0
+let dc_gnp = 0
+let dc_gpp = 0
+let dc_gnn = 0
+let dc_gpn = 0
+let rona = 0
+let ronb = 0
+let ia = 0
+let ib = 0
+let ina = 0
+let inb = 0
+
+* gate bias, where each gate's mean settles since no DC flows into it
+save v(xcore.xmixer_gnp) v(xcore.xmixer_gpp) v(xcore.xmixer_gnn) v(xcore.xmixer_gpn) v(vcm)
+op
+let dc_gnp = v(xcore.xmixer_gnp)
+let dc_gpp = v(xcore.xmixer_gpp)
+let dc_gnn = v(xcore.xmixer_gnn)
+let dc_gpn = v(xcore.xmixer_gpn)
+
+* LO run: each gate's level over the second half of each LO half period, from 40 to 60 ns.
+* The gate bias (about 10 ns through the gate resistors, more at ss_cold) is still settling
+* from the LO's first edge then, so each level is taken about the gate's own mean and moved to
+* its settled bias.
+tran 2p 60n 40n 2p
+linearize v(xcore.xmixer_gnp) v(xcore.xmixer_gpp) v(xcore.xmixer_gnn) v(xcore.xmixer_gpn) v(vcm)
+let phase = time - tper*floor(time/tper)
+let in_a = (phase ge tper/4)*(phase lt tper/2)
+let in_b = phase ge 3*tper/4
+if mean(in_a) lt 0.2 or mean(in_b) lt 0.2
+  let fail = 1
+end
+let gnp_a = mean(v(xcore.xmixer_gnp)*in_a)/mean(in_a) - mean(v(xcore.xmixer_gnp)) + dc_gnp
+let gnp_b = mean(v(xcore.xmixer_gnp)*in_b)/mean(in_b) - mean(v(xcore.xmixer_gnp)) + dc_gnp
+let gpp_a = mean(v(xcore.xmixer_gpp)*in_a)/mean(in_a) - mean(v(xcore.xmixer_gpp)) + dc_gpp
+let gpp_b = mean(v(xcore.xmixer_gpp)*in_b)/mean(in_b) - mean(v(xcore.xmixer_gpp)) + dc_gpp
+let gnn_a = mean(v(xcore.xmixer_gnn)*in_a)/mean(in_a) - mean(v(xcore.xmixer_gnn)) + dc_gnn
+let gnn_b = mean(v(xcore.xmixer_gnn)*in_b)/mean(in_b) - mean(v(xcore.xmixer_gnn)) + dc_gnn
+let gpn_a = mean(v(xcore.xmixer_gpn)*in_a)/mean(in_a) - mean(v(xcore.xmixer_gpn)) + dc_gpn
+let gpn_b = mean(v(xcore.xmixer_gpn)*in_b)/mean(in_b) - mean(v(xcore.xmixer_gpn)) + dc_gpn
+let vc = mean(v(vcm))
+let peak_n = (vecmax(v(xcore.xmixer_gnp)) - vecmin(v(xcore.xmixer_gnp)))/2
+let peak_p = (vecmax(v(xcore.xmixer_gpp)) - vecmin(v(xcore.xmixer_gpp)))/2
+let swing_n = ((gnp_a - gnp_b) + (gnn_b - gnn_a))/4
+let swing_p = ((gpp_b - gpp_a) + (gpn_a - gpn_b))/4
+if swing_n lt 0.2 or swing_p lt 0.2
+  let fail = 1
+end
+let lo = vc - 0.2
+let hi = vc + 0.2
+
+* On-resistance of each state, then the NMOS half alone with the PMOS gate at its off level
+alterparam rforce=1m
+foreach run 1 2 3 4
+  if $run eq 1 or $run eq 3
+    alterparam gnp_level=$&gnp_a
+    alterparam gnn_level=$&gnn_a
+    alterparam gpn_level=$&gpn_a
+    alterparam test_p=10m
+    alterparam test_n=0
+    if $run eq 1
+      alterparam gpp_level=$&gpp_a
+    else
+      alterparam gpp_level=$&gpp_b
+    end
+  else
+    alterparam gnp_level=$&gnp_b
+    alterparam gpp_level=$&gpp_b
+    alterparam gnn_level=$&gnn_b
+    alterparam test_p=0
+    alterparam test_n=10m
+    if $run eq 2
+      alterparam gpn_level=$&gpn_b
+    else
+      alterparam gpn_level=$&gpn_a
+    end
+  end
+  reset
+  save i(vswitch) v(bbp) v(bbn) v(xcore.xmixer_switch)
+  dc vnode $&lo $&hi 0.01
+  let current = -i(vswitch)
+  if $run eq 1
+    let rona = (v(bbp) - v(xcore.xmixer_switch))/current
+    let ia = current
+  end
+  if $run eq 2
+    let ronb = (v(bbn) - v(xcore.xmixer_switch))/current
+    let ib = current
+  end
+  if $run eq 3
+    let ina = current
+  end
+  if $run eq 4
+    let inb = current
+  end
+end
+
+let sharena = 100*ina/ia
+let sharenb = 100*inb/ib
+if length(rona) lt 41 or length(ronb) lt 41 or vecmin(rona) le 0 or vecmin(ronb) le 0
+  let fail = 1
+end
+if fail gt 0
   echo "ERROR: a measurement failed"
   quit 1
 end
-let swn = (nmax - nmin)/2
-let swp = (pmax - pmin)/2
-let vc = v(vcm)[0]
-let swnmv = swn*1000
-let swpmv = swp*1000
-
-* both LO states, switch node swept over VCM +- 0.2 V
-alterparam swingn=$&swn
-alterparam swingp=$&swp
-reset
-let lo = vc - 0.2
-let hi = vc + 0.2
-save i(vtesta) i(vtestb) @m.xa.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xb.xmnn.msky130_fd_pr__nfet_01v8[id]
-dc vnode $&lo $&hi 0.01
-let ia = abs(i(vtesta))
-let ib = abs(i(vtestb))
-let rona = 10m/ia
-let ronb = 10m/ib
-let sharena = 100*abs(@m.xa.xmnp.msky130_fd_pr__nfet_01v8[id])/ia
-let sharenb = 100*abs(@m.xb.xmnn.msky130_fd_pr__nfet_01v8[id])/ib
 let mid = floor(length(rona)/2)
 let last = length(rona) - 1
 let ronmax = max(vecmax(rona), vecmax(ronb))
@@ -107,9 +186,16 @@ let pmax = 100 - nmin
 let nlow = (sharena[0] + sharenb[0])/2
 let nhigh = (sharena[last] + sharenb[last])/2
 let mismatch = 100*abs(rona[mid] - ronb[mid])/ronmid
+let swnmv = swing_n*1000
+let swpmv = swing_p*1000
+let peaknmv = peak_n*1000
+let peakpmv = peak_p*1000
 
 echo "gate_swing_nmos_mv = $&swnmv"
 echo "gate_swing_pmos_mv = $&swpmv"
+echo "gate_peak_nmos_mv = $&peaknmv"
+echo "gate_peak_pmos_mv = $&peakpmv"
+echo "vcm_v = $&vc"
 echo "ron_vcm_ohm = $&ronmid"
 echo "ron_min_ohm = $&ronmin"
 echo "ron_max_ohm = $&ronmax"

@@ -28,7 +28,13 @@ namespace eval bb_load {
         RLN {1.41 8  1}
         RSP {0.69 40 2}
         RSN {0.69 40 2}
+        RSD {0.69 60 2}
+        RRA {0.69 90 3}
+        RRB {0.69 270 9}
     }
+    # Level-shift dividers right of CLN, left to right. Neighbours are joined at the foot or
+    # at the top in turn, starting at the foot.
+    variable shift_strips {RSD RSD RRA RRA RRA RRB RRB RRB RRB RRB RRB RRB RRB RRB}
     # Resistor strips left to right, mirrored about the axis
     variable strips {RSP RSP RLP RLN RSN RSN}
     # Amplifier rows, bottom up, each mirrored about the axis: part names left to right
@@ -208,7 +214,8 @@ namespace eval bb_load {
         set band_top [expr {$band_base + $cap_height}]
         set sense_y [expr {$band_top + 1.0}]
         set vcm_y [expr {$sense_y + 0.9}]
-        set ibcm_y [expr {$vcm_y + 0.9}]
+        set ref_y [expr {$vcm_y + 0.9}]
+        set ibcm_y [expr {$ref_y + 0.9}]
         set vdd_rail [list [expr {$ibcm_y + 0.8}] [expr {$ibcm_y + 2.2}]]
         set pair_base [expr {[lindex $vdd_rail 1] + 0.6}]
 
@@ -296,6 +303,66 @@ namespace eval bb_load {
             }
         }
 
+        # level-shift dividers: SENSE and VCM each to 3/4 of their level for the pair's inputs
+        variable shift_strips
+        set shift {}
+        set cursor [expr {[dict get $cln right] + 1.5}]
+        foreach name $shift_strips {
+            lassign [dict get $poly $name] w l parts
+            set part_l [expr {$l / double($parts)}]
+            set count($name) [expr {[info exists count($name)] ? $count($name) + 1 : 0}]
+            lappend shift [res_high_po_sized $name$count($name) $w $part_l $cursor [expr {$ring_top - $part_l - 5.46}]]
+            set cursor [expr {$cursor + $w + 1.3 + 0.8}]
+        }
+        foreach name {RSD RRA RRB} {
+            if {[llength [lsearch -all $shift_strips $name]] != [lindex [dict get $poly $name] 2]} {
+                error "$name: the strip list and its number of parts differ"
+            }
+        }
+        set foot [expr {[dict get [lindex $shift 0] ring_bottom] - 0.4}]
+        set head [expr {$ring_top + 0.4}]
+        set end [expr {[llength $shift] - 1}]
+        for {set i 0} {$i < $end} {incr i} {
+            # RSD's second part ends at VSS, so RRA starts a new chain with a foot join
+            if {$i == 1} continue
+            set a [lindex $shift $i]
+            set b [lindex $shift [expr {$i + 1}]]
+            set at_foot [expr {$i < 2 || ($i - 2) % 2 == 0}]
+            set level [expr {$at_foot ? $foot : $head}]
+            foreach unit [list $a $b] {
+                set ux [dict get $unit cx]
+                set terminal [dict get $unit [expr {$at_foot ? "terminal_bottom" : "terminal_top"}]]
+                area metal1 [expr {$ux - 0.15}] [expr {min($terminal, $level) - 0.15}] [expr {$ux + 0.15}] [expr {max($terminal, $level) + 0.15}]
+            }
+            area metal1 [expr {[dict get $a cx] - 0.15}] [expr {$level - 0.15}] [expr {[dict get $b cx] + 0.15}] [expr {$level + 0.15}]
+        }
+        # ends: SENSE and VCM down from their tracks, VSS through the last parts' own rings
+        foreach index {0 2} net_y [list $sense_y $vcm_y] {
+            set ux [dict get [lindex $shift $index] cx]
+            area metal1 [expr {$ux - 0.15}] [dict get [lindex $shift $index] terminal_top] [expr {$ux + 0.15}] $net_y
+            via via1 [expr {$ux - 0.13}] [expr {$net_y - 0.13}] [expr {$ux + 0.13}] [expr {$net_y + 0.13}]
+        }
+        foreach index [list 1 $end] {
+            set unit [lindex $shift $index]
+            set ux [dict get $unit cx]
+            tap_pad $ux [dict get $unit ring_top]
+            area metal1 [expr {$ux - 0.15}] [dict get $unit terminal_top] [expr {$ux + 0.15}] [dict get $unit ring_top]
+        }
+        # REF: the foot join of RRA and RRB, up between them on metal2 to its track
+        set ref_x [expr {([dict get [lindex $shift 4] cx] + [dict get [lindex $shift 5] cx]) / 2.0}]
+        via via1 [expr {$ref_x - 0.13}] [expr {$foot - 0.13}] [expr {$ref_x + 0.13}] [expr {$foot + 0.13}]
+        area metal2 [expr {$ref_x - 0.15}] [expr {$foot - 0.16}] [expr {$ref_x + 0.15}] [expr {$ref_y + 0.3}]
+        # rings to the VSS rail, each on the side away from its foot join
+        for {set i 0} {$i <= $end} {incr i} {
+            set unit [lindex $shift $i]
+            set side [expr {$i % 2 ? 1 : -1}]
+            set tx [expr {[dict get $unit cx] + $side * 0.7}]
+            set ring_y [dict get $unit ring_bottom]
+            tap_pad $tx $ring_y
+            area metal1 [expr {$tx - 0.115}] $vss_low [expr {$tx + 0.115}] $ring_y
+            via via1 [expr {$tx - 0.13}] [expr {$vss_low - 0.13}] [expr {$tx + 0.13}] [expr {$vss_low + 0.13}]
+        }
+
         # BBP and BBN: top plate tab, via3 to a metal3 landing beside the MIM, metal2 to the strips
         foreach {side cap net index} [list 1 $clp BBP 1 -1 $cln BBN 2] {
             set edge [expr {$side > 0 ? [dict get $cap right] : [dict get $cap left]}]
@@ -357,13 +424,14 @@ namespace eval bb_load {
             bar_paint $unit $unit lower
             strip_vias $unit [alternate $pair_nf TAIL $drain] $drain lower
             strip_vias $unit [alternate $pair_nf TAIL $drain] TAIL upper
-            gate_drops $unit [expr {$name eq "MIS" ? $sense_y : $vcm_y}]
+            gate_drops $unit [expr {$name eq "MIS" ? $sense_y : $ref_y}]
             well_to_upper_bar $unit
             strap $unit lower [dict get $unit cx] [expr {$name eq "MIS" ? $cass_y : $casr_y}]
         }
         track [expr {min($pair_left, [dict get [lindex $strip(RSP) 0] cx]) - 0.5}] \
-            [expr {max($pair_right, [dict get [lindex $strip(RSN) 0] cx]) + 0.5}] $sense_y
-        spine_track VCM $vcm_y [expr {[dict get [lindex $pair 2] right]}]
+            [expr {[dict get [lindex $shift 0] cx] + 0.5}] $sense_y
+        spine_track VCM $vcm_y [expr {[dict get [lindex $shift 2] cx] + 0.3}]
+        track [expr {[dict get [lindex $pair 1] left]}] [expr {$ref_x + 0.15}] $ref_y
         spine_track IBCM $ibcm_y [expr {[dict get $mt1 right]}]
         lassign [spine VDD] vdd_left vdd_width
         area metal2 [expr {$x + $vdd_left}] [lindex $vdd_rail 0] [dict get $mbd left] [lindex $vdd_rail 1]
@@ -420,7 +488,7 @@ namespace eval bb_load {
         track [expr {min([dict get $mcs left], [dict get [lindex $mirror_parts 0] left])}] \
             [expr {max([dict get $mcr right], $mirror_right)}] $mirror_y
         spine_track VSS $vss_top_y $mirror_right
-        spine_track VSS $vss_low [expr {[dict get $cln right] - 1.0}]
+        spine_track VSS $vss_low [expr {[dict get [lindex $shift end] right]}]
 
         # spines and their ports
         set index 2

@@ -276,12 +276,13 @@ namespace eval mixer {
         set track(GPN) [expr {$middle_top + 3.1}]
         set track(GNN) [expr {$middle_top + 4.1}]
 
-        foreach {unit gate bias} [list $rgnp GNP VBN $rgpp GPP VBP $rgpn GPN VBP $rgnn GNN VBN] {
+        # The PMOS gates are biased at VSS rather than VBP, for drive at ss_cold.
+        foreach {unit gate bias} [list $rgnp GNP VBN $rgpp GPP VSS $rgpn GPN VSS $rgnn GNN VBN] {
             set ux [dict get $unit cx]
             set ty $track($gate)
             area metal1 [expr {$ux - 0.15}] [dict get $unit terminal_top] [expr {$ux + 0.15}] $ty
             via via1 [expr {$ux - 0.13}] [expr {$ty - 0.13}] [expr {$ux + 0.13}] [expr {$ty + 0.13}]
-            set by [expr {$bias eq "VBN" ? $vbn_y : $vbp_y}]
+            set by [expr {$bias eq "VBN" ? $vbn_y : $vss_y}]
             area metal1 [expr {$ux - 0.15}] $by [expr {$ux + 0.15}] [dict get $unit terminal_bottom]
             via via1 [expr {$ux - 0.13}] [expr {$by - 0.13}] [expr {$ux + 0.13}] [expr {$by + 0.13}]
             set tx [expr {$ux + 0.7}]
@@ -291,7 +292,6 @@ namespace eval mixer {
             area metal2 [expr {$tx - 0.15}] [expr {$vss_y - 0.3}] [expr {$tx + 0.15}] [expr {$ring_y - 0.05}]
         }
         set right_end [expr {[dict get $rgnn cx] + 1.0}]
-        spine_track VBP [expr {$vbp_y - 0.3}] [expr {$vbp_y + 0.3}] $right_end
         spine_track VBN [expr {$vbn_y - 0.3}] [expr {$vbn_y + 0.3}] $right_end
         spine_track VSS [expr {$vss_y - 0.3}] [expr {$vss_y + 0.3}] $right_end
 

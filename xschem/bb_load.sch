@@ -51,7 +51,7 @@ C {lab_pin.sym} 320 -510 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l30 sig_type=std_logic lab=IBCM}
 C {lab_pin.sym} 320 -450 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -480 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {600 uA: pair gm for 30 dB of loop gain against the DAC's 22 kohm} 340 -500 0 0 0.3 0.3 {}
+T {about 0.5 mA at tt: pair gm for the loop gain against the DAC's 22 kohm} 340 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -360 0 0 {name=MIS L=0.15 W=160 nf=32 mult=1 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 0 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -360 0 0 {name=l34 sig_type=std_logic lab=SENSE}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 220 -360 0 0 {name=l36 sig_type=std_logic lab=TAIL}
 T {weak inversion, wells at source for headroom} 240 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 -360 0 0 {name=MIR L=0.15 W=160 nf=32 mult=1 ad=23.2 pd=169.28 as=24.65 ps=179.86 nrd=0.0018 nrs=0.0018 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 470 -390 0 0 {name=l37 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 430 -360 0 0 {name=l38 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 430 -360 0 0 {name=l38 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 470 -330 0 0 {name=l39 sig_type=std_logic lab=CASR}
 C {lab_pin.sym} 470 -360 0 0 {name=l40 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -260 0 0 {name=MCS L=0.35 W=320 nf=32 mult=1 ad=46.4 pd=329.28 as=49.3 ps=349.86 nrd=0.0009 nrs=0.0009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -85,3 +85,19 @@ C {lab_pin.sym} 470 -190 0 0 {name=l53 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 430 -160 0 0 {name=l54 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 470 -130 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 470 -160 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {input level shift} -200 40 0 0 0.3 0.3 {}
+T {Both pair inputs sit at 3/4 of their level, so the tail keeps 250 mV at ss_cold} -200 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 150 0 0 {name=RSD W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 120 0 0 {name=l100 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} -200 180 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -220 150 0 0 {name=l102 sig_type=std_logic lab=VSS}
+T {28 kohm, 3x RSP parallel RSN} -180 130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -100 150 0 0 {name=RRA W=0.69 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -100 120 0 0 {name=l103 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} -100 180 0 0 {name=l104 sig_type=std_logic lab=REF}
+C {lab_pin.sym} -120 150 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=RRB W=0.69 L=270 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 120 0 0 {name=l106 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 0 180 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 150 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {VCM in the same 1:3 ratio, 3.3 uA} 20 130 0 0 0.3 0.3 {}

@@ -85,15 +85,16 @@ T {6.6 kohm, 10 ns with its capacitor} 720 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 950 0 0 0 {name=CPN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 950 -30 0 0 {name=l52 sig_type=std_logic lab=LOP}
 C {lab_pin.sym} 950 30 0 0 {name=l53 sig_type=std_logic lab=GPN}
+T {PMOS gates biased at VSS, not VBP: 0.12 V more drive at ss_cold} 970 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 950 150 0 0 {name=RGPN W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 950 120 0 0 {name=l54 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 950 120 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 180 0 0 {name=l55 sig_type=std_logic lab=GPN}
 C {lab_pin.sym} 930 150 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CPP model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l57 sig_type=std_logic lab=LON}
 C {lab_pin.sym} 1200 30 0 0 {name=l58 sig_type=std_logic lab=GPP}
 C {sky130_fd_pr/res_high_po.sym} 1200 150 0 0 {name=RGPP W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 120 0 0 {name=l59 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1200 120 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 180 0 0 {name=l60 sig_type=std_logic lab=GPP}
 C {lab_pin.sym} 1180 150 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 0 0 0 {name=CNN model=cap_mim_m3_1 W=22 L=34 MF=1 spiceprefix=X}
