@@ -127,6 +127,7 @@ namespace eval trim_dac {
         foreach devices $rows {
             set base [expr {$cursor + [row_depth $devices]}]
             set placed [row $devices $left $base]
+            set last_base $base
             if {$index == $first_unit_row} { set well_bottom [expr {$base - 0.5}] }
             if {$index == $last_unit_row} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
             set right [expr {max($right, [dict get $placed right])}]
@@ -137,6 +138,20 @@ namespace eval trim_dac {
         # one well across the unit rows and the tracks between them
         area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
         spines_draw $y $cursor
+
+        # Each code spine steps onto metal4 just below the driver row, so that the long metal3
+        # below is not joined to the inverter gates until metal4 is etched (antenna ratio).
+        set gap_low [expr {$last_base - 1.6}]
+        set gap_high [expr {$last_base - 0.6}]
+        foreach net {D5 D4 D3 D2 D1 D0} {
+            set sx [spine_x $net]
+            set half [expr {$::spine_width / 2}]
+            box values [grid [expr {$sx - $half}]] [grid $gap_low] [grid [expr {$sx + $half}]] [grid $gap_high]
+            erase metal3
+            area metal4 [expr {$sx - 0.23}] [expr {$gap_low - 0.5}] [expr {$sx + 0.23}] [expr {$gap_high + 0.5}]
+            area via3 [expr {$sx - 0.17}] [expr {$gap_low - 0.44}] [expr {$sx + 0.17}] [expr {$gap_low - 0.1}]
+            area via3 [expr {$sx - 0.17}] [expr {$gap_high + 0.1}] [expr {$sx + 0.17}] [expr {$gap_high + 0.44}]
+        }
 
         set index 0
         foreach net {D5 D4 D3 D2 D1 D0} {
