@@ -108,3 +108,37 @@ area: netlist layout
 
 clean:
 	rm -rf build
+
+.PHONY: pex-compare antenna
+
+# Merged against unmerged extraction of the core: one bench at the four corners, each figure of
+# the merged netlist (build/pex/core.spice) beside Magic's own (build/extracted/core.spice). The
+# unmerged run reuses the deck that signoff composed for the merged one, with the core swapped.
+PEX_BENCH ?= mixer_gain
+PEX_CORNERS ?= tt ss_cold ss_hot ff_cold
+PEX_OUT := build/pex-compare
+
+pex-compare: netlist rtl layout
+	@rm -rf $(PEX_OUT) && mkdir -p $(PEX_OUT)
+	@set -eo pipefail; for corner in $(PEX_CORNERS); do \
+	  signoff sim signoff/orrery.toml $(PEX_BENCH) --corner $$corner -j 1 --out $(PEX_OUT)/merged >/dev/null || true; \
+	  merged=$(PEX_OUT)/merged/spec/$(PEX_BENCH)/$$corner; unmerged=$(PEX_OUT)/unmerged/$$corner; \
+	  mkdir -p $$unmerged; cp $$merged/run.sp $(PEX_OUT)/merged/spice/.spiceinit $$unmerged/; \
+	  awk 'FNR == NR { core = core $$0 "\n"; next } /^\.subckt core / { skip = 1; printf "%s", core } \
+	    !skip { print } /^\.ends/ { skip = 0 }' build/extracted/core.spice $$merged/cells.spice > $$unmerged/cells.spice; \
+	  grep -q '^\* core, extracted by Magic' $$unmerged/cells.spice || { echo "no unmerged core in $$unmerged"; exit 1; }; \
+	  (cd $$unmerged && ngspice -b run.sp > run.log 2>&1) || { echo "unmerged run failed, see $$unmerged/run.log"; exit 1; }; \
+	  grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $$merged/run.log | sort -k1,1 > $(PEX_OUT)/merged_$$corner.txt; \
+	  grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $$unmerged/run.log | sort -k1,1 > $(PEX_OUT)/unmerged_$$corner.txt; \
+	  test -s $(PEX_OUT)/merged_$$corner.txt && test -s $(PEX_OUT)/unmerged_$$corner.txt; \
+	  echo "$(PEX_BENCH) at $$corner: figure, merged, unmerged, merged less unmerged"; \
+	  join $(PEX_OUT)/merged_$$corner.txt $(PEX_OUT)/unmerged_$$corner.txt | \
+	    awk '{ printf "  %-32s %12.6g %12.6g %12.4g\n", $$1, $$3, $$5, $$3 - $$5 }'; \
+	done | tee $(PEX_OUT)/table.txt
+
+# Magic's antenna check on the drawn core, once, into build/antenna/core.log
+antenna: layout
+	@rm -rf build/antenna && mkdir -p build/antenna && cp build/layout/*.mag build/antenna/
+	cd build/antenna && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl </dev/null >core.log 2>&1
+	@grep -q 'antennacheck finished' build/antenna/core.log || { echo "antenna check did not finish, see build/antenna/core.log"; exit 1; }
+	@echo "antenna violations: $$(grep -c 'Antenna violation' build/antenna/core.log)"

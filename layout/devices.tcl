@@ -36,6 +36,7 @@ proc mos {type name w l nf x y} {
     move to [expr {[grid $cx] - ($x2 - $x1) / 2}] [expr {[grid $cy] - ($y2 - $y1) / 2}]
     select clear
 
+    set ::drawn($name) [list $cx $cy]
     set bottom [expr {$y + 0.56}]
     set strips {}
     for {set i 0} {$i <= $nf} {incr i} {

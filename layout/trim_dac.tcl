@@ -91,8 +91,8 @@ namespace eval trim_dac {
         # VDD shield: a code edge on a steering gate track beside it kicks every
         # unit's gate, and the line recovers only through the mirror diode
         set ::quiet_gates {IBDAC}
-        centroid_check $unit_pattern
         array unset count
+        array unset ::drawn
 
         # rows, bottom up
         set rows {}
@@ -120,12 +120,29 @@ namespace eval trim_dac {
         }
         lappend rows [concat $top_row $inverters_n]
 
+        # The unit rows stand at one pitch, that of the row needing the most room, so that
+        # each bit's centre as drawn falls where the pattern puts it.
+        set pitch 0
+        for {set index $first_unit_row} {$index <= $last_unit_row} {incr index} {
+            set devices [lindex $rows $index]
+            set above [expr {0.56 + 4 + 0.92 + 0.6 + ([gate_track_count $devices] - 1) * $::track_pitch + 0.5}]
+            if {$index < $last_unit_row} {
+                set above [expr {$above + [row_depth [lindex $rows [expr {$index + 1}]]]}]
+            }
+            set pitch [expr {max($pitch, $above)}]
+        }
+
         set left [expr {$x + 0.6 + [llength $spines] * $::spine_pitch + 1.5}]
         set cursor $y
         set index 0
         set right $left
         foreach devices $rows {
             set base [expr {$cursor + [row_depth $devices]}]
+            if {$index > $first_unit_row && $index <= $last_unit_row} {
+                set base [expr {$unit_base + ($index - $first_unit_row) * $pitch}]
+            } elseif {$index == $first_unit_row} {
+                set unit_base $base
+            }
             set placed [row $devices $left $base]
             set last_base $base
             if {$index == $first_unit_row} { set well_bottom [expr {$base - 0.5}] }
@@ -134,6 +151,8 @@ namespace eval trim_dac {
             set cursor [expr {[dict get $placed top] + 0.5}]
             incr index
         }
+
+        centroid_check
 
         # one well across the unit rows and the tracks between them
         area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
@@ -165,29 +184,40 @@ namespace eval trim_dac {
         set ::quiet_gates {}
     }
 
-    # Every bit and the reference pair must share the array's centre
-    proc centroid_check {pattern} {
-        set rows [llength $pattern]
-        set columns [llength [lindex $pattern 0]]
-        set row 0
-        foreach line $pattern {
-            set column 0
-            foreach code $line {
-                if {$code ne "D"} {
-                    lappend x($code) $column
-                    lappend y($code) $row
-                }
-                incr column
-            }
-            incr row
+    # Gate tracks that row gives a list of devices: one per gate net, and the supply's shield
+    # beside a quiet gate
+    proc gate_track_count {devices} {
+        set nets [lsort -unique [lmap device $devices {lindex $device 6}]]
+        set shield [supply [lindex $devices 0 0]]
+        foreach net $nets {
+            if {$net in $::quiet_gates && $shield ni $nets} { return [expr {[llength $nets] + 1}] }
         }
-        foreach code [array names x] {
-            set cx [expr {[tcl::mathop::+ {*}$x($code)] / double([llength $x($code)])}]
-            set cy [expr {[tcl::mathop::+ {*}$y($code)] / double([llength $y($code)])}]
-            if {abs($cx - ($columns - 1) / 2.0) > 1e-9 || abs($cy - ($rows - 1) / 2.0) > 1e-9} {
-                error "unit pattern: $code is centred at column $cx, row $cy"
+        llength $nets
+    }
+
+    # Every bit and the reference pair must share the array's centre, taken from the unit
+    # sources as drawn (rows of different track counts differ in height)
+    proc centroid_check {} {
+        foreach name [array names ::drawn] {
+            if {![regexp {^M(U[0-5]|R|DU)\[} $name -> code]} continue
+            lassign $::drawn($name) x y
+            lappend xs($code) $x
+            lappend ys($code) $y
+            lappend all_x $x
+            lappend all_y $y
+        }
+        set centre_x [expr {[tcl::mathop::+ {*}$all_x] / double([llength $all_x])}]
+        set centre_y [expr {[tcl::mathop::+ {*}$all_y] / double([llength $all_y])}]
+        foreach code [array names xs] {
+            if {$code eq "DU"} continue
+            set cx [expr {[tcl::mathop::+ {*}$xs($code)] / double([llength $xs($code)])}]
+            set cy [expr {[tcl::mathop::+ {*}$ys($code)] / double([llength $ys($code)])}]
+            if {abs($cx - $centre_x) > 0.0025 || abs($cy - $centre_y) > 0.0025} {
+                error [format "unit array: %s is centred %.3f, %.3f um off the array's centre" \
+                    $code [expr {$cx - $centre_x}] [expr {$cy - $centre_y}]]
             }
         }
+        set ::trim_dac_centroid [list $centre_x $centre_y [lsort [array names xs]]]
     }
 
     proc cell {x y} { block_cell trim_dac $x $y }
