@@ -62,6 +62,8 @@ proc nfet {name w l nf x y} { mos nfet $name $w $l $nf $x $y }
 set track_pitch 0.5
 # Gate nets that are bias lines: each gets a shielded track (see row)
 set quiet_gates {}
+# Source and drain track order of a row, if a block sets one (see source_drain_tracks)
+set track_order {}
 set track_width 0.3
 set spine_pitch 0.8
 set spine_width 0.4
@@ -110,6 +112,19 @@ proc source_drain_tracks {devices} {
         if {[lsearch -exact $spines $net] < 0} { set locals local } else { lappend globals $net }
     }
     set tracks [concat $locals $globals]
+
+    # A block may set ::track_order to place the nets it names in that order, first and a net
+    # named twice getting a second track as a shield; the rest follow as before.
+    if {[llength $::track_order]} {
+        set ordered {}
+        foreach net $::track_order {
+            if {$net in $tracks} { lappend ordered $net }
+        }
+        foreach net $tracks {
+            if {$net ni $ordered} { lappend ordered $net }
+        }
+        set tracks $ordered
+    }
     set over [expr {0.3 + ([llength $tracks] - 1) * $track_pitch + 0.16 <= $shortest}]
     list $over $tracks
 }
@@ -185,8 +200,13 @@ proc row {devices x y} {
         set level_y [expr {$y - 0.6}]
         set step [expr {-$track_pitch}]
     }
+    set shields {}
     foreach net $tracks {
-        set level($net) $level_y
+        if {[info exists level($net)]} {
+            lappend shields $net $level_y
+        } else {
+            set level($net) $level_y
+        }
         set level_y [expr {$level_y + $step}]
     }
     foreach terminal $terminals {
@@ -202,6 +222,9 @@ proc row {devices x y} {
     }
     foreach net [array names xs] {
         track $net $track_level($net) $xs($net)
+    }
+    foreach {net shield_y} $shields {
+        if {[info exists xs($net)]} { track $net $shield_y $xs($net) }
     }
 
     # gate tracks; a quiet gate (a bias line) takes the lowest track, with a

@@ -120,8 +120,14 @@ namespace eval trim_dac {
         }
         lappend rows [concat $top_row $inverters_n]
 
+        # BBP and BBN tracks get the same neighbours in every row: a supply track outside
+        # each, and the units' own nodes (or the sink gate line) between them
+        set unit_order {VDD BBP local BBN VDD}
+        set sink_order {VSS BBP NB BBN VSS}
+
         # The unit rows stand at one pitch, that of the row needing the most room, so that
         # each bit's centre as drawn falls where the pattern puts it.
+        set ::track_order $unit_order
         set pitch 0
         for {set index $first_unit_row} {$index <= $last_unit_row} {incr index} {
             set devices [lindex $rows $index]
@@ -137,6 +143,13 @@ namespace eval trim_dac {
         set index 0
         set right $left
         foreach devices $rows {
+            if {$index < $first_unit_row} {
+                set ::track_order $sink_order
+            } elseif {$index <= $last_unit_row} {
+                set ::track_order $unit_order
+            } else {
+                set ::track_order {}
+            }
             set base [expr {$cursor + [row_depth $devices]}]
             if {$index > $first_unit_row && $index <= $last_unit_row} {
                 set base [expr {$unit_base + ($index - $first_unit_row) * $pitch}]
@@ -182,6 +195,7 @@ namespace eval trim_dac {
         pin VSS [incr index] ground bidirectional $y
         pin IBDAC [incr index] signal bidirectional $y
         set ::quiet_gates {}
+        set ::track_order {}
     }
 
     # Gate tracks that row gives a list of devices: one per gate net, and the supply's shield
