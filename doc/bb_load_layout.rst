@@ -6,7 +6,7 @@ and the mixer. Every device comes from the kit's generators (``magic::gencell
 sky130::sky130_fd_pr__pfet_01v8``, ``..._nfet_01v8``, ``..._res_high_po_0p69``,
 ``..._res_high_po_1p41`` and ``..._cap_mim_m3_1``) through one procedure per kind in
 ``layout/devices.tcl``, and the wires are plain boxes and vias. ``make layout`` writes
-``build/layout/bb_load.gds``. The cell is 115.7 by 90.1 um (10,425 um²).
+``build/layout/bb_load.gds``. The cell is 155.6 by 91.0 um (14,163 um²).
 
 .. image:: bb_load_layout.png
    :width: 600
@@ -22,7 +22,8 @@ Floorplan
 The cell is mirrored about a vertical axis, with BBP's half on the left. From the bottom up:
 
 1. The MIM band. CLP and CLN are mirror images, with their bottom-plate via3 strips on the outer
-   edges and their top-plate tabs facing the axis. The resistor strips sit between them.
+   edges and their top-plate tabs facing the axis. The resistor strips sit between them, and the
+   amplifier's level-shift dividers stand in a row of their own right of CLN.
 2. The PMOS row: MBD and one half of the tail MT on the left, the input pair in the middle and the
    other half of MT on the right.
 3. The cascodes MCS (left) and MCR (right), each in its own n-well.
@@ -36,6 +37,17 @@ Each sense resistor (0.69/40) is drawn as two 0.69/20 strips in series, joined a
 both of its ends are at the top. The load resistors (1.41/8) are single strips with their tops
 level with the sense strips. There are no dummy strips, because a dummy would need a schematic
 instance.
+
+The amplifier's input pair does not take SENSE and VCM themselves. At ss_cold those sit near
+0.5 V, the pair needs about 0.99 V of source-gate voltage there, and the tail MT was left with
+129 mV across it against a saturation voltage of 102 mV. Both inputs are therefore taken at 3/4
+of their level: RSD (0.69/60, three times RSP parallel RSN) from SENSE to VSS, and RRA (0.69/90)
+and RRB (0.69/270) from VCM to VSS, whose middle node REF drives MIR's gate. The common mode
+still settles where SENSE equals VCM, since the two ratios are the same resistor lengths, and the
+tail gets about 120 mV more. The reference divider draws 3.3 uA from the bias block's VCM at tt,
+which pulls VCM down by about 20 mV. The dividers are 14 strips of 0.69/30 (RSD two, RRA three,
+RRB nine), joined in turn at the foot and at the top. RSD's and RRB's last strips end on their own
+guard rings, which are tied to VSS, and REF leaves the foot join of RRA and RRB on metal2.
 
 The pair and the mirror are common-centroid. MIS and MIR are drawn as two parts of 16 fingers each
 and MLO and MLD as two parts of 4 fingers, in the order A B B A::
@@ -73,7 +85,7 @@ at both ends. The global nets run on metal3 spines at the left edge.
 channel     tracks, bottom up
 =========== ==============================================================================
 bottom      VSS rail (MIM bottom plates, resistor rings)
-above MIMs  SENSE, VCM, IBCM, VDD rail (1.4 um)
+above MIMs  SENSE, VCM, REF, IBCM, VDD rail (1.4 um)
 above PMOS  CASS, CASR
 above MCS   VSS (cascode gates), CMO, MIRROR
 top         VSS rail (mirror sources and rings)
@@ -119,6 +131,9 @@ The core script places the block as it does the other two::
 
 Checks
 ------
+
+The figures of this section are from the first cut, before the level-shift dividers. The cell with
+the dividers is checked inside the core (Core layout, section Checks).
 
 A throw-away analog configuration (``build/check/bb_load.toml``, not committed) holds the cell's
 GDS and schematic, the corners tt, ss_cold and ff_cold and one row on ``bb_load.area_um2``.

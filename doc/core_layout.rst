@@ -4,8 +4,8 @@ Core layout
 The core holds the mixer, the baseband load and the trim DAC, as in ``spice/core.spice``.
 ``layout/core.tcl`` sources the three block scripts, draws each block into its own cell, places
 the cells in the top cell ``core`` and wires them with painted metal and vias only. ``make layout``
-writes ``build/layout/core.gds`` and the ``.mag`` files beside it. The core is 272.9 by 235.2 um
-(64,197 um²).
+writes ``build/layout/core.gds`` and the ``.mag`` files beside it. The core is 272.9 by 236.1 um
+(64,443 um²), of which the three blocks take 49,278 um² (76%).
 
 .. image:: core_layout.png
    :width: 600
@@ -21,12 +21,14 @@ block     origin       placement
 ========= ============ ============================================================
 mixer     0, 7.5       bottom left, LO lines on the core's left edge
 trim_dac  127.3, 7.5   bottom right, its spines facing the mixer across a 5 um gap
-bb_load   2.72, 145.14 above the mixer, 7 um higher than the mixer's top edge
+bb_load   2.72, 145.14 above the mixer, 7 um higher than the mixer's top edge, its
+                       level-shift dividers reaching over the trim DAC's left half
 ========= ============ ============================================================
 
 Both mirrored blocks share one axis. bb_load is shifted so that its BBP and BBN ports land
 straight above the mixer's BBP and BBN bars, and the script stops if either port is off its bar.
-The region above the trim DAC is left empty in this first cut.
+The region above the right part of the trim DAC (about 115 by 91 um) is still empty. The
+floorplan has not been compacted yet (see Open items).
 
 Below the mixer and the trim DAC, a 7.5 um channel holds the VSS and VDD rails on metal4. Every
 block's supply spine reaches them on metal3 and a via3. Between the mixer's top edge and bb_load
@@ -35,7 +37,9 @@ there is a second channel, 7 um high, for BBP, BBN, CT and bb_load's left spines
 Wiring
 ------
 
-BBP and BBN are the comparator's inputs, so they are routed alike. Each has a metal3 riser from
+BBP and BBN are the comparator's inputs, so they are routed alike, in the core and inside the
+trim DAC, where each row's source and drain tracks run VDD, BBP, the units' own nodes, BBN, VDD
+(VSS, BBP, NB, BBN, VSS in the sink rows). Each has a metal3 riser from
 the mixer's bar straight up into bb_load's port, and a metal4 line from the trim DAC's spine to the
 riser. Both lines run the same x span (from BBP's riser to just past the DAC's BBN spine), so
 each crosses the other's riser once and the other's DAC spine once. The lines are 0.6 um wide at a
@@ -66,6 +70,15 @@ The core script adds no devices. Each block keeps its own matching, described in
   images, the resistor strips between them and a common-centroid input pair and mirror,
 * trim DAC (``doc/trim_dac_layout.rst``): units point-symmetric about bit 0 inside a ring of
   dummies, sinks in two alternating rows.
+
+Placing the Q core
+------------------
+
+The quadrature receiver places this cell twice. Core Q is mirrored about a vertical line left of
+core I, with a channel between the two left edges. Each core's LOP and LON ports face the channel,
+where the four LO lines come up side by side, and each core's RF port sits on its bottom edge
+123.7 um from its left edge, so the LNA's drain, brought to the channel's centre, reaches both over
+tracks of the same length along the bottom.
 
 Ports
 -----
@@ -109,33 +122,103 @@ three block netlists and ``spice/core.spice``.
 check                                   result
 ======================================= ===================================================
 DRC, KLayout deck and Magic's rules     no violation
-LVS against build/sch/core.spice        395 devices and 21 ports match
-core_trim_weights (trim_dac_dc)         0 weight errors at tt, ss_cold, ss_hot and ff_cold
+LVS against build/sch/core.spice        281 devices and 112 nets match uniquely (series
+                                        and parallel parts merged)
+antenna, Magic's ``antennacheck``       no violation (four before the fix below)
+core_trim_weights (trim_dac_dc)         see the run below
 fault dac_unit_wrong_output             caught by LVS: BBP has one PMOS drain too many, BBN
                                         one too few
-whole configuration                     SIGNOFF PASS
 ======================================= ===================================================
 
-These come from ``signoff run signoff/core.toml``. The trim_dac_dc bench simulates the extracted
+DRC and LVS come from ``signoff run signoff/core.toml --only drc,lvs -j 2`` at 53b2e1e
+(2026-12-23). The trim_dac_dc bench simulates the extracted
 core with the bias block from its schematic (``.include build/sch/bias.spice``, which signoff
 drops again in ``signoff/orrery.toml``, where bias is a listed cell).
 
 ``signoff extract signoff/core.toml core`` writes ``build/extracted/core.spice``. It holds 105
 pfet_01v8 of 4/2, each its own instance: 63 units and 2 reference units (gate IBDAC) and 40
-dummies (gate VDD). Its wiring capacitance (the sum of every ``Cw`` element on the net, in fF):
+dummies (gate VDD). Its wiring capacitance (the sum of every ``Cw`` element on the net, in fF),
+from the extraction of the commit that gave the DAC's tracks their order (53b2e1e, 2026-12-23):
 
 ============== ====== =====================================================================
 net            total  largest parts
 ============== ====== =====================================================================
-BBP            539.7  181.1 to VSS, 116.4 to BBN, 81.9 to VDD, 32.7 to xmixer_switch
-BBN            516.0  174.9 to VSS, 116.4 to BBP, 44.3 to VDD, 32.7 to xmixer_switch
-xmixer_switch  310.0  172.7 to xmixer_follow, 39.7 to VSS, 32.7 to each of BBP and BBN
+BBP            534.9  190.1 to VSS, 105.1 to VDD, 55.7 to BBN, 32.7 to xmixer_switch
+BBN            542.1  191.6 to VSS, 108.0 to VDD, 55.7 to BBP, 32.7 to xmixer_switch
+xmixer_switch  310.0  172.7 to xmixer_follow, 39.8 to VSS, 32.7 to each of BBP and BBN
 ============== ====== =====================================================================
 
-The three blocks extracted alone give 57.7 (mixer), 141.2 (bb_load) and 325.1 fF (trim DAC) on
-BBP and 57.3, 141.1 and 304.1 fF on BBN, so the core's own BBP and BBN wiring, with the DAC
-spines' extension above the DAC, adds about 16 and 14 fF. The difference between BBP and BBN
-comes from inside the trim DAC. The mixer's switch node is unchanged from the mixer alone.
+Before the tracks were ordered, BBP read 539.7 fF (81.9 to VDD) and BBN 516.0 fF (44.3 to VDD),
+because each unit row ran its tracks in name order (local, BBN, BBP, VDD) and only BBP lay beside
+VDD. The one difference left is to the sinks' gate line NB (15.2 fF on BBP, 29.9 fF on BBN),
+whose spine lies beside BBN's and not BBP's. NB is a quiet bias line, so this was left.
+
+LO lines
+--------
+
+Neither LO line crosses Cy (Mixer layout, section Wiring). The extraction above gives each line's
+coupling to the follower node and to the switch node:
+
+==================== ============ ============ ===================
+coupling             LOP          LON          LON, first cut
+==================== ============ ============ ===================
+to xmixer_follow     0.015 fF     0.46 fF      12.9 fF (LOP 0.04)
+to xmixer_switch     1.23 fF      1.36 fF
+to each other                     19.4 fF
+==================== ============ ============ ===================
+
+LON's route over its own column and the lower part of LOP's capacitor CNP is what couples it to
+LOP; both lines are driven through 50 ohm, so this only loads them. At tt the idle offset that
+mixer_gain reads at the baseband (``doff``) moved from -3.14 to -1.58 mV with this change, and the
+idle LO ripple at the comparator's filtered input from 0.115 to 0.098 mV (``signoff sim
+signoff/orrery.toml mixer_gain --corner tt``, at 4677374 and 8d44b3a, 2026-12-23).
+
+Antenna check
+-------------
+
+``make antenna`` copies the core's ``.mag`` files to ``build/antenna`` and runs
+``layout/antenna.tcl`` there: Magic extracts the core and runs ``antennacheck``, whose log is
+``build/antenna/core.log``. Its first run (at 8d44b3a, 2026-12-23) found four violations, all on
+metal3 with an effective ratio of 472.9 against 400: the gates of the trim DAC's input inverters
+MIP0 to MIP3 (the smallest, 2 um wide) hung on their code spines D0 to D3, 119 um of metal3 from
+the core's bottom edge. Each code spine now steps onto metal4 for 1 um just below the driver row,
+so the long metal3 is not joined to the gates until metal4 is etched. ``make antenna`` then reports
+no violation (at 95262ce, 2026-12-23).
+
+What is not checked
+-------------------
+
+The sign-off and the runs above leave these unchecked on the core:
+
+* metal and poly density. The KLayout deck runs its density rules only on cells marked for them,
+  and the core is not, because a block this size is filled at the chip level;
+* the voltage across each device. No check compares terminal voltages with the kit's ratings.
+  By hand, the highest gate-source voltage is the NMOS switch gate at ff_cold (VBN plus 0.9 V of
+  LO swing, about 1.96 V peak), and the PMOS switch gates swing to about -0.9 V below VSS there,
+  about 1.7 V from their sources;
+* the antenna rules in the sign-off itself (it says "antenna rules are not run"), which is why
+  Magic's check is run by hand once.
+
+Junction areas of the merged extraction
+---------------------------------------
+
+Magic gives a transistor whose drain and source are one net the whole diffusion of that net on its
+source, while every other transistor on the net keeps its own share. In the core this happens on
+the four shorted feedthrough dummies of the mixer (MDPP, MDPN, MDNP, MDNN), so Magic's own netlist
+carries BBP's p-diffusion twice: 224.2 um² where the net has 118.5 um² drawn, and 42.3 um²
+of n-diffusion where 23.2 um² are drawn (BBN the same). ``scripts/merge_parallel.tcl`` now takes
+the other terminals' shares off that source, so each net's sum is its drawn diffusion once, and
+checks that what is left is not negative. The merged netlist then carries 118.5 and 23.2 um² on
+each of BBP and BBN, and each dummy's source as much as its drain (for MDPP, 1.60 um² a finger).
+Every other net's sums agree with Magic's netlist, except VDD and VSS, where the dropped dummies
+(all four terminals on one net) held the rest.
+
+``make pex-compare`` runs one bench (``PEX_BENCH``, mixer_gain by default) at the four corners on
+the merged extraction through signoff, then runs the same composed deck again with Magic's
+unmerged netlist in place of the core, and prints each figure of both. Its table is
+``build/pex-compare/table.txt``.
+
+PEX_COMPARE_TABLE
 
 Benches that reach into the mixer
 ---------------------------------

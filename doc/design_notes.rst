@@ -486,3 +486,52 @@ The mixer's gain fit found a rising gain at tt (f368696, 2026-12-23)
    of less than 1% in power (0.04 dB) as no pole and fails on anything larger. model_gain reads
    0.091 dB at tt with no pole, and 0.042, 0.109 and 0.028 dB at ss_cold, ss_hot and ff_cold
    (``signoff sim signoff/orrery.toml model_gain --corner CORNER --samples 0``, 2026-12-23).
+
+Drawn core
+----------
+
+LON crossed Cy and LOP did not (8d44b3a, 2026-12-23)
+   The lower LO row put LON's metal5 line straight across Cy's top plate, 12.9 fF to the follower
+   node against 0.04 fF for LOP, while the layout notes said the two lines coupled alike. One LO
+   phase then reached the follower and mixed with itself. LON now climbs over its own column and
+   crosses above Cy, below LOP's line, so neither line crosses Cy: LON couples 0.46 fF to the
+   follower and LOP 0.015 fF. mixer_gain's idle baseband offset at tt moved from -3.14 to -1.58 mV,
+   and the idle LO ripple at the comparator's filtered input from 0.115 to 0.098 mV (extracted).
+
+Switch flatness on the extracted core (a36f8c4, 2026-12-23)
+   switch_bench had characterised the mixer's schematic with ideal bias dividers. It now runs the
+   extracted core with the bias block, the comparator, the LNA and the LO through 50 ohm, takes
+   each gate's level over the second half of each LO half period, and holds the gates there while
+   it sweeps the switch node. On the drawn core the gates swing 749 and 703 mV at ss_cold, and the
+   spread read 36.0% there (the earlier deck's peak reading gave 26%). The PMOS half was the weak
+   one: its gate sat at VBP (2/26 of VDD) less the swing, and it carried 0.6% of the current at
+   VCM - 0.2 V. The PMOS gate-bias resistors now end on VSS, which gives the PMOS 0.12 V more drive
+   at ss_cold, and the spread reads 14.6% at ss_cold. Growing the LO capacitors further would have
+   bought about as much per 20 mV of swing as the table under LO coupling shows, at 30 um more core
+   height for each step. VBP is no longer used inside the core but stays a pin.
+
+The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
+   The input pair's gates sat at VCM, about 0.5 V at ss_cold, where the pair needs 0.99 V of
+   source-gate voltage (its threshold is 0.96 V there, and L = 0.15 is already the kit's lowest),
+   so the tail MT had 129 mV across it against 102 mV of saturation voltage, and 372 uA of its
+   intended 493 uA flowed. Its comment also gave 600 uA. A wider pair or less current would have
+   won about 20 mV each. Both inputs are now taken at 3/4 of their level through matched
+   dividers (RSD on SENSE, RRA and RRB on VCM), and the tail has 253 mV at ss_cold (574 mV at tt)
+   with 409 uA (519 uA at tt) on the schematic. The reference divider pulls VCM down by about 20 mV
+   (3.3 uA through the bias block's divider).
+
+Magic counted the baseband diffusion twice (8d44b3a, 2026-12-23)
+   Magic puts a net's whole diffusion on the source of a transistor whose drain and source are that
+   net, and every other device keeps its own share, so its netlist gave BBP 224.2 um² of
+   p-diffusion where 118.5 um² are drawn. The finger merge passed the sum on unchanged. It now
+   takes the other shares off that source (see Core layout, section Junction areas of the merged
+   extraction).
+
+The trim DAC's bits were off centre as drawn (95262ce, 2026-12-23)
+   The centroid check ran on slot indices, but a unit row's height follows its gate track count, so
+   as drawn every code's centre sat 0.5 to 1.3 um below the array's, 0.8 um apart between codes.
+   The unit rows now stand at one pitch, and the check runs on the drawn centres of the unit sources.
+
+Antenna ratio on the code spines (4a1edc1, 2026-12-23)
+   Magic's antenna check found the gates of the bit 0 to 3 input inverters on 119 um of metal3
+   (ratio 472.9 against 400). The code spines now step onto metal4 just below the driver row.

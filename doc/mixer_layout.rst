@@ -30,9 +30,9 @@ and the input capacitor Cc at the right.
 
 The MIM band holds Cy (44 by 45) on the axis and the four LO capacitors (22 by 34) in two
 columns beside it, with the gate-bias resistors (0.69/13) outside the columns. The LO capacitors
-of LOP (CNP, CPN) form the upper row and those of LON (CPP, CNN) the lower row, so LOP and LON
-are two identical metal5 lines one row apart. The two rows are point-symmetric rather than
-mirrored, because a mirrored pair of rows would need the LO lines to cross.
+of LOP (CNP, CPN) form the upper row and those of LON (CPP, CNN) the lower row. The two rows are
+point-symmetric rather than mirrored, because a mirrored pair of rows would need the LO lines to
+cross. The NMOS gate resistors go to VBN and the PMOS gate resistors to VSS (see Wiring).
 
 The columns are 23 um taller than Cy, which sits at the bottom of the band, so SWITCH reaches the
 switch row on longer straps. The LO capacitors were made taller rather than wider to keep the
@@ -78,7 +78,19 @@ below the MIM band, and the follower band has a VDD rail on metal2, a VSS rail o
 tracks for IBMIX and GATE.
 
 Metal4 is used only for the MIM top plates, FOLLOW's strap and the RF tab, so the core can route
-metal4 between the capacitors. The LO lines are on metal5 and cross Cy.
+metal4 between the capacitors.
+
+The LO lines are on metal5, and neither crosses Cy. A line over Cy's top plate couples its LO
+phase into FOLLOW, and a single line there (as LON was first drawn) adds self-mixing offset.
+LOP runs straight along the upper row. LON enters along the lower row to CPP, climbs over its own
+column (over CPP, then the lower part of CNP), crosses the gap above Cy between Cy's top edge
+and LOP's line, and drops over the right column to CNN. Its crossing is 2.6 um clear of Cy's
+plate and 2.1 um below LOP's line.
+
+The PMOS gate-bias resistors (RGPP, RGPN) end on the VSS track of the middle band rather than on
+VBP, which leaves the VBP spine and port without a load inside the mixer. Biasing the PMOS gates
+at 0 V instead of 2/26 of VDD gives the PMOS half 0.12 V more drive at ss_cold, which the switch
+needs there to stay flat (Design notes, section Switch flatness on the extracted core). The NMOS gate resistors stay on VBN.
 
 Ports
 -----
@@ -135,10 +147,13 @@ net      total  largest parts
 BBP      57.7   32.7 to SWITCH, 6.3 to VSS, 5.8 to VCM, 5.0 to GPN
 BBN      57.3   32.7 to SWITCH, 6.6 to VSS, 5.1 to VCM, 5.0 to GPP
 SWITCH   310.0  172.7 to FOLLOW, 39.7 to VSS, 32.7 to each of BBP and BBN
-FOLLOW   393.6  172.7 to SWITCH, 113.6 to VSS, 61.6 to VDD, 12.9 to each LO line
+FOLLOW   393.6  172.7 to SWITCH, 113.6 to VSS, 61.6 to VDD, 12.9 to LON, 0.04 to LOP (first cut)
 GNP      117.4  67.3 to LOP, 25.6 to VSS, 13.8 to GPP, 3.5 to SWITCH
 GPP      138.1  67.2 to LON, 21.2 to VSS, 13.8 to GNP, 9.5 to GPN
 ======== ====== ==============================================================
+
+The FOLLOW row is from the first cut, before LON was taken off Cy. The LO lines' coupling as
+drawn now is given in Core layout, section LO lines.
 
 Most of SWITCH to FOLLOW (and about 67 fF on each LO capacitor and 44 fF on Cc) is metal4 over
 metal3 across the whole MIM area, which Magic extracts on top of the MIM device. A bare 22 by 22 kit

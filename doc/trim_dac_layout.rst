@@ -4,7 +4,7 @@ Trim DAC layout
 The trim DAC is drawn by ``layout/trim_dac.tcl`` in Magic, with every transistor placed by the
 kit's own generator (``magic::gencell sky130::sky130_fd_pr__pfet_01v8`` and ``..._nfet_01v8``) and
 every wire painted as plain boxes and vias. ``make layout`` writes ``build/layout/trim_dac.gds``
-and the ``.mag`` files beside it. The cell is 145.6 by 117.5 um.
+and the ``.mag`` files beside it. The cell is 145.6 by 131.5 um.
 
 .. image:: trim_dac_layout.png
    :width: 600
@@ -31,9 +31,15 @@ in the script, top row first (a digit is a unit of that bit, R a reference unit,
     D 5 4 5 3 5 4 5 4 5 3 5 4 5 D
     D D D D D D D D D D D D D D D
 
-Bit 0 is the centre slot and every other bit, and the reference pair, is point-symmetric about it.
-The script checks the centroid of every code before it draws, and stops on a pattern that is off
-centre. A reference slot holds MR, its steering replica MRS (to NB) and one steering dummy. The
+Bit 0 is the centre slot and every other bit, and the reference pair, is point-symmetric about it
+in the pattern. What matters is the drawing, though: each row's height follows the number of gate
+tracks above it, and a row with more bits in it needs more. Drawn at their own heights, the rows
+put every code's centre 0.5 to 1.3 um below the array's centre, and 0.8 um apart from one another
+(bit 4 at -0.51 um, bit 1 and the reference pair at -1.32 um). The unit rows now stand at one
+pitch, that of the row that needs the most room, which made the cell 12.5 um taller. After the
+rows are drawn, the script takes each unit source's centre as drawn (``mos`` in
+``layout/devices.tcl`` records it), averages it for each code and for the whole array, dummies
+included, and stops if a code's centre is more than 2.5 nm (half the grid) from the array's. A reference slot holds MR, its steering replica MRS (to NB) and one steering dummy. The
 dummies are schematic instances too (MDU, MDS, MDK), with every terminal on VDD (PMOS) or VSS
 (NMOS).
 
@@ -56,6 +62,17 @@ Every net that leaves a slot has a vertical metal3 spine at the left of the cell
 horizontal metal2 tracks, for gate nets above the row and for source and drain nets over the
 devices (unit rows) or below the row (the others), and a metal1 drop runs from each terminal to
 its track. A unit's own drain node has a short metal2 segment across its slot only.
+
+The source and drain tracks of a unit row run VDD, BBP, the units' own nodes, BBN and VDD again
+(the second VDD track is a shield tied at the spine), and those of a sink row VSS, BBP, NB, BBN,
+VSS. BBP and BBN then have the same neighbours in every row. With the tracks in name order only
+BBP lay beside VDD, and the core's extraction read 81.9 fF from BBP to VDD against 44.3 fF from
+BBN (Core layout, section Checks, has the figures now).
+
+The code spines D5 to D0 step onto metal4 for 1 um just below the driver row. The bit drivers'
+inverter gates are small (2 um wide for bits 0 to 3), and without the step they would be joined
+to the whole spine during the metal3 etch, which Magic's antenna check flagged (Core layout,
+section Antenna check).
 
 The ports are labelled on their spines, which run the full height of the cell. x is the spine's
 centre from the cell's left edge; each label covers the spine's lowest 1 um.
