@@ -22,12 +22,12 @@ block     origin       placement
 mixer     0, 7.5       bottom left, LO lines on the core's left edge
 trim_dac  127.3, 7.5   bottom right, its spines facing the mixer across a 5 um gap
 bb_load   2.72, 145.14 above the mixer, 7 um higher than the mixer's top edge, its
-                       level-shift dividers reaching over the trim DAC's left half
+                       level-shift dividers reaching over the trim DAC's left edge
 ========= ============ ============================================================
 
 Both mirrored blocks share one axis. bb_load is shifted so that its BBP and BBN ports land
 straight above the mixer's BBP and BBN bars, and the script stops if either port is off its bar.
-The region above the right part of the trim DAC (about 115 by 91 um) is still empty. The
+The region above the rest of the trim DAC (about 115 by 91 um) is still empty. The
 floorplan has not been compacted yet (see Open items).
 
 Below the mixer and the trim DAC, a 7.5 um channel holds the VSS and VDD rails on metal4. Every
@@ -237,3 +237,12 @@ mixer_gain       @m.xrx.xcore.xmixer.xmbs... [id]            no single device
 MBS is drawn as two parts of 31 fingers and extracted as 62 separate devices, so its current
 has to be taken another way (for example the current into the mixer's VDD) once the benches
 simulate the extracted core.
+
+Open items
+----------
+
+The floorplan has not been compacted. The mixer and the trim DAC now stand equally tall (130.6
+and 131.5 um) side by side, and bb_load (155.6 by 91.0 um) leaves a quarter of the row above them
+empty. A compact core needs bb_load redrawn as a wide, low block, with its amplifier rows beside
+the MIM band rather than above it (about 270 by 50 um). By the same channels the core would then
+be about 272.9 by 196 um (53,500 um², 92% used).

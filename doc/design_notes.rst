@@ -506,9 +506,13 @@ Switch flatness on the extracted core (a36f8c4, 2026-12-23)
    spread read 36.0% there (the earlier deck's peak reading gave 26%). The PMOS half was the weak
    one: its gate sat at VBP (2/26 of VDD) less the swing, and it carried 0.6% of the current at
    VCM - 0.2 V. The PMOS gate-bias resistors now end on VSS, which gives the PMOS 0.12 V more drive
-   at ss_cold, and the spread reads 14.6% at ss_cold. Growing the LO capacitors further would have
-   bought about as much per 20 mV of swing as the table under LO coupling shows, at 30 um more core
-   height for each step. VBP is no longer used inside the core but stays a pin.
+   at ss_cold, and the spread reads SWITCH_FINAL. Growing the LO capacitors again was the other way
+   to more drive, but on the schematic each 2 um of capacitor height bought only about 4 mV of PMOS
+   swing (the table under LO coupling). VBP is no longer used inside the core but stays a pin.
+   The PMOS gates' new bias moved the feedthrough balance: mixer_lo_feedthrough reads 0.141, 0.048,
+   0.101 and 0.108 mV at tt, ss_cold, ss_hot and ff_cold (0.098 mV at tt before), within its
+   0.3 mV limit, and conversion_gain reads 17.21 and 18.50 dB at tt and ss_cold (17.29 and 18.36 dB
+   in the last CI run), extracted, ``signoff sim signoff/orrery.toml BENCH --corner CORNER``.
 
 The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
    The input pair's gates sat at VCM, about 0.5 V at ss_cold, where the pair needs 0.99 V of
@@ -517,8 +521,22 @@ The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
    intended 493 uA flowed. Its comment also gave 600 uA. A wider pair or less current would have
    won about 20 mV each. Both inputs are now taken at 3/4 of their level through matched
    dividers (RSD on SENSE, RRA and RRB on VCM), and the tail has 253 mV at ss_cold (574 mV at tt)
-   with 409 uA (519 uA at tt) on the schematic. The reference divider pulls VCM down by about 20 mV
-   (3.3 uA through the bias block's divider).
+   with 409 uA (519 uA at tt) in a schematic operating point. The reference divider pulls VCM down by about 20 mV
+   (3.3 uA through the bias block's divider). On the extracted core the CM loop reads 67.9 degrees
+   and 32.1 dB at ss_cold, and 67.1 to 69.4 degrees and 31.4 to 32.4 dB over its five mismatch
+   samples (``signoff sim signoff/orrery.toml cm_loop --corner ss_cold --samples 5 -j 1``), and
+   power_up reads 5.17 mV there and 7.26 to 18.02 mV over its five samples (the same command for
+   power_up), and 2.37 mV at tt.
+
+The CM error in mismatch comes from the DAC's current balance (a36f8c4, 2026-12-23)
+   In power_up's third sample at ss_cold the loop holds its divided inputs 11.5 mV apart (2.1 mV
+   with no mismatch), and the common mode reads 18.0 mV high. The pair's threshold mismatch there is
+   only 3.1 mV. The amplifier's output (CMO, joined to CT) carries the DC difference between the
+   trim DAC's unit sources and its sinks through the load resistors, and the pair must be
+   unbalanced by that current: 29 uA in that sample against 5 uA with no mismatch. The error is
+   that current over the loop's transconductance, and the 3/4 level shift takes a quarter of that
+   transconductance away. The row holds (20 mV), with 2 mV to spare in that sample. A level shift
+   of 0.8 or more tail current would win some of it back, and was not tried.
 
 Magic counted the baseband diffusion twice (8d44b3a, 2026-12-23)
    Magic puts a net's whole diffusion on the source of a transistor whose drain and source are that
