@@ -125,13 +125,13 @@ DRC, KLayout deck and Magic's rules     no violation
 LVS against build/sch/core.spice        281 devices and 112 nets match uniquely (series
                                         and parallel parts merged)
 antenna, Magic's ``antennacheck``       no violation (four before the fix below)
-core_trim_weights (trim_dac_dc)         see the run below
+core_trim_weights (trim_dac_dc)         0 weight errors at tt, ss_cold, ss_hot and ff_cold
 fault dac_unit_wrong_output             caught by LVS: BBP has one PMOS drain too many, BBN
                                         one too few
+whole configuration                     SIGNOFF PASS
 ======================================= ===================================================
 
-DRC and LVS come from ``signoff run signoff/core.toml --only drc,lvs -j 2`` at 53b2e1e
-(2026-12-23). The trim_dac_dc bench simulates the extracted
+These come from ``signoff run signoff/core.toml -j 1`` at 53b2e1e (2026-12-23). The trim_dac_dc bench simulates the extracted
 core with the bias block from its schematic (``.include build/sch/bias.spice``, which signoff
 drops again in ``signoff/orrery.toml``, where bias is a listed cell).
 

@@ -506,7 +506,10 @@ Switch flatness on the extracted core (a36f8c4, 2026-12-23)
    spread read 36.0% there (the earlier deck's peak reading gave 26%). The PMOS half was the weak
    one: its gate sat at VBP (2/26 of VDD) less the swing, and it carried 0.6% of the current at
    VCM - 0.2 V. The PMOS gate-bias resistors now end on VSS, which gives the PMOS 0.12 V more drive
-   at ss_cold, and the spread reads SWITCH_FINAL. Growing the LO capacitors again was the other way
+   at ss_cold. The spread now reads 6.6, 16.7, 4.4 and 8.5% at tt, ss_cold, ss_hot and ff_cold, and
+   20.3% at the slow, cold crossing with low R and C (``signoff sim signoff/orrery.toml
+   switch_bench --corner CORNER`` and ``signoff sim signoff/crossing.toml switch_bench --corner
+   ss_cold_low_rc``, at 53b2e1e), with 748 and 700 mV of gate swing at ss_cold. Growing the LO capacitors again was the other way
    to more drive, but on the schematic each 2 um of capacitor height bought only about 4 mV of PMOS
    swing (the table under LO coupling). VBP is no longer used inside the core but stays a pin.
    The PMOS gates' new bias moved the feedthrough balance: mixer_lo_feedthrough reads 0.141, 0.048,
