@@ -183,7 +183,7 @@ metal3 with an effective ratio of 472.9 against 400: the gates of the trim DAC's
 MIP0 to MIP3 (the smallest, 2 um wide) hung on their code spines D0 to D3, 119 um of metal3 from
 the core's bottom edge. Each code spine now steps onto metal4 for 1 um just below the driver row,
 so the long metal3 is not joined to the gates until metal4 is etched. ``make antenna`` then reports
-no violation (at 95262ce, 2026-12-23).
+no violation (at 53b2e1e, 2026-12-23).
 
 What is not checked
 -------------------
@@ -218,7 +218,24 @@ the merged extraction through signoff, then runs the same composed deck again wi
 unmerged netlist in place of the core, and prints each figure of both. Its table is
 ``build/pex-compare/table.txt``.
 
-PEX_COMPARE_TABLE
+``make pex-compare`` at 53b2e1e (2026-12-23) gave, for the figures that moved most:
+
+====================================== ======= ======= ======= =======
+mixer_gain figure, merged / unmerged   tt      ss_cold ss_hot  ff_cold
+====================================== ======= ======= ======= =======
+step_pole_mhz, merged                  260.9   173.0   191.8   342.3
+step_pole_mhz, unmerged                250.6   166.7   184.0   331.6
+rdm_ohm, merged                        287.2   399.3   362.4   241.0
+rdm_ohm, unmerged                      288.5   402.3   366.1   240.6
+ripple_idle_filtered_pp_mv, merged     0.141   0.048   0.101   0.108
+ripple_idle_filtered_pp_mv, unmerged   0.134   0.047   0.096   0.101
+gain_db, merged less unmerged          -0.002  -0.002  -0.007  +0.004
+tone_offset_mv, merged less unmerged   -0.018  -0.005  -0.010  -0.027
+====================================== ======= ======= ======= =======
+
+The merged netlist's baseband pole reads 3 to 4% higher, because it carries each baseband net's
+drawn diffusion once where Magic's carries about 0.1 pF more on each side. Gain and the tone's DC
+agree within 0.03 dB and 0.03 mV, and the follower's bias is the same to every printed digit.
 
 Benches that reach into the mixer
 ---------------------------------

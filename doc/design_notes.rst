@@ -524,7 +524,8 @@ The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
    intended 493 uA flowed. Its comment also gave 600 uA. A wider pair or less current would have
    won about 20 mV each. Both inputs are now taken at 3/4 of their level through matched
    dividers (RSD on SENSE, RRA and RRB on VCM), and the tail has 253 mV at ss_cold (574 mV at tt)
-   with 409 uA (519 uA at tt) in a schematic operating point. The reference divider pulls VCM down by about 20 mV
+   with 409 uA (519 uA at tt) in a schematic operating point, and 250 mV on the extracted core in
+   power_up's third mismatch sample at ss_cold. The reference divider pulls VCM down by about 20 mV
    (3.3 uA through the bias block's divider). On the extracted core the CM loop reads 67.9 degrees
    and 32.1 dB at ss_cold, and 67.1 to 69.4 degrees and 31.4 to 32.4 dB over its five mismatch
    samples (``signoff sim signoff/orrery.toml cm_loop --corner ss_cold --samples 5 -j 1``), and
@@ -556,3 +557,11 @@ The trim DAC's bits were off centre as drawn (95262ce, 2026-12-23)
 Antenna ratio on the code spines (4a1edc1, 2026-12-23)
    Magic's antenna check found the gates of the bit 0 to 3 input inverters on 119 um of metal3
    (ratio 472.9 against 400). The code spines now step onto metal4 just below the driver row.
+
+Benches rerun at tt after the drawn core's changes (53b2e1e, 2026-12-23)
+   With the LO lines off Cy, the PMOS gates on VSS, the CM amplifier's dividers and the DAC's new
+   rows and tracks, the extracted core reads at tt: conversion_gain 17.21 dB, supply_current
+   9.58 mA, baseband_pole 285.0 MHz with a 1.648 mV step, cm_loop 69.3 degrees and 32.5 dB,
+   power_up 2.37 mV, and receiver a 1.20 mV residual (code 24 from 12.0 mV before calibration,
+   ripple 0.052 step). These are from ``signoff sim signoff/orrery.toml BENCH --corner tt``, and
+   none of them misses its limit.
