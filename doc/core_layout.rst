@@ -234,7 +234,8 @@ tone_offset_mv, merged less unmerged   -0.018  -0.005  -0.010  -0.027
 ====================================== ======= ======= ======= =======
 
 The merged netlist's baseband pole reads 3 to 4% higher, because it carries each baseband net's
-drawn diffusion once where Magic's carries about 0.1 pF more on each side. Gain and the tone's DC
+drawn diffusion once, where Magic's carries 105.7 um² of p-diffusion and 19.1 um² of
+n-diffusion more on each side. Gain and the tone's DC
 agree within 0.03 dB and 0.03 mV, and the follower's bias is the same to every printed digit.
 
 Benches that reach into the mixer
