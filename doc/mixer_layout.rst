@@ -126,6 +126,10 @@ drawing origin, so there is no offset to allow for::
 Checks
 ------
 
+The figures of this section are from the cell's first cut, with the LO capacitors grown. Since
+then LON's route and the PMOS gate bias changed, and the cell is checked inside the core (Core
+layout, section Checks).
+
 A throw-away analog configuration with the cell's GDS and schematic and the corner tt gives the
 results below (``signoff run CONFIG --only drc,lvs``, then ``signoff extract CONFIG mixer``, at
 the commit of 2026-12-23 that grew the LO capacitors).
