@@ -9,7 +9,9 @@
 # resistance, so the merge is the same circuit: junction areas and perimeters are summed and given
 # per finger, drain and source taken in one orientation. The kit's mismatch scales with
 # 1/sqrt(l*w*mult), so one draw for the merged instance has the spread of the fingers' mean.
-# A shorted transistor carries no current and no charge. Any line that is not understood fails.
+# A shorted transistor carries no current and no charge. A shorted dummy's source junction, which
+# Magic writes as its net's total, is cut back to the dummy's own share first (see below). Any line
+# that is not understood fails.
 
 proc fail {message} {
     puts stderr "merge_parallel: $message"
