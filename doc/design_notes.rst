@@ -530,7 +530,9 @@ The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
    and 32.1 dB at ss_cold, and 67.1 to 69.4 degrees and 31.4 to 32.4 dB over its five mismatch
    samples (``signoff sim signoff/orrery.toml cm_loop --corner ss_cold --samples 5 -j 1``), and
    power_up reads 5.17 mV there and 7.26 to 18.02 mV over its five samples (the same command for
-   power_up), and 2.37 mV at tt.
+   power_up), and 2.37 mV at tt. At the fast, hot, low-supply crossing with high R and C it reads
+   81.6 degrees, 30.3 dB and 7.80 mV, against 6.21 mV for power_up in the last CI run
+   (``signoff sim signoff/crossing.toml BENCH --corner ff_hot_low``).
 
 The CM error in mismatch comes from the DAC's current balance (a36f8c4, 2026-12-23)
    In power_up's third sample at ss_cold the loop holds its divided inputs 11.5 mV apart (2.1 mV
