@@ -564,6 +564,7 @@ Benches rerun at tt after the drawn core's changes (53b2e1e, 2026-12-23)
    With the LO lines off Cy, the PMOS gates on VSS, the CM amplifier's dividers and the DAC's new
    rows and tracks, the extracted core reads at tt: conversion_gain 17.21 dB, supply_current
    9.58 mA, baseband_pole 285.0 MHz with a 1.648 mV step, cm_loop 69.3 degrees and 32.5 dB,
-   power_up 2.37 mV, and receiver a 1.20 mV residual (code 24 from 12.0 mV before calibration,
-   ripple 0.052 step). These are from ``signoff sim signoff/orrery.toml BENCH --corner tt``, and
+   power_up 2.37 mV, receiver a 1.20 mV residual (code 24 from 12.0 mV before calibration,
+   ripple 0.052 step), offset_held 1.06 mV at the held code 24, and model_gain 0.067 dB between
+   model and transistors. These are from ``signoff sim signoff/orrery.toml BENCH --corner tt``, and
    none of them misses its limit.
