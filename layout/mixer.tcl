@@ -276,12 +276,13 @@ namespace eval mixer {
         set track(GPN) [expr {$middle_top + 3.1}]
         set track(GNN) [expr {$middle_top + 4.1}]
 
-        foreach {unit gate bias} [list $rgnp GNP VBN $rgpp GPP VBP $rgpn GPN VBP $rgnn GNN VBN] {
+        # The PMOS gates are biased at VSS rather than VBP, for drive at ss_cold.
+        foreach {unit gate bias} [list $rgnp GNP VBN $rgpp GPP VSS $rgpn GPN VSS $rgnn GNN VBN] {
             set ux [dict get $unit cx]
             set ty $track($gate)
             area metal1 [expr {$ux - 0.15}] [dict get $unit terminal_top] [expr {$ux + 0.15}] $ty
             via via1 [expr {$ux - 0.13}] [expr {$ty - 0.13}] [expr {$ux + 0.13}] [expr {$ty + 0.13}]
-            set by [expr {$bias eq "VBN" ? $vbn_y : $vbp_y}]
+            set by [expr {$bias eq "VBN" ? $vbn_y : $vss_y}]
             area metal1 [expr {$ux - 0.15}] $by [expr {$ux + 0.15}] [dict get $unit terminal_bottom]
             via via1 [expr {$ux - 0.13}] [expr {$by - 0.13}] [expr {$ux + 0.13}] [expr {$by + 0.13}]
             set tx [expr {$ux + 0.7}]
@@ -291,7 +292,6 @@ namespace eval mixer {
             area metal2 [expr {$tx - 0.15}] [expr {$vss_y - 0.3}] [expr {$tx + 0.15}] [expr {$ring_y - 0.05}]
         }
         set right_end [expr {[dict get $rgnn cx] + 1.0}]
-        spine_track VBP [expr {$vbp_y - 0.3}] [expr {$vbp_y + 0.3}] $right_end
         spine_track VBN [expr {$vbn_y - 0.3}] [expr {$vbn_y + 0.3}] $right_end
         spine_track VSS [expr {$vss_y - 0.3}] [expr {$vss_y + 0.3}] $right_end
 
@@ -317,16 +317,28 @@ namespace eval mixer {
             via via2 [expr {$sx - 0.4}] [expr {$track($gate) - 0.2}] [expr {$sx + 0.4}] [expr {$track($gate) + 0.2}]
         }
 
-        # LO lines on metal5 across the columns, LOP on the upper row
+        # LO lines on metal5, LOP on the upper row. Neither may cross CY, since a line over
+        # its top plate couples one LO phase into FOLLOW: LON climbs over the left column,
+        # crosses between CY's top edge and LOP's line, and drops over the right column.
+        set lop_y [dict get $cnp cy]
+        set lon_y [dict get $cpp cy]
+        set lon_cross [expr {$lop_y - 1.0 - 1.6 - 1.0 - 0.5}]
+        if {$lon_cross - 1.0 < [dict get $cy top] + 2.0} { error "no room for LON between CY and LOP's line" }
         foreach {net index caps} [list LOP 2 [list $cnp $cpn] LON 3 [list $cpp $cnn]] {
             set ly [dict get [lindex $caps 0] cy]
             foreach cap $caps {
                 set cx [dict get $cap cx]
                 via via4 [expr {$cx - 0.8}] [expr {$ly - 0.8}] [expr {$cx + 0.8}] [expr {$ly + 0.8}]
             }
-            area metal5 $x [expr {$ly - 1.0}] [expr {[dict get [lindex $caps 1] cx] + 1.0}] [expr {$ly + 1.0}]
             port_pin $net $index signal input metal5 $x [expr {$ly - 1.0}] [expr {$x + 2.0}] [expr {$ly + 1.0}]
         }
+        set left_x [dict get $cnp cx]
+        set right_x [dict get $cpn cx]
+        area metal5 $x [expr {$lop_y - 1.0}] [expr {$right_x + 1.0}] [expr {$lop_y + 1.0}]
+        area metal5 $x [expr {$lon_y - 1.0}] [expr {$left_x + 1.0}] [expr {$lon_y + 1.0}]
+        area metal5 [expr {$left_x - 1.0}] [expr {$lon_y - 1.0}] [expr {$left_x + 1.0}] [expr {$lon_cross + 1.0}]
+        area metal5 [expr {$left_x - 1.0}] [expr {$lon_cross - 1.0}] [expr {$right_x + 1.0}] [expr {$lon_cross + 1.0}]
+        area metal5 [expr {$right_x - 1.0}] [expr {$lon_y - 1.0}] [expr {$right_x + 1.0}] [expr {$lon_cross + 1.0}]
 
         # switch row, PMOS halves by the axis on one VCM well
         set row_devices {MPP MDPP MNP MDNP}

@@ -91,8 +91,8 @@ namespace eval trim_dac {
         # VDD shield: a code edge on a steering gate track beside it kicks every
         # unit's gate, and the line recovers only through the mirror diode
         set ::quiet_gates {IBDAC}
-        centroid_check $unit_pattern
         array unset count
+        array unset ::drawn
 
         # rows, bottom up
         set rows {}
@@ -120,13 +120,44 @@ namespace eval trim_dac {
         }
         lappend rows [concat $top_row $inverters_n]
 
+        # BBP and BBN tracks get the same neighbours in every row: a supply track outside
+        # each, and the units' own nodes (or the sink gate line) between them
+        set unit_order {VDD BBP local BBN VDD}
+        set sink_order {VSS BBP NB BBN VSS}
+
+        # The unit rows stand at one pitch, that of the row needing the most room, so that
+        # each bit's centre as drawn falls where the pattern puts it.
+        set ::track_order $unit_order
+        set pitch 0
+        for {set index $first_unit_row} {$index <= $last_unit_row} {incr index} {
+            set devices [lindex $rows $index]
+            set above [expr {0.56 + 4 + 0.92 + 0.6 + ([gate_track_count $devices] - 1) * $::track_pitch + 0.5}]
+            if {$index < $last_unit_row} {
+                set above [expr {$above + [row_depth [lindex $rows [expr {$index + 1}]]]}]
+            }
+            set pitch [expr {max($pitch, $above)}]
+        }
+
         set left [expr {$x + 0.6 + [llength $spines] * $::spine_pitch + 1.5}]
         set cursor $y
         set index 0
         set right $left
         foreach devices $rows {
+            if {$index < $first_unit_row} {
+                set ::track_order $sink_order
+            } elseif {$index <= $last_unit_row} {
+                set ::track_order $unit_order
+            } else {
+                set ::track_order {}
+            }
             set base [expr {$cursor + [row_depth $devices]}]
+            if {$index > $first_unit_row && $index <= $last_unit_row} {
+                set base [expr {$unit_base + ($index - $first_unit_row) * $pitch}]
+            } elseif {$index == $first_unit_row} {
+                set unit_base $base
+            }
             set placed [row $devices $left $base]
+            set last_base $base
             if {$index == $first_unit_row} { set well_bottom [expr {$base - 0.5}] }
             if {$index == $last_unit_row} { set well_top [expr {[dict get $placed ring_top] + 0.5}] }
             set right [expr {max($right, [dict get $placed right])}]
@@ -134,9 +165,25 @@ namespace eval trim_dac {
             incr index
         }
 
+        centroid_check
+
         # one well across the unit rows and the tracks between them
         area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
         spines_draw $y $cursor
+
+        # Each code spine steps onto metal4 just below the driver row, so that the long metal3
+        # below is not joined to the inverter gates until metal4 is etched (antenna ratio).
+        set gap_low [expr {$last_base - 1.6}]
+        set gap_high [expr {$last_base - 0.6}]
+        foreach net {D5 D4 D3 D2 D1 D0} {
+            set sx [spine_x $net]
+            set half [expr {$::spine_width / 2}]
+            box values [grid [expr {$sx - $half}]] [grid $gap_low] [grid [expr {$sx + $half}]] [grid $gap_high]
+            erase metal3
+            area metal4 [expr {$sx - 0.23}] [expr {$gap_low - 0.5}] [expr {$sx + 0.23}] [expr {$gap_high + 0.5}]
+            area via3 [expr {$sx - 0.17}] [expr {$gap_low - 0.44}] [expr {$sx + 0.17}] [expr {$gap_low - 0.1}]
+            area via3 [expr {$sx - 0.17}] [expr {$gap_high + 0.1}] [expr {$sx + 0.17}] [expr {$gap_high + 0.44}]
+        }
 
         set index 0
         foreach net {D5 D4 D3 D2 D1 D0} {
@@ -148,31 +195,43 @@ namespace eval trim_dac {
         pin VSS [incr index] ground bidirectional $y
         pin IBDAC [incr index] signal bidirectional $y
         set ::quiet_gates {}
+        set ::track_order {}
     }
 
-    # Every bit and the reference pair must share the array's centre
-    proc centroid_check {pattern} {
-        set rows [llength $pattern]
-        set columns [llength [lindex $pattern 0]]
-        set row 0
-        foreach line $pattern {
-            set column 0
-            foreach code $line {
-                if {$code ne "D"} {
-                    lappend x($code) $column
-                    lappend y($code) $row
-                }
-                incr column
-            }
-            incr row
+    # Gate tracks that row gives a list of devices: one per gate net, and the supply's shield
+    # beside a quiet gate
+    proc gate_track_count {devices} {
+        set nets [lsort -unique [lmap device $devices {lindex $device 6}]]
+        set shield [supply [lindex $devices 0 0]]
+        foreach net $nets {
+            if {$net in $::quiet_gates && $shield ni $nets} { return [expr {[llength $nets] + 1}] }
         }
-        foreach code [array names x] {
-            set cx [expr {[tcl::mathop::+ {*}$x($code)] / double([llength $x($code)])}]
-            set cy [expr {[tcl::mathop::+ {*}$y($code)] / double([llength $y($code)])}]
-            if {abs($cx - ($columns - 1) / 2.0) > 1e-9 || abs($cy - ($rows - 1) / 2.0) > 1e-9} {
-                error "unit pattern: $code is centred at column $cx, row $cy"
+        llength $nets
+    }
+
+    # Every bit and the reference pair must share the array's centre, taken from the unit
+    # sources as drawn (rows of different track counts differ in height)
+    proc centroid_check {} {
+        foreach name [array names ::drawn] {
+            if {![regexp {^M(U[0-5]|R|DU)\[} $name -> code]} continue
+            lassign $::drawn($name) x y
+            lappend xs($code) $x
+            lappend ys($code) $y
+            lappend all_x $x
+            lappend all_y $y
+        }
+        set centre_x [expr {[tcl::mathop::+ {*}$all_x] / double([llength $all_x])}]
+        set centre_y [expr {[tcl::mathop::+ {*}$all_y] / double([llength $all_y])}]
+        foreach code [array names xs] {
+            if {$code eq "DU"} continue
+            set cx [expr {[tcl::mathop::+ {*}$xs($code)] / double([llength $xs($code)])}]
+            set cy [expr {[tcl::mathop::+ {*}$ys($code)] / double([llength $ys($code)])}]
+            if {abs($cx - $centre_x) > 0.0025 || abs($cy - $centre_y) > 0.0025} {
+                error [format "unit array: %s is centred %.3f, %.3f um off the array's centre" \
+                    $code [expr {$cx - $centre_x}] [expr {$cy - $centre_y}]]
             }
         }
+        set ::trim_dac_centroid [list $centre_x $centre_y [lsort [array names xs]]]
     }
 
     proc cell {x y} { block_cell trim_dac $x $y }
