@@ -59,24 +59,24 @@ vinjq xq cmoq dc 0 ac 0
 vprobeq xq ctq 0
 iinjq 0 ctq dc 0 ac 0 pwl(0 0 {tstep} 0 {tstep+100p} {istep})
 
-* In an operating point the AC-coupled switch gates sit at VBN and VBP and both switches are
+* In an operating point the AC-coupled switch gates sit at VBN and VSS and both switches are
 * off, which hides Cy from the loop. For the .ac runs the gates are held at the LO-on levels of
 * S+ on and S- off, as at any instant with the LO running. The holding resistors are opened
 * for the transient.
 * Each core has its own holding sources: KLU fails the first time step when one source holds
 * a gate of both cores.
 vhold_gnp_i hold_gnp_i vbn {0.47*vdd}
-vhold_gpp_i vbp hold_gpp_i {0.43*vdd}
+vhold_gpp_i 0 hold_gpp_i {0.43*vdd}
 vhold_gnn_i vbn hold_gnn_i {0.47*vdd}
-vhold_gpn_i hold_gpn_i vbp {0.43*vdd}
+vhold_gpn_i hold_gpn_i 0 {0.43*vdd}
 rhold_gnp_i hold_gnp_i xcorei.xmixer_gnp {rforce}
 rhold_gpp_i hold_gpp_i xcorei.xmixer_gpp {rforce}
 rhold_gnn_i hold_gnn_i xcorei.xmixer_gnn {rforce}
 rhold_gpn_i hold_gpn_i xcorei.xmixer_gpn {rforce}
 vhold_gnp_q hold_gnp_q vbn {0.47*vdd}
-vhold_gpp_q vbp hold_gpp_q {0.43*vdd}
+vhold_gpp_q 0 hold_gpp_q {0.43*vdd}
 vhold_gnn_q vbn hold_gnn_q {0.47*vdd}
-vhold_gpn_q hold_gpn_q vbp {0.43*vdd}
+vhold_gpn_q hold_gpn_q 0 {0.43*vdd}
 rhold_gnp_q hold_gnp_q xcoreq.xmixer_gnp {rforce}
 rhold_gpp_q hold_gpp_q xcoreq.xmixer_gpp {rforce}
 rhold_gnn_q hold_gnn_q xcoreq.xmixer_gnn {rforce}
