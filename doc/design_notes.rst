@@ -738,3 +738,8 @@ The LNA's tank with two mixers (be15658, 2026-12-23)
    Ctank changed, ``ngspice -b``) gives:
 
    ============== =========== ============ ============ =====
+After the merge of the mixer's PMOS gate bias on VSS (1547fdc, 2026-12-23)
+   The tables above are from the core before that change. On the merged core at tt,
+   conversion_gain reads 17.42 and 17.48 dB (I, Q), a gain imbalance of 0.059 dB, a phase error of
+   -0.35 degrees and 46.9 dB of image rejection, and cm_loop, with its PMOS holds now about VSS,
+   reads 69.4 degrees and 32.4 dB on both paths. The other corners were not run again.
