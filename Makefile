@@ -16,7 +16,7 @@ netlist: $(NETLISTS) build/sch/core.spice
 model: build/model/orrery_rx.osdi
 
 # the model is loaded by every simulation of signoff/orrery.toml, so it is built with the logic
-rtl: build/rtl/cal_fsm.vvp model
+rtl: build/rtl/cal_fsm.vvp build/rtl/cal_iq.vvp model
 
 layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds build/layout/core.gds pex
 
@@ -60,6 +60,10 @@ build/model/orrery_rx.osdi: model/orrery_rx.va
 build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/cal_iq.vvp: rtl/cal_iq.sv rtl/cal_fsm.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s cal_iq -o $@ $^
 
 # receiver bench at the typical corner on the extracted core, figures printed
 receiver: netlist rtl pex

@@ -1,4 +1,4 @@
-# Calibration logic through the stock OpenROAD flow on sky130_fd_sc_hd
+# Calibration logic of the pair through the stock OpenROAD flow on sky130_fd_sc_hd
 # Usage: tclsh flow/cal_fsm.tcl ?WORK_FOLDER?, which defaults to $SIGNOFF_DIR
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -20,7 +20,7 @@ command::run logic_flow flow.log make -f $env(FLOW_HOME)/Makefile \
 
 set folders {}
 foreach kind {reports logs results} {
-    lappend folders [file join $work $kind sky130hd cal_fsm base]
+    lappend folders [file join $work $kind sky130hd cal_iq base]
 }
 if {[catch {exec tclsh [file join $root scripts flow_extract.tcl] {*}$folders} figures]} {
     command::fail logic_flow $figures

@@ -1,10 +1,10 @@
-# Calibration logic on sky130_fd_sc_hd through the stock flow; ORRERY_ROOT is set by flow/cal_fsm.tcl
+# Calibration logic of the pair on sky130_fd_sc_hd; ORRERY_ROOT is set by flow/cal_fsm.tcl
 
-export DESIGN_NAME = cal_fsm
+export DESIGN_NAME = cal_iq
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(ORRERY_ROOT)/rtl/cal_fsm.sv
-export SDC_FILE = $(ORRERY_ROOT)/flow/cal_fsm.sdc
+export VERILOG_FILES = $(ORRERY_ROOT)/rtl/cal_fsm.sv $(ORRERY_ROOT)/rtl/cal_iq.sv
+export SDC_FILE = $(ORRERY_ROOT)/flow/cal_iq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # repair at both ends of the supply and temperature range

@@ -5,7 +5,11 @@
 // While cal_en is low the code follows trim_static, one clock later.
 `timescale 1ns / 1ps
 
-module cal_fsm (
+// A parent that runs several searches in lockstep synchronises cal_en once and clears
+// SYNCHRONISE, because two synchronisers on one pin can resolve a cycle apart.
+module cal_fsm #(
+  parameter bit SYNCHRONISE = 1'b1
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cal_en,
@@ -20,21 +24,27 @@ module cal_fsm (
 
   // The comparator decides on the rising edge and its latch holds until the next one, so every
   // register here works on the falling edge, in the middle of that hold window.
-  logic       enable_meta, enable_sync;
+  logic       enable_sync;
   state_t     state;
   logic [2:0] bit_index;
   logic [5:0] trial;
   logic [5:0] first_code;
 
   // Enable synchroniser
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      enable_meta <= 1'b0;
-      enable_sync <= 1'b0;
-    end else begin
-      enable_meta <= cal_en;
-      enable_sync <= enable_meta;
+  if (SYNCHRONISE) begin : synchroniser
+    logic enable_meta;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        enable_meta <= 1'b0;
+        enable_sync <= 1'b0;
+      end else begin
+        enable_meta <= cal_en;
+        enable_sync <= enable_meta;
+      end
     end
+  end else begin : no_synchroniser
+    assign enable_sync = cal_en;
   end
 
   // The trial bit is cleared when the offset is still positive: DOUT high in the first search,

@@ -1,5 +1,5 @@
-# Figures of the calibration logic's RTL bench and reset test, from their vvp logs
-# Usage: tclsh scripts/logic_summary.tcl BENCH_LOG RESET_LOG
+# Figures of the calibration logic's RTL benches and reset tests, from their vvp logs, summed
+# Usage: tclsh scripts/logic_summary.tcl BENCH_LOG RESET_LOG ?BENCH_LOG RESET_LOG ...?
 
 proc fail {message} {
     puts stderr "logic_summary: $message"
@@ -42,21 +42,26 @@ proc counts {log names} {
     return $found
 }
 
-if {$argc != 2} {
-    fail "usage: tclsh scripts/logic_summary.tcl BENCH_LOG RESET_LOG"
-}
-lassign $argv bench_log reset_log
-
-set bench [counts $bench_log {cases failures}]
-set reset [counts $reset_log {reset_samples reset_failures unknown_outputs}]
-if {[dict get $bench cases] == 0} {
-    fail "$bench_log: no case was run"
-}
-if {[dict get $reset reset_samples] == 0} {
-    fail "$reset_log: no output was sampled"
+if {$argc < 2 || $argc % 2 != 0} {
+    fail "usage: tclsh scripts/logic_summary.tcl BENCH_LOG RESET_LOG ?BENCH_LOG RESET_LOG ...?"
 }
 
-puts "cases = [dict get $bench cases]"
-puts "reset_samples = [dict get $reset reset_samples]"
-puts "failures = [expr {[dict get $bench failures] + [dict get $reset reset_failures]}]"
-puts "unknown_outputs = [dict get $reset unknown_outputs]"
+set totals [dict create cases 0 reset_samples 0 failures 0 unknown_outputs 0]
+foreach {bench_log reset_log} $argv {
+    set bench [counts $bench_log {cases failures}]
+    set reset [counts $reset_log {reset_samples reset_failures unknown_outputs}]
+    if {[dict get $bench cases] == 0} {
+        fail "$bench_log: no case was run"
+    }
+    if {[dict get $reset reset_samples] == 0} {
+        fail "$reset_log: no output was sampled"
+    }
+    dict incr totals cases [dict get $bench cases]
+    dict incr totals reset_samples [dict get $reset reset_samples]
+    dict incr totals failures [expr {[dict get $bench failures] + [dict get $reset reset_failures]}]
+    dict incr totals unknown_outputs [dict get $reset unknown_outputs]
+}
+
+dict for {name value} $totals {
+    puts "$name = $value"
+}

@@ -53,3 +53,22 @@ check_error logic_runtime_error [run_logic_summary $logic_bench \
     [logic_variant logic_runtime_error $logic_reset {"reset_samples" "ERROR: cal_fsm_reset_tb.sv:40: out of range\nreset_samples"}]] \
     "out of range"
 check_error logic_bad_arguments [run_script logic_summary.tcl [list $logic_bench]] "usage"
+check_error logic_odd_arguments [run_script logic_summary.tcl \
+    [list $logic_bench $logic_reset $logic_bench]] "usage"
+
+# Two benches summed, the second clean, in both orders
+set clean_bench [logic_variant logic_clean_bench $logic_bench {"failures = 3" "failures = 0" "cases = 12" "cases = 7"}]
+set clean_reset [logic_variant logic_clean_reset $logic_reset \
+    {"reset_failures = 2" "reset_failures = 0" "unknown_outputs = 5" "unknown_outputs = 0"}]
+foreach {name logs} [list logic_two_benches [list $logic_bench $logic_reset $clean_bench $clean_reset] \
+        logic_two_benches_swapped [list $clean_bench $clean_reset $logic_bench $logic_reset]] {
+    set result [run_script logic_summary.tcl $logs]
+    if {[lindex $result 0] != 0} {
+        report $name 0 [lindex $result 1]
+    } else {
+        check_figures $name [lindex $result 1] {failures 5 unknown_outputs 5 cases 19 reset_samples 80} \
+            $logic_tolerances
+    }
+}
+check_error logic_second_missing [run_script logic_summary.tcl \
+    [list $logic_bench $logic_reset [file join $build absent.log] $clean_reset]] "no log"

@@ -19,9 +19,13 @@ module cal_fsm_reset_tb;
     return (random_state >> 8) % bound;
   endfunction
 
-  // every output bit, 1 ns after each clock edge
+  // every output bit, 1 ns after each clock edge. A reset is judged only where it was asserted by
+  // the edge, because one that falls in the very time step of a sample may not have reached the
+  // outputs yet.
   always @(clk) begin
+    logic reset_at_edge;
     logic [7:0] outputs;
+    reset_at_edge = !rst_n;
     #1;
     outputs = {code, swap, done};
     if (counting) begin
@@ -29,7 +33,7 @@ module cal_fsm_reset_tb;
       for (int index = 0; index < 8; index++)
         if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1)
           unknown_outputs++;
-      if (!rst_n && outputs !== 8'b0) begin
+      if (reset_at_edge && !rst_n && outputs !== 8'b0) begin
         reset_failures++;
         if (reset_failures <= SHOWN)
           $display("FAIL at %0.1f ns in reset: CODE %b SWAP %b DONE %b", $realtime, code, swap,

@@ -1,8 +1,9 @@
-# Calibration logic at the 50 MHz calibration clock
+# Calibration logic of the pair at the 50 MHz calibration clock
 
-current_design cal_fsm
+current_design cal_iq
 
-create_clock -name clk -period 20.0 [get_ports clk]
+# the clock is the top bit of the input vector
+create_clock -name clk -period 20.0 [get_ports {pins_in[16]}]
 set_clock_transition 0.1 [get_clocks clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
