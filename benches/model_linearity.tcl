@@ -1,5 +1,5 @@
-# model_linearity command bench: two-tone IIP3 of the model, with its LNA and mixer gains and
-# third-order terms fitted from transistor runs at this corner and sample
+# model_linearity command bench: two-tone IIP3 and 1 dB compression of each path of the model, with
+# its LNA and mixer gains and third-order terms fitted from transistor runs at this corner and sample
 
 set bench model_linearity
 source [file join [file dirname [info script]] common simulate.tcl]
@@ -15,49 +15,80 @@ cd $dir
 # blocks at -40 and -20 dBm a tone
 set small [model::blocks 6.32e-3 small]
 set large [model::blocks 63.2e-3 large]
-set parameters [model::gains $small]
-dict set parameters lna_cubic [model::cubic $small $large port drain]
-dict set parameters mixer_cubic [model::cubic $small $large drain baseband]
-puts [format "lna_gain_db = %.3f" [expr {20 * log10([dict get $parameters lna_gain])}]]
-puts [format "mixer_gain_db = %.3f" [expr {20 * log10([dict get $parameters mixer_gain])}]]
-puts [format "lna_cubic_per_v2 = %.4f" [dict get $parameters lna_cubic]]
-puts [format "mixer_cubic_per_v2 = %.4f" [dict get $parameters mixer_cubic]]
+set paths [model::linear_parameters $small $large]
+set lines {}
+foreach path {i q} {
+    set parameters [dict get $paths $path]
+    puts [format "lna_gain_db_%s = %.3f" $path [expr {20 * log10([dict get $parameters lna_gain])}]]
+    puts [format "mixer_gain_db_%s = %.3f" $path [expr {20 * log10([dict get $parameters mixer_gain])}]]
+    puts [format "lna_cubic_per_v2_%s = %.4f" $path [dict get $parameters lna_cubic]]
+    puts [format "mixer_cubic_per_v2_%s = %.4f" $path [dict get $parameters mixer_cubic]]
+    lappend lines {*}[model::parameter_lines $parameters $path]
+}
 
 # Model at -30, -25 and -20 dBm a tone. Each output is read over the 500 ns beat at the baseband
 # products, fundamentals at 10 and 12 MHz and third order at 8 and 14 MHz.
-set levels {}
-set intercepts {}
+set levels {i {} q {}}
+set intercepts {i {} q {}}
 foreach amplitude {20e-3 35.6e-3 63.2e-3} {
     set input [dbm $amplitude]
     set name [format "two_tone_%.0f" [expr {-$input}]]
     model::run benches/model/two_tone.sp $name two_tone.dat \
-        [concat [model::parameter_lines $parameters] [list ".param tone_amplitude=$amplitude"]]
-    set record [waveform::read $name.dat {time vdiff}]
+        [concat $lines [list ".param tone_amplitude=$amplitude"]]
+    set record [waveform::read $name.dat {time vdiff_i vdiff_q}]
     set times [dict get $record time]
-    set output {}
-    foreach frequency {8e6 10e6 12e6 14e6} {
-        lassign [waveform::phasor $times [dict get $record vdiff] $frequency 20e-9 520e-9] real imaginary
-        lappend output [expr {20 * log10(hypot($real, $imaginary))}]
+    foreach path {i q} {
+        set output {}
+        foreach frequency {8e6 10e6 12e6 14e6} {
+            lassign [waveform::phasor $times [dict get $record vdiff_$path] $frequency 20e-9 520e-9] real imaginary
+            lappend output [expr {20 * log10(hypot($real, $imaginary))}]
+        }
+        lassign $output third_lower fundamental_lower fundamental_upper third_upper
+        set fundamental [expr {0.5 * ($fundamental_lower + $fundamental_upper)}]
+        set third [expr {max($third_lower, $third_upper)}]
+        set intercept [expr {$input + 0.5 * ($fundamental - $third)}]
+        dict lappend levels $path [list $input $fundamental $third]
+        dict lappend intercepts $path $intercept
+        puts [format "%s_input_dbm = %.2f" $name $input]
+        puts [format "%s_fundamental_dbv_%s = %.3f" $name $path $fundamental]
+        puts [format "%s_third_order_dbv_%s = %.3f" $name $path $third]
+        puts [format "%s_iip3_dbm_%s = %.3f" $name $path $intercept]
     }
-    lassign $output third_lower fundamental_lower fundamental_upper third_upper
-    set fundamental [expr {0.5 * ($fundamental_lower + $fundamental_upper)}]
-    set third [expr {max($third_lower, $third_upper)}]
-    set intercept [expr {$input + 0.5 * ($fundamental - $third)}]
-    lappend levels [list $input $fundamental $third]
-    lappend intercepts $intercept
-    puts [format "%s_input_dbm = %.2f" $name $input]
-    puts [format "%s_fundamental_dbv = %.3f" $name $fundamental]
-    puts [format "%s_third_order_dbv = %.3f" $name $third]
-    puts [format "%s_iip3_dbm = %.3f" $name $intercept]
 }
 
-# Levels for scripts/plot_two_tone.tcl
+# The lowest of the three levels, so that a level past the third-order range cannot flatter the
+# figure, and the worse path
+foreach path {i q} {
+    set iip3($path) [tcl::mathfunc::min {*}[dict get $intercepts $path]]
+    puts [format "iip3_dbm_%s = %.3f" $path $iip3($path)]
+}
+set worse [expr {$iip3(q) < $iip3(i) ? "q" : "i"}]
+puts [format "iip3_dbm = %.3f" $iip3($worse)]
+
+# Levels of the worse path for scripts/plot_two_tone.tcl
 set out [open two_tone_levels.dat w]
 puts $out "input_dbm fundamental_dbv third_order_dbv"
-foreach level $levels {
+foreach level [dict get $levels $worse] {
     puts $out [join $level " "]
 }
 close $out
 
-# the lowest of the three, so that a level past the third-order range cannot flatter the figure
-puts [format "iip3_dbm = %.3f" [tcl::mathfunc::min {*}$intercepts]]
+# 1 dB compression, input-referred, one tone stepped in level
+set curve [model::compression_curve $paths]
+foreach path {i q} {
+    set point [model::p1db [dict get $curve $path]]
+    if {$point eq ""} {
+        command::fail $bench "path $path: the model's gain never falls 1 dB up to 0 dBm"
+    }
+    set p1db($path) $point
+    puts [format "p1db_dbm_%s = %.3f" $path $point]
+}
+puts [format "p1db_dbm = %.3f" [expr {min($p1db(i), $p1db(q))}]]
+
+# Gain against level for scripts/plot_compression.tcl
+set out [open compression_levels.dat w]
+puts $out "input_dbm gain_i_db gain_q_db"
+foreach point_i [dict get $curve i] point_q [dict get $curve q] {
+    puts $out [format "%g %.4f %.4f" [lindex $point_i 0] [lindex $point_i 1] [lindex $point_q 1]]
+}
+close $out

@@ -1,4 +1,5 @@
-// orrery-downmix receiver model: LNA, commutating mixer, baseband pole, trim DAC and comparator
+// orrery-downmix receiver model, one baseband path: LNA, commutating mixer, baseband pole, trim DAC
+// and comparator
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -7,8 +8,9 @@ module orrery_rx(rf, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0, swap, dout, vdd
     electrical rf, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0, swap, dout, vdd, vss;
     electrical baseband;
 
-    // input match
+    // input match; the I/Q pair is two instances on one port, and only one of them terminates it
     (*type="instance"*) parameter real input_resistance = 50 from (0:inf);
+    (*type="instance"*) parameter integer terminates_port = 1 from [0:1];
 
     // LNA, port voltage to drain: gain * (v + lna_cubic * v^3)
     (*type="instance"*) parameter real lna_gain = 8 from (0:inf);
@@ -47,7 +49,7 @@ module orrery_rx(rf, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0, swap, dout, vdd
         half = 0.5 * supply;
 
         // LNA
-        I(rf, vss) <+ V(rf, vss) / input_resistance;
+        I(rf, vss) <+ terminates_port * V(rf, vss) / input_resistance;
         port = V(rf, vss);
         drain = lna_gain * (port + lna_cubic * port * port * port);
 

@@ -2,8 +2,11 @@
 #
 # Usage: tclsh receiver_extract.tcl RECORD [LOG]
 # The record holds time, vdiff (BBP - BBN), vcmp (the comparator's filtered input difference),
-# clk, cal_en, done, swap, dout and d5 to d0. Digital levels are read at half the clock's high
-# level. With LOG, a run log that reports a missing co-simulation image fails the run.
+# clk, cal_en, done, swap, dout and d5 to d0. A record of the I/Q pair holds clk, cal_en and done
+# once, and for each path vdiff_i, vcmp_i, swap_i, dout_i and di5 to di0 (and the same with q);
+# each path's figures are printed with its suffix, and the worse of the two under the plain name.
+# Digital levels are read at half the clock's high level. With LOG, a run log that reports a
+# missing co-simulation image fails the run.
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -27,8 +30,28 @@ if {$argc == 2} {
     }
 }
 
-set bits {d5 d4 d3 d2 d1 d0}
-set record [waveform::read [lindex $argv 0] [list time vdiff vcmp clk cal_en done swap dout {*}$bits]]
+# The pair's columns when the record has vdiff_i, else the single path's
+set path [waveform::locate [lindex $argv 0]]
+set pair 0
+if {[file readable $path]} {
+    set channel [open $path]
+    set pair [expr {[lsearch -exact [string tolower [gets $channel]] vdiff_i] >= 0}]
+    close $channel
+}
+if {$pair} {
+    set suffixes {i q}
+    set required {time clk cal_en done}
+    foreach suffix $suffixes {
+        lappend required vdiff_$suffix vcmp_$suffix swap_$suffix dout_$suffix
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend required d$suffix$bit
+        }
+    }
+} else {
+    set suffixes {{}}
+    set required {time vdiff vcmp clk cal_en done swap dout d5 d4 d3 d2 d1 d0}
+}
+set record [waveform::read $path $required]
 set times [dict get $record time]
 set end [lindex $times end]
 set clk [dict get $record clk]
@@ -38,15 +61,26 @@ if {$high < 0.5} {
     waveform::fail "the clock never rises (highest level $high V)"
 }
 
+# Column NAME of the path under study
+proc column {name} {
+    global suffix
+    if {$suffix eq ""} {
+        return $name
+    }
+    if {[regexp {^d([0-5])$} $name -> bit]} {
+        return d$suffix$bit
+    }
+    return ${name}_$suffix
+}
+
 proc logic {name time} {
     global record times level
-    return [expr {[waveform::at $times [dict get $record $name] $time] > $level}]
+    return [expr {[waveform::at $times [dict get $record [column $name]] $time] > $level}]
 }
 
 proc code_at {time} {
-    global bits
     set code 0
-    foreach bit $bits {
+    foreach bit {d5 d4 d3 d2 d1 d0} {
         set code [expr {2 * $code + [logic $bit $time]}]
     }
     return $code
@@ -100,8 +134,12 @@ proc last_rise_before {time} {
     return $found
 }
 
+proc path_name {} {
+    global suffix
+    return [expr {$suffix eq "" ? "" : "path [string toupper $suffix]: "}]
+}
+
 # One search: returns its final code; keeps each decision's trial code and settled input
-set decisions {}
 proc search {edges first} {
     global decisions
     set index 5
@@ -111,10 +149,10 @@ proc search {edges first} {
         set out [logic dout $read_time]
         set swapped [logic swap $read_time]
         if {$swapped == $first} {
-            waveform::fail "SWAP is $swapped during the [expr {$first ? {first} : {second}}] search"
+            waveform::fail "[path_name]SWAP is $swapped during the [expr {$first ? {first} : {second}}] search"
         }
         if {(($trial >> $index) & 1) != 1} {
-            waveform::fail "trial code $trial at $edge s does not have bit $index set"
+            waveform::fail "[path_name]trial code $trial at $edge s does not have bit $index set"
         }
         set clear [expr {$first ? $out : !$out}]
         set decided [expr {$clear ? $trial & ~(1 << $index) : $trial}]
@@ -124,60 +162,95 @@ proc search {edges first} {
     return $decided
 }
 
-set code_1 [search $search_1 1]
-set code_2 [search $search_2 0]
-set final [code_at [expr {$done + 2e-9}]]
-if {$final != (($code_1 + $code_2 + 1) >> 1)} {
-    waveform::fail "final code $final is not the rounded average of $code_1 and $code_2"
+# Figures of the path under study, as a dict
+proc path_figures {} {
+    global decisions search_1 search_2 done enable record times settle window
+    set decisions {}
+    set code_1 [search $search_1 1]
+    set code_2 [search $search_2 0]
+    set final [code_at [expr {$done + 2e-9}]]
+    if {$final != (($code_1 + $code_2 + 1) >> 1)} {
+        waveform::fail "[path_name]final code $final is not the rounded average of $code_1 and $code_2"
+    }
+    foreach code [list $code_1 $code_2] {
+        if {$code == 0 || $code == 63} {
+            waveform::fail "[path_name]a search ended at code $code, the end of the range (searches: $code_1, $code_2)"
+        }
+    }
+
+    # Trim step from the settled baseband at each decision, by a straight-line fit against the code
+    set vdiff [dict get $record [column vdiff]]
+    set vcmp [dict get $record [column vcmp]]
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    set spread 0.0
+    foreach decision $decisions {
+        lassign $decision rise trial swapped out
+        set settled [waveform::mean $times $vdiff [expr {$rise - 2e-9}] $rise]
+        set sum_x [expr {$sum_x + $trial}]
+        set sum_y [expr {$sum_y + $settled}]
+        set sum_xx [expr {$sum_xx + $trial * $trial}]
+        set sum_xy [expr {$sum_xy + $trial * $settled}]
+
+        # LO ripple and kickback at the sampling instant, against the high half cycle's mean
+        set deviation [expr {[waveform::at $times $vcmp $rise] - [waveform::mean $times $vcmp $rise [expr {$rise + 10e-9}]]}]
+        set spread [expr {max($spread, abs($deviation))}]
+    }
+    set points [llength $decisions]
+    set denominator [expr {$points * $sum_xx - $sum_x * $sum_x}]
+    if {$denominator <= 0} {
+        waveform::fail "[path_name]the trial codes do not spread enough to fit a trim step"
+    }
+    set step [expr {($points * $sum_xy - $sum_x * $sum_y) / $denominator}]
+    if {$step <= 0} {
+        waveform::fail "[path_name]the baseband falls as the code rises (step [expr {1e3 * $step}] mV): the trim polarity is reversed"
+    }
+    set margin [expr {$step * min($code_1, 62 - $code_1, $code_2, 62 - $code_2)}]
+
+    set precal [waveform::mean $times $vdiff [expr {$enable - 20e-9}] $enable]
+    set residual [waveform::mean $times $vdiff [expr {$done + $settle}] [expr {$done + $settle + $window}]]
+    return [dict create \
+        precal_mv [format %.3f [expr {1e3 * $precal}]] \
+        c1 $code_1 \
+        c2 $code_2 \
+        code $final \
+        lsb_mv [format %.4f [expr {1e3 * $step}]] \
+        margin_mv [format %.3f [expr {1e3 * $margin}]] \
+        ripple_spread_mv [format %.4f [expr {1e3 * $spread}]] \
+        ripple_spread_lsb [format %.4f [expr {$spread / $step}]] \
+        residual_signed_mv [format %.4f [expr {1e3 * $residual}]] \
+        residual_mv [format %.4f [expr {1e3 * abs($residual)}]]]
 }
-foreach code [list $code_1 $code_2] {
-    if {$code == 0 || $code == 63} {
-        waveform::fail "a search ended at code $code, the end of the range (searches: $code_1, $code_2)"
+
+set names {precal_mv c1 c2 code cal_time_ns lsb_mv margin_mv ripple_spread_mv ripple_spread_lsb
+    residual_signed_mv residual_mv}
+set time [format %.2f [expr {1e9 * ($done - $enable)}]]
+if {!$pair} {
+    set suffix ""
+    set figures [path_figures]
+    dict set figures cal_time_ns $time
+    foreach name $names {
+        puts "$name = [dict get $figures $name]"
+    }
+    exit 0
+}
+
+# Each path, then the worse: the larger residual (with its sign) and ripple, the smaller margin
+foreach suffix $suffixes {
+    set figures($suffix) [path_figures]
+    foreach name $names {
+        if {$name ne "cal_time_ns"} {
+            puts "${name}_$suffix = [dict get $figures($suffix) $name]"
+        }
     }
 }
-
-# Trim step from the settled baseband at each decision, by a straight-line fit against the code
-set vdiff [dict get $record vdiff]
-set vcmp [dict get $record vcmp]
-set sum_x 0.0
-set sum_y 0.0
-set sum_xx 0.0
-set sum_xy 0.0
-set spread 0.0
-foreach decision $decisions {
-    lassign $decision rise trial swapped out
-    set settled [waveform::mean $times $vdiff [expr {$rise - 2e-9}] $rise]
-    set sum_x [expr {$sum_x + $trial}]
-    set sum_y [expr {$sum_y + $settled}]
-    set sum_xx [expr {$sum_xx + $trial * $trial}]
-    set sum_xy [expr {$sum_xy + $trial * $settled}]
-
-    # LO ripple and kickback at the sampling instant, against the high half cycle's mean
-    set deviation [expr {[waveform::at $times $vcmp $rise] - [waveform::mean $times $vcmp $rise [expr {$rise + 10e-9}]]}]
-    set spread [expr {max($spread, abs($deviation))}]
+set worse [expr {[dict get $figures(q) residual_mv] > [dict get $figures(i) residual_mv] ? "q" : "i"}]
+puts "cal_time_ns = $time"
+puts "residual_signed_mv = [dict get $figures($worse) residual_signed_mv]"
+puts "residual_mv = [dict get $figures($worse) residual_mv]"
+foreach name {ripple_spread_mv ripple_spread_lsb} {
+    puts "$name = [tcl::mathfunc::max [dict get $figures(i) $name] [dict get $figures(q) $name]]"
 }
-set points [llength $decisions]
-set denominator [expr {$points * $sum_xx - $sum_x * $sum_x}]
-if {$denominator <= 0} {
-    waveform::fail "the trial codes do not spread enough to fit a trim step"
-}
-set step [expr {($points * $sum_xy - $sum_x * $sum_y) / $denominator}]
-if {$step <= 0} {
-    waveform::fail "the baseband falls as the code rises (step [expr {1e3 * $step}] mV): the trim polarity is reversed"
-}
-set margin [expr {$step * min($code_1, 62 - $code_1, $code_2, 62 - $code_2)}]
-
-set precal [waveform::mean $times $vdiff [expr {$enable - 20e-9}] $enable]
-set residual [waveform::mean $times $vdiff [expr {$done + $settle}] [expr {$done + $settle + $window}]]
-
-puts [format "precal_mv = %.3f" [expr {1e3 * $precal}]]
-puts "c1 = $code_1"
-puts "c2 = $code_2"
-puts "code = $final"
-puts [format "cal_time_ns = %.2f" [expr {1e9 * ($done - $enable)}]]
-puts [format "lsb_mv = %.4f" [expr {1e3 * $step}]]
-puts [format "margin_mv = %.3f" [expr {1e3 * $margin}]]
-puts [format "ripple_spread_mv = %.4f" [expr {1e3 * $spread}]]
-puts [format "ripple_spread_lsb = %.4f" [expr {$spread / $step}]]
-puts [format "residual_signed_mv = %.4f" [expr {1e3 * $residual}]]
-puts [format "residual_mv = %.4f" [expr {1e3 * abs($residual)}]]
+puts "margin_mv = [tcl::mathfunc::min [dict get $figures(i) margin_mv] [dict get $figures(q) margin_mv]]"

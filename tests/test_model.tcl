@@ -32,48 +32,67 @@ foreach {name factor count} {heavy 1.3 1 light 0.7 1 near 1.2 0} {
     report model_weights_bit2_$name [expr {$found == $count}] [model::weight_failures $case]
 }
 
-# Gains: LNA 10 at the tones, mixer 2 at DC with a 100 MHz pole
+# Gains: LNA 10 at the tones; mixer 2 at DC with a 100 MHz pole on I, 1.5 with 300 MHz on Q
 set offset [expr {2.43e9 / 100}]
-set pole 100e6
-set tones [dict create port_upper 3e-3 port_lower 2e-3 drain_upper 30e-3 drain_lower 20e-3 \
-    baseband_upper [expr {60e-3 / sqrt(1 + ($offset / $pole) ** 2)}] \
-    baseband_lower [expr {40e-3 / sqrt(1 + (2 * $offset / $pole) ** 2)}]]
-set gains [model::gains $tones]
-report model_gains [expr {[close_to [dict get $gains lna_gain] 10 1e-9] \
-    && [close_to [dict get $gains mixer_gain] 2 1e-9] \
-    && [close_to [dict get $gains pole_frequency] 100e6 1e3]}] $gains
+proc baseband {gain pole multiple drain} {
+    global offset
+    return [expr {$gain * $drain / sqrt(1 + ($multiple * $offset / $pole) ** 2)}]
+}
+set tones [dict create port_upper 3e-3 port_lower 2e-3 port_far 1e-3 \
+    drain_upper 30e-3 drain_lower 20e-3 drain_far 10e-3]
+foreach path {i q} gain {2.0 1.5} pole {100e6 300e6} {
+    foreach tone {upper lower far} multiple {1 2 10} {
+        dict set tones baseband_${path}_$tone [baseband $gain $pole $multiple [dict get $tones drain_$tone]]
+    }
+}
+foreach path {i q} gain {2.0 1.5} pole {100e6 300e6} {
+    set gains [model::gains $tones $path]
+    report model_gains_$path [expr {[close_to [dict get $gains lna_gain] 10 1e-9] \
+        && [close_to [dict get $gains mixer_gain] $gain 1e-9] \
+        && [close_to [dict get $gains pole_frequency] $pole 1e3]}] $gains
+}
 
 # LNA tilt: 12 at the upper tone and 9 at the lower one interpolate to 11 at the LO
 set tilted [dict replace $tones drain_upper 36e-3 drain_lower 18e-3 \
-    baseband_upper [expr {72e-3 / sqrt(1 + ($offset / $pole) ** 2)}] \
-    baseband_lower [expr {36e-3 / sqrt(1 + (2 * $offset / $pole) ** 2)}]]
-set gains [model::gains $tilted]
-report model_gains_tilt [close_to [dict get $gains lna_gain] 11 1e-9] $gains
+    baseband_i_upper [baseband 2.0 100e6 1 36e-3] baseband_i_lower [baseband 2.0 100e6 2 18e-3]]
+set gains [model::gains $tilted i]
+report model_gains_tilt [expr {[close_to [dict get $gains lna_gain] 11 1e-9] \
+    && [close_to [dict get $gains pole_frequency] 100e6 1e3]}] $gains
 
-# A baseband that rises with frequency fits no pole and must fail
-set rising [dict replace $tones baseband_upper 40e-3 baseband_lower 60e-3]
-report model_gains_rising [catch {model::gains $rising}] "passed where it must fail"
-set rising [dict replace $tones baseband_upper 60e-3 baseband_lower [expr {40e-3 * sqrt(1.02)}]]
-report model_gains_rising_2pct [catch {model::gains $rising}] "passed where it must fail"
+# A baseband that rises with frequency, or falls by under 2% in power out to 243 MHz, fits no pole
+set rising [dict replace $tones baseband_i_far [expr {30e-3 * sqrt(1.5)}]]
+report model_gains_rising [catch {model::gains $rising i}] "passed where it must fail"
+set flat [dict replace $tones baseband_i_upper 60e-3 baseband_i_far [expr {20e-3 / sqrt(1.01)}]]
+report model_gains_flat [catch {model::gains $flat i}] "passed where it must fail"
 
-# A rise of 0.5% in power is a pole beyond reach: no pole, and the gain at 24.3 MHz
-set flat [dict replace $tones baseband_upper 60e-3 baseband_lower [expr {40e-3 * sqrt(1.005)}]]
-set gains [model::gains $flat]
-report model_gains_flat [expr {[dict get $gains pole_frequency] >= 1e12 \
-    && [close_to [dict get $gains mixer_gain] 2 1e-9]}] $gains
-
-# Third-order term: c = -0.5 per V^2 with unequal tones of 0.2 and 0.1 V
-set small [dict create port_upper 1e-3 port_lower 1e-3 drain_upper 10e-3 drain_lower 10e-3]
-set growth_upper [expr {1 - 0.5 * (0.75 * 0.04 + 1.5 * 0.01)}]
-set growth_lower [expr {1 - 0.5 * (0.75 * 0.01 + 1.5 * 0.04)}]
-set large [dict create port_upper 0.2 port_lower 0.1 \
-    drain_upper [expr {2.0 * $growth_upper}] drain_lower [expr {1.0 * $growth_lower}]]
+# Third-order term: k = -0.5 per V^2 with unequal tones of 0.2, 0.1 and 0.05 V
+set small [dict create port_upper 1e-3 port_lower 1e-3 port_far 1e-3 drain_upper 10e-3 \
+    drain_lower 10e-3 drain_far 10e-3]
+set growth_upper [expr {1 - 0.5 * (0.75 * 0.04 + 1.5 * (0.01 + 0.0025))}]
+set growth_lower [expr {1 - 0.5 * (0.75 * 0.01 + 1.5 * (0.04 + 0.0025))}]
+set large [dict create port_upper 0.2 port_lower 0.1 port_far 0.05 \
+    drain_upper [expr {2.0 * $growth_upper}] drain_lower [expr {1.0 * $growth_lower}] drain_far 0.5]
 set cubic [model::cubic $small $large port drain]
 report model_cubic [close_to $cubic -0.5 1e-9] $cubic
-set large_swapped [dict create port_upper 0.1 port_lower 0.2 \
-    drain_upper [expr {1.0 * $growth_lower}] drain_lower [expr {2.0 * $growth_upper}]]
+set large_swapped [dict create port_upper 0.1 port_lower 0.2 port_far 0.05 \
+    drain_upper [expr {1.0 * $growth_lower}] drain_lower [expr {2.0 * $growth_upper}] drain_far 0.5]
 set cubic [model::cubic $small $large_swapped port drain]
 report model_cubic_swapped [close_to $cubic -0.5 1e-9] $cubic
+
+# 1 dB compression: flat to -20 dBm, then 0.5 dB lower a dB, crosses at -18 dBm; a curve that
+# never falls 1 dB, or falls at its second level, gives none
+set curve {{-40 10.0} {-30 10.0} {-20 10.0} {-18 9.0} {-16 8.0}}
+set point [model::p1db $curve]
+report model_p1db [expr {$point ne "" && [close_to $point -18.0 1e-9]}] $point
+set curve {{-40 10.0} {-30 10.0} {-20 9.5} {-17 8.5} {-14 7.0}}
+set point [model::p1db $curve]
+report model_p1db_between [expr {$point ne "" && [close_to $point -18.5 1e-9]}] $point
+report model_p1db_never [expr {[model::p1db {{-40 10.0} {-20 9.5} {0 9.1}}] eq ""}] "a point where none exists"
+
+# Drift of the code-32 offset: 0.05 step passes, 0.15 step on Q alone fails and names Q
+set paths [dict create i [dict merge $ideal {drift_code32 1e-4}] q [dict merge $ideal {drift_code32 -3e-4}]]
+set failures [model::drift_failures $paths]
+report model_drift [expr {[llength $failures] == 1 && [string match "path q:*" [lindex $failures 0]]}] $failures
 
 # Two-tone plot: a 10 dB gain and third order at 3:1 through -40 dBm and -80 dBV meet at -15 dBm
 proc plot {name lines} {

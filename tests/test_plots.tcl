@@ -133,3 +133,35 @@ check_error plot_s11_garbled_record \
 check_error plot_s11_missing_record \
     [run_script plot_s11.tcl [list --table [file join $build absent.dat] $table]] \
     "no waveform record"
+
+# Compression plot: gain flat to -20 dBm, then falling 0.5 dB a dB on I and 0.25 dB a dB on Q
+set record [file join $build plot_compression_known.dat]
+set channel [open $record w]
+puts $channel "input_dbm gain_i_db gain_q_db"
+foreach level {-40 -30 -20 -18 -16 -14 -12 -10 -8 -6} {
+    set excess [expr {max(0, $level + 20)}]
+    puts $channel "$level [expr {12.0 - 0.5 * $excess}] [expr {11.0 - 0.25 * $excess}]"
+}
+close $channel
+set table [file join $build plot_compression_known.table]
+set result [run_script plot_compression.tcl [list --table $record $table]]
+if {[lindex $result 0] != 0} {
+    report plot_compression_known 0 [lindex $result 1]
+} else {
+    check_figures plot_compression_known [lindex $result 1] {p1db_dbm_i -18 p1db_dbm_q -16} \
+        {p1db_dbm_i 0.01 p1db_dbm_q 0.01}
+}
+set flat [file join $build plot_compression_flat.dat]
+set channel [open $flat w]
+puts $channel "input_dbm gain_i_db gain_q_db"
+foreach level {-40 -30 -20 -10} {
+    puts $channel "$level 12.0 [expr {$level > -15 ? 9.0 : 11.0}]"
+}
+close $channel
+check_error plot_compression_never_compresses \
+    [run_script plot_compression.tcl [list --table $flat $table]] "path I never compresses"
+check_error plot_compression_garbled \
+    [run_script plot_compression.tcl [list --table [file join $here cases garbled_record.dat] $table]] \
+    "not a compression record"
+check_error plot_compression_missing \
+    [run_script plot_compression.tcl [list --table [file join $build absent.dat] $table]] "no compression record"
