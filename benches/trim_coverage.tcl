@@ -1,5 +1,5 @@
-# trim_coverage command bench: half trim range and pre-calibration offset of the receiver, and the
-# thresholds of a comparator alone, for one corner and mismatch sample.
+# trim_coverage command bench: half trim range and pre-calibration offset of path I of the
+# receiver, and the thresholds of a comparator alone, for one corner and mismatch sample.
 #
 # Usage (from the project root, run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 # SIGNOFF_DIR set): tclsh benches/trim_coverage.tcl
