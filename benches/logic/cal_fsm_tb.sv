@@ -29,6 +29,11 @@ module cal_fsm_tb;
     return 0;
   endfunction
 
+  // Code of the check after a search that ends at result: the untested side of the result
+  function automatic logic [5:0] check_code(input int result);
+    return (result % 2 == 1 && result != 63) ? 6'(result + 1) : 6'(result);
+  endfunction
+
   // Trial code of a binary search that ends at result, when bit is on trial
   function automatic logic [5:0] trial_code(input int result, input int bit_position);
     return (6'(result) & ~((6'd2 << bit_position) - 6'd1)) | (6'd1 << bit_position);
@@ -41,14 +46,15 @@ module cal_fsm_tb;
 
   // One calibration. Edge k is the k-th falling clock edge after CAL_EN rises, and the FSM's own
   // registers change on it. Its schedule: the synchroniser passes CAL_EN at edge 2, search 1
-  // presents its trials after edges 3 to 8, c1 is held with SWAP raised after edge 9, search 2
-  // presents its trials after edges 10 to 15, and the average and DONE follow edge 16.
+  // presents its trials after edges 3 to 8 and its check after edge 9, c1 is held with SWAP raised
+  // after edge 10, search 2 presents its trials after edges 11 to 16 and its check after edge 17,
+  // and the average and DONE follow edge 18.
   task automatic calibrate(input int null_position, input int offset, input logic [5:0] trim_value,
                            input real rise_phase, input real fall_phase, input int hold_edges);
-    logic [5:0] codes [1:16];
-    logic       swaps [1:16];
-    logic       dones [1:16];
-    logic       douts [1:16];
+    logic [5:0] codes [1:18];
+    logic       swaps [1:18];
+    logic       dones [1:18];
+    logic       douts [1:18];
     realtime    enabled;
     int         c1, c2, average, error;
     logic [5:0] c2_seen;
@@ -71,7 +77,7 @@ module cal_fsm_tb;
     #(rise_phase - 1.0) cal_en = 1'b1;
     enabled = $realtime;
 
-    for (int edge_index = 1; edge_index <= 16; edge_index++) begin
+    for (int edge_index = 1; edge_index <= 18; edge_index++) begin
       @(negedge clk);
       douts[edge_index] = dout;
       #1;
@@ -93,35 +99,41 @@ module cal_fsm_tb;
       if (codes[3 + step] !== trial_code(c1, 5 - step) || swaps[3 + step] !== 1'b0)
         fail($sformatf("search 1 trial %0d: CODE %b SWAP %b, expected %b SWAP 0", step,
                        codes[3 + step], swaps[3 + step], trial_code(c1, 5 - step)));
-      if (codes[10 + step] !== trial_code(c2, 5 - step) || swaps[10 + step] !== 1'b1)
+      if (codes[11 + step] !== trial_code(c2, 5 - step) || swaps[11 + step] !== 1'b1)
         fail($sformatf("search 2 trial %0d: CODE %b SWAP %b, expected %b SWAP 1", step,
-                       codes[10 + step], swaps[10 + step], trial_code(c2, 5 - step)));
+                       codes[11 + step], swaps[11 + step], trial_code(c2, 5 - step)));
     end
-    if (codes[9] !== 6'(c1) || swaps[9] !== 1'b1)
-      fail($sformatf("c1 = %0d SWAP %b, expected %0d SWAP 1", codes[9], swaps[9], c1));
-    c2_seen = douts[16] ? codes[15] : codes[15] & 6'b111110;
+    if (codes[9] !== check_code(c1) || swaps[9] !== 1'b0)
+      fail($sformatf("search 1 check: CODE %0d SWAP %b, expected %0d SWAP 0", codes[9], swaps[9],
+                     check_code(c1)));
+    if (codes[17] !== check_code(c2) || swaps[17] !== 1'b1)
+      fail($sformatf("search 2 check: CODE %0d SWAP %b, expected %0d SWAP 1", codes[17], swaps[17],
+                     check_code(c2)));
+    if (codes[10] !== 6'(c1) || swaps[10] !== 1'b1)
+      fail($sformatf("c1 = %0d SWAP %b, expected %0d SWAP 1", codes[10], swaps[10], c1));
+    c2_seen = (douts[18] || codes[17] == 6'd0) ? codes[17] : codes[17] - 6'd1;
     if (c2_seen !== 6'(c2))
       fail($sformatf("c2 = %0d, expected %0d", c2_seen, c2));
 
     // average, rounded; its error is bounded only where neither search met an end of the code
     average = (c1 + c2 + 1) >> 1;
-    if (codes[16] !== 6'(average))
-      fail($sformatf("average %0d from c1 = %0d and c2 = %0d, expected %0d", codes[16], c1, c2,
+    if (codes[18] !== 6'(average))
+      fail($sformatf("average %0d from c1 = %0d and c2 = %0d, expected %0d", codes[18], c1, c2,
                      average));
-    error = 100 * codes[16] - null_position;
+    error = 100 * codes[18] - null_position;
     within_range = null_position - offset >= 0 && null_position - offset < 6400
              && null_position + offset > 0 && null_position + offset <= 6400;
     if (within_range && (error <= -100 || error > 50))
-      fail($sformatf("average %0d is %0.2f codes from the null, outside (-1, +0.5]", codes[16],
+      fail($sformatf("average %0d is %0.2f codes from the null, outside (-1, +0.5]", codes[18],
                      error / 100.0));
 
     // DONE
-    for (int edge_index = 1; edge_index <= 15; edge_index++)
+    for (int edge_index = 1; edge_index <= 17; edge_index++)
       if (dones[edge_index] !== 1'b0)
         fail($sformatf("DONE is %b at edge %0d", dones[edge_index], edge_index));
-    if (dones[16] !== 1'b1)
-      fail("DONE is not high after edge 16");
-    else if (done_rose - enabled > 17 * PERIOD_NS || done_rose - enabled >= LIMIT_NS)
+    if (dones[18] !== 1'b1)
+      fail("DONE is not high after edge 18");
+    else if (done_rose - enabled > 19 * PERIOD_NS || done_rose - enabled >= LIMIT_NS)
       fail($sformatf("DONE rose %0.1f ns after CAL_EN", done_rose - enabled));
 
     // held until CAL_EN falls, and through the synchroniser after it

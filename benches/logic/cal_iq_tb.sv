@@ -30,6 +30,11 @@ module cal_iq_tb;
     return 0;
   endfunction
 
+  // Code of the check after a search that ends at result: the untested side of the result
+  function automatic logic [5:0] check_code(input int result);
+    return (result % 2 == 1 && result != 63) ? 6'(result + 1) : 6'(result);
+  endfunction
+
   // Trial code of a binary search that ends at result, when bit is on trial
   function automatic logic [5:0] trial_code(input int result, input int bit_position);
     return (6'(result) & ~((6'd2 << bit_position) - 6'd1)) | (6'd1 << bit_position);
@@ -37,17 +42,17 @@ module cal_iq_tb;
 
   // One path's record of a calibration against its own null and offset; edge k as in calibrate
   task automatic check_path(input string name, input int null_position, input int offset,
-                            input logic [5:0] trim_value, input logic [95:0] code_record,
-                            input logic [15:0] swap_record, input logic [15:0] dout_record,
+                            input logic [5:0] trim_value, input logic [107:0] code_record,
+                            input logic [17:0] swap_record, input logic [17:0] dout_record,
                             output int average);
-    logic [5:0] codes [1:16];
-    logic       swaps [1:16];
-    logic       douts [1:16];
+    logic [5:0] codes [1:18];
+    logic       swaps [1:18];
+    logic       douts [1:18];
     int         c1, c2, error;
     logic [5:0] c2_seen;
     logic       within_range;
 
-    for (int edge_index = 1; edge_index <= 16; edge_index++) begin
+    for (int edge_index = 1; edge_index <= 18; edge_index++) begin
       codes[edge_index] = code_record[6 * (edge_index - 1) +: 6];
       swaps[edge_index] = swap_record[edge_index - 1];
       douts[edge_index] = dout_record[edge_index - 1];
@@ -63,27 +68,33 @@ module cal_iq_tb;
       if (codes[3 + step] !== trial_code(c1, 5 - step) || swaps[3 + step] !== 1'b0)
         fail($sformatf("%s: search 1 trial %0d: CODE %b SWAP %b, expected %b SWAP 0", name, step,
                        codes[3 + step], swaps[3 + step], trial_code(c1, 5 - step)));
-      if (codes[10 + step] !== trial_code(c2, 5 - step) || swaps[10 + step] !== 1'b1)
+      if (codes[11 + step] !== trial_code(c2, 5 - step) || swaps[11 + step] !== 1'b1)
         fail($sformatf("%s: search 2 trial %0d: CODE %b SWAP %b, expected %b SWAP 1", name, step,
-                       codes[10 + step], swaps[10 + step], trial_code(c2, 5 - step)));
+                       codes[11 + step], swaps[11 + step], trial_code(c2, 5 - step)));
     end
-    if (codes[9] !== 6'(c1) || swaps[9] !== 1'b1)
-      fail($sformatf("%s: c1 = %0d SWAP %b, expected %0d SWAP 1", name, codes[9], swaps[9], c1));
-    c2_seen = douts[16] ? codes[15] : codes[15] & 6'b111110;
+    if (codes[9] !== check_code(c1) || swaps[9] !== 1'b0)
+      fail($sformatf("%s: search 1 check: CODE %0d SWAP %b, expected %0d SWAP 0", name, codes[9],
+                     swaps[9], check_code(c1)));
+    if (codes[17] !== check_code(c2) || swaps[17] !== 1'b1)
+      fail($sformatf("%s: search 2 check: CODE %0d SWAP %b, expected %0d SWAP 1", name, codes[17],
+                     swaps[17], check_code(c2)));
+    if (codes[10] !== 6'(c1) || swaps[10] !== 1'b1)
+      fail($sformatf("%s: c1 = %0d SWAP %b, expected %0d SWAP 1", name, codes[10], swaps[10], c1));
+    c2_seen = (douts[18] || codes[17] == 6'd0) ? codes[17] : codes[17] - 6'd1;
     if (c2_seen !== 6'(c2))
       fail($sformatf("%s: c2 = %0d, expected %0d", name, c2_seen, c2));
 
     // average, rounded; its error is bounded only where neither search met an end of the code
     average = (c1 + c2 + 1) >> 1;
-    if (codes[16] !== 6'(average))
-      fail($sformatf("%s: average %0d from c1 = %0d and c2 = %0d, expected %0d", name, codes[16],
+    if (codes[18] !== 6'(average))
+      fail($sformatf("%s: average %0d from c1 = %0d and c2 = %0d, expected %0d", name, codes[18],
                      c1, c2, average));
-    error = 100 * codes[16] - null_position;
+    error = 100 * codes[18] - null_position;
     within_range = null_position - offset >= 0 && null_position - offset < 6400
              && null_position + offset > 0 && null_position + offset <= 6400;
     if (within_range && (error <= -100 || error > 50))
       fail($sformatf("%s: average %0d is %0.2f codes from the null, outside (-1, +0.5]", name,
-                     codes[16], error / 100.0));
+                     codes[18], error / 100.0));
   endtask
 
   task automatic expect_codes(input logic [5:0] expected_i, input logic [5:0] expected_q,
@@ -95,16 +106,17 @@ module cal_iq_tb;
 
   // One calibration of both paths. Edge k is the k-th falling clock edge after CAL_EN rises, and
   // the registers change on it: the synchroniser passes CAL_EN at edge 2, search 1 presents its
-  // trials after edges 3 to 8, c1 is held with SWAP raised after edge 9, search 2 presents its
-  // trials after edges 10 to 15, and the averages and DONE follow edge 16.
+  // trials after edges 3 to 8 and its check after edge 9, c1 is held with SWAP raised after edge
+  // 10, search 2 presents its trials after edges 11 to 16 and its check after edge 17, and the
+  // averages and DONE follow edge 18.
   task automatic calibrate(input int null_position_i, input int offset_value_i,
                            input int null_position_q, input int offset_value_q,
                            input logic [5:0] trim_value_i, input logic [5:0] trim_value_q,
                            input real rise_phase, input real fall_phase, input int hold_edges);
-    logic [95:0] code_record_i, code_record_q;
-    logic [15:0] swap_record_i, swap_record_q;
-    logic [15:0] dout_record_i, dout_record_q;
-    logic [15:0] done_record;
+    logic [107:0] code_record_i, code_record_q;
+    logic [17:0]  swap_record_i, swap_record_q;
+    logic [17:0]  dout_record_i, dout_record_q;
+    logic [17:0]  done_record;
     realtime     enabled;
     int          average_i, average_q;
 
@@ -129,7 +141,7 @@ module cal_iq_tb;
     #(rise_phase - 1.0) cal_en = 1'b1;
     enabled = $realtime;
 
-    for (int edge_index = 1; edge_index <= 16; edge_index++) begin
+    for (int edge_index = 1; edge_index <= 18; edge_index++) begin
       @(negedge clk);
       dout_record_i[edge_index - 1] = dout_i;
       dout_record_q[edge_index - 1] = dout_q;
@@ -151,12 +163,12 @@ module cal_iq_tb;
                dout_record_q, average_q);
 
     // DONE, when both paths are done
-    for (int edge_index = 1; edge_index <= 15; edge_index++)
+    for (int edge_index = 1; edge_index <= 17; edge_index++)
       if (done_record[edge_index - 1] !== 1'b0)
         fail($sformatf("DONE is %b at edge %0d", done_record[edge_index - 1], edge_index));
-    if (done_record[15] !== 1'b1)
-      fail("DONE is not high after edge 16");
-    else if (done_rose - enabled > 17 * PERIOD_NS || done_rose - enabled >= LIMIT_NS)
+    if (done_record[17] !== 1'b1)
+      fail("DONE is not high after edge 18");
+    else if (done_rose - enabled > 19 * PERIOD_NS || done_rose - enabled >= LIMIT_NS)
       fail($sformatf("DONE rose %0.1f ns after CAL_EN", done_rose - enabled));
 
     // held until CAL_EN falls, and through the synchroniser after it
@@ -182,6 +194,44 @@ module cal_iq_tb;
       end
     end
   endtask
+
+  // One calibration with the paths coupled. The searches' trials depend on both paths at once,
+  // so only the end is judged: each final code within (-1.1, +0.6] codes of its null with the
+  // other path at its final code. Without the checks an early decision can leave it two off.
+  task automatic calibrate_coupled(input int null_position_i, input int null_position_q,
+                                   input int offset_value_i, input int offset_value_q,
+                                   input int coupling_value_i, input int coupling_value_q);
+    int final_i, final_q, error_i, error_q;
+
+    null_i = null_position_i;
+    null_q = null_position_q;
+    offset_i = offset_value_i;
+    offset_q = offset_value_q;
+    coupling_i = coupling_value_i;
+    coupling_q = coupling_value_q;
+    cases++;
+    @(negedge clk);
+    #(5.0) cal_en = 1'b1;
+    repeat (19) @(negedge clk);
+    #1;
+    if (done !== 1'b1)
+      fail("DONE is not high 19 edges after CAL_EN with the paths coupled");
+    final_i = code_i;
+    final_q = code_q;
+    error_i = 100 * final_i - (null_i + coupling_i * (final_q - 32));
+    error_q = 100 * final_q - (null_q + coupling_q * (final_i - 32));
+    if (error_i <= -110 || error_i > 60 || error_q <= -110 || error_q > 60)
+      fail($sformatf("coupling I %0d Q %0d: codes I %0d Q %0d are %0.2f and %0.2f codes from their nulls",
+                     coupling_i, coupling_q, final_i, final_q, error_i / 100.0, error_q / 100.0));
+    #(4.0) cal_en = 1'b0;
+    repeat (4) @(negedge clk);
+    coupling_i = 0;
+    coupling_q = 0;
+  endtask
+
+  function automatic int magnitude(input int value);
+    return value < 0 ? -value : value;
+  endfunction
 
   // CAL_EN edges between 0.5 ns after a falling clock edge and 0.5 ns before the next
   real phases [6] = '{1.5, 5.0, 9.5, 10.5, 14.0, 19.5};
@@ -213,6 +263,22 @@ module cal_iq_tb;
         calibrate(null_position, offset, 7400 - null_position, 40 - offset,
                   6'((cases * 23 + 5) % 64), 6'((cases * 41 + 17) % 64), phases[cases % 6],
                   phases[(cases + 3) % 6], 1 + cases % 4);
+
+    // coupled paths, 0.05 code a code each way with opposite signs, as the cores' LO phases give,
+    // nulls in quarter codes and comparator offsets of up to 13.7 codes, each search kept two
+    // codes inside the range
+    for (int null_position = 300; null_position <= 6100; null_position += 25)
+      foreach (offsets[index]) begin
+        int other_null, other_offset, reach;
+        other_null = 6400 - null_position + 17;
+        other_offset = offsets[(index + 3) % 8] / 2;
+        reach = 200 + 3 * 32;
+        if (null_position - magnitude(offsets[index]) >= reach
+            && null_position + magnitude(offsets[index]) <= 6300 - reach
+            && other_null - magnitude(other_offset) >= reach
+            && other_null + magnitude(other_offset) <= 6300 - reach)
+          calibrate_coupled(null_position, other_null, offsets[index], other_offset, 5, -5);
+      end
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
