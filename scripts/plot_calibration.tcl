@@ -1,4 +1,5 @@
 # Calibration trace from the receiver record: tclsh plot_calibration.tcl [--table] RECORD PNG
+# A record of the I/Q pair is drawn for path I (vdiff_i, swap_i, di5 to di0).
 
 source [file join [file dirname [info script]] plot.tcl]
 
@@ -7,10 +8,19 @@ set lead_in 20e-9
 set min_hold 0.5e-9
 
 lassign [plot::arguments "plot_calibration.tcl \[--table\] RECORD PNG"] table_only record_path output
-set bits {d5 d4 d3 d2 d1 d0}
-set record [waveform::read $record_path [list time vdiff clk cal_en done swap {*}$bits]]
+set names {vdiff swap d5 d4 d3 d2 d1 d0}
+set located [waveform::locate $record_path]
+if {[file readable $located]} {
+    set channel [open $located]
+    if {[lsearch -exact [string tolower [gets $channel]] vdiff_i] >= 0} {
+        set names {vdiff_i swap_i di5 di4 di3 di2 di1 di0}
+    }
+    close $channel
+}
+set bits [lrange $names 2 end]
+set record [waveform::read $record_path [list time clk cal_en done {*}$names]]
 set times [dict get $record time]
-set vdiff [dict get $record vdiff]
+set vdiff [dict get $record [lindex $names 0]]
 
 # Logic levels at half the clock's high level, as the receiver's extraction reads them
 set high [tcl::mathfunc::max {*}[dict get $record clk]]
@@ -37,7 +47,7 @@ foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $vdiff 0 
     lappend integral [expr {[lindex $integral end] + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
 }
 
-set swaps [dict get $record swap]
+set swaps [dict get $record [lindex $names 1]]
 set bit_columns {}
 foreach bit $bits {
     lappend bit_columns [dict get $record $bit]

@@ -104,8 +104,8 @@ if {$enable < 20e-9 + [lindex $times 0]} {
     waveform::fail "cal_en rises before 20 ns of pre-calibration record"
 }
 
-# Decisions are read on the falling edges up to DONE: six for the second search, one settling
-# edge, six for the first search
+# Decisions are read on the falling edges up to DONE, counting back: the second search's check,
+# its six decisions, one settling edge, the first search's check and its six decisions
 set falls {}
 foreach time [waveform::crossings $times $clk $level fall] {
     if {$time > $enable && $time <= $done + 1e-10} {
@@ -113,11 +113,13 @@ foreach time [waveform::crossings $times $clk $level fall] {
     }
 }
 set count [llength $falls]
-if {$count < 14} {
+if {$count < 16} {
     waveform::fail "only $count falling clock edges between cal_en and DONE"
 }
-set search_1 [lrange $falls [expr {$count - 13}] [expr {$count - 8}]]
-set search_2 [lrange $falls [expr {$count - 6}] end]
+set search_1 [lrange $falls [expr {$count - 15}] [expr {$count - 10}]]
+set check_1 [lindex $falls [expr {$count - 9}]]
+set search_2 [lrange $falls [expr {$count - 7}] [expr {$count - 2}]]
+set check_2 [lindex $falls end]
 set rises [waveform::crossings $times $clk $level rise]
 
 proc last_rise_before {time} {
@@ -162,12 +164,29 @@ proc search {edges first} {
     return $decided
 }
 
+# The redundant check after a search that ended at DECIDED, read at EDGE: its trial must be the
+# side of the result that bit 0 did not test, and a rejected trial steps down by one
+proc check {edge decided first} {
+    global decisions
+    set read_time [expr {$edge - 0.2e-9}]
+    set trial [code_at $read_time]
+    set expected [expr {($decided & 1) && $decided != 63 ? $decided + 1 : $decided}]
+    if {$trial != $expected} {
+        waveform::fail "[path_name]check code $trial at $edge s, where the search ended at $decided"
+    }
+    set out [logic dout $read_time]
+    set swapped [logic swap $read_time]
+    lappend decisions [list [last_rise_before $edge] $trial $swapped $out]
+    set clear [expr {$first ? $out : !$out}]
+    return [expr {$clear && $trial > 0 ? $trial - 1 : $trial}]
+}
+
 # Figures of the path under study, as a dict
 proc path_figures {} {
-    global decisions search_1 search_2 done enable record times settle window
+    global decisions search_1 search_2 check_1 check_2 done enable record times settle window
     set decisions {}
-    set code_1 [search $search_1 1]
-    set code_2 [search $search_2 0]
+    set code_1 [check $check_1 [search $search_1 1] 1]
+    set code_2 [check $check_2 [search $search_2 0] 0]
     set final [code_at [expr {$done + 2e-9}]]
     if {$final != (($code_1 + $code_2 + 1) >> 1)} {
         waveform::fail "[path_name]final code $final is not the rounded average of $code_1 and $code_2"

@@ -102,13 +102,22 @@ proc records::receiver {path case} {
                             if {$index > 0} {
                                 set trial [expr {$decided | (1 << ($index - 1))}]
                                 incr index -1
-                            } elseif {$state eq "search1"} {
-                                set first $decided
-                                set trial $decided
+                            } else {
+                                # the redundant check of the side that bit 0 did not test
+                                set trial [expr {($decided & 1) && $decided != 63 ? $decided + 1 : $decided}]
+                                set state [expr {$state eq "search1" ? "check1" : "check2"}]
+                            }
+                        }
+                        check1 - check2 {
+                            set clear [expr {$state eq "check1" ? $out : !$out}]
+                            set checked [expr {$clear && $trial > 0 ? $trial - 1 : $trial}]
+                            if {$state eq "check1"} {
+                                set first $checked
+                                set trial $checked
                                 set swap 1
                                 set state settle
                             } else {
-                                set trial [expr {($first + $decided + 1) >> 1}]
+                                set trial [expr {($first + $checked + 1) >> 1}]
                                 set swap 0
                                 set done 1
                                 set state finished
@@ -125,7 +134,7 @@ proc records::receiver {path case} {
             } else {
                 set input [expr {$swap ? -$level : $level}]
                 set out [expr {$polarity * ($input - $comparator_offset) > 0 ? 1 : 0}]
-                if {$state in {search1 search2 settle}} {
+                if {$state in {search1 check1 settle search2 check2}} {
                     if {$decision < [llength $bumps]} {
                         lappend spikes $next_edge [lindex $bumps $decision]
                     }

@@ -50,8 +50,8 @@ proc pair_record {path record_i record_q} {
 }
 
 set pair_cases {
-    offset 0.0157 lsb 0.002 comparator_offset 0.005 polarity 1 trim 32 enable 45e-9 end 420e-9
-    offset -0.0222 lsb 0.0015 comparator_offset -0.008 polarity 1 trim 10 enable 45e-9 end 420e-9
+    offset 0.0157 lsb 0.002 comparator_offset 0.005 polarity 1 trim 32 enable 45e-9 end 460e-9
+    offset -0.0222 lsb 0.0015 comparator_offset -0.008 polarity 1 trim 10 enable 45e-9 end 460e-9
 }
 set pair_singles {}
 set index 0
@@ -112,3 +112,16 @@ set channel [open $record w]
 puts -nonewline $channel [string map {" dq0" " dqx"} $text]
 close $channel
 check_error receiver_pair_missing_column [run_script receiver_extract.tcl [list $record]] "no column dq0"
+
+# The calibration trace of a pair record is path I's
+set record [file join $build plot_calibration_pair.dat]
+pair_record $record [file join $build plot_calibration_known.dat] [lindex $pair_singles 1]
+set table [file join $build plot_calibration_pair.table]
+check_table plot_calibration_pair \
+    [run_script plot_calibration.tcl [list --table $record $table]] $table {
+        code 30.0 32 0
+        vdiff_mean_mv 40.0 16.7 0.05
+        swap 300.0 1 0
+        code 400.0 24 0
+        vdiff_mean_mv 400.0 0.7 0.05
+    }
