@@ -70,7 +70,7 @@ set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq.fp)
 + v(xrx.xcmpq.fn) v(clk) v(cal_en) v(done) v(swapi) v(douti) v(swapq) v(doutq)
 + v(di5) v(di4) v(di3) v(di2) v(di1) v(di0) v(dq5) v(dq4) v(dq3) v(dq2) v(dq1) v(dq0)
-tran 10p 460n 0 10p
+tran 10p 500n 0 10p
 linearize
 let clk = v(clk)
 let cal_en = v(cal_en)

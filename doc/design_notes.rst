@@ -486,3 +486,34 @@ The mixer's gain fit found a rising gain at tt (f368696, 2026-12-23)
    of less than 1% in power (0.04 dB) as no pole and fails on anything larger. model_gain reads
    0.091 dB at tt with no pole, and 0.042, 0.109 and 0.028 dB at ss_cold, ss_hot and ff_cold
    (``signoff sim signoff/orrery.toml model_gain --corner CORNER --samples 0``, 2026-12-23).
+
+Quadrature pair: calibration logic and model
+--------------------------------------------
+
+Each path's code moves the other path's baseband (d22996b, 2026-12-23)
+   The cross_path bench holds one path at code 32, forces the other to 0 and then 63, and reads
+   the first path's filtered comparator input. Over those 32 codes path I moved by 1.46 and path
+   Q by 1.61 of their own trim steps at ss_cold, and by 2.65 and 3.19 steps at ff_cold
+   (``signoff sim signoff/orrery.toml cross_path --corner CORNER --samples 0``, 2026-12-23; the
+   ss_cold run had the LNA tank before its retuning for two mixers). The plan allowed 0.18 step.
+   The two shifts have opposite signs, which fits a path whose trim current, commutated by its own
+   LO, reaches the shared LNA drain and is commutated again by the other path's LO a quarter
+   period away. The same coupling shows in the offset run of the model's characterisation, where
+   both paths step from code 16 to 48 together: at tt path I's step read 2.11 mV and path Q's
+   1.76 mV with identical trim DAC currents.
+   Because the searches run in lockstep, path I decides its MSB with path Q at code 32, and a
+   wrong early decision cannot be undone by a binary search. Each search now ends with one
+   redundant decision that tests the side of its result that bit 0 did not test, with both codes
+   within a code of their results, and moves the result by one code when the comparator
+   disagrees. Calibration takes 18 cycles, so DONE rises 340 to 360 ns after CAL_EN. In the RTL bench's coupled cases, at 0.05 code a code the final codes all land within
+   (-1.1, +0.6] codes of their nulls, and 10 of 1,109 cases fail without the check. At 0.1 code a
+   code, about ff_cold's coupling, 2 cases end 1.17 and 0.83 codes off, against 20 or more without
+   the check. The coupling itself is a property of the receiver cell and stays above the 0.18
+   step of row cross_path_coupling at both corners.
+
+The reset test judged a reset that fell with its own sample (6693a10, 2026-12-23)
+   The reset test of ``cal_iq`` failed once: ``rst_n`` fell at 18,571.0 ns, the very time step in
+   which the sampler ran 1 ns after a clock edge, and the sampler read ``rst_n`` low before the
+   flops had reset. The random schedule of ``cal_fsm``'s own test had never hit such a step. Each
+   test now judges a sample only where the reset was already asserted at the clock edge before
+   it.
