@@ -48,7 +48,7 @@ foreach level -40 -30 -26 -23 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   linearize
   let vdiff_i = v(bbip) - v(bbin)
   let vdiff_q = v(bbqp) - v(bbqn)
-  wrdata compression_$level.dat vdiff_i vdiff_q
+  wrdata compression_{$level}.dat vdiff_i vdiff_q
   destroy all
 end
 quit 0
