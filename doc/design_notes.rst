@@ -517,3 +517,13 @@ The reset test judged a reset that fell with its own sample (6693a10, 2026-12-23
    flops had reset. The random schedule of ``cal_fsm``'s own test had never hit such a step. Each
    test now judges a sample only where the reset was already asserted at the clock edge before
    it.
+
+Comparator ripple with the late logic clock at ss_cold (d795e23, 2026-12-23)
+   With the logic's clock 0.61 ns late, comparator_ripple_clock_latency read 0.292 step at
+   ss_cold on the I/Q receiver against its 0.25 limit, and 0.066 at ff_cold (``signoff sim
+   signoff/orrery.toml receiver_latency --corner CORNER --samples 0``); the single path read 0.177
+   there. Without the latency the receiver bench reads 0.204, 0.178, 0.069 and 0.042 step at
+   ss_cold, ss_hot, ff_cold and tt. Each trim step of one path now also moves the other path's
+   input by up to 0.07 step a code while it settles, and at ss_cold the pole of a code step is
+   88 MHz, so the late clock leaves less of the half cycle for both. The row is not met, and no
+   fix was tried in the logic: the coupling is the receiver cell's.

@@ -22,7 +22,8 @@ Why the check
 
 The two cores share the LNA's drain, so each path's code moves the other path's baseband. The
 cross_path bench forces one path to codes 0 and 63 with the other at 32 and reads the other's
-filtered comparator input: it moves by up to 1.61 trim steps at ss_cold (see Results). While the
+filtered comparator input: it moves by up to 2.28 trim steps at ss_cold and 3.19 at ff_cold
+(design notes, Quadrature pair). While the
 two searches run in lockstep, path I decides its MSB with path Q at code 32, although Q may end
 20 codes away. That decision can then be made against a null that has moved by about a step, and
 a plain binary search cannot undo a wrong early decision.

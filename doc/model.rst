@@ -187,24 +187,26 @@ transistors. Three parts add up:
      - Budget
      - Basis
    * - quantisation
-     - 1 step, 1.5 to 2.6 mV
+     - 1 step, 1.46 to 2.77 mV
      - both searches truncate, so the code ends up to one step below the null
    * - model error
      - 1 mV
-     - model less transistors at the held code, 0.00 to 0.53 mV in the runs below
+     - model less transistors at the held code, 0.55 to 1.16 mV at tt and ff_cold in the runs
+       below, so ff_cold exceeds this part's budget; the model has no cross-path coupling
    * - comparator offset that SWAP does not reverse
      - 1 mV
      - the ``comparator_nonreversing`` rows
    * - total
-     - 4.6 mV at the largest step
+     - 4.8 mV at the largest step
      - limit 6 mV
 
 Results
 -------
 
-Transistor figures are on the extracted core with the LNA, comparator and bias as schematics.
-Each comes from the CI run of a clean clone at the commit of 2026-12-23 that merged the larger LO
-coupling capacitors (239dac4, ``bash .ci/run``), read from each bench's log.
+Transistor figures are on the extracted core with the LNA, comparator and bias as schematics,
+on the I/Q receiver. Each comes from ``signoff sim signoff/orrery.toml BENCH --corner CORNER
+--samples 0`` on branch logic at d795e23 (f4998d7 for model_linearity and model_compression),
+2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -214,81 +216,86 @@ coupling capacitors (239dac4, ``bash .ci/run``), read from each bench's log.
      - ss_cold
      - ss_hot
      - ff_cold
-   * - offset at code 32, mV
-     - 10.50
-     - 12.57
-     - 8.32
-     - 10.41
-   * - trim step, mV
-     - 1.74
-     - 2.44
-     - 2.09
-     - 1.50
-   * - held code
-     - 25
-     - 26
-     - 28
-     - 25
-   * - model at the held code, mV
-     - -1.66
-     - -2.05
-     - -0.05
-     - -0.06
-   * - transistors at the held code (residual offset), mV
-     - -1.68
-     - -2.50
-     - -0.13
-     - -0.05
+   * - offset at code 32, I / Q, mV
+     - 7.91 / 0.39
+     - 8.14 / 8.72
+     - 3.57 / 5.34
+     - 9.64 / -4.20
+   * - trim step, I / Q, mV
+     - 2.05 / 1.68
+     - 2.77 / 2.43
+     - 2.40 / 2.05
+     - 1.75 / 1.46
+   * - code-step pole, I / Q, MHz
+     - 125 / 147
+     - 88 / 99
+     - 97 / 110
+     - 163 / 189
+   * - model's code, I / Q
+     - 28 / 31
+     - 29 / 28
+     - 30 / 29
+     - 26 / 34
    * - calibration time, ns
-     - 316.06
-     - 316.06
-     - 316.06
-     - 316.06
+     - 356.06
+     - 356.06
+     - 356.06
+     - 356.06
    * - calibration failures
      - 0
      - 0
      - 0
      - 0
-   * - LNA gain, dB
-     - 19.28
-     - 19.58
-     - 19.25
-     - 18.83
-   * - mixer gain at zero IF, dB
-     - -2.09
-     - -1.19
-     - -1.92
-     - -2.41
-   * - conversion gain on the model, dB
-     - 17.20
-     - 18.41
-     - 17.34
-     - 16.43
-   * - conversion gain on transistors, dB
-     - 17.29
-     - 18.36
-     - 17.44
-     - 16.45
-   * - model less transistors, dB
-     - -0.09
-     - 0.04
-     - -0.11
-     - -0.03
-   * - IIP3, dBm
-     - -6.52
-     - -7.90
-     - -7.08
-     - -5.65
+   * - search end margin, codes
+     - 28
+     - 28
+     - 29
+     - 26
+   * - residual offset on the model, worse path, mV
+     - 1.29
+     - 0.98
+     - 1.23
+     - 1.27
+   * - residual offset held on transistors, worse path, mV
+     - 0.74
+     - 1.19
+     - 1.40
+     - 0.28
+   * - mixer pole of the gain runs, I, MHz
+     - 217
+     - 140
+     - 165
+     - 282
+   * - model less transistors, zero-IF gain, worse path, dB
+     - 0.115
+     - 0.141
+     - 0.193
+     - 0.033
+   * - IIP3, worse path, dBm
+     - -8.12
+     - -9.91
+     - -8.59
+     - -7.29
+   * - 1 dB compression, worse path, dBm
+     - -17.46
+     - -19.25
+     - -17.87
+     - -16.62
 
-Over the 20 fixed-seed mismatch samples at tt the comparator's thresholds spread from -10.4 to
-+10.4 mV, c1 and c2 end between 19 and 32, the smallest distance from either end of the code is
-19, the model's residual offset is at most 1.33 mV and no self-check fails. ``model_calibration`` finds the same codes as
-``offset_held`` at every corner, with its model-only cases ending 0.99 and 0.5 step below their
-nulls. CPU time per run in that run, with eight runs sharing eight cores, was about 54 s for
-``model_calibration``, 88 s for ``offset_held``, 79 s for ``model_gain`` and 57 s for
-``model_linearity``.
+The drift of the code-32 offset between its two readings stays under 0.01 mV at every corner, and
+the held offset's under 0.006 step. At tt model_compression reads the 1 dB point at -17.96 dBm
+(I) and -17.97 dBm (Q) on transistors against -17.33 and -17.46 dBm on the model, 0.62 dB apart
+at worst. The mismatch set of model_calibration (20 samples at tt) was not run for this page.
+
+.. image:: model_compression.png
+
+The compression plot is made by ``tclsh scripts/plot_compression.tcl
+build/signoff/orrery.sim.model_linearity/spec/model_linearity/tt/compression_levels.dat
+doc/model_compression.png`` from the tt run of ``model_linearity``. The two-tone plot below is
+older and was not redrawn from these runs.
 
 .. image:: two_tone.png
 
-The plot is made by ``tclsh scripts/plot_two_tone.tcl`` from ``two_tone_levels.dat`` of the tt run
-of ``model_linearity``. It draws lines of slope 1 and 3 through the lowest level's outputs.
+The two-tone plot is made by ``tclsh scripts/plot_two_tone.tcl`` from ``two_tone_levels.dat`` of
+the tt run of ``model_linearity``. It draws lines of slope 1 and 3 through the lowest level's
+outputs.
