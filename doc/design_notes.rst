@@ -580,7 +580,12 @@ Each path's code moves the other path's baseband (d22996b, 2026-12-23)
    (-1.1, +0.6] codes of their nulls, and 10 of 1,109 cases fail without the check. At 0.1 code a
    code, about ff_cold's coupling, 2 cases end 1.17 and 0.83 codes off, against 20 or more without
    the check. The coupling itself is a property of the receiver cell and stays above the 0.18
-   step of row cross_path_coupling at both corners.
+   step of row cross_path_coupling at both corners. On transistors, with both paths calibrating
+   at once, the receiver bench reads 1.65, 1.25, 1.40 and 1.32 mV of residual on the worse path at
+   tt, ss_cold, ss_hot and ff_cold, and 0.51 to 1.46 mV over five mismatch samples at tt (``signoff
+   sim signoff/orrery.toml -j 2 receiver --corner tt --samples 5``, 2026-12-23). In those samples
+   the comparator ripple at a decision reached 0.276 step on path Q (row comparator_ripple has no
+   samples).
 
 The reset test judged a reset that fell with its own sample (6693a10, 2026-12-23)
    The reset test of ``cal_iq`` failed once: ``rst_n`` fell at 18,571.0 ns, the very time step in
