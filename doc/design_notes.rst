@@ -487,123 +487,6 @@ The mixer's gain fit found a rising gain at tt (f368696, 2026-12-23)
    0.091 dB at tt with no pole, and 0.042, 0.109 and 0.028 dB at ss_cold, ss_hot and ff_cold
    (``signoff sim signoff/orrery.toml model_gain --corner CORNER --samples 0``, 2026-12-23).
 
-   Ctank          peak        2.400 GHz    2.440 GHz    2.4835 GHz
-   ============== =========== ============ ============ ============
-   21.9 by 21.9   2.355 GHz   20.69 dB     20.50 dB     20.17 dB
-   20.5 by 20.5   2.385 GHz   20.58 dB     20.49 dB     20.28 dB
-   19.5 by 19.5   2.405 GHz   20.38 dB     20.34 dB     20.19 dB
-   18.0 by 18.0   2.430 GHz   19.93 dB     19.95 dB     19.87 dB
-   ============== =========== ============ ============ ============
-
-   The plan expected Ctank to fall by a mixer's input capacitance, about 0.3 pF. The follower
-   bootstraps most of its gate capacitance, so one mixer adds only about 0.1 pF at the drain.
-   A 0.3 pF cut (18.0 um) centres the peak at 2.43 GHz but loses 0.55 dB at 2.44 GHz, since the
-   peak itself falls as it moves up (20.77 dB at 2.355 GHz, 19.95 dB at 2.430 GHz). Ctank is now
-   20.5 by 20.5 um (0.12 pF less), which puts the peak back where the single path had it and
-   flattens the band to 0.3 dB.
-
-Supply current (be15658, 2026-12-23)
-   supply_current reads each block's current from the drop across its own VDD rail branch in
-   orrery_rx (0.2 to 2 ohm, estimated met4 rails), so the table comes from one run at tt:
-
-   ============= ========
-   block         current
-   ============= ========
-   LNA           5.555 mA
-   core I        3.157 mA
-   core Q        3.157 mA
-   comparators   0.020 mA
-   bias          0.154 mA
-   total         12.042 mA
-   ============= ========
-
-   Each core is its follower (2.22 mA), the CM amplifier and the trim DAC. The total is 0.96 mA
-   under the specification's 13 mA.
-
-KLU failed the first time step of cm_loop (be15658, 2026-12-23)
-   cm_loop holds the switch gates at their LO-on levels for the AC runs through 1 ohm resistors
-   from bench sources, and opens them for the transient. With one source holding the same gate of
-   both cores, every transient stopped with "Timestep too small; initial timepoint", even with the
-   resistors at 1e12 ohm. Sparse 1.3 ran the same deck, and so did a deck with any one of the four
-   sources. Each core now has its own holding sources, and KLU runs it. The transient was also
-   shortened from 220 to 160 ns (step at 60 ns): at tt the margins are unchanged and the step
-   settles within 2% in 42.1 ns against 42.4 ns, in 197 s against 360 s.
-
-The lagging path has the lower baseband resistance (be15658, 2026-12-23)
-   From the same run the two paths read different trim steps and poles: baseband_pole at tt
-   gives a step of 2.04 mV on I and 1.68 mV on Q, and mixer_gain gives 368 and 298 ohm of LO-on
-   differential resistance. The baseband had settled (levels flat within 0.05 mV over each 10 ns
-   window). With Q's LO moved to lead I by a quarter period (the composed tt deck of
-   baseband_pole with ``lo_delay_q`` at three quarters of a period) the steps swap to 1.67 mV on I
-   and 2.05 mV on Q, so the difference follows which path lags and comes from the two cores
-   commutating on the shared drain a quarter period apart. The cores themselves are identical.
-   At ss_cold I's step reads 2.76 mV (Q 2.40 mV), above the 2.5 mV that the plan gives the trim
-   step, and the whole receiver's calibration benches see both.
-
-Figures lost between analyses (be15658, 2026-12-23)
-   As in the LNA's bench, a vector made by ``let`` in one analysis's plot is gone after the next
-   analysis, and mixer_gain and lna_noise printed empty figures for the I path. Every figure
-   vector is now created before the first analysis.
-
-Gain imbalance of the pair in mismatch samples (be15658, 2026-12-23)
-   ``signoff sim signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 1`` (2026-12-23)
-   reads a gain imbalance of -0.119, -0.046, -0.114, -0.281 and +0.113 dB (I less Q) in samples 1
-   to 5, so iq_gain_imbalance_mismatch misses its 0.2 dB in sample 4, where image rejection falls
-   to 35.82 dB. The phase error stays within 0.62 degrees. Each path's gain moves by 0.3 dB
-   (sigma) over the samples. In sample 4 the operating point puts core I's follower at 2.036 mA
-   and core Q's at 2.289 mA, while the bias block's two mixer branches differ by 0.5% (37.46 and
-   37.28 uA). The difference comes from the follower's current mirror inside the mixer, whose
-   diode is one 5/0.25 um device against 62 units of the same size on the source side. The
-   follower's gain rises with its transconductance, and 12% of current can account for the 0.28 dB.
-   The fix belongs in the mixer and its layout (a diode of more area with the same ratio) and is
-   not made here; the row stays as it is.
-
-Quadrature pair: calibration logic and model
---------------------------------------------
-
-Each path's code moves the other path's baseband (d22996b, 2026-12-23)
-   The cross_path bench holds one path at code 32, forces the other to 0 and then 63, and reads
-   the first path's filtered comparator input. Over those 32 codes path I moved by 1.46 and path
-   Q by 1.61 of their own trim steps at ss_cold, and by 2.65 and 3.19 steps at ff_cold
-   (``signoff sim signoff/orrery.toml cross_path --corner CORNER --samples 0``, 2026-12-23; the
-   ss_cold run had the LNA tank before its retuning for two mixers). The plan allowed 0.18 step.
-   The two shifts have opposite signs, which fits a path whose trim current, commutated by its own
-   LO, reaches the shared LNA drain and is commutated again by the other path's LO a quarter
-   period away. The same coupling shows in the offset run of the model's characterisation, where
-   both paths step from code 16 to 48 together: at tt path I's step read 2.11 mV and path Q's
-   1.76 mV with identical trim DAC currents.
-   Because the searches run in lockstep, path I decides its MSB with path Q at code 32, and a
-   wrong early decision cannot be undone by a binary search. Each search now ends with one
-   redundant decision that tests the side of its result that bit 0 did not test, with both codes
-   within a code of their results, and moves the result by one code when the comparator
-   disagrees. Calibration takes 18 cycles, so DONE rises 340 to 360 ns after CAL_EN. In the RTL bench's coupled cases, at 0.05 code a code the final codes all land within
-   (-1.1, +0.6] codes of their nulls, and 10 of 1,109 cases fail without the check. At 0.1 code a
-   code, about ff_cold's coupling, 2 cases end 1.17 and 0.83 codes off, against 20 or more without
-   the check. The coupling itself is a property of the receiver cell and stays above the 0.18
-   step of row cross_path_coupling at both corners. On transistors, with both paths calibrating
-   at once, the receiver bench reads 1.65, 1.25, 1.40 and 1.32 mV of residual on the worse path at
-   tt, ss_cold, ss_hot and ff_cold, and 0.51 to 1.46 mV over five mismatch samples at tt (``signoff
-   sim signoff/orrery.toml -j 2 receiver --corner tt --samples 5``, 2026-12-23). In those samples
-   the comparator ripple at a decision reached 0.276 step on path Q (row comparator_ripple has no
-   samples).
-
-The reset test judged a reset that fell with its own sample (6693a10, 2026-12-23)
-   The reset test of ``cal_iq`` failed once: ``rst_n`` fell at 18,571.0 ns, the very time step in
-   which the sampler ran 1 ns after a clock edge, and the sampler read ``rst_n`` low before the
-   flops had reset. The random schedule of ``cal_fsm``'s own test had never hit such a step. Each
-   test now judges a sample only where the reset was already asserted at the clock edge before
-   it.
-
-Comparator ripple with the late logic clock at ss_cold (d795e23, 2026-12-23)
-   With the logic's clock 0.61 ns late, comparator_ripple_clock_latency read 0.292 step at
-   ss_cold on the I/Q receiver against its 0.25 limit, and 0.066 at ff_cold (``signoff sim
-   signoff/orrery.toml receiver_latency --corner CORNER --samples 0``); the single path read 0.177
-   there. Without the latency the receiver bench reads 0.204, 0.178, 0.069 and 0.042 step at
-   ss_cold, ss_hot, ff_cold and tt. Each trim step of one path now also moves the other path's
-   input by up to 0.07 step a code while it settles, and at ss_cold the pole of a code step is
-   88 MHz, so the late clock leaves less of the half cycle for both. The row is not met, and no
-   fix was tried in the logic: the coupling is the receiver cell's.
-=======
 Drawn core
 ----------
 
@@ -706,4 +589,195 @@ The LNA's tank with two mixers (be15658, 2026-12-23)
    (the same deck with core Q taken out) to 2.355 GHz. An AC sweep of the drain against the port at tt (the composed input_match deck with
    Ctank changed, ``ngspice -b``) gives:
 
-   ============== =========== ============ ============ =====
+   ============== =========== ============ ============ ============
+   Ctank          peak        2.400 GHz    2.440 GHz    2.4835 GHz
+   ============== =========== ============ ============ ============
+   21.9 by 21.9   2.355 GHz   20.69 dB     20.50 dB     20.17 dB
+   20.5 by 20.5   2.385 GHz   20.58 dB     20.49 dB     20.28 dB
+   19.5 by 19.5   2.405 GHz   20.38 dB     20.34 dB     20.19 dB
+   18.0 by 18.0   2.430 GHz   19.93 dB     19.95 dB     19.87 dB
+   ============== =========== ============ ============ ============
+
+   The plan expected Ctank to fall by a mixer's input capacitance, about 0.3 pF. The follower
+   bootstraps most of its gate capacitance, so one mixer adds only about 0.1 pF at the drain.
+   A 0.3 pF cut (18.0 um) centres the peak at 2.43 GHz but loses 0.55 dB at 2.44 GHz, since the
+   peak itself falls as it moves up (20.77 dB at 2.355 GHz, 19.95 dB at 2.430 GHz). Ctank is now
+   20.5 by 20.5 um (0.12 pF less), which puts the peak back where the single path had it and
+   flattens the band to 0.3 dB.
+
+Supply current (be15658, 2026-12-23)
+   supply_current reads each block's current from the drop across its own VDD rail branch in
+   orrery_rx (0.2 to 2 ohm, estimated met4 rails), so the table comes from one run at tt:
+
+   ============= ========
+   block         current
+   ============= ========
+   LNA           5.555 mA
+   core I        3.157 mA
+   core Q        3.157 mA
+   comparators   0.020 mA
+   bias          0.154 mA
+   total         12.042 mA
+   ============= ========
+
+   Each core is its follower (2.22 mA), the CM amplifier and the trim DAC. The total is 0.96 mA
+   under the specification's 13 mA.
+
+KLU failed the first time step of cm_loop (be15658, 2026-12-23)
+   cm_loop holds the switch gates at their LO-on levels for the AC runs through 1 ohm resistors
+   from bench sources, and opens them for the transient. With one source holding the same gate of
+   both cores, every transient stopped with "Timestep too small; initial timepoint", even with the
+   resistors at 1e12 ohm. Sparse 1.3 ran the same deck, and so did a deck with any one of the four
+   sources. Each core now has its own holding sources, and KLU runs it. The transient was also
+   shortened from 220 to 160 ns (step at 60 ns): at tt the margins are unchanged and the step
+   settles within 2% in 42.1 ns against 42.4 ns, in 197 s against 360 s.
+
+The lagging path has the lower baseband resistance (be15658, 2026-12-23)
+   From the same run the two paths read different trim steps and poles: baseband_pole at tt
+   gives a step of 2.04 mV on I and 1.68 mV on Q, and mixer_gain gives 368 and 298 ohm of LO-on
+   differential resistance. The baseband had settled (levels flat within 0.05 mV over each 10 ns
+   window). With Q's LO moved to lead I by a quarter period (the composed tt deck of
+   baseband_pole with ``lo_delay_q`` at three quarters of a period) the steps swap to 1.67 mV on I
+   and 2.05 mV on Q, so the difference follows which path lags and comes from the two cores
+   commutating on the shared drain a quarter period apart. The cores themselves are identical.
+   At ss_cold I's step reads 2.76 mV (Q 2.40 mV), above the 2.5 mV that the plan gives the trim
+   step, and the whole receiver's calibration benches see both.
+
+Figures lost between analyses (be15658, 2026-12-23)
+   As in the LNA's bench, a vector made by ``let`` in one analysis's plot is gone after the next
+   analysis, and mixer_gain and lna_noise printed empty figures for the I path. Every figure
+   vector is now created before the first analysis.
+
+Gain imbalance of the pair in mismatch samples (be15658, 2026-12-23)
+   ``signoff sim signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 1`` (2026-12-23)
+   reads a gain imbalance of -0.119, -0.046, -0.114, -0.281 and +0.113 dB (I less Q) in samples 1
+   to 5, so iq_gain_imbalance_mismatch misses its 0.2 dB in sample 4, where image rejection falls
+   to 35.82 dB. The phase error stays within 0.62 degrees. Each path's gain moves by 0.3 dB
+   (sigma) over the samples. In sample 4 the operating point puts core I's follower at 2.036 mA
+   and core Q's at 2.289 mA, while the bias block's two mixer branches differ by 0.5% (37.46 and
+   37.28 uA). The difference comes from the follower's current mirror inside the mixer, whose
+   diode is one 5/0.25 um device against 62 units of the same size on the source side. The
+   follower's gain rises with its transconductance, and 12% of current can account for the 0.28 dB.
+   The fix belongs in the mixer and its layout (a diode of more area with the same ratio) and is
+   not made here; the row stays as it is.
+
+Figures of the pair over the corners (be15658, 2026-12-23)
+   The conversion gain is each path's zero-IF gain (conversion_gain), with the gain imbalance
+   (I less Q), the phase error P_I - P_Q - 90 degrees and the image rejection from the same two
+   runs. The crossing is ff, 85 C, 1.62 V with low R and C (``signoff sim signoff/crossing.toml
+   conversion_gain --corner ff_hot_low_rc``).
+
+   ========== ======== ======== ========= =========== ========
+   corner     gain I   gain Q   imbalance phase error IRR
+   ========== ======== ======== ========= =========== ========
+   tt         17.50 dB 17.55 dB -0.043 dB -0.45 deg   46.7 dB
+   ss_cold    18.66 dB 18.75 dB -0.093 dB +0.39 deg   44.0 dB
+   ss_hot     17.52 dB 17.55 dB -0.033 dB -0.70 deg   43.9 dB
+   ff_cold    16.72 dB 16.75 dB -0.035 dB -0.38 deg   48.3 dB
+   crossing   15.09 dB 15.12 dB -0.032 dB -0.67 deg   44.2 dB
+   ========== ======== ======== ========= =========== ========
+
+   baseband_pole holds code 16 to 60 ns, steps to 48 (rising), to 31 at 85 ns (falling) and to 33
+   at 110 ns, and fits each step. The falling step is the faster one on both paths, so the rising
+   step of the I path sets pole_mhz at every corner:
+
+   ========== ============ ============ ============ ============ ==============
+   corner     I rising     I falling    Q rising     Q falling    step I, Q
+   ========== ============ ============ ============ ============ ==============
+   tt         194.9 MHz    329.9 MHz    270.5 MHz    604.3 MHz    2.04, 1.68 mV
+   ss_cold    122.0 MHz    181.1 MHz    148.5 MHz    293.1 MHz    2.76, 2.40 mV
+   ss_hot     141.9 MHz    277.6 MHz    182.1 MHz    442.8 MHz    2.39, 2.06 mV
+   ff_cold    269.4 MHz    568.4 MHz    358.9 MHz    651.0 MHz    1.74, 1.46 mV
+   ========== ============ ============ ============ ============ ==============
+
+   cm_loop reads the same margins on both paths: 71.1, 71.6, 72.7 and 69.9 degrees of phase margin
+   and 19.3, 19.5, 19.9 and 18.8 dB of gain margin at tt, ss_cold, ss_hot and ff_cold, and 74.0
+   degrees and 20.0 dB at ff, 85 C, 1.62 V with high R and C (``signoff sim signoff/crossing.toml
+   cm_loop --corner ff_hot_low``). power_up reads 3.96, 5.46, 5.28 and 2.96 mV of common-mode error
+   at tt, ss_cold, ss_hot and ff_cold, the two paths within 0.003 mV of each other. input_match reads -20.17,
+   -14.48, -13.66 and -18.06 dB and lna_noise 2.15, 1.86, 2.80 and 1.58 dB at tt, ss_cold, ss_hot
+   and ff_cold.
+
+Gain over the band (be15658, 2026-12-23)
+   The LO follows the channel in a direct-conversion receiver, so the gain over the band is the
+   zero-IF gain with the LO and the tone moved together. The composed tt deck of conversion_gain
+   was run with ``ngspice -b`` at each channel (``lo_period`` and the tone's frequency changed,
+   gain_extract given the same frequency and a window of 24 LO periods):
+
+   ============ ======== ======== =========== ========
+   channel      gain I   gain Q   phase error IRR
+   ============ ======== ======== =========== ========
+   2.4000 GHz   17.64 dB 17.68 dB -0.49 deg   46.5 dB
+   2.4300 GHz   17.50 dB 17.55 dB -0.45 deg   46.7 dB
+   2.4415 GHz   17.43 dB 17.48 dB -0.42 deg   47.0 dB
+   2.4835 GHz   17.12 dB 17.17 dB -0.37 deg   47.4 dB
+   ============ ======== ======== =========== ========
+
+Receiver noise, an estimate (be15658, 2026-12-23)
+   ngspice has no periodic noise analysis, so the receiver's noise figure is put together from
+   three benches of the same corner. lna_noise gives the LNA's noise figure and each path's
+   baseband noise at 5 MHz with the LO stopped (v_off, with the LO-stopped resistance R_off from
+   mixer_gain). Taking the thermal noise of R_off out of v_off leaves a noise current i_n (trim
+   DAC, CM amplifier). With the LO running the baseband sees R_on from mixer_gain instead, so its
+   noise is v_on^2 = 4 k T R_on + i_n^2 R_on^2. Referred to the port through the conversion gain G
+   of conversion_gain, against the source's noise in both sidebands, the back end adds
+   v_on^2 / (2 G^2 k T0 50 ohm) to the LNA's noise factor (a double-sideband figure). The estimate
+   leaves out the noise that the LO folds down from its harmonics and the switches' own noise.
+
+   ========== ========= ================ ================ ==============
+   corner     LNA NF    v_on I, Q        NF I             NF Q
+   ========== ========= ================ ================ ==============
+   tt         2.15 dB   3.88, 3.29 nV    3.63 dB          3.25 dB
+   ss_cold    1.86 dB   4.94, 4.31 nV    3.73 dB          3.33 dB
+   ss_hot     2.80 dB   4.82, 4.12 nV    4.67 dB          4.23 dB
+   ========== ========= ================ ================ ==============
+
+   The noise densities are per root hertz. The I path is the noisier because it lags least and
+   has the higher R_on (see the lagging path above). mixer_lo_feedthrough reads 0.127, 0.035 and
+   0.081 mV at tt, ss_cold and ss_hot on the worse path.
+
+Quadrature pair: calibration logic and model
+--------------------------------------------
+
+Each path's code moves the other path's baseband (d22996b, 2026-12-23)
+   The cross_path bench holds one path at code 32, forces the other to 0 and then 63, and reads
+   the first path's filtered comparator input. Over those 32 codes path I moved by 1.46 and path
+   Q by 1.61 of their own trim steps at ss_cold, and by 2.65 and 3.19 steps at ff_cold
+   (``signoff sim signoff/orrery.toml cross_path --corner CORNER --samples 0``, 2026-12-23; the
+   ss_cold run had the LNA tank before its retuning for two mixers). The plan allowed 0.18 step.
+   The two shifts have opposite signs, which fits a path whose trim current, commutated by its own
+   LO, reaches the shared LNA drain and is commutated again by the other path's LO a quarter
+   period away. The same coupling shows in the offset run of the model's characterisation, where
+   both paths step from code 16 to 48 together: at tt path I's step read 2.11 mV and path Q's
+   1.76 mV with identical trim DAC currents.
+   Because the searches run in lockstep, path I decides its MSB with path Q at code 32, and a
+   wrong early decision cannot be undone by a binary search. Each search now ends with one
+   redundant decision that tests the side of its result that bit 0 did not test, with both codes
+   within a code of their results, and moves the result by one code when the comparator
+   disagrees. Calibration takes 18 cycles, so DONE rises 340 to 360 ns after CAL_EN. In the RTL bench's coupled cases, at 0.05 code a code the final codes all land within
+   (-1.1, +0.6] codes of their nulls, and 10 of 1,109 cases fail without the check. At 0.1 code a
+   code, about ff_cold's coupling, 2 cases end 1.17 and 0.83 codes off, against 20 or more without
+   the check. The coupling itself is a property of the receiver cell and stays above the 0.18
+   step of row cross_path_coupling at both corners. On transistors, with both paths calibrating
+   at once, the receiver bench reads 1.65, 1.25, 1.40 and 1.32 mV of residual on the worse path at
+   tt, ss_cold, ss_hot and ff_cold, and 0.51 to 1.46 mV over five mismatch samples at tt (``signoff
+   sim signoff/orrery.toml -j 2 receiver --corner tt --samples 5``, 2026-12-23). In those samples
+   the comparator ripple at a decision reached 0.276 step on path Q (row comparator_ripple has no
+   samples).
+
+The reset test judged a reset that fell with its own sample (6693a10, 2026-12-23)
+   The reset test of ``cal_iq`` failed once: ``rst_n`` fell at 18,571.0 ns, the very time step in
+   which the sampler ran 1 ns after a clock edge, and the sampler read ``rst_n`` low before the
+   flops had reset. The random schedule of ``cal_fsm``'s own test had never hit such a step. Each
+   test now judges a sample only where the reset was already asserted at the clock edge before
+   it.
+
+Comparator ripple with the late logic clock at ss_cold (d795e23, 2026-12-23)
+   With the logic's clock 0.61 ns late, comparator_ripple_clock_latency read 0.292 step at
+   ss_cold on the I/Q receiver against its 0.25 limit, and 0.066 at ff_cold (``signoff sim
+   signoff/orrery.toml receiver_latency --corner CORNER --samples 0``); the single path read 0.177
+   there. Without the latency the receiver bench reads 0.204, 0.178, 0.069 and 0.042 step at
+   ss_cold, ss_hot, ff_cold and tt. Each trim step of one path now also moves the other path's
+   input by up to 0.07 step a code while it settles, and at ss_cold the pole of a code step is
+   88 MHz, so the late clock leaves less of the half cycle for both. The row is not met, and no
+   fix was tried in the logic: the coupling is the receiver cell's.
