@@ -8,37 +8,53 @@
 xld vdd drain coil l=3n
 
 * outputs held at 0.3 VDD
-vbp bps 0 {0.3*vdd}
-rbp bps bbp 10
-vbn bns 0 {0.3*vdd}
-rbn bns bbn 10
+vbip bips 0 {0.3*vdd}
+rbip bips bbip 10
+vbin bins 0 {0.3*vdd}
+rbin bins bbin 10
+vbqp bqps 0 {0.3*vdd}
+rbqp bqps bbqp 10
+vbqn bqns 0 {0.3*vdd}
+rbqn bqns bbqn 10
 
-* code bits, set from the control loop
+* code bits, set from the control loop, the same code on both cores
 vd5 d5s 0 0
 vd4 d4s 0 0
 vd3 d3s 0 0
 vd2 d2s 0 0
 vd1 d1s 0 0
 vd0 d0s 0 0
-rd5 d5s d5 1k
-rd4 d4s d4 1k
-rd3 d3s d3 1k
-rd2 d2s d2 1k
-rd1 d1s d1 1k
-rd0 d0s d0 1k
+rdi5 d5s di5 1k
+rdi4 d4s di4 1k
+rdi3 d3s di3 1k
+rdi2 d2s di2 1k
+rdi1 d1s di1 1k
+rdi0 d0s di0 1k
+rdq5 d5s dq5 1k
+rdq4 d4s dq4 1k
+rdq3 d3s dq3 1k
+rdq2 d2s dq2 1k
+rdq1 d1s dq1 1k
+rdq0 d0s dq0 1k
 
-xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
-xcore drain lop lon bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmfb cmfb core
+* in the receiver's order, with its bias block
+xcorei drain loip loin bbip bbin di5 di4 di3 di2 di1 di0 vcm vbn vbp vdd 0 ibmixi ibcmi ibdaci
++ cmfbi cmfbi core
+xcoreq drain loqp loqn bbqp bbqn dq5 dq4 dq3 dq2 dq1 dq0 vcm vbn vbp vdd 0 ibmixq ibcmq ibdacq
++ cmfbq cmfbq core
+xbias iref vdd 0 iblna ibmixi ibcmi ibdaci ibmixq ibcmq ibdacq vcm vbn vbp bias
 
 .control
 set num_threads=1
-save i(vbp) i(vbn) i(vsupply) v(dvdd) v(ibdac)
+save i(vbip) i(vbin) i(vbqp) i(vbqn) i(vsupply) v(dvdd) v(ibdaci)
 
 * results live in the const plot, which every op plot can see
 setplot const
 let idiff = vector(64)
+let idiff_q = vector(64)
 let idd = vector(64) * 0 - 1
 let icm = vector(64)
+let icm_q = vector(64)
 let level = vector(2)
 let bias = vector(2)
 let code = 0
@@ -67,10 +83,12 @@ while code lt 64
 * a failed op leaves const current, where i(vsupply) is missing and idd keeps -1
   setplot const
   op
-  let idiff[code] = i(vbp) - i(vbn)
+  let idiff[code] = i(vbip) - i(vbin)
+  let idiff_q[code] = i(vbqp) - i(vbqn)
   let idd[code] = -i(vsupply)
-  let icm[code] = i(vbp) + i(vbn)
-  let bias[0] = v(ibdac)
+  let icm[code] = i(vbip) + i(vbin)
+  let icm_q[code] = i(vbqp) + i(vbqn)
+  let bias[0] = v(ibdaci)
   let code = code + 1
 end
 setplot const
@@ -81,14 +99,18 @@ if ok lt 64
   quit 1
 end
 
-* one row a code for scripts/trim_extract.tcl
-echo "code idiff_ua idd_ma icm_ua" > trim_dac_dc.dat
+* one row a code and a record a core for scripts/trim_extract.tcl; the supply is both cores'
+echo "code idiff_ua idd_ma icm_ua" > trim_dac_dc_i.dat
+echo "code idiff_ua idd_ma icm_ua" > trim_dac_dc_q.dat
 let code = 0
 while code lt 64
   let current = idiff[code] / 1e-6
+  let current_q = idiff_q[code] / 1e-6
   let supply = idd[code] / 1e-3
   let common = icm[code] / 1e-6
-  echo "$&code $&current $&supply $&common" >> trim_dac_dc.dat
+  let common_q = icm_q[code] / 1e-6
+  echo "$&code $&current $&supply $&common" >> trim_dac_dc_i.dat
+  echo "$&code $&current_q $&supply $&common_q" >> trim_dac_dc_q.dat
   let code = code + 1
 end
 let ibdac_v = bias[0]

@@ -57,3 +57,28 @@ check_error trim_wrong_columns \
 check_error trim_missing_record \
     [run_script trim_extract.tcl [list [file join $build absent.dat]]] "no waveform record"
 check_error trim_bad_arguments [run_script trim_extract.tcl {}] "usage"
+
+# a pair: the worse path's errors and DNL in either order
+set good [file join $build trim_known.dat]
+set faulty [file join $build trim_msb_16_units.dat]
+set wide [file join $build trim_wide_step.dat]
+foreach {name first second} [list trim_pair_fault_on_q $good $faulty trim_pair_fault_on_i $faulty $good] {
+    set result [run_script trim_extract.tcl [list $first $second]]
+    if {[lindex $result 0] != 0} {
+        report $name 0 [lindex $result 1]
+    } else {
+        check_figures $name [lindex $result 1] {weight_errors 2 falling_steps 1} $trim_tolerances
+    }
+}
+foreach {name first second} [list trim_pair_wide_on_q $good $wide trim_pair_wide_on_i $wide $good] {
+    set result [run_script trim_extract.tcl [list $first $second]]
+    if {[lindex $result 0] != 0} {
+        report $name 0 [lindex $result 1]
+    } else {
+        check_figures $name [lindex $result 1] {dnl_max_lsb 0.5849 weight_errors 0} $trim_tolerances
+    }
+}
+set result [run_script trim_extract.tcl [list $good $wide]]
+check_figures trim_pair_paths [lindex $result 1] {w5_ua_i 160.0 w5_ua_q 163.0 dnl_max_lsb_i 0.0} \
+    {w5_ua_i 0.001 w5_ua_q 0.001 dnl_max_lsb_i 0.001}
+check_error trim_pair_reversed_q [run_script trim_extract.tcl [list $good $reversed]] "polarity is reversed"
