@@ -38,15 +38,7 @@ foreach amplitude {20e-3 35.6e-3 63.2e-3} {
     set record [waveform::read $name.dat {time vdiff_i vdiff_q}]
     set times [dict get $record time]
     foreach path {i q} {
-        set output {}
-        foreach frequency {8e6 10e6 12e6 14e6} {
-            lassign [waveform::phasor $times [dict get $record vdiff_$path] $frequency 20e-9 520e-9] real imaginary
-            lappend output [expr {20 * log10(hypot($real, $imaginary))}]
-        }
-        lassign $output third_lower fundamental_lower fundamental_upper third_upper
-        set fundamental [expr {0.5 * ($fundamental_lower + $fundamental_upper)}]
-        set third [expr {max($third_lower, $third_upper)}]
-        set intercept [expr {$input + 0.5 * ($fundamental - $third)}]
+        lassign [model::two_tone $times [dict get $record vdiff_$path] $input] fundamental third intercept
         dict lappend levels $path [list $input $fundamental $third]
         dict lappend intercepts $path $intercept
         puts [format "%s_input_dbm = %.2f" $name $input]

@@ -113,3 +113,32 @@ report plot_known [expr {[lindex $result 0] == 0 && [string match "*IIP3 -15.00 
 check_error plot_missing [plot plot_missing ""] "no "
 check_error plot_garbled [plot plot_garbled [list $header "-40 -30 -80" "-35 -25 x"]] "unreadable line"
 check_error plot_wrong_header [plot plot_wrong_header [list "a b c" "-40 -30 -80" "-35 -25 -65"]] "not a level record"
+
+# Two-tone intercept: fundamentals of 0.1 V and third order of 1 mV at -30 dBm give -10 dBm
+proc two_tone_record {fundamental lower upper} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 5400} {incr index} {
+        set time [expr {$index * 100e-12}]
+        lappend times $time
+        lappend values [expr {$fundamental * (cos(2 * $pi * 10e6 * $time) + cos(2 * $pi * 12e6 * $time + 1))
+            + $lower * cos(2 * $pi * 8e6 * $time + 2) + $upper * cos(2 * $pi * 14e6 * $time + 3)}]
+    }
+    return [list $times $values]
+}
+lassign [two_tone_record 0.1 1e-3 0.5e-3] times values
+lassign [model::two_tone $times $values -30.0] fundamental third intercept
+report model_two_tone_intercept [expr {[close_to $intercept -10.0 0.01] && [close_to $fundamental -20.0 0.01]
+    && [close_to $third -60.0 0.01]}] "$fundamental $third $intercept"
+lassign [two_tone_record 0.1 0.5e-3 1e-3] times values
+lassign [model::two_tone $times $values -30.0] fundamental third intercept
+report model_two_tone_upper_worse [close_to $intercept -10.0 0.01] $intercept
+lassign [two_tone_record 0.1 1e-3 0.5e-3] times values
+set script [file join $build two_tone_truncated.tcl]
+set channel [open $script w]
+puts $channel [list source [file join $root benches model characterise.tcl]]
+puts $channel [list model::two_tone [lrange $times 0 3000] [lrange $values 0 3000] -30.0]
+close $channel
+set status [catch {exec tclsh $script 2>@1} message]
+report model_two_tone_truncated [expr {$status != 0}] "a record that ends at 300 ns gave: $message"

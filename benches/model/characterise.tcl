@@ -254,6 +254,24 @@ proc model::cubic {small large input output} {
     return [expr {$sum / 2.0}]
 }
 
+# Two-tone figures of one baseband record: fundamentals at 10 and 12 MHz, third order at 8 and
+# 14 MHz over the 500 ns beat, in dBV; returns {fundamental third intercept} for an input in dBm
+proc model::two_tone {times values input} {
+    set output {}
+    foreach frequency {8e6 10e6 12e6 14e6} {
+        lassign [waveform::phasor $times $values $frequency 20e-9 520e-9] real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude <= 0} {
+            waveform::fail "no tone at $frequency Hz in the two-tone record"
+        }
+        lappend output [expr {20 * log10($magnitude)}]
+    }
+    lassign $output third_lower fundamental_lower fundamental_upper third_upper
+    set fundamental [expr {0.5 * ($fundamental_lower + $fundamental_upper)}]
+    set third [expr {max($third_lower, $third_upper)}]
+    return [list $fundamental $third [expr {$input + 0.5 * ($fundamental - $third)}]]
+}
+
 # Each path's gains and third-order terms from a small and a large run of model::blocks
 proc model::linear_parameters {small large} {
     set paths {}
