@@ -20,27 +20,13 @@ proc hold_stand_in {path levels delay} {
     close $channel
 }
 
-# The bench deck with the stand-in in place of the comparator's netlist, at 1.8 V
+source [file join $here stand_in.tcl]
+
 proc hold_run {name levels delay} {
-    global root build
+    global build
     set stand_in [file join $build $name.cell.spice]
     hold_stand_in $stand_in $levels $delay
-    set channel [open [file join $root benches comparator.sp]]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set deck [file join $build $name.sp]
-    set channel [open $deck w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".param vdd=1.8 dvdd=1.8"
-    foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+build/sch/comparator\.spice} $line]} {
-            set line ".include $stand_in"
-        }
-        puts $channel $line
-    }
-    close $channel
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    return [list $status $output]
+    return [stand_in_run $name comparator $stand_in {build/sch/comparator.spice} {}]
 }
 
 set hold_tolerances {checks 0 hold_errors 0 decision_ns 0.02}
