@@ -8,18 +8,21 @@ orrery-downmix composite switch on-resistance over the switch-node range, on the
 .param gnp_level=0 gpp_level=0 gnn_level=0 gpn_level=0
 .param rforce=1e12 node_dc=0.5 test_p=0 test_n=0
 
-* receiver blocks around the core, as in orrery_rx
+* the I/Q receiver's blocks around core I, whose switch is measured
 rantenna port 0 50
 xpackage port pad package
 xlg pad rfg coil l=9n
 xls src 0 coil l=0.5n
 xld vdd drn coil l=3n
 xlna rfg src drn vdd 0 iblna lna
-xcore drn lop lon bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmo cmo core
+xcore drn loip loin bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmo cmo core
+xcoreq drn loqp loqn bbqp bbqn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmixq ibcmq ibdacq cmoq cmoq
++ core
 xcmp bbp bbn swap clk dout vdd 0 comparator
-xbias iref vdd 0 iblna ibmix ibcm ibdac vcm vbn vbp bias
+xcmpq bbqp bbqn swap clk doutq vdd 0 comparator
+xbias iref vdd 0 iblna ibmix ibcm ibdac ibmixq ibcmq ibdacq vcm vbn vbp bias
 
-* trim at mid-scale
+* trim at mid-scale on both paths
 rcode5 dvdd d5 1k
 rcode4 0 d4 1k
 rcode3 0 d3 1k
