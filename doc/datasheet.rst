@@ -1,40 +1,45 @@
 orrery-downmix datasheet
 ========================
 
-orrery-downmix is a 2.4 GHz direct-conversion receiver front end for a WLAN radio on SKY130
-(sky130A). A 50 ohm antenna port feeds an inductively degenerated cascode LNA, which is AC-coupled
-to a CMOS-pair mixer with no transconductance stage. A wide PMOS source follower drives two
+orrery-downmix is a 2.4 GHz direct-conversion I/Q receiver front end for a WLAN radio on SKY130
+(sky130A). A 50 ohm antenna port feeds an inductively degenerated cascode LNA, whose drain drives
+two identical cores, one for the in-phase (I) and one for the quadrature (Q) path. Each core
+contains a CMOS-pair mixer with no transconductance stage: a wide PMOS source follower drives two
 composite NMOS-PMOS switches that the 2.43 GHz LO commutates, and the switches feed a resistive
-baseband load whose common mode is held by a feedback amplifier. The IP delivers a differential
-zero-IF baseband (BBP, BBN) with about 17 dB of conversion gain. At start-up a calibration logic
-block nulls the baseband offset with a 6-bit trim DAC and a StrongARM comparator. It searches twice,
-with the comparator inputs swapped for the second search, and averages the two codes, so that the
-comparator's own offset cancels.
+baseband load whose common mode is held by a feedback amplifier. Core Q is commutated by an LO a
+quarter period behind I's, so the IP delivers two differential zero-IF baseband pairs (BBIP/BBIN
+and BBQP/BBQN) with about 17 dB of conversion gain each. At start-up a calibration logic block nulls
+each path's baseband offset with that path's 6-bit trim DAC and StrongARM comparator. Each path
+searches twice, with the comparator inputs swapped for the second search, and averages the two
+codes, so that the comparator's own offset cancels. The two paths calibrate at once.
 
 Block diagram
 -------------
 
 ::
 
-                   Lg (off chip)                 LOP   LON
-   RFIN (pad) ----------+                         |     |
-                        |  +------------+  Cc  +--+-----+--------------+      +--------------+
-                        +--+ lna        +--||--+ mixer                 +-BBP->| bb_load      |
-                           | M1, M2     |      | PMOS follower, Cy,    +-BBN->| RL, CL,      |
-                           +--+------+--+      | 2 composite switches  |      | CM amplifier |
-                              |      |         +-----------------------+      +--------------+
-                 Ls (off chip)        Ld to VDD (off chip)
+                                       LOIP LOIN
+                                        |    |
+                                  +-----+----+-------------------------+      +-----------+
+                             +-Cc-+ core I: mixer, bb_load, trim DAC   +BBIP->| comp. I   +-> DOUTI
+   RFIN (pad) - Lg - lna(M1, |    +------------------------------------+BBIN->| swap, RC  |
+                   Ls, Ld) --+                                                +-----------+
+                             |    +------------------------------------+BBQP->+-----------+
+                             +-Cc-+ core Q: the same cell, mirrored    +BBQN->| comp. Q   +-> DOUTQ
+                                  +-----+----+-------------------------+      +-----------+
+                                        |    |
+                                       LOQP LOQN
 
-   BBP, BBN --> trim_dac (6 bit, current steering) <-- D5..D0
-   BBP, BBN --> comparator (RC filter, swap, StrongARM, NOR latch) --> DOUT
-   IREF --> bias --> IBLNA, IBMIX, IBCM, IBDAC, VCM, VBN, VBP
+   IREF --> bias --> LNA, and a mixer, CM and DAC branch for each path; VCM, VBN, VBP
+   CLK, RST_N, CAL_EN, TRIM_I[5:0], TRIM_Q[5:0], DOUTI, DOUTQ --> cal_iq --> DI5..DI0, SWAPI,
+   DQ5..DQ0, SWAPQ, DONE
 
-   CLK, RST_N, CAL_EN, TRIM[5:0], DOUT --> cal_fsm --> D5..D0, SWAP, DONE
-
-The drawn core (``core``) contains the mixer, the baseband load and the trim DAC. The LNA, the
-comparator and the bias block are schematics, and the coils are lumped models placed off chip.
-The calibration logic (``cal_fsm``) is synthesisable SystemVerilog for sky130_fd_sc_hd and sits
-outside the analog cell ``orrery_rx``. It drives D5 to D0 and SWAP and reads DOUT.
+The drawn core (``core``) contains the mixer, the baseband load and the trim DAC, and is placed
+twice. The LNA, the comparators and the bias block are schematics. Lg (9 nH), Ls (0.5 nH) and
+Ld (3 nH) are on-chip spirals outside the drawn cores, simulated as lumped coils with the series
+resistance of a Q of 10 at 2.44 GHz. They are not drawn, and their area is estimated under Area.
+The calibration logic (``cal_iq``, two ``cal_fsm`` searches) is synthesisable SystemVerilog for
+sky130_fd_sc_hd and sits outside the analog cell ``orrery_rx``.
 
 Pins
 ----
@@ -51,33 +56,37 @@ The receiver cell ``orrery_rx`` has these pins, in netlist order.
    * - RFIN
      - input
      - RF, 2.4 GHz
-     - Antenna port at the pad, 50 ohm when matched. Lg connects it off chip to the LNA gate.
-   * - LOP, LON
+     - Antenna port at the pad, 50 ohm when matched. Lg joins it on chip to the LNA gate.
+   * - LOIP, LOIN
      - input
      - LO, 2.43 GHz
-     - Differential LO, AC-coupled inside the mixer to the switch gates.
-   * - BBP, BBN
+     - Differential LO of path I, AC-coupled inside core I to the switch gates.
+   * - LOQP, LOQN
+     - input
+     - LO, 2.43 GHz
+     - Differential LO of path Q, a quarter period (102.9 ps) behind LOIP and LOIN.
+   * - BBIP, BBIN, BBQP, BBQN
      - output
      - baseband
-     - Differential zero-IF output, common mode at VCM (about 0.3 VDD). The trim DAC and the
-       comparator load them on chip.
+     - Differential zero-IF outputs of each path, common mode at VCM (about 0.3 VDD). Each path's
+       trim DAC and comparator load them on chip.
    * - CLK
      - input
      - calibration clock, 50 MHz
-     - The comparator decides on the rising edge.
-   * - D5 .. D0
+     - Both comparators decide on the rising edge.
+   * - DI5 .. DI0, DQ5 .. DQ0
      - input
      - calibration logic (DVDD)
-     - Trim code, D5 the MSB. A higher code raises V(BBP) - V(BBN).
-   * - SWAP
+     - Trim code of each path, D5 the MSB. A higher code raises that path's V(BBP) - V(BBN).
+   * - SWAPI, SWAPQ
      - input
      - calibration logic (DVDD)
-     - High exchanges the comparator's inputs.
-   * - DOUT
+     - High exchanges that path's comparator inputs.
+   * - DOUTI, DOUTQ
      - output
      - calibration logic (DVDD)
-     - Comparator decision, 1 when BBP is above BBN with SWAP low. Held by the NOR latch from
-       about 1 ns after each rising CLK edge until the next one.
+     - Comparator decision of each path, 1 when BBP is above BBN with SWAP low. Held by the NOR
+       latch from about 1 ns after each rising CLK edge until the next one.
    * - IREF
      - input
      - reference
@@ -91,52 +100,45 @@ The receiver cell ``orrery_rx`` has these pins, in netlist order.
      - analog
      - Ground.
 
-The calibration logic ``cal_fsm`` has these pins. Every register is clocked on the falling edge of
-clk, in the middle of the window in which DOUT is held.
+The calibration logic ``cal_iq`` has one input and one output vector, so that ngspice's d_cosim
+passes its pins in a known order (the first listed is the vector's MSB). Every register is clocked
+on the falling edge of clk, in the middle of the window in which DOUT is held.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin
+   * - Bits
      - Direction
-     - Domain
      - Meaning
-   * - clk
+   * - pins_in[16] clk
      - input
-     - CLK, 50 MHz
      - Calibration clock, the same net as the receiver's CLK.
-   * - rst_n
+   * - pins_in[15] rst_n
      - input
-     - asynchronous
-     - Active-low reset.
-   * - cal_en
+     - Active-low asynchronous reset.
+   * - pins_in[14] cal_en
      - input
-     - asynchronous
-     - A rising edge starts the calibration. It is synchronised by two flops.
-   * - trim_static[5:0]
+     - A rising edge starts the calibration of both paths. It is synchronised by two flops.
+   * - pins_in[13:8] trim_i, pins_in[7:2] trim_q
      - input
-     - static
-     - Code that D5 to D0 follow, one clock later, while cal_en is low.
-   * - cmp
+     - Static codes that DI and DQ follow, one clock later, while cal_en is low.
+   * - pins_in[1] cmp_i, pins_in[0] cmp_q
      - input
-     - CLK
-     - Comparator decision, from DOUT.
-   * - code[5:0]
+     - Comparator decisions, from DOUTI and DOUTQ.
+   * - pins_out[14:9] code_i, pins_out[7:2] code_q
      - output
-     - CLK
-     - Trim code to D5 to D0. It changes on the falling edge.
-   * - swap
+     - Trim codes to DI and DQ. They change on the falling edge.
+   * - pins_out[8] swap_i, pins_out[1] swap_q
      - output
-     - CLK
-     - High during the second search, to SWAP.
-   * - done
+     - High during each path's second search, to SWAPI and SWAPQ.
+   * - pins_out[0] done
      - output
-     - CLK
-     - Asserted when the averaged code is applied. The code is held until cal_en falls.
+     - Asserted when both averaged codes are applied. The codes hold until cal_en falls.
 
-A calibration takes 16 clock cycles from the synchronised enable (320 ns at 50 MHz). The first
-search clears the trial bit when DOUT is 1, the second when DOUT is 0, and the result is
-(c1 + c2 + 1) >> 1.
+A calibration takes 18 clock cycles from the synchronised enable (360 ns at 50 MHz). Each path's
+first search clears the trial bit when its comparator says 1, the second when it says 0, each
+search ends with one redundant decision on the other side of its result (see the calibration
+logic page), and the result is (c1 + c2 + 1) >> 1.
 
 Operating conditions
 --------------------
@@ -153,19 +155,20 @@ Operating conditions
    * - Temperature
      - -40 to 85 C, 27 C typical
    * - LO
-     - 2.43 GHz, LOP and LON in antiphase, 0 to VDD with 40 ps edges, each through 50 ohm
+     - 2.43 GHz, each pair in antiphase, Q 102.9 ps behind I, 0 to VDD with 40 ps edges, each
+       line through 50 ohm and about 24 fF of estimated track
    * - Calibration clock
      - 50 MHz, 0 to DVDD with 100 ps edges, through 50 ohm
    * - Logic inputs
-     - at DVDD with 100 ps edges; the code reaches D5 to D0 through about 1 kohm of standard-cell
-       output resistance (an estimate)
+     - at DVDD with 100 ps edges; each code reaches DI and DQ through about 1 kohm of
+       standard-cell output resistance (an estimate)
    * - Reference
      - 50 uA from a source with 1 Mohm and 1 pF across it
    * - Antenna port
      - 50 ohm source, bond wire of 1.0 nH with 0.3 ohm, pad and ESD of 150 fF to VSS
    * - Coils
-     - Lg 9 nH, Ls 0.5 nH and Ld 3 nH off chip, each with the series resistance of a Q of 10 at
-       2.44 GHz
+     - Lg 9 nH, Ls 0.5 nH and Ld 3 nH, on-chip spirals outside the drawn cores, each simulated
+       with the series resistance of a Q of 10 at 2.44 GHz
 
 Every figure below is given at four corners. R and C move with the devices.
 
