@@ -242,21 +242,27 @@ finding was accepted and none eases a limit.
        gate tracks the same deck read 25 to 26% at ss_cold and 32.5% at the slow, cold, low-RC
        crossing (limit 25%).
      - serious
-     - (to be written from the layout work)
+     - switch_bench runs core I of the I/Q receiver's extraction with the LO through 50 ohm, the
+       bias block and both comparators, and reads each gate's level over the second half of each
+       LO half period. The PMOS gate-bias resistors return to VSS instead of VBP, in schematic and
+       layout, for about 0.12 V more PMOS drive; growing the LO capacitors bought only about 4 mV
+       of swing per 2 um.
      - Row ``switch_flatness`` at the four corners and in ``signoff/crossing.toml``, on the
        extraction.
    * - R13
      - Only LON crossed Cy (12.9 fF to the follower node against 0.04 fF from LOP), which added
        about 2.2 mV of self-mixing offset at tt.
      - serious
-     - (to be written from the layout work)
+     - LON now climbs over its own capacitor column and crosses in the gap above Cy, so neither LO
+       line crosses Cy: 0.015 and 0.46 fF to the follower node (LOP, LON) in the extraction.
      - Extracted coupling of each LO line to the follower node in the core's layout notes;
        ``mixer_gain``'s offset and LO figures.
    * - R14
      - offset_held and the model's code-32 offset were read at 40 to 50 ns, before the baseband
        settled, which moved the model's code by one at ss_hot.
      - serious
-     - (to be written from the model work)
+     - The code-32 offset and the held offset are read in windows that end at 110 and 130 ns, and
+       the drift between the two is printed and fails above 0.1 trim step.
      - ``offset_held`` at every corner with its drift figure.
    * - R15
      - The datasheet put Lg, Ls and Ld off chip, while ``orrery_rx`` joins them in the cell with no
@@ -278,7 +284,12 @@ finding was accepted and none eases a limit.
      - The model covered compression in the specification, but no compression figure existed, and
        the datasheet had no receiver noise, gain over the band or LO input load.
      - serious
-     - (to be written from the model and quadrature work)
+     - Row ``model_compression`` of our own at every corner (input-referred 1 dB compression of the
+       worse path on the model, at least 10 dB above the gain benches' tone) and
+       ``model_compression_agreement`` at tt (model less a transistor point, 1 dB at most), with a
+       compression plot. The receiver noise and the gain over the band are estimates made outside
+       CI and recorded in the design notes ("Quadrature pair"); no bench prints them yet, and the
+       LO input load is not characterised.
      - Rows of our own and the datasheet's plots.
    * - R18
      - trim_weights promised monotonicity but judged only the 25% ratios, DNL was never sampled in
@@ -293,7 +304,12 @@ finding was accepted and none eases a limit.
      - Figures computed in decks had no known-answer test: the phase and gain margin, hold
        errors, on-resistance spread, bit weights, power-up error and the IIP3 intercept.
      - minor
-     - (to be written)
+     - Known-answer tests in ``make test``: the trim DAC's weights and DNL
+       (``scripts/trim_extract.tcl``), and, on stand-in cells with known answers run through the
+       benches' own decks, the comparator's hold errors, the power-up error, the CM loop's phase
+       and gain margins (a three-pole loop, each path weaker in turn) and the switch's
+       on-resistance spread; the two-tone intercept as one model procedure with a known record.
+       Each case fails on a factor of 2 or a swapped sign, and each has a case that must fail.
      - ``make test``.
    * - R20
      - One sample number is not one die across decks, but the datasheet said that the same samples
@@ -306,41 +322,58 @@ finding was accepted and none eases a limit.
        device's own share, and the merged-against-Magic comparison was older than the larger LO
        capacitors and covered tt alone.
      - minor
-     - (to be written from the layout work)
-     - (to be written)
+     - ``scripts/merge_parallel.tcl`` cuts the source of a shorted dummy, on which Magic puts a
+       net's whole diffusion, back to the dummy's own share, and fails if that would go negative.
+       ``make pex-compare`` simulates the unmerged and merged extractions on mixer_gain at the
+       four corners.
+     - Tests of the merge with the total on the first and on the last finger; the comparison's
+       results, recorded in the core's layout notes.
    * - R22
      - A quarter of the core was empty, the trim centroid was checked on slot indices, and BBP's
        tracks sat beside VDD (81.9 against 44.3 fF).
      - minor
-     - (to be written from the layout work)
+     - The trim DAC's centroid is checked on drawn coordinates and its unit rows now sit at one
+       pitch. BBP and BBN run alike beside VDD (105.1 and 108.0 fF). The core was not compacted:
+       the baseband load grew for case R26, and a wide, low redraw of it (about 273 by 196 um) is
+       still to do, as is drawing core Q beside core I.
      - The core's layout notes with extracted figures.
    * - R23
      - Antennas, density and voltage across devices were unchecked, and the layout notes did not
        say so.
      - minor
-     - (to be written from the layout work)
+     - ``make antenna`` runs Magic's antenna check. It found four metal3 violations on the trim
+       DAC's code spines (ratio 472.9 against 400), which now step onto metal4, and reports none.
+       Density and voltage across devices stay unchecked, as the layout notes say.
      - The core's layout notes.
    * - R24
      - Both searches truncate, so with no comparator offset the average is floor(null): -1.94 mV
        at ss_hot, -2.07 mV at ss_cold.
      - minor
-     - (to be written)
+     - Not built. A half-step source steered with SWAP needs a new core pin and a logic output and
+       redraws the trim DAC. The redundant decision that each search now ends with (case Q2)
+       does not round either. The worst residual from truncation is about one step, inside the
+       6 mV budget at every corner.
      - ``receiver`` at every corner.
    * - R25
      - model_gain's signal pole rested on a gain ratio under 1%.
      - minor
-     - (to be written from the model work)
+     - A third tone at LO + 243 MHz in the gain run gives the pole a ratio well above the
+       simulator's resolution.
      - ``model_gain``'s printed pole.
    * - R26
      - The CM amplifier's tail had 129 mV of V_sd against 102 mV of V_dsat at ss_cold, and its
        comment gave 600 uA where it carried 493 uA.
      - minor
-     - (to be written from the layout work)
+     - Both inputs of the CM amplifier go through matched 3/4 resistor dividers, which gives the
+       tail about 250 mV at ss_cold (129 mV before), and the comment gives about 0.5 mA at tt.
+       Rows ``cm_loop_phase_margin_mismatch``, ``cm_loop_gain_margin_mismatch`` and
+       ``power_up_mismatch`` of our own run five samples at ss_cold.
      - ``cm_loop`` and ``power_up`` at ss_cold with mismatch samples.
    * - R27
      - baseband_pole fitted its step from 20 ns while the baseband still slewed at ss_cold.
      - minor
-     - (to be written from the quadrature work)
+     - baseband_pole holds the first code to 60 ns and fits a rising and a falling step on each
+       path, and prints the worst of the four.
      - ``baseband_pole`` at every corner.
    * - R28
      - Conversion gain at ff, 85 C, 1.62 V with low R and C read 14.88 dB, 0.9 dB above the limit,
@@ -349,3 +382,50 @@ finding was accepted and none eases a limit.
      - A corner of ``signoff/crossing.toml`` at that crossing, with the conversion gain row on each
        path.
      - ``conversion_gain`` at that crossing in every CI run.
+   * - Q1
+     - With P = atan2(D90, D0) from the flip runs, a perfect pair reads P_I = 0 and P_Q = -90
+       degrees, so "Q's phase less I's, less 90" read -180 on a perfect pair and 0 with LOQP and
+       LOQN swapped.
+     - serious
+     - The phase error is e = P_I - P_Q - 90 degrees.
+     - Row ``iq_phase_error`` at every corner and over five samples at tt; tests of
+       ``scripts/gain_extract.tcl`` (Q lines swapped read 180 degrees and fail, Q 100.0 ps late
+       reads -2.5 degrees and fails); the planted fault ``lo_q_swapped``, which swaps core Q's LO
+       pins and fails ``iq_phase_error``.
+   * - Q2
+     - The searches run in lockstep, so one path's code is a static offset on the other's
+       decisions, and a wrong early decision cannot be undone by a binary search.
+     - serious
+     - Each search ends with one redundant decision on the side of its result that bit 0 did not
+       test, made with both codes within a code of their results (18 cycles, 360 ns). The coupling
+       itself is 2 to 3 steps over the forced range, far above the 0.18 step that the plan
+       allowed, because each path's commutated trim current reaches the LNA drain that both cores
+       share. Isolating the cores at the drain is not built.
+     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold, on the pending list while it
+       fails; rows ``receiver`` and ``receiver_mismatch`` with both paths calibrating at once;
+       ``logic_rtl``'s coupled cases.
+   * - Q3
+     - The supply split used budgets for the CM amplifier and the trim DAC that the built blocks
+       do not draw.
+     - minor
+     - ``supply_current`` prints each block's VDD current, read across short rail resistors of
+       the cell, and the budget is taken from it.
+     - Row ``supply_current``.
+   * - Q4
+     - One shared follower gives each load less gm and couples the two switch nodes.
+     - minor
+     - One follower a path at 2.2 mA; at 2.7 mA the gain rose by 0.35 dB only, so 2.2 mA stays.
+     - ``conversion_gain`` and ``supply_current``.
+   * - Q5
+     - Two cores make the whole-receiver benches dearer, about 5 more minutes of CI.
+     - minor
+     - Not met yet. The I/Q benches, the five-sample rows of the common-mode loop and the model's
+       compression bring the whole CI run well past 35 minutes on 8 cores; making those runs
+       cheaper without dropping samples or corners is still to do.
+     - The CPU table of the whole run in the README.
+
+The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
+stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two
+flops on GAIN_LOW with an aborted calibration on a mode change (G2), current steering in the
+cascode rather than a switched shunt (G3), a MIM bypass of 2 pF or more on each switched cascode
+gate (G4) and the low mode's gain taken as the high mode's less a step of 11 to 13 dB (G5).
