@@ -1,26 +1,31 @@
 # orrery-downmix
 
-orrery-downmix is a 2.4 GHz direct-conversion receiver front end for a WLAN radio on SKY130
+orrery-downmix is a 2.4 GHz direct-conversion I/Q receiver front end for a WLAN radio on SKY130
 (sky130A), designed at transistor level. A 50 ohm antenna port feeds an inductively degenerated
-cascode LNA, AC-coupled to a CMOS-pair mixer: a wide PMOS source follower, biased on its own gate,
-drives through Cy the common node of two composite NMOS-PMOS switches that the LO commutates. There
-is no Gilbert transconductance stage. The switches feed a resistive baseband load whose common mode
-is held by a feedback amplifier. At start-up a calibration logic block nulls the baseband offset
-with a 6-bit current-steering trim DAC and a StrongARM comparator, searching twice with the
-comparator inputs swapped and averaging the two codes so that the comparator's own offset cancels.
+cascode LNA, whose drain drives two identical cores through their own coupling capacitors, one for
+the in-phase (I) path and one for the quadrature (Q) path. Each core is a CMOS-pair mixer, a
+baseband load and a trim DAC: a wide PMOS source follower, biased on its own gate, drives through
+Cy the common node of two composite NMOS-PMOS switches that the LO commutates, with no Gilbert
+transconductance stage, and the switches feed a resistive baseband load whose common mode is held
+by a feedback amplifier. Core Q's LO runs a quarter period (102.9 ps) behind core I's. At start-up
+a calibration logic block nulls both paths' baseband offsets at once, each with its own 6-bit
+current-steering trim DAC and StrongARM comparator, searching twice with the comparator inputs
+swapped and averaging the two codes so that the comparator's own offset cancels.
 
 ```
- RF port - bond wire - pad - Lg -+                     LOP LON
-                                 |                      |   |
-                          +------+-----+  Cc   +--------+---+--------+      +-----------+
-                          | lna        +--||---+ mixer              +-BBP->| bb_load   |
-                          | M1+M2, Ls  |       | PMOS follower, Cy, +-BBN->| RL, CL,   |
-                          | Ld, Q=10   |       | 2 composite switch |      | CM amp    |
-                          +------------+       +--------------------+      +-----------+
-        IREF -> bias -> every block            BBP/BBN -> trim_dac (6 bit) <- D5..D0
-                                               BBP/BBN -> comparator (swap, RC, StrongARM) -> DOUT
-        CLK 50 MHz, CAL_EN, TRIM[5:0] -> cal_fsm -> D5..D0, SWAP, DONE
+                                          LOIP LOIN
+                                           |    |
+                              +--Cc--+ core I: follower, Cy, switches, bb_load, trim DAC +-BBIP/BBIN-> comparator I -> DOUTI
+ RF port - bond wire - pad - Lg - lna -+
+   (M1, M2, Ls, Ld, de-Q'd tank)      +--Cc--+ core Q: the same drawn cell, mirrored      +-BBQP/BBQN-> comparator Q -> DOUTQ
+                                           |    |
+                                          LOQP LOQN
+        IREF -> bias -> LNA, and a mixer, CM and DAC branch for each path
+        CLK 50 MHz, CAL_EN, TRIM_I[5:0], TRIM_Q[5:0] -> cal_iq (two cal_fsm) -> DI5..DI0, SWAPI, DQ5..DQ0, SWAPQ, DONE
 ```
+
+Lg, Ls and Ld are on-chip spirals outside the drawn cores, simulated as lumped coils with the
+series resistance of a Q of 10; `make area` estimates their size from their inductance.
 
 ## Results
 
@@ -109,16 +114,17 @@ configuration on two cores each; in the main configuration the rows took 1,428 s
 
 | cell | source | contents |
 |---|---|---|
-| lna | xschem/lna.sch | M1 input device, M2 cascode, Cex, input DC block, replica gate bias, de-Q'd drain tank |
+| lna | xschem/lna.sch | M1 input device, M2 cascode, Cex, input DC block, replica gate bias, de-Q'd drain tank tuned for two mixers |
 | coil | spice/coil.spice | lumped L with the series R of a Q of 10 at 2.44 GHz (Lg, Ls, Ld) |
 | mixer | xschem/mixer.sch | Cc, follower gate resistor, PMOS follower and source, Cy, two composite switches with AC-coupled LO |
-| bb_load | xschem/bb_load.sch | RL to a centre tap, CL, common-mode sense and amplifier |
+| bb_load | xschem/bb_load.sch | RL to a centre tap, CL, common-mode sense and amplifier with level-shifted inputs |
 | trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, two NMOS sinks of 31.5 units |
 | comparator | xschem/comparator.sch | swap network, RC low-pass per gate, PMOS-input StrongARM, NOR SR latch |
-| bias | xschem/bias.sch | IREF mirrors, VCM, VBN and VBP from one res_high_po divider |
-| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 235.2 um) |
-| orrery_rx | spice/orrery_rx.spice | coils, lna, core, comparator and bias |
-| cal_fsm | rtl/cal_fsm.sv | start-up calibration logic, co-simulated in ngspice through d_cosim and Icarus |
+| bias | xschem/bias.sch | IREF mirrors, a mixer, CM and DAC branch for each path, VCM, VBN and VBP from one res_high_po divider |
+| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 236.1 um), placed twice |
+| orrery_rx | spice/orrery_rx.spice | coils, lna, core I, core Q, two comparators, bias, estimated top-level wire loads |
+| cal_fsm | rtl/cal_fsm.sv | one path's start-up search, with a redundant decision at the end of each search |
+| cal_iq | rtl/cal_iq.sv | two cal_fsm on one clock and enable synchroniser, co-simulated in ngspice through d_cosim and Icarus |
 
 The core is drawn by one Magic Tcl script per block (`layout/trim_dac.tcl`, `layout/mixer.tcl`,
 `layout/bb_load.tcl`) and `layout/core.tcl`, which places and wires them, all with the kit's own
@@ -130,20 +136,19 @@ That extraction is the project's own, named by the core's `extracted` key: `make
 `make pex`) takes Magic's extraction as `signoff extract signoff/core.toml core` writes it, with the
 schematic's net names, and `scripts/merge_parallel.tcl` merges the fingers of each transistor, which
 Magic lists one by one on the same four nets, into one instance with the kit's multiplier
-(`mult=n m=n`), and drops the 138 transistors whose four terminals are one net. Every wire
-capacitance stays. The 875 transistors become 240 instances and a transient runs about 4.8 times
-faster. On the model's offset run at tt (LO on, whole receiver, 90 ns) the two netlists read
-12.6205 and 12.6253 mV at code 32, -16.0016 and -15.9856 mV at code 16, 41.1295 and 41.1136 mV at
-code 48 and the same pole, in 119 s and 25 s (ngspice alone on the deck that `signoff sim
-signoff/orrery.toml model_calibration --corner tt` composed, 2026-12-23, with the sign-off's
-`.spiceinit`). That comparison was made on the core as drawn before the LO capacitors grew, and
-the present core merges to the same counts. `signoff/core.toml` simulates Magic's extraction as
-it is.
+(`mult=n m=n`), drops the transistors whose four terminals are one net, and takes off a shorted
+dummy's source the whole-net diffusion that Magic puts there. Every wire capacitance stays.
+`make pex-compare` simulates the merged and the unmerged extraction on mixer_gain at the four
+corners; its recorded results are in `doc/core_layout.rst`. `signoff/core.toml` simulates Magic's
+extraction as it is. The I and Q cores are one drawn cell placed twice; the routing between the
+LNA and the cores and the LO lines stay estimated wire loads in `orrery_rx` until the top level is
+drawn.
 
 ![core layout](doc/core_layout.png)
 
-The calibration logic sits outside `orrery_rx`: it drives D5 to D0 and SWAP and reads DOUT, and its
-own pins are CLK, RST_N, CAL_EN, TRIM[5:0] and DONE.
+The calibration logic sits outside `orrery_rx`: it drives DI5 to DI0, SWAPI, DQ5 to DQ0 and SWAPQ
+and reads DOUTI and DOUTQ, and its own pins are CLK, RST_N, CAL_EN, TRIM_I[5:0], TRIM_Q[5:0] and
+DONE, in one input and one output vector (see the datasheet).
 
 ## Building and sign-off
 
@@ -153,10 +158,11 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh and `signoff`, the project's sig
 (gnuplot for `make plots` only, which installs Debian's gnuplot-nox when it is missing). signoff
 judges every bench against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list in `signoff/pending`, which CI prints before it builds. The list holds no row at present.
+list in `signoff/pending`, which CI prints before it builds. The list holds three rows of the
+quadrature pair that are not met yet and the LNA gain step, which is not built yet (see Results).
 
 ```
-make                       # netlists, logic image, and the receiver bench at tt with its figures
+make                       # netlists, logic, the drawn core and its extraction, and the receiver bench at tt
 make layout                # the drawn core, its blocks and its merged extraction, into build/
 make pex                   # the merged extraction alone, into build/pex/core.spice
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
@@ -165,7 +171,9 @@ make model                 # the Verilog-A model, compiled by OpenVAF into build
 make logic                 # the calibration logic's RTL bench and reset test in Icarus
 make flow                  # the calibration logic through the stock OpenROAD flow
 make plots RUN=FOLDER      # the datasheet's plots from a run's records
-make area                  # the area estimate of the blocks not drawn yet
+make area                  # the area estimate of the blocks not drawn yet and of the coils
+make pex-compare           # merged against unmerged extraction on mixer_gain at four corners
+make antenna               # Magic's antenna check on the drawn core
 ```
 
 `make test` runs the tests of the measurement scripts in `scripts/` alone. One bench at one corner
