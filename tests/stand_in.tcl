@@ -38,8 +38,10 @@ proc stand_in_run {name bench stand_in dropped edits} {
     return [list $status $output]
 }
 
+# Writes a stand-in netlist; STAND_IN_BLOCKS names the shared stand-ins of the blocks around a core
 proc stand_in_write {path text} {
+    global here
     set channel [open $path w]
-    puts -nonewline $channel $text
+    puts -nonewline $channel [string map [list STAND_IN_BLOCKS [file join $here cases stand_in_blocks.spice]] $text]
     close $channel
 }
