@@ -789,3 +789,25 @@ Comparator ripple with the late logic clock at ss_cold (d795e23, 2026-12-23)
    input by up to 0.07 step a code while it settles, and at ss_cold the pole of a code step is
    88 MHz, so the late clock leaves less of the half cycle for both. The row is not met, and no
    fix was tried in the logic: the coupling is the receiver cell's.
+
+Quadrature pair: integration
+----------------------------
+
+Benches written for one core broke on the pair's bias block (4a92d74, 2026-12-23)
+   The bias block gained a mixer, CM and DAC branch for path Q, so its subcircuit has 13 pins.
+   trim_dac_dc and switch_bench still placed the 10-pin block and one core driven from lop and
+   lon, which the bench environment no longer drives. The first whole CI run of the pair stopped
+   switch_flatness at the slow, cold, low-RC crossing with "Too few parameters for subcircuit type
+   bias". Both benches now place core I and core Q in the receiver's order with the bias block's
+   two branches and the I and Q LO, so every branch drives its real load. trim_dac_dc prints each
+   core's weights and the worse of the two under each row's figure. switch_bench measures core I
+   and reads 18.9% at ss_cold (``signoff sim signoff/orrery.toml switch_bench --corner ss_cold``).
+
+Whole CI run of the pair far over 35 minutes (4a92d74, 2026-12-23)
+   With two cores the whole-receiver benches cost much more than the plan's factor of 1.7:
+   cm_loop now opens each path's loop in turn with four .ac runs and two transients, about
+   10 CPU-minutes a corner, and power_up 6 to 9 CPU-minutes a corner. The new five-sample rows of
+   the I/Q figures, the common-mode loop and the power-up error at ss_cold, and the model's
+   compression add more. The first whole CI run of the pair on 8 cores ran well past the
+   35-minute limit. Shorter decks for these benches are still to do; no sample or corner is to be
+   dropped for it.
