@@ -29,86 +29,69 @@ series resistance of a Q of 10; `make area` estimates their size from their indu
 
 ## Results
 
-Every figure below is from one CI run of a clean clone at the commit of 2026-12-23 that merged the
-larger LO coupling capacitors (239dac4; `HOME=$(mktemp -d) bash .ci/run`, which runs `signoff run`
-on `signoff/orrery.toml`, `signoff/core.toml` and `signoff/crossing.toml`). All three ended
-SIGNOFF PASS and the run printed "5 passed, 0 failed". A second CI run of a clean clone at
-3856bc5, which only tidied the deck composition of the command benches, printed every row's value
-of the first again, in 27.8 minutes. In that run the core (mixer, bb_load and
-trim DAC) is its extraction (see Blocks) and the LNA, comparator and bias block are schematics, so
-"extracted" below means transistors with the extracted core. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C).
+Every figure below is from one CI run of a clean clone at 4a92d74 (2026-12-23, `HOME=$(mktemp -d)
+bash .ci/run`, which runs `signoff run` on `signoff/orrery.toml`, `signoff/core.toml` and
+`signoff/crossing.toml`), read from each configuration's `spec/values.csv`, unless a row says
+otherwise. That run did not pass: it printed "3 passed, 2 failed". core ended SIGNOFF PASS, and
+orrery and crossing ended SIGNOFF FAIL, because switch_bench still placed the single-path bias
+block (mended since, see the design notes, "Quadrature pair: integration") and because
+image_rejection_mismatch was not yet on the pending list. All four planted faults of orrery were
+caught. The run took 97 minutes on 8 cores, far over the 35-minute limit (see the CPU note below).
+Each figure is the worse of the I and Q paths. The cores are their extraction and the LNA,
+comparators and bias block are schematics, so "extracted" means transistors with the extracted
+cores. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
+(1.98 V, -40 C).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| conversion gain, zero IF | >= 14 dB | 17.29 | 18.36 | 17.44 | 16.45 | extracted |
-| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.11 | 1.83 | 2.75 | 1.55 | schematic LNA, .noise estimate |
-| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.56 | -14.60 | -13.70 | -17.73 | schematic LNA with package |
-| supply current | <= 13 mA | 9.56 | | | | extracted |
-| baseband pole, LO on | >= 80 MHz | 251 | 127 | 173 | 340 | extracted |
-| trim step, same run | (1.27 to 2.5 mV planned) | 1.74 | 2.44 | 2.09 | 1.49 | extracted |
-| CM loop phase margin | >= 45 deg | 69.1 | 69.8 | 70.8 | 67.9 | extracted |
-| CM loop gain margin | >= 10 dB | 19.2 | 19.5 | 19.8 | 18.6 | extracted |
-| power-up CM error | <= 20 mV | 3.98 | 5.53 | 5.40 | 3.00 | extracted |
-| trim coverage margin, worst sample | >= 0 mV | 31.3 | 51.0 | 44.5 | 23.7 | extracted, 20 samples at tt, 10 elsewhere |
-| residual offset, code held at the model's code | <= 6 mV | 1.68 | 2.50 | 0.13 | 0.05 | extracted, offset_held |
-| residual offset, whole receiver | <= 6 mV | 0.007 | 2.07 | 1.94 | 0.11 | extracted, logic in d_cosim |
-| residual offset, five samples | <= 6 mV (own row) | 0.003 to 0.71 | | | | extracted, logic in d_cosim |
-| residual offset, logic clock 0.61 ns late | <= 6 mV (own row) | | 2.07 | | 0.11 | extracted, logic in d_cosim |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.044 | 0.112 | 0.118 | 0.099 | extracted |
-| the same, logic clock 0.61 ns late | <= 0.25 step (own row) | | 0.177 | | 0.097 | extracted |
-| LO ripple at the comparator's filtered input | <= 0.3 mV (own row) | 0.115 | 0.032 | 0.078 | 0.120 | extracted |
-| non-reversing comparator offset | <= 1 mV (own row) | 0.015 | 0.073 | 0.029 | 0.029 | schematic comparator, 20 samples at tt, 10 elsewhere |
-| comparator memory band | <= 0.5 mV (own row) | 0.25 | 0 | 0.25 | 0.25 | schematic comparator, same samples |
-| switch on-resistance spread | <= 25% (own row) | 6.6 | 17.0 | 5.0 | 6.8 | schematic mixer devices |
-| DOUT hold errors | 0 (own row) | 0 | 0 | 0 | 0 | schematic comparator |
-| trim bit weight errors | 0 (own row) | 0 | 0 | 0 | 0 | extracted |
-| model less transistors, zero-IF gain | <= 1 dB | 0.091 | 0.042 | 0.109 | 0.028 | model against extracted |
-| calibration time | <= 400 ns | 316.06 | 316.06 | 316.06 | 316.06 | model, logic in d_cosim |
-| calibration bench failures | 0 | 0 | 0 | 0 | 0 | model, logic in d_cosim |
-| search end from codes 0 and 63 | >= 1 | 25 | 26 | 28 | 25 | model; 19 at least over 20 samples at tt |
-| residual offset on the model | <= 6 mV | 1.66 | 2.05 | 0.05 | 0.06 | model; 1.33 at most over 20 samples at tt |
-| IIP3 | >= -18 dBm (stretch -14) | -6.52 | -7.90 | -7.08 | -5.65 | model |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus, 6341 calibrations |
-| logic route violations, setup and hold slack | 0, >= 0 ns | 0, 0.449, 0.097 | | | | stock flow on sky130_fd_sc_hd, slow and fast corners |
+| conversion gain, zero IF | >= 14 dB | 17.42 | 18.76 | 17.41 | 16.68 | extracted |
+| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.14 | 1.86 | 2.80 | 1.58 | schematic LNA, .noise estimate |
+| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.18 | -14.48 | -13.66 | -18.06 | schematic LNA with package |
+| supply current, whole I/Q receiver | <= 13 mA | 12.10 | | | | extracted |
+| baseband pole, LO on | >= 80 MHz | 214.9 | 141.8 | 157.9 | 293.7 | extracted |
+| CM loop phase margin | >= 45 deg | 69.4 | 68.0 | 71.7 | 68.4 | extracted |
+| CM loop gain margin | >= 10 dB | 32.4 | 32.0 | 32.4 | 31.8 | extracted |
+| the same, 5 samples at ss_cold | >= 45 deg, >= 10 dB (own rows) | | 66.3, 30.7 worst | | | extracted |
+| power-up CM error | <= 20 mV | 2.95 | 5.48 | 5.57 | 1.24 | extracted |
+| the same, 5 samples at ss_cold | <= 20 mV (own row) | | 18.23 worst | | | extracted |
+| residual offset, code held at the model's code | <= 6 mV | 0.58 | 2.05 | 1.56 | 0.82 | extracted, offset_held |
+| residual offset, whole receiver | <= 6 mV | 1.40 | 2.02 | 1.60 | 1.20 | extracted, cal_iq in d_cosim |
+| residual offset, five samples | <= 6 mV (own row) | 0.12 to 1.39 | | | | extracted, cal_iq in d_cosim |
+| residual offset, logic clock 0.61 ns late | <= 6 mV (own row) | | 2.02 | | 1.20 | extracted, cal_iq in d_cosim |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.056 | 0.090 | 0.103 | 0.064 | extracted |
+| the same, logic clock 0.61 ns late | <= 0.25 step (own row) | | 0.128 | | 0.063 | extracted |
+| LO ripple at the comparator's filtered input | <= 0.3 mV (own row) | 0.139 | 0.046 | 0.100 | 0.107 | extracted |
+| I/Q gain imbalance | <= 0.2 dB (own row) | 0.059 | 0.096 | 0.045 | 0.045 | extracted |
+| the same, 5 samples at tt | <= 0.2 dB (own row) | 0.015 to 0.320, unmet | | | | extracted |
+| I/Q phase error | <= 1.5 deg (own row) | 0.35 | 0.01 | 0.54 | 0.34 | extracted; 0.20 to 0.68 over 5 samples at tt |
+| image rejection | >= 35 dB (own row) | 46.9 | 45.2 | 45.5 | 48.0 | extracted |
+| the same, 5 samples at tt | >= 35 dB (own row) | 34.66 to 45.15, unmet | | | | extracted |
+| cross-path shift, other path at 0 and 63 | <= 0.18 step (own row) | | 2.86, unmet | | 3.28, unmet | extracted |
+| switch on-resistance spread | <= 25% (own row) | 6.1 | 18.9 | | 7.9 | extracted, `signoff sim` after the repair; ss_hot not run |
+| trim coverage margin, worst sample | >= 0 mV | 32.6 worst of 20 | 49.3 worst of 10 | | | extracted |
+| trim DNL, worst sample | <= 0.5 step (own row) | 0.20 worst of 20 | 0.23 worst of 10 | | | extracted |
+| comparator hold errors, trim weight errors | 0 (own rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic comparator, extracted |
+| model less transistors, zero-IF gain | <= 1 dB | 0.100 | 0.188 | 0.176 | 0.028 | model against extracted |
+| calibration time | <= 400 ns | 356.06 | 356.06 | 356.06 | 356.06 | model, cal_iq in d_cosim |
+| calibration bench failures | 0 | 0 | 0 | 0 | 0 | model, cal_iq in d_cosim |
+| search end from codes 0 and 63 | >= 1 | 26 | 26 | 28 | 25 | model; 20 at least over 20 samples at tt |
+| residual offset on the model, 20 samples | <= 6 mV | 1.11 worst | | | | model |
+| IIP3 | >= -18 dBm (stretch -14) | -8.04 | -10.08 | -8.58 | -7.20 | model |
+| 1 dB compression | >= -25 dBm (own row) | -17.42 | -19.41 | -17.84 | -16.57 | model; transistors within 0.68 dB at tt |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus |
+| logic route violations, setup and hold slack | 0, >= 0 ns | 0, 0.297, 0.098 | | | | stock flow on sky130_fd_sc_hd, cal_iq |
 
-The receiver bench puts a zero-IF tone at the antenna port that stands for LO leakage, setting a
-pre-calibration offset of 8.5 to 12.7 mV over the corners. At tt the model's calibration finds
-code 25 and the whole receiver on transistors ends at 26, so offset_held, which holds the model's
-code, reads 1.68 mV where the receiver reads 0.007 mV. The four planted faults were caught: M1's
-source tied to VSS inside the LNA (input_match), the average's rounding bit dropped
-(logic_bench), the trim DAC's MSB built from 16 units in schematic and layout together
-(calibration_bench at all four corners, with bit 5 characterised at the weight of bit 4, 84 to
-94 uA) and one steering device of bit 0 drawn onto the wrong output (the core's LVS). The crossing
-configuration reads 21.2% switch spread at ss, -40 C, 1.62 V with low R and C, and 6.21 mV
-power-up error and 72.5 degrees of CM phase margin at ff, 85 C, 1.62 V with high R and C. The
-datasheet, with the pins, operating conditions and every figure over the corners, is
-`doc/datasheet.rst`.
+The crossing configuration read 15.01 dB of conversion gain at ff, 85 C, 1.62 V with low R and C
+(row of our own, review R28), and 9.73 mV of power-up error and 80.0 degrees and 30.4 dB of CM
+margin at ff, 85 C, 1.62 V with high R and C. Its switch_flatness row at the slow, cold, low-RC
+crossing failed in that run for the reason above, and reads 22.9% after the repair (`signoff sim
+signoff/crossing.toml switch_bench --corner ss_cold_low_rc`, 2026-12-23). The pending list
+`signoff/pending` holds the three unmet rows above and the LNA gain step, which is not built.
 
-CPU of the benches of that run, summed over their runs, in wall seconds with eight runs sharing
-the eight cores (so about one CPU-second each). The whole CI run took 27.6 minutes from its start
-to its last line, with `signoff/crossing.toml` and `signoff/core.toml` running beside the main
-configuration on two cores each; in the main configuration the rows took 1,428 s and the faults
-185 s.
-
-| bench | runs | seconds, all runs |
-|---|---|---|
-| trim_coverage | 50 | 2333 |
-| comparator_offset | 50 | 1762 |
-| receiver | 9 | 1617 |
-| model_calibration | 24 | 1306 |
-| power_up | 4 | 768 |
-| mixer_gain | 4 | 576 |
-| cm_loop | 4 | 558 |
-| baseband_pole | 4 | 427 |
-| receiver_latency | 2 | 362 |
-| offset_held | 4 | 350 |
-| conversion_gain | 4 | 339 |
-| model_gain | 4 | 315 |
-| model_linearity | 4 | 229 |
-| logic_flow | 1 | 130 |
-| comparator, supply_current, trim_dac_dc | 4, 1 and 4 | 61, 27 and 20 |
-| switch_bench, input_match, lna_noise, logic_rtl | 4, 4, 4 and 1 | 11, 7, 6 and 3 |
+The run's CPU was not tabulated per bench. The whole-receiver benches on two cores cost far more
+than the single path did: cm_loop about 10 CPU-minutes a corner, power_up 6 to 9, and the
+five-sample rows of the common-mode loop, the power-up error and the I/Q figures add about
+40 CPU-minutes more. Making these runs cheaper without dropping samples or corners is open work.
 
 ## Blocks
 
