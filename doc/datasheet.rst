@@ -184,6 +184,9 @@ ff_cold ff      1.98 V -40 C  low
 Electrical characteristics
 --------------------------
 
+The table below and the sections after it still hold the single-path receiver's figures, from the
+CI run of 239dac4 named under Runs. They have not been redone for the I/Q pair; the pair's figures,
+each the worse of the two paths, are in the README's results table, from the CI run of 4a92d74.
 Minimum and maximum are taken over the four corners and typical is tt. Limits are those of the
 *orrery-downmix specification*, section "Acceptance", and the project's own rows that carry the
 design review's findings. In the Source column, "extracted" means transistors with the extraction
