@@ -8,7 +8,8 @@ proc stand_in_run {name bench stand_in dropped edits} {
     set channel [open [file join $root benches $bench.sp]]
     set lines [split [read $channel] "\n"]
     close $channel
-    set deck [file join $build $name.sp]
+    set deck [file normalize [file join $build $name.sp]]
+    set stand_in [file normalize $stand_in]
     set channel [open $deck w]
     puts $channel [lindex $lines 0]
     puts $channel ".param vdd=1.8 dvdd=1.8"
@@ -32,7 +33,7 @@ proc stand_in_run {name bench stand_in dropped edits} {
     }
     close $channel
     set here [pwd]
-    cd $build
+    cd [file dirname $deck]
     set status [catch {exec ngspice -b $deck 2>@1} output]
     cd $here
     return [list $status $output]
