@@ -67,7 +67,7 @@ cores. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85
 | image rejection | >= 35 dB (own row) | 46.9 | 45.2 | 45.5 | 48.0 | extracted |
 | the same, 5 samples at tt | >= 35 dB (own row) | 34.66 to 45.15, unmet | | | | extracted |
 | cross-path shift, other path at 0 and 63 | <= 0.18 step (own row) | | 2.86, unmet | | 3.28, unmet | extracted |
-| switch on-resistance spread | <= 25% (own row) | 6.1 | 18.9 | | 7.9 | extracted, `signoff sim` after the repair; ss_hot not run |
+| switch on-resistance spread | <= 25% (own row) | 6.1 | 18.9 | 4.5 | 7.9 | extracted, `signoff sim` after the repair |
 | trim coverage margin, worst sample | >= 0 mV | 32.6 worst of 20 | 49.3 worst of 10 | | | extracted |
 | trim DNL, worst sample | <= 0.5 step (own row) | 0.20 worst of 20 | 0.23 worst of 10 | | | extracted |
 | comparator hold errors, trim weight errors | 0 (own rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic comparator, extracted |
