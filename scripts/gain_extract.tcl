@@ -84,14 +84,7 @@ foreach value [list $frequency $flip $window] {
 }
 
 # one path (vdiff) or the I/Q pair (vdiffi, vdiffq), from the first record's header
-set header_path [waveform::locate $path_0]
-if {![file readable $header_path]} {
-    waveform::fail "no waveform record at $header_path"
-}
-set channel [open $header_path]
-gets $channel header
-close $channel
-set header [string tolower $header]
+set header [waveform::columns $path_0]
 if {"vdiffi" in $header || "vdiffq" in $header} {
     set paths {vdiffi vdiffq}
 } else {

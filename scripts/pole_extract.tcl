@@ -75,14 +75,7 @@ foreach value [list {*}$steps {*}$settles $period] {
     }
 }
 
-set header_path [waveform::locate $path]
-if {![file readable $header_path]} {
-    waveform::fail "no waveform record at $header_path"
-}
-set channel [open $header_path]
-gets $channel header
-close $channel
-set header [string tolower $header]
+set header [waveform::columns $path]
 if {"vdiffi" in $header || "vdiffq" in $header} {
     set columns {vdiffi vdiffq}
     set suffixes {_i _q}

@@ -15,6 +15,18 @@ proc waveform::locate {path} {
     return $path
 }
 
+# Column names of a record's first line, in lower case
+proc waveform::columns {path} {
+    set path [locate $path]
+    if {![file readable $path]} {
+        fail "no waveform record at $path"
+    }
+    set channel [open $path]
+    gets $channel header
+    close $channel
+    return [string tolower $header]
+}
+
 # Returns a dict from column name to a list of values; every named column must be present.
 proc waveform::read {path required} {
     set path [locate $path]
