@@ -487,6 +487,109 @@ The mixer's gain fit found a rising gain at tt (f368696, 2026-12-23)
    0.091 dB at tt with no pole, and 0.042, 0.109 and 0.028 dB at ss_cold, ss_hot and ff_cold
    (``signoff sim signoff/orrery.toml model_gain --corner CORNER --samples 0``, 2026-12-23).
 
+Drawn core
+----------
+
+LON crossed Cy and LOP did not (8d44b3a, 2026-12-23)
+   The lower LO row put LON's metal5 line straight across Cy's top plate, 12.9 fF to the follower
+   node against 0.04 fF for LOP, while the layout notes said the two lines coupled alike. One LO
+   phase then reached the follower and mixed with itself. LON now climbs over its own column and
+   crosses above Cy, below LOP's line, so neither line crosses Cy: LON couples 0.46 fF to the
+   follower and LOP 0.015 fF. mixer_gain's idle baseband offset at tt moved from -3.14 to -1.58 mV,
+   and the idle LO ripple at the comparator's filtered input from 0.115 to 0.098 mV (extracted).
+
+Switch flatness on the extracted core (a36f8c4, 2026-12-23)
+   switch_bench had characterised the mixer's schematic with ideal bias dividers. It now runs the
+   extracted core with the bias block, the comparator, the LNA and the LO through 50 ohm, takes
+   each gate's level over the second half of each LO half period, and holds the gates there while
+   it sweeps the switch node. On the drawn core the gates swing 749 and 703 mV at ss_cold, and the
+   spread read 36.0% there (the earlier deck's peak reading gave 26%). The PMOS half was the weak
+   one: its gate sat at VBP (2/26 of VDD) less the swing, and it carried 0.6% of the current at
+   VCM - 0.2 V. The PMOS gate-bias resistors now end on VSS, which gives the PMOS 0.12 V more drive
+   at ss_cold. The spread now reads 6.6, 16.7, 4.4 and 8.5% at tt, ss_cold, ss_hot and ff_cold, and
+   20.3% at the slow, cold crossing with low R and C (``signoff sim signoff/orrery.toml
+   switch_bench --corner CORNER`` and ``signoff sim signoff/crossing.toml switch_bench --corner
+   ss_cold_low_rc``, at 53b2e1e), with 748 and 700 mV of gate swing at ss_cold. Growing the LO capacitors again was the other way
+   to more drive, but on the schematic each 2 um of capacitor height bought only about 4 mV of PMOS
+   swing (the table under LO coupling). VBP is no longer used inside the core but stays a pin.
+   The PMOS gates' new bias moved the feedthrough balance: mixer_lo_feedthrough reads 0.141, 0.048,
+   0.101 and 0.108 mV at tt, ss_cold, ss_hot and ff_cold (0.098 mV at tt before), within its
+   0.3 mV limit, and conversion_gain reads 17.21 and 18.50 dB at tt and ss_cold (17.29 and 18.36 dB
+   in the last CI run), extracted, ``signoff sim signoff/orrery.toml BENCH --corner CORNER``.
+
+The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
+   The input pair's gates sat at VCM, about 0.5 V at ss_cold, where the pair needs 0.99 V of
+   source-gate voltage (its threshold is 0.96 V there, and L = 0.15 is already the kit's lowest),
+   so the tail MT had 129 mV across it against 102 mV of saturation voltage, and 372 uA of its
+   intended 493 uA flowed. Its comment also gave 600 uA. A wider pair or less current would have
+   won about 20 mV each. Both inputs are now taken at 3/4 of their level through matched
+   dividers (RSD on SENSE, RRA and RRB on VCM), and the tail has 253 mV at ss_cold (574 mV at tt)
+   with 409 uA (519 uA at tt) in a schematic operating point, and 250 mV on the extracted core in
+   power_up's third mismatch sample at ss_cold. The reference divider pulls VCM down by about 20 mV
+   (3.3 uA through the bias block's divider). On the extracted core the CM loop reads 67.9 degrees
+   and 32.1 dB at ss_cold, and 67.1 to 69.4 degrees and 31.4 to 32.4 dB over its five mismatch
+   samples (``signoff sim signoff/orrery.toml cm_loop --corner ss_cold --samples 5 -j 1``), and
+   power_up reads 5.17 mV there and 7.26 to 18.02 mV over its five samples (the same command for
+   power_up), and 2.37 mV at tt. At the fast, hot, low-supply crossing with high R and C it reads
+   81.6 degrees, 30.3 dB and 7.80 mV, against 6.21 mV for power_up in the last CI run
+   (``signoff sim signoff/crossing.toml BENCH --corner ff_hot_low``).
+
+The CM error in mismatch comes from the DAC's current balance (a36f8c4, 2026-12-23)
+   In power_up's third sample at ss_cold the loop holds its divided inputs 11.5 mV apart (2.1 mV
+   with no mismatch), and the common mode reads 18.0 mV high. The pair's threshold mismatch there is
+   only 3.1 mV. The amplifier's output (CMO, joined to CT) carries the DC difference between the
+   trim DAC's unit sources and its sinks through the load resistors, and the pair must be
+   unbalanced by that current: 29 uA in that sample against 5 uA with no mismatch. The error is
+   that current over the loop's transconductance, and the 3/4 level shift takes a quarter of that
+   transconductance away. The row holds (20 mV), with 2 mV to spare in that sample. A level shift
+   of 0.8 or more tail current would win some of it back, and was not tried.
+
+Magic counted the baseband diffusion twice (8d44b3a, 2026-12-23)
+   Magic puts a net's whole diffusion on the source of a transistor whose drain and source are that
+   net, and every other device keeps its own share, so its netlist gave BBP 224.2 um² of
+   p-diffusion where 118.5 um² are drawn. The finger merge passed the sum on unchanged. It now
+   takes the other shares off that source (see Core layout, section Junction areas of the merged
+   extraction).
+
+The trim DAC's bits were off centre as drawn (95262ce, 2026-12-23)
+   The centroid check ran on slot indices, but a unit row's height follows its gate track count, so
+   as drawn every code's centre sat 0.5 to 1.3 um below the array's, 0.8 um apart between codes.
+   The unit rows now stand at one pitch, and the check runs on the drawn centres of the unit sources.
+
+Antenna ratio on the code spines (4a1edc1, 2026-12-23)
+   Magic's antenna check found the gates of the bit 0 to 3 input inverters on 119 um of metal3
+   (ratio 472.9 against 400). The code spines now step onto metal4 just below the driver row.
+
+Benches rerun at tt after the drawn core's changes (53b2e1e, 2026-12-23)
+   With the LO lines off Cy, the PMOS gates on VSS, the CM amplifier's dividers and the DAC's new
+   rows and tracks, the extracted core reads at tt: conversion_gain 17.21 dB, supply_current
+   9.58 mA, baseband_pole 285.0 MHz with a 1.648 mV step, cm_loop 69.3 degrees and 32.5 dB,
+   power_up 2.37 mV, receiver a 1.20 mV residual (code 24 from 12.0 mV before calibration,
+   ripple 0.052 step), offset_held 1.06 mV at the held code 24, and model_gain 0.067 dB between
+   model and transistors. These are from ``signoff sim signoff/orrery.toml BENCH --corner tt``, and
+   none of them misses its limit.
+
+Quadrature pair
+---------------
+
+The I/Q receiver places the drawn core twice (core Q mirrored) on the LNA's drain, each with its
+own comparator, and the bias block feeds each path from its own mirror branch. The runs below
+used ``--samples 0`` unless an entry says otherwise, and simulate the extracted core in both
+paths.
+
+Follower current (be15658, 2026-12-23)
+   Each follower runs at 2.2 mA (bias mirror MMIXI and MMIXQ at 7.8/1, 39 uA; the follower's
+   source reads 2.22 mA at tt in the operating point). The plan allowed 2.7 mA if 2.2 mA cost more
+   than 1 dB of gain. It costs 0.35 dB at tt: conversion_gain reads 17.50 and 17.55 dB (I, Q) at
+   2.2 mA, and 17.85 and 17.90 dB with both mirrors at 9.49/1 for 2.7 mA (the composed tt deck of
+   conversion_gain with those two widths changed, run with ``ngspice -b``). 2.2 mA is kept.
+
+The LNA's tank with two mixers (be15658, 2026-12-23)
+   With Ctank left at 21.9 by 21.9 um the second mixer moves the drain's gain peak from 2.380 GHz
+   (the same deck with core Q taken out) to 2.355 GHz. An AC sweep of the drain against the port at tt (the composed input_match deck with
+   Ctank changed, ``ngspice -b``) gives:
+
+   ============== =========== ============ ============ ============
    Ctank          peak        2.400 GHz    2.440 GHz    2.4835 GHz
    ============== =========== ============ ============ ============
    21.9 by 21.9   2.355 GHz   20.69 dB     20.50 dB     20.17 dB
@@ -634,110 +737,7 @@ Receiver noise, an estimate (be15658, 2026-12-23)
    The noise densities are per root hertz. The I path is the noisier because it leads Q and
    has the higher R_on (see the lagging path above). mixer_lo_feedthrough reads 0.127, 0.035,
    0.081 and 0.137 mV at tt, ss_cold, ss_hot and ff_cold on the worse path.
-=======
-Drawn core
-----------
 
-LON crossed Cy and LOP did not (8d44b3a, 2026-12-23)
-   The lower LO row put LON's metal5 line straight across Cy's top plate, 12.9 fF to the follower
-   node against 0.04 fF for LOP, while the layout notes said the two lines coupled alike. One LO
-   phase then reached the follower and mixed with itself. LON now climbs over its own column and
-   crosses above Cy, below LOP's line, so neither line crosses Cy: LON couples 0.46 fF to the
-   follower and LOP 0.015 fF. mixer_gain's idle baseband offset at tt moved from -3.14 to -1.58 mV,
-   and the idle LO ripple at the comparator's filtered input from 0.115 to 0.098 mV (extracted).
-
-Switch flatness on the extracted core (a36f8c4, 2026-12-23)
-   switch_bench had characterised the mixer's schematic with ideal bias dividers. It now runs the
-   extracted core with the bias block, the comparator, the LNA and the LO through 50 ohm, takes
-   each gate's level over the second half of each LO half period, and holds the gates there while
-   it sweeps the switch node. On the drawn core the gates swing 749 and 703 mV at ss_cold, and the
-   spread read 36.0% there (the earlier deck's peak reading gave 26%). The PMOS half was the weak
-   one: its gate sat at VBP (2/26 of VDD) less the swing, and it carried 0.6% of the current at
-   VCM - 0.2 V. The PMOS gate-bias resistors now end on VSS, which gives the PMOS 0.12 V more drive
-   at ss_cold. The spread now reads 6.6, 16.7, 4.4 and 8.5% at tt, ss_cold, ss_hot and ff_cold, and
-   20.3% at the slow, cold crossing with low R and C (``signoff sim signoff/orrery.toml
-   switch_bench --corner CORNER`` and ``signoff sim signoff/crossing.toml switch_bench --corner
-   ss_cold_low_rc``, at 53b2e1e), with 748 and 700 mV of gate swing at ss_cold. Growing the LO capacitors again was the other way
-   to more drive, but on the schematic each 2 um of capacitor height bought only about 4 mV of PMOS
-   swing (the table under LO coupling). VBP is no longer used inside the core but stays a pin.
-   The PMOS gates' new bias moved the feedthrough balance: mixer_lo_feedthrough reads 0.141, 0.048,
-   0.101 and 0.108 mV at tt, ss_cold, ss_hot and ff_cold (0.098 mV at tt before), within its
-   0.3 mV limit, and conversion_gain reads 17.21 and 18.50 dB at tt and ss_cold (17.29 and 18.36 dB
-   in the last CI run), extracted, ``signoff sim signoff/orrery.toml BENCH --corner CORNER``.
-
-The CM amplifier's tail was near triode at ss_cold (a36f8c4, 2026-12-23)
-   The input pair's gates sat at VCM, about 0.5 V at ss_cold, where the pair needs 0.99 V of
-   source-gate voltage (its threshold is 0.96 V there, and L = 0.15 is already the kit's lowest),
-   so the tail MT had 129 mV across it against 102 mV of saturation voltage, and 372 uA of its
-   intended 493 uA flowed. Its comment also gave 600 uA. A wider pair or less current would have
-   won about 20 mV each. Both inputs are now taken at 3/4 of their level through matched
-   dividers (RSD on SENSE, RRA and RRB on VCM), and the tail has 253 mV at ss_cold (574 mV at tt)
-   with 409 uA (519 uA at tt) in a schematic operating point, and 250 mV on the extracted core in
-   power_up's third mismatch sample at ss_cold. The reference divider pulls VCM down by about 20 mV
-   (3.3 uA through the bias block's divider). On the extracted core the CM loop reads 67.9 degrees
-   and 32.1 dB at ss_cold, and 67.1 to 69.4 degrees and 31.4 to 32.4 dB over its five mismatch
-   samples (``signoff sim signoff/orrery.toml cm_loop --corner ss_cold --samples 5 -j 1``), and
-   power_up reads 5.17 mV there and 7.26 to 18.02 mV over its five samples (the same command for
-   power_up), and 2.37 mV at tt. At the fast, hot, low-supply crossing with high R and C it reads
-   81.6 degrees, 30.3 dB and 7.80 mV, against 6.21 mV for power_up in the last CI run
-   (``signoff sim signoff/crossing.toml BENCH --corner ff_hot_low``).
-
-The CM error in mismatch comes from the DAC's current balance (a36f8c4, 2026-12-23)
-   In power_up's third sample at ss_cold the loop holds its divided inputs 11.5 mV apart (2.1 mV
-   with no mismatch), and the common mode reads 18.0 mV high. The pair's threshold mismatch there is
-   only 3.1 mV. The amplifier's output (CMO, joined to CT) carries the DC difference between the
-   trim DAC's unit sources and its sinks through the load resistors, and the pair must be
-   unbalanced by that current: 29 uA in that sample against 5 uA with no mismatch. The error is
-   that current over the loop's transconductance, and the 3/4 level shift takes a quarter of that
-   transconductance away. The row holds (20 mV), with 2 mV to spare in that sample. A level shift
-   of 0.8 or more tail current would win some of it back, and was not tried.
-
-Magic counted the baseband diffusion twice (8d44b3a, 2026-12-23)
-   Magic puts a net's whole diffusion on the source of a transistor whose drain and source are that
-   net, and every other device keeps its own share, so its netlist gave BBP 224.2 um² of
-   p-diffusion where 118.5 um² are drawn. The finger merge passed the sum on unchanged. It now
-   takes the other shares off that source (see Core layout, section Junction areas of the merged
-   extraction).
-
-The trim DAC's bits were off centre as drawn (95262ce, 2026-12-23)
-   The centroid check ran on slot indices, but a unit row's height follows its gate track count, so
-   as drawn every code's centre sat 0.5 to 1.3 um below the array's, 0.8 um apart between codes.
-   The unit rows now stand at one pitch, and the check runs on the drawn centres of the unit sources.
-
-Antenna ratio on the code spines (4a1edc1, 2026-12-23)
-   Magic's antenna check found the gates of the bit 0 to 3 input inverters on 119 um of metal3
-   (ratio 472.9 against 400). The code spines now step onto metal4 just below the driver row.
-
-Benches rerun at tt after the drawn core's changes (53b2e1e, 2026-12-23)
-   With the LO lines off Cy, the PMOS gates on VSS, the CM amplifier's dividers and the DAC's new
-   rows and tracks, the extracted core reads at tt: conversion_gain 17.21 dB, supply_current
-   9.58 mA, baseband_pole 285.0 MHz with a 1.648 mV step, cm_loop 69.3 degrees and 32.5 dB,
-   power_up 2.37 mV, receiver a 1.20 mV residual (code 24 from 12.0 mV before calibration,
-   ripple 0.052 step), offset_held 1.06 mV at the held code 24, and model_gain 0.067 dB between
-   model and transistors. These are from ``signoff sim signoff/orrery.toml BENCH --corner tt``, and
-   none of them misses its limit.
-
-Quadrature pair
----------------
-
-The I/Q receiver places the drawn core twice (core Q mirrored) on the LNA's drain, each with its
-own comparator, and the bias block feeds each path from its own mirror branch. The runs below
-used ``--samples 0`` unless an entry says otherwise, and simulate the extracted core in both
-paths.
-
-Follower current (be15658, 2026-12-23)
-   Each follower runs at 2.2 mA (bias mirror MMIXI and MMIXQ at 7.8/1, 39 uA; the follower's
-   source reads 2.22 mA at tt in the operating point). The plan allowed 2.7 mA if 2.2 mA cost more
-   than 1 dB of gain. It costs 0.35 dB at tt: conversion_gain reads 17.50 and 17.55 dB (I, Q) at
-   2.2 mA, and 17.85 and 17.90 dB with both mirrors at 9.49/1 for 2.7 mA (the composed tt deck of
-   conversion_gain with those two widths changed, run with ``ngspice -b``). 2.2 mA is kept.
-
-The LNA's tank with two mixers (be15658, 2026-12-23)
-   With Ctank left at 21.9 by 21.9 um the second mixer moves the drain's gain peak from 2.380 GHz
-   (the same deck with core Q taken out) to 2.355 GHz. An AC sweep of the drain against the port at tt (the composed input_match deck with
-   Ctank changed, ``ngspice -b``) gives:
-
-   ============== =========== ============ ============ =====
 After the merge of the mixer's PMOS gate bias on VSS (1547fdc, 2026-12-23)
    The tables above are from the core before that change. On the merged core at tt,
    conversion_gain reads 17.42 and 17.48 dB (I, Q), a gain imbalance of 0.059 dB, a phase error of
