@@ -773,6 +773,48 @@ Each path's code moves the other path's baseband (d22996b, 2026-12-23)
    the comparator ripple at a decision reached 0.276 step on path Q (row comparator_ripple has no
    samples).
 
+Cross-path coupling of the pair, three attempts (52b9923, 2026-12-23)
+   A code on one path moves the other path's filtered comparator input by 2.86 steps at ss_cold
+   and 3.28 at ff_cold (``signoff sim signoff/orrery.toml cross_path --corner CORNER --samples 0
+   -j 1``), against 0.18. The trim's differential voltage is commutated into a square wave at the
+   switch node, and it returns through Cy, the follower and Cc into the shared drain. In the
+   composed ss_cold deck with I moved from code 32 to 0, I's switch node moves 22.3 mV at the LO
+   rate, the follower source 20.8 mV, the follower gate 9.2 mV and the drain 8.6 mV. The drain's
+   change leads I's switch node by 88 degrees, so it lies within 2 degrees of Q's commutation
+   phase, and Q's input moves 6.07 mV. Moving Q gives the mirror case with the opposite sign.
+   Note that the follower source is not a low-impedance node at 2.43 GHz.
+
+   We tried three changes on copies of the composed cross_path decks (``ngspice -b``, then
+   ``scripts/cross_path_extract.tcl``). Gain, match, noise and supply of the split cascode came
+   from ``signoff sim`` on a scratch copy of the project carrying the split LNA.
+
+   ============================================ ======= ======= =======================================
+   change                                       ss_cold ff_cold other figures
+   ============================================ ======= ======= =======================================
+   follower at 2.7 mA (source 76 units)         2.92    --      supply about 13.1 mA by arithmetic
+   antiphase switches into the drain, Cx 7x7    1.37    --      trim step 1.79 mV
+   the same, Cx 10x10                           1.08    0.44    does not track over corners
+   split cascode 80/0.15, 6 nH tank each        0.37    0.94
+   split cascode 120/0.3                        0.14    0.21
+   split cascode 160/0.5                        0.07    0.13    gain 16.17 dB ff_cold, S11 -13.66 dB
+                                                                ss_hot, 11.95 mA, NF 4.94 dB ss_hot
+   split cascode 40/0.5                         0.07    0.08    gain 14.78 dB ff_cold, NF 4.74 dB
+   ============================================ ======= ======= =======================================
+
+   More follower current lowers the coupling by only 2% in millivolts, and the trim step falls
+   more. A fixed cancelling capacitor cannot follow the path over corners. The split cascode
+   removes the shared resistive node, and what remains passes through the cascodes' output
+   resistance, so long cascodes meet the row. Its cost is noise. Each cascode's source is held
+   low by the other cascode, so half of its channel noise reaches each drain undegenerated, and
+   the cascodes become the largest noise sources: the LNA's noise figure at ss_hot rises from
+   2.80 dB to between 4.7 and 4.9 dB, against the 4.5 dB row. Narrower cascodes lose gain (40 um)
+   or headroom (24 um, 5.60 dB), and 7% more LNA current gives 4.71 dB with an S11 of -9.99 dB.
+   With the split cascode the two paths read the same trim step (2.46 and 2.40 mV at ss_cold),
+   so the shared drain is also what makes the I and Q steps differ. The split cascode would need
+   about 0.5 dB more noise margin from a redesigned LNA. Until then row cross_path_coupling stays
+   unmet with these three attempts recorded, and the redundant decision of each search holds the
+   receiver's residual.
+
 The reset test judged a reset that fell with its own sample (6693a10, 2026-12-23)
    The reset test of ``cal_iq`` failed once: ``rst_n`` fell at 18,571.0 ns, the very time step in
    which the sampler ran 1 ns after a clock edge, and the sampler read ``rst_n`` low before the

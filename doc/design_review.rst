@@ -400,9 +400,12 @@ finding was accepted and none eases a limit.
        test, made with both codes within a code of their results (18 cycles, 360 ns). The coupling
        itself is 2 to 3 steps over the forced range, far above the 0.18 step that the plan
        allowed, because each path's commutated trim current reaches the LNA drain that both cores
-       share. Isolating the cores at the drain is not built.
-     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold, on the pending list while it
-       fails; rows ``receiver`` and ``receiver_mismatch`` with both paths calibrating at once;
+       share. Three attempts to isolate the cores were simulated (more follower current, an
+       antiphase cancelling network, a split cascode with a drain a core). The split cascode meets
+       the row but raises the LNA's noise figure above its row at ss_hot, so none is built (design
+       notes, Cross-path coupling of the pair, three attempts).
+     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold, unmet and out of reach with
+       the three attempts recorded, on the pending list; rows ``receiver`` and ``receiver_mismatch`` with both paths calibrating at once;
        ``logic_rtl``'s coupled cases.
    * - Q3
      - The supply split used budgets for the CM amplifier and the trim DAC that the built blocks
