@@ -23,7 +23,12 @@ the follower MF and the coupling capacitor Cy sit on the axis. From the bottom u
 three bands.
 
 The follower band holds MF on the axis, the PMOS source MBS drawn as two parts of 31 fingers on
-either side of it, and the bias diode MBD at the left end. MBS shares its n-well with MBD on VDD.
+either side of it, and the bias diode MBD at the left end. MBD is eight fingers of the same
+5/0.25 unit as MBS, side by side with MBS's left part and in the same orientation, and it shares
+that part's n-well and VDD bar. Its drains reach the IBMIX track below the row on one metal3
+strap. Both cores use this cell, so a gradient between MBD and MBS shifts core I and core Q alike
+and does not reach the gain imbalance. The wider diode fits in the slack of the follower band,
+and the cell keeps its outline.
 MF has its own n-well, tied to FOLLOW through taps on the top edge of its ring, and it is kept
 2 um from the VDD wells. The gate resistor RB is drawn as two 0.69/20 units in series at the left
 and the input capacitor Cc at the right.

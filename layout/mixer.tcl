@@ -7,7 +7,7 @@ namespace eval mixer {
     # Device sizes as in xschem/mixer.sch: type, total w, l, nf and the number
     # of equal parallel parts drawn (LVS merges them again)
     variable mos {
-        MBD  {pfet 5   0.25 1  1}
+        MBD  {pfet 40  0.25 8  1}
         MBS  {pfet 310 0.25 62 2}
         MF   {pfet 400 0.15 40 1}
         MNP  {nfet 30  0.15 6  1}
@@ -164,8 +164,9 @@ namespace eval mixer {
         }
         strip_vias $mf [alternate $mf_nf FOLLOW VSS] FOLLOW $u1 $u2
         strip_vias $mf [alternate $mf_nf FOLLOW VSS] VSS $l1 $l2
-        strip_vias $mbd {VDD IBMIX} VDD $l1 $l2
-        strip_vias $mbd {VDD IBMIX} IBMIX $u1 $u2
+        lassign [mos_part MBD] - - - mbd_nf
+        strip_vias $mbd [alternate $mbd_nf VDD IBMIX] VDD $l1 $l2
+        strip_vias $mbd [alternate $mbd_nf VDD IBMIX] IBMIX $u1 $u2
 
         # follower row gates, ties and supply straps
         gate_drops $mf $gate_y

@@ -24,12 +24,12 @@ C {lab_pin.sym} -220 -400 0 0 {name=l12 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -180 -370 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 -400 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {five 2 um units} -160 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MMIXI L=1 W=7.8 nf=5 mult=1 ad=1.3572 pd=11.1 as=1.3572 ps=11.1 nrd=0.0372 nrs=0.0372 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MMIXI L=1 W=62.4 nf=40 mult=1 ad=9.048 pd=74 as=9.5004 ps=77.7 nrd=0.0046 nrs=0.0046 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l15 sig_type=std_logic lab=IBMIXI}
 C {lab_pin.sym} -20 -400 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -370 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {39 uA, follower at 2.2 mA} 40 -420 0 0 0.3 0.3 {}
+T {312 uA, 39 uA for each of the mixer diode's eight units} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MCMI L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l19 sig_type=std_logic lab=IBCMI}
 C {lab_pin.sym} 180 -400 0 0 {name=l20 sig_type=std_logic lab=IREF}
@@ -300,7 +300,7 @@ C {lab_pin.sym} 5200 270 0 1 {name=lw31 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 5200 330 0 1 {name=lwg31 sig_type=std_logic lab=VSS}
 T {10 um met1 divider link} 5220 345 0 0 0.2 0.2 {}
 T {core Q branch} 0 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MMIXQ L=1 W=7.8 nf=5 mult=1 ad=1.3572 pd=11.1 as=1.3572 ps=11.1 nrd=0.0372 nrs=0.0372 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MMIXQ L=1 W=62.4 nf=40 mult=1 ad=9.048 pd=74 as=9.5004 ps=77.7 nrd=0.0046 nrs=0.0046 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 0 {name=l200 sig_type=std_logic lab=IBMIXQ}
 C {lab_pin.sym} -20 -650 0 0 {name=l201 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -620 0 0 {name=l202 sig_type=std_logic lab=VSS}

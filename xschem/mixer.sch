@@ -26,18 +26,19 @@ C {lab_pin.sym} -200 -220 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -220 -250 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {19 kohm, gate bias at VSS} -180 -270 0 0 0.3 0.3 {}
 T {follower and its source} 100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MBD L=0.25 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=MBD L=0.25 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.0073 nrs=0.0073 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 -480 0 0 {name=l18 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 120 -450 0 0 {name=l19 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 120 -480 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {eight units of MBS's size, so no single unit's Vt sets the follower current} 140 -530 0 0 0.3 0.3 {}
 T {L of 0.25: less DIBL than 0.15, lower Vt than 0.5} 140 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=MBS L=0.25 W=310 nf=62 mult=1 ad=44.95 pd=327.98 as=46.4 ps=338.56 nrd=0.0009 nrs=0.0009 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -480 0 0 {name=l22 sig_type=std_logic lab=IBMIX}
 C {lab_pin.sym} 320 -450 0 0 {name=l23 sig_type=std_logic lab=FOLLOW}
 C {lab_pin.sym} 320 -480 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {62 units, 3 mA at tt} 340 -500 0 0 0.3 0.3 {}
+T {62 units, 2.2 mA at tt} 340 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MF L=0.15 W=400 nf=40 mult=1 ad=58 pd=411.6 as=60.9 ps=432.18 nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l25 sig_type=std_logic lab=FOLLOW}
 C {lab_pin.sym} 280 -300 0 0 {name=l26 sig_type=std_logic lab=GATE}
