@@ -135,6 +135,11 @@ These come from ``signoff run signoff/core.toml -j 1`` at 53b2e1e (2026-12-23). 
 core with the bias block from its schematic (``.include build/sch/bias.spice``, which signoff
 drops again in ``signoff/orrery.toml``, where bias is a listed cell).
 
+The mixer's bias diode MBD later grew from one finger to eight (Mixer layout, section Floorplan).
+It fits inside the mixer's outline, so the core keeps its size and its ports. At 12782e6
+(2026-12-23), ``signoff run signoff/core.toml --only drc,lvs -j 1`` gave no DRC violation, and
+its LVS item read "398 devices and 21 ports match", with the core at 64,443 um².
+
 ``signoff extract signoff/core.toml core`` writes ``build/extracted/core.spice``. It holds 105
 pfet_01v8 of 4/2, each its own instance: 63 units and 2 reference units (gate IBDAC) and 40
 dummies (gate VDD). Its wiring capacitance (the sum of every ``Cw`` element on the net, in fF),
