@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l15 sig_type=std_logic lab=IBMIXI}
 C {lab_pin.sym} -20 -400 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -370 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {312 uA, 39 uA for each of the mixer diode's eight units} 40 -420 0 0 0.3 0.3 {}
+T {297 uA at tt, 37 uA for each of the mixer diode's eight units} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MCMI L=1 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l19 sig_type=std_logic lab=IBCMI}
 C {lab_pin.sym} 180 -400 0 0 {name=l20 sig_type=std_logic lab=IREF}
