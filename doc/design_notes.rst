@@ -582,7 +582,8 @@ Follower current (be15658, 2026-12-23)
    source reads 2.22 mA at tt in the operating point). The plan allowed 2.7 mA if 2.2 mA cost more
    than 1 dB of gain. It costs 0.35 dB at tt: conversion_gain reads 17.50 and 17.55 dB (I, Q) at
    2.2 mA, and 17.85 and 17.90 dB with both mirrors at 9.49/1 for 2.7 mA (the composed tt deck of
-   conversion_gain with those two widths changed, run with ``ngspice -b``). 2.2 mA is kept.
+   conversion_gain with those two widths changed, run with ``ngspice -b``). 2.2 mA is kept. The
+   mirror was later rebuilt with a larger diode (Follower mirror in the mixer, below).
 
 The LNA's tank with two mixers (be15658, 2026-12-23)
    With Ctank left at 21.9 by 21.9 um the second mixer moves the drain's gain peak from 2.380 GHz
@@ -743,6 +744,40 @@ After the merge of the mixer's PMOS gate bias on VSS (1547fdc, 2026-12-23)
    conversion_gain reads 17.42 and 17.48 dB (I, Q), a gain imbalance of 0.059 dB, a phase error of
    -0.35 degrees and 46.9 dB of image rejection, and cm_loop, with its PMOS holds now about VSS,
    reads 69.4 degrees and 32.4 dB on both paths. The other corners were not run again.
+
+Follower mirror in the mixer (12782e6, 2026-12-23)
+   The follower's current source MBS (62 units of 5/0.25 um) mirrored a diode MBD of one such
+   unit, so one device's threshold mismatch set each follower's current. In a DC operating point
+   of each of the five fixed-seed samples at tt, the two followers were 0.1 to 15.2% apart
+   (sample 1: 2.065 mA in core I, 2.405 mA in core Q), while the bias block's mixer branches
+   stayed within 2.5% of each other. Sample 1 read a gain imbalance of 0.320 dB and an image
+   rejection of 34.66 dB (see Gain imbalance of the pair in mismatch samples above).
+
+   MBD is now eight units of the same 5/0.25 size, so the mirror is still a ratio of identical
+   units. The bias block's MMIXI and MMIXQ grew from 7.8/1 to 62.4/1 (40 fingers), 297 uA each
+   at tt, so the follower still runs at 2.22 mA. Sixty copies of the mirror with the kit's
+   mismatch in one operating point at tt give a follower-current sigma of 3.70% with one diode
+   unit, 1.96% with four and 1.43% with eight. In the layout the diode sits beside MBS's left
+   part, in its n-well and on its VDD bar, and the mixer keeps its outline.
+
+   After the change the followers are within 2.1% of each other in every sample, and
+   ``signoff sim signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 2`` reads:
+
+   ====== =============== ====================
+   sample imbalance (dB)  image rejection (dB)
+   ====== =============== ====================
+   1      0.067           47.14
+   2      0.116           42.38
+   3      0.060           46.43
+   4      0.109           42.79
+   5      0.034           48.51
+   ====== =============== ====================
+
+   Sample 2's imbalance rose from 0.015 dB: its old 5.4% follower error had cancelled some
+   other mismatch. With ``--samples 0`` the worse path reads 17.46 dB at tt and 18.82 dB at
+   ss_cold. supply_current reads 12.62 mA at tt (12.10 mA before), switch_bench 18.9% at
+   ss_cold, and the receiver's five samples 0.14 to 1.43 mV. ``signoff run signoff/core.toml
+   --only drc,lvs -j 1`` finds no DRC violation and matches LVS.
 
 Quadrature pair: calibration logic and model
 --------------------------------------------
