@@ -97,10 +97,11 @@ RUN ?= build/signoff/orrery/spec
 S11_RECORD ?= $(RUN)/input_match/tt/input_match.dat
 TRACE_RECORD ?= $(RUN)/receiver/tt/receiver.dat
 
-plots: layout
+plots: layout build/layout/core_pair.gds
 	tclsh scripts/plot_s11.tcl $(S11_RECORD) doc/input_match_s11.png
 	tclsh scripts/plot_calibration.tcl $(TRACE_RECORD) doc/calibration_trace.png
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core_pair.gds doc/core_pair_layout.png 1200
 
 # Drawn core's area from its GDS, and the undrawn blocks estimated from their device sizes
 CORE_AREA = $(PYTHON_EXE) -c "import klayout.db as db; layout = db.Layout(); \
@@ -117,7 +118,7 @@ area: netlist layout
 clean:
 	rm -rf build
 
-.PHONY: pex-compare antenna
+.PHONY: pex-compare antenna pair
 
 # Merged against unmerged extraction of the core: one bench at the four corners, each figure of
 # the merged netlist (build/pex/core.spice) beside Magic's own (build/extracted/core.spice). The
@@ -150,3 +151,20 @@ antenna: layout
 	cd build/antenna && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/antenna.tcl </dev/null >core.log 2>&1
 	@grep -q 'antennacheck finished' build/antenna/core.log || { echo "antenna check did not finish, see build/antenna/core.log"; exit 1; }
 	@echo "antenna violations: $$(grep -c 'Antenna violation' build/antenna/core.log)"
+
+# Core I beside a mirrored core Q with the four LO lines at the top edge, in build/pair: Magic's
+# DRC on a flat copy, netgen LVS against two core instances, and the LO lines' capacitance
+build/layout/core_pair.gds: build/layout/core.gds
+
+pair: build/layout/core_pair.gds build/sch/core.spice
+	@rm -rf build/pair && mkdir -p build/pair/drc && cp build/layout/*.mag build/pair/
+	cd build/pair/drc && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core_pair_drc.tcl </dev/null >drc.log 2>&1
+	@grep -q '^core_pair DRC: 0$$' build/pair/drc/drc.log || { echo "core_pair DRC failed, see build/pair/drc/drc.log"; exit 1; }
+	cd build/pair && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core_pair_extract.tcl </dev/null >extract.log 2>&1
+	@test -s build/pair/core_pair_lvs.spice && test -s build/pair/core_pair_c.spice || { echo "no pair extraction, see build/pair/extract.log"; exit 1; }
+	tclsh scripts/core_pair_netlist.tcl build/sch/core.spice build/pair/core_pair_sch.spice
+	cd build/pair && netgen -batch lvs "core_pair_lvs.spice core_pair" "core_pair_sch.spice core_pair" \
+	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out >netgen.log 2>&1
+	@grep -q '^Final result: Circuits match uniquely' build/pair/lvs.out || { echo "core_pair LVS failed, see build/pair/lvs.out"; exit 1; }
+	@echo "core_pair: DRC clean, LVS matches two core instances"
+	tclsh scripts/lo_coupling.tcl build/pair/core_pair_c.spice | tee build/pair/lo_coupling.txt

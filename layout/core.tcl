@@ -275,9 +275,4 @@ namespace eval core {
 units internal
 snap internal
 core::draw
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "core: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-writeall force
-gds write core
-quit -noprompt
+top_write core

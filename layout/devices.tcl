@@ -473,10 +473,17 @@ proc block_write {block} {
     units internal
     snap internal
     ${block}::cell 0 0
+    top_write $block
+}
+
+# Size of the loaded top cell, then its .mag files and GDS. A cell that only places
+# others (cells 0) saves itself alone, because writing again the .mag files it loaded
+# splits nets in the trim DAC's device cells when they are read back.
+proc top_write {cell {cells all}} {
     select top cell
     lassign [box values] x1 y1 x2 y2
-    puts [format "$block: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
-    writeall force
-    gds write $block
+    puts [format "$cell: %.3f x %.3f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+    if {$cells eq "all"} { writeall force } else { save $cell }
+    gds write $cell
     quit -noprompt
 }
