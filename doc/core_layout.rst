@@ -71,14 +71,82 @@ The core script adds no devices. Each block keeps its own matching, described in
 * trim DAC (``doc/trim_dac_layout.rst``): units point-symmetric about bit 0 inside a ring of
   dummies, sinks in two alternating rows.
 
-Placing the Q core
-------------------
+Core pair
+---------
 
-The quadrature receiver places this cell twice. Core Q is mirrored about a vertical line left of
-core I, with a channel between the two left edges. Each core's LOP and LON ports face the channel,
-where the four LO lines come up side by side, and each core's RF port sits on its bottom edge
-123.7 um from its left edge, so the LNA's drain, brought to the channel's centre, reaches both over
-tracks of the same length along the bottom.
+The receiver uses the core twice. ``layout/core_pair.tcl`` places the core cell as ``xi`` and,
+mirrored about a vertical line, as ``xq`` to its left, in the top cell ``core_pair`` (569.8 by
+236.1 um, 134,553 um²). The two cores' left edges face each other across a 24 um channel, which
+holds only the four LO lines. Each line leaves its core's LOP or LON pin on metal5, 2 um wide like
+the pin, and turns up the channel to the top edge, where it is the pair's port. RF enters each core
+at its bottom edge, so no LO line runs beside the RF feed.
+
+.. image:: core_pair_layout.png
+   :width: 600
+
+From left to right the channel holds these lines (x of the line's left edge, from the pair's left
+edge):
+
+======== ======== =====================================================
+line     x (um)   placement
+======== ======== =====================================================
+LOQP     275.9    3 um from core Q, its stub at y = 100.3 um
+LOQN     279.9    its stub at y = 64.4 um, under LOQP's
+LOIN     287.9    6 um from LOQN across the centre of the channel
+LOIP     291.9    3 um from core I
+======== ======== =====================================================
+
+Each N line runs further out than its P line, because its stub is the lower one and would
+otherwise cross the P line on its way up. Core Q is the mirror image of core I, and so are its two
+lines, which is what matches the I and Q LO loads. Only the four LO lines are ports of the pair.
+Every other pin of each core stays on that core's bottom edge for the receiver's top level, and
+the two cores' VSS meet through the substrate.
+
+``make pair`` builds the cell and checks it in ``build/pair``. It reads ``core_pair.gds`` back
+into Magic, flattens it and runs the kit's full rule set (``drc(full)``), extracts the pair
+hierarchically with every capacitance, and runs netgen with the kit's setup
+(``sky130A_setup.tcl``) against a schematic that places ``core`` twice, written by
+``scripts/core_pair_netlist.tcl`` from ``build/sch/core.spice``. At 2dbed86 (2026-12-23) it gave:
+
+======================================= ===================================================
+check                                   result
+======================================= ===================================================
+Magic DRC, flat copy of the GDS         0 violations
+netgen LVS against two core instances   "Circuits match uniquely", 2 cores and 41 nets at
+                                        the top, 4 ports
+KLayout DRC and antenna check           not run on the pair
+======================================= ===================================================
+
+The LVS has two caveats. Magic names a poly resistor by its fixed width
+(``sky130_fd_pr__res_high_po_0p69``), so the pair's schematic gets the same names for the
+0.69 and 1.41 um resistors. The kit's setup treats those as black boxes, so their lengths are not
+compared here. ``signoff/core.toml``'s own LVS of the core still compares them. Magic's check of
+the ``.mag`` hierarchy itself reports via4 over the MIM cells and via1 enclosures in the device
+cells that are not there once the cells are merged (the core alone shows them too), which is why
+the GDS is flattened first.
+
+``scripts/lo_coupling.tcl`` sums the extracted capacitors on each LO line (``build/pair/lo_coupling.txt``),
+in fF. Ground is the substrate, which is VSS of both cores. The MIM capacitors themselves are
+devices and are not counted.
+
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =======
+line   ground LOIP   LOIN   LOQP   LOQN   I BBP  I BBN  Q BBP  Q BBN  rest   total
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =======
+LOIP   8.51          27.87  0      0      0.002  0.002  0      0      138.76 175.13
+LOIN   8.59   27.87         0      4.12   0      0      0      0      138.83 179.41
+LOQP   8.51   0      0             27.87  0      0      0.002  0.002  138.76 175.13
+LOQN   8.59   0      4.12   27.87         0      0      0      0      138.83 179.41
+====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =======
+
+Most of the rest (about 134 fF a line) is between the line and the far plates of its own two LO
+capacitors, in parallel with the MIMs, and CMO takes 1.5 fF. LOIP and LOQP agree to the printed
+digit, as do LOIN and LOQN, against the 34 fF that 1.5 degrees allows at 2.43 GHz. The extraction
+covers the pair alone, so the LO buffers' own routes to the top edge will add to this and have
+to be matched the same way. The one path-to-path term is 4.12 fF between LOIN and LOQN across the
+centre of the channel. By hand, through the 50 ohm source, it moves each N line by at most
+about 0.2 degrees (2π · 2.43 GHz · 50 ohm · 4.12 fF); this was not simulated. LOIP and LOIN see
+27.87 fF between them, where the core's own extraction gives 19.4 fF, so the channel's 2 um gap
+adds about 8.5 fF.
 
 Ports
 -----
@@ -268,4 +336,5 @@ The floorplan has not been compacted. The mixer and the trim DAC now stand equal
 and 131.5 um) side by side, and bb_load (155.6 by 91.0 um) leaves a quarter of the row above them
 empty. A compact core needs bb_load redrawn as a wide, low block, with its amplifier rows beside
 the MIM band rather than above it (about 270 by 50 um). By the same channels the core would then
-be about 272.9 by 196 um (53,500 um², 92% used).
+be about 272.9 by 196 um (53,500 um², 92% used), and the pair 569.8 by 196 um (about
+111,700 um²). The mixer and its LO pins would not move, so the pair's channel stays as it is.
