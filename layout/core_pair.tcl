@@ -1,5 +1,5 @@
 # Core pair layout: magic -dnull -noconsole -rcfile sky130A.magicrc core_pair.tcl
-# Run where core.gds was written (make layout); writes core_pair.mag and core_pair.gds.
+# Run where core.mag was written (make layout); writes core_pair.mag and core_pair.gds.
 
 source [file join [file dirname [info script]] devices.tcl]
 

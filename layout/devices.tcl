@@ -477,8 +477,8 @@ proc block_write {block} {
 }
 
 # Size of the loaded top cell, then its .mag files and GDS. A cell that only places
-# others (cells 0) saves itself alone, because writing again the .mag files it loaded
-# splits nets in the trim DAC's device cells when they are read back.
+# others (cells 0) saves itself alone. When the core pair wrote again the device cells it
+# had loaded, its LVS then found the trim DAC's NMOS cut off from their nets.
 proc top_write {cell {cells all}} {
     select top cell
     lassign [box values] x1 y1 x2 y2
