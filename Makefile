@@ -18,7 +18,7 @@ model: build/model/orrery_rx.osdi
 # the model is loaded by every simulation of signoff/orrery.toml, so it is built with the logic
 rtl: build/rtl/cal_fsm.vvp build/rtl/cal_iq.vvp model
 
-layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds build/layout/core.gds pex
+layout: build/layout/trim_dac.gds build/layout/mixer.gds build/layout/bb_load.gds build/layout/core.gds pex pair
 
 # Simulation netlist of the drawn core: Magic's extraction, as the sign-off's extract command
 # writes it for signoff/core.toml with the schematic's net names, with each transistor's fingers

@@ -779,6 +779,21 @@ Follower mirror in the mixer (12782e6, 2026-12-23)
    ss_cold, and the receiver's five samples 0.14 to 1.43 mV. ``signoff run signoff/core.toml
    --only drc,lvs -j 1`` finds no DRC violation and matches LVS.
 
+Core Q drawn beside core I (2dbed86, 2026-12-23)
+   The receiver's two cores are drawn together in the cell core_pair (``make pair``, part of
+   ``make layout``). Core I sits on the right and core Q, mirrored, on the left, with a 24 um
+   channel between their left edges that holds only the four LO lines, on metal5, up to the
+   pair's top edge. Because Q is I's mirror image, the extraction gives each I line the same load
+   as its Q twin: LOIP and LOQP 175.13 fF, LOIN and LOQN 179.41 fF, the MIM devices not counted,
+   against the 34 fF that the 1.5 degree phase budget allows between them. The only coupling from
+   one path to the other is 4.12 fF between LOIN and LOQN across the channel's centre, and each LO
+   line couples 0.002 fF to its core's BBP and BBN. Within a path, LOIP couples 27.87 fF to LOIN
+   (19.4 fF in the core's own extraction). The pair passes Magic's DRC on a flat copy of its GDS,
+   and netgen's LVS matches two core instances (Core layout, section Core pair). The core cell
+   did not change, and its extracted netlist is the same as before. The core is still not
+   compacted, which needs the baseband load redrawn with its amplifier beside the MIM band (Core
+   layout, section Open items).
+
 Quadrature pair: calibration logic and model
 --------------------------------------------
 
