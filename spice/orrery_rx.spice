@@ -27,11 +27,16 @@ xbias IREF VDDBIAS VSS IBLNA IBMIXI IBCMI IBDACI IBMIXQ IBCMQ IBDACQ VCM VBN VBP
 * drain to each core, 150 um of met2, equal by placement
 cwire_drain_i DRN VSS 15f
 cwire_drain_q DRN VSS 15f
-* LO pads to the coupling capacitors, 400 um of met3 each; the four lines have one length
+* LO pads to the pair's channel, 400 um of met3 each; the four lines have one length
 cwire_loip LOIP VSS 24f
 cwire_loin LOIN VSS 24f
 cwire_loqp LOQP VSS 24f
 cwire_loqn LOQN VSS 24f
+* Couplings that the pair's LO channel adds to the core's own extraction (make pair): 27.9 fF
+* between the lines of a path less the core's 19.4 fF, and LOIN to LOQN across the channel
+cchannel_lo_i LOIP LOIN 8.5f
+cchannel_lo_q LOQP LOQN 8.5f
+cchannel_lo_iq LOIN LOQN 4.1f
 * common-mode feedback, joined outside the core
 cwire_cmfbi CMFBI VSS 2f
 cwire_cmfbq CMFBQ VSS 2f
