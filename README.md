@@ -123,9 +123,12 @@ Magic lists one by one on the same four nets, into one instance with the kit's m
 dummy's source the whole-net diffusion that Magic puts there. Every wire capacitance stays.
 `make pex-compare` simulates the merged and the unmerged extraction on mixer_gain at the four
 corners; its recorded results are in `doc/core_layout.rst`. `signoff/core.toml` simulates Magic's
-extraction as it is. The I and Q cores are one drawn cell placed twice; the routing between the
-LNA and the cores and the LO lines stay estimated wire loads in `orrery_rx` until the top level is
-drawn.
+extraction as it is. The I and Q cores are one drawn cell placed twice, and the cell `core_pair`
+draws them so, core Q mirrored beside core I with the four LO lines in a channel between them
+(`make pair`, part of `make layout`: Magic's DRC, netgen's LVS against two cores and a table of
+each LO line's extracted capacitance). `orrery_rx` takes the couplings that the channel adds from
+that extraction; the routing between the LNA and the cores and the LO routes to the pads stay
+estimated wire loads until the top level is drawn.
 
 ![core layout](doc/core_layout.png)
 
@@ -146,7 +149,8 @@ quadrature pair that are not met yet and the LNA gain step, which is not built y
 
 ```
 make                       # netlists, logic, the drawn core and its extraction, and the receiver bench at tt
-make layout                # the drawn core, its blocks and its merged extraction, into build/
+make layout                # the drawn core, its blocks, its merged extraction and the core pair, into build/
+make pair                  # the core pair's DRC, LVS and LO capacitance table, into build/pair
 make pex                   # the merged extraction alone, into build/pex/core.spice
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
 make crossings             # each block's shortest bench at the crossings, outside CI
