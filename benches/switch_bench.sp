@@ -22,6 +22,17 @@ xcmp bbp bbn swap clk dout vdd 0 comparator
 xcmpq bbqp bbqn swap clk doutq vdd 0 comparator
 xbias iref vdd 0 iblna ibmix ibcm ibdac ibmixq ibcmq ibdacq vcm vbn vbp bias
 
+* top-level wire loads as in orrery_rx
+cwire_drain_i drn 0 15f
+cwire_drain_q drn 0 15f
+cwire_loip loip 0 24f
+cwire_loin loin 0 24f
+cwire_loqp loqp 0 24f
+cwire_loqn loqn 0 24f
+cchannel_lo_i loip loin 8.5f
+cchannel_lo_q loqp loqn 8.5f
+cchannel_lo_iq loin loqn 4.1f
+
 * trim at mid-scale on both paths
 rcode5 dvdd d5 1k
 rcode4 0 d4 1k
