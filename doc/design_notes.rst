@@ -903,3 +903,15 @@ Whole CI run of the pair far over 35 minutes (4a92d74, 2026-12-23)
    compression add more. The first whole CI run of the pair on 8 cores took 97 minutes against
    the 35-minute limit. Shorter decks for these benches are still to do; no sample or corner is to be
    dropped for it.
+
+switch_bench had no top-level wire loads (7e9f27c, 2026-12-23)
+   switch_bench composes the receiver's blocks by hand to reach core I's switch gates, and it had
+   left out the drain and LO wire loads that ``orrery_rx`` carries. It now has them, with the
+   couplings that the drawn pair's LO channel adds (8.5 fF between the lines of a path, 4.1 fF
+   from LOIN to LOQN), which ``orrery_rx`` and cm_loop also carry. The extra LO load lowers the
+   gate swing at ss_cold from 749 to 747 mV (NMOS) and the spread reads 19.51% there (18.92%
+   before), and 23.52% at the slow, cold crossing with low R and C (22.9% before), against 25%
+   (``signoff sim signoff/orrery.toml switch_bench --corner ss_cold`` and ``signoff sim
+   signoff/crossing.toml switch_bench --corner ss_cold_low_rc``, both ``--samples 0``).
+   conversion_gain at tt reads 17.49 and 17.54 dB (I, Q) with a phase error of -0.41 degrees
+   (-0.36 before) with the couplings in ``orrery_rx``.
