@@ -908,9 +908,9 @@ switch_bench had no top-level wire loads (7e9f27c, 2026-12-23)
    switch_bench composes the receiver's blocks by hand to reach core I's switch gates, and it had
    left out the drain and LO wire loads that ``orrery_rx`` carries. It now has them, with the
    couplings that the drawn pair's LO channel adds (8.5 fF between the lines of a path, 4.1 fF
-   from LOIN to LOQN), which ``orrery_rx`` and cm_loop also carry. The extra LO load lowers the
-   gate swing at ss_cold from 749 to 747 mV (NMOS) and the spread reads 19.51% there (18.92%
-   before), and 23.52% at the slow, cold crossing with low R and C (22.9% before), against 25%
+   from LOIN to LOQN), which ``orrery_rx`` and cm_loop also carry. With the extra LO load the
+   gates swing 747 mV (NMOS) and 699 mV (PMOS) at ss_cold, and the spread reads 19.51% there
+   (18.92% before), and 23.52% at the slow, cold crossing with low R and C (22.9% before), against 25%
    (``signoff sim signoff/orrery.toml switch_bench --corner ss_cold`` and ``signoff sim
    signoff/crossing.toml switch_bench --corner ss_cold_low_rc``, both ``--samples 0``).
    conversion_gain at tt reads 17.49 and 17.54 dB (I, Q) with a phase error of -0.41 degrees
