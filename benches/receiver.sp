@@ -4,6 +4,8 @@ orrery-downmix receiver: start-up calibration of the I/Q pair on transistors, lo
 .include spice/core.spice
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
+* PULSE LO, for the offsets
+.param lo_breaks=1
 
 * antenna port: a zero-IF tone that stands for LO leakage reflected from the antenna
 .param leak_amplitude=3.7m leak_phase=242

@@ -3,6 +3,8 @@ orrery-downmix offset held: the I/Q receiver on transistors with each path's cod
 .include spice/coil.spice
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
+* PULSE LO, for the offsets
+.param lo_breaks=1
 
 * the receiver bench's leakage tone
 .param leak_amplitude=3.7m leak_phase=242
