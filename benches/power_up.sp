@@ -62,7 +62,8 @@ rswapq 0 swapq 1k
 .control
 set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.vcm) v(vdd) i(vsupply)
-tran 10p 600n 0 10p
+* The common mode is a mean over 48 LO periods, so a 20 ps ceiling is enough.
+tran 10p 600n 0 20p
 let cm_i = (v(bbip) + v(bbin))/2
 let cm_q = (v(bbqp) + v(bbqn))/2
 let tper = 1/2.43e9
