@@ -37,7 +37,8 @@ set wr_singlescale
 set wr_vecnames
 save v(port) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
-tran 5p 60n 0 5p
+* The gains and phases are correlations over 40 ns of baseband, so a 10 ps ceiling is enough.
+tran 5p 60n 0 10p
 linearize
 let vport = v(port)
 let vdiffi = v(bbip) - v(bbin)
@@ -46,7 +47,7 @@ wrdata gain_0.dat vport vdiffi vdiffq
 
 alterparam tone_phase=90
 reset
-tran 5p 60n 0 5p
+tran 5p 60n 0 10p
 linearize
 let vport = v(port)
 let vdiffi = v(bbip) - v(bbin)
