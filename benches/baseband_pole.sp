@@ -53,7 +53,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bbip) v(bbin) v(bbqp) v(bbqn) i(vside_p) i(vside_n)
-tran 10p 130n 0 10p
+* The pole is read from means over whole LO periods, so a 20 ps ceiling is enough.
+tran 10p 130n 0 20p
 let vdiffi = v(bbip) - v(bbin)
 let vdiffq = v(bbqp) - v(bbqn)
 let failed = 0
