@@ -96,12 +96,13 @@ dc idmq 0 10u 10u
 let vdoff = v(bbqp) - v(bbqn)
 let rdmoff_q = (vdoff[1] - vdoff[0])/10u
 
-* two runs 90 degrees apart, each flipped halfway
+* two runs 90 degrees apart, each flipped halfway. They read means over windows of many LO
+* periods, so they take a 10 ps ceiling, while the ripple run below keeps 5 ps.
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.drn) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq.fp) v(xrx.xcmpq.fn)
 foreach ph 0 90
   alterparam phi=$ph
   reset
-  tran 5p 100n 0 5p
+  tran 5p 100n 0 10p
   let vdi = v(bbip) - v(bbin)
   let vdq = v(bbqp) - v(bbqn)
   let rc = v(xrx.drn)*cos(2*pi*fl*time)
