@@ -915,3 +915,38 @@ switch_bench had no top-level wire loads (7e9f27c, 2026-12-23)
    signoff/crossing.toml switch_bench --corner ss_cold_low_rc``, both ``--samples 0``).
    conversion_gain at tt reads 17.49 and 17.54 dB (I, Q) with a phase error of -0.41 degrees
    (-0.36 before) with the couplings in ``orrery_rx``.
+
+The LO's breakpoints set the time step of every whole-receiver run (2a80d96, 2026-12-23)
+   Each PULSE corner of the four LO lines is a breakpoint, eight in every 411.5 ps period, so the
+   steps of the whole-receiver transients averaged 5 to 6 ps whatever their ceiling, and a
+   coarser ceiling alone saved little. The benches now drive the same 40 ps trapezoid from a
+   clipped-triangle B source, which sets no breakpoints, each through a 0 V source in series:
+   KLU failed cm_loop's first time step when a B source drove the 50 ohm line directly, even
+   with a constant value. The B form matches the PULSE within 1.5e-14 V, and ``lo_swing 0``
+   still holds every line at 0. The smooth LO lets power_up (20 ps), conversion_gain (10 ps),
+   baseband_pole (20 ps) and mixer_gain's gain runs (10 ps) take coarser steps, which halves
+   their CPU. Their row figures moved by less than a tenth of their margins at tt (for example
+   conversion_gain 17.417 to 17.417 dB, power_up 2.948 to 2.942 mV and 5.483 to 5.478 mV at
+   ss_cold, baseband_pole 214.89 to 213.48 MHz, cm_loop's margins unchanged; ``signoff sim
+   signoff/orrery.toml BENCH --corner CORNER --samples 0 -j 1`` on the circuits of 52b9923).
+   cm_loop keeps 10 ps, since its step overshoot read 55% at 20 ps against 7.4%.
+
+   The benches that read a baseband offset to tens of microvolts keep the PULSE (``lo_breaks``
+   1): the model's offset and held runs, the receiver and the trim coverage range run. At the
+   same ceiling the smooth form moved the model's code-32 offset of path Q from 0.883 to
+   1.018 mV, while both forms converge to about 0.82 mV only at a 2.6 ps ceiling:
+
+   ====== ======= ============ ============
+   LO     ceiling offset I     offset Q
+   ====== ======= ============ ============
+   PULSE  10.3 ps 11.444 mV    0.883 mV
+   PULSE  5.1 ps  11.467 mV    0.833 mV
+   PULSE  2.6 ps  11.478 mV    0.813 mV
+   smooth 10.3 ps 11.435 mV    1.018 mV
+   smooth 2.6 ps  11.483 mV    0.820 mV
+   ====== ======= ============ ============
+
+   (the composed offset deck of offset_held's tt run, ``ngspice -b``, only the LO and the
+   ceiling changed). The smooth form also saved little there: the receiver bench ran no faster.
+   A whole run was estimated at about 606 CPU-minutes before and 494 after, from each bench's
+   time at tt times its runs; the CPU table is in the README.
