@@ -88,10 +88,42 @@ crossing failed in that run for the reason above, and reads 22.9% after the repa
 signoff/crossing.toml switch_bench --corner ss_cold_low_rc`, 2026-12-23). The pending list
 `signoff/pending` holds the three unmet rows above and the LNA gain step, which is not built.
 
-The run's CPU was not tabulated per bench. The whole-receiver benches on two cores cost far more
-than the single path did: cm_loop about 10 CPU-minutes a corner, power_up 6 to 9, and the
-five-sample rows of the common-mode loop, the power-up error and the I/Q figures add about
-40 CPU-minutes more. Making these runs cheaper without dropping samples or corners is open work.
+### CPU of a whole run
+
+Each bench was timed once at tt (`signoff sim signoff/orrery.toml BENCH --corner tt --samples 0
+-j 1`, 2026-12-23, wall seconds of one ngspice process) before and after the breakpoint-free LO
+and the coarser step ceilings (design notes, "The LO's breakpoints set the time step of every
+whole-receiver run"). The CPU-minutes are estimates: every corner, sample and fault rerun is
+counted at its bench's tt time. The small benches (supply_current, input_match, lna_noise,
+comparator, logic_rtl, logic_flow) and DRC, LVS and extraction come on top.
+
+| bench | runs | s a run, before | s a run, after | CPU-min before | CPU-min after |
+|---|---:|---:|---:|---:|---:|
+| model_calibration | 28 | 208 | 208 | 97.0 | 97.0 |
+| trim_coverage | 54 | 97 | 97 | 87.2 | 87.2 |
+| receiver | 9 | 538 | 538 | 80.8 | 80.8 |
+| power_up | 10 | 495 | 235 | 82.5 | 39.1 |
+| cm_loop | 10 | 252 | 184 | 42.0 | 30.6 |
+| comparator_offset | 54 | 31 | 31 | 28.0 | 28.0 |
+| trim_dac_dc | 58 | 22 | 22 | 21.6 | 21.6 |
+| offset_held | 4 | 292 | 292 | 19.4 | 19.4 |
+| receiver_latency | 2 | 557 | 557 | 18.6 | 18.6 |
+| conversion_gain | 14 | 136 | 66 | 31.8 | 15.4 |
+| switch_bench | 5 | 203 | 157 | 16.9 | 13.1 |
+| mixer_gain | 4 | 357 | 181 | 23.8 | 12.1 |
+| model_gain | 4 | 206 | 108 | 13.7 | 7.2 |
+| baseband_pole | 4 | 247 | 106 | 16.4 | 7.1 |
+| model_linearity | 4 | 143 | 107 | 9.6 | 7.1 |
+| cross_path | 2 | 312 | 164 | 10.4 | 5.5 |
+| model_compression | 1 | 384 | 226 | 6.4 | 3.8 |
+| total | | | | 606 | 494 |
+
+The benches that read a baseband offset to tens of microvolts keep the PULSE LO, and they carry
+most of what is left: model_calibration, trim_coverage and receiver hold their locked samples
+(20 at tt, 10 at each extreme corner) of whole-receiver transients of 90 to 500 ns. On 8 cores
+(sign-off on 7, core and crossing on the eighth) about 75 minutes are expected, against the
+35-minute limit. Closing the gap needs cheaper whole-receiver runs for those benches, which is
+open work.
 
 ## Blocks
 
