@@ -426,10 +426,14 @@ finding was accepted and none eases a limit.
    * - Q5
      - Two cores make the whole-receiver benches dearer, about 5 more minutes of CI.
      - minor
-     - Not met yet. The I/Q benches, the five-sample rows of the common-mode loop and the model's
-       compression bring the whole CI run well past 35 minutes on 8 cores; making those runs
-       cheaper without dropping samples or corners is still to do.
-     - The CPU table of the whole run in the README.
+     - Partly met. The LO's PULSE corners set a breakpoint eight times a period, so the benches
+       now drive the same trapezoid from a B source that sets none, with coarser step ceilings
+       where the figures allow, and sign-off runs one simulation a core. The estimate for a
+       whole run fell from about 606 to 494 CPU-minutes, still about twice what 35 minutes on
+       8 cores allows. The offset-reading benches keep the PULSE for accuracy and hold most of
+       what is left (design notes, "The LO's breakpoints set the time step of every
+       whole-receiver run").
+     - The CPU table in the README, and the time of the whole CI run there.
 
 The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
 stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two
