@@ -156,7 +156,8 @@ Operating conditions
      - -40 to 85 C, 27 C typical
    * - LO
      - 2.43 GHz, each pair in antiphase, Q 102.9 ps behind I, 0 to VDD with 40 ps edges, each
-       line through 50 ohm and about 24 fF of estimated track
+       line through 50 ohm and about 24 fF of estimated track, with the couplings of the drawn pair's
+       LO channel
    * - Calibration clock
      - 50 MHz, 0 to DVDD with 100 ps edges, through 50 ohm
    * - Logic inputs
@@ -184,324 +185,102 @@ ff_cold ff      1.98 V -40 C  low
 Electrical characteristics
 --------------------------
 
-The table below and the sections after it still hold the single-path receiver's figures, from the
-CI run of 239dac4 named under Runs. They have not been redone for the I/Q pair; the pair's figures,
-each the worse of the two paths, are in the README's results table, from the CI run of 4a92d74.
-Minimum and maximum are taken over the four corners and typical is tt. Limits are those of the
+Every figure in this section comes from one CI run of a clean clone at f092606 (2026-12-23,
+``HOME=$(mktemp -d) bash .ci/run``), which runs ``signoff run`` on ``signoff/orrery.toml``,
+``signoff/core.toml`` and ``signoff/crossing.toml``. In each row the figure is the worse of the
+I and Q paths. "Extracted" means transistors with the extraction of the drawn core in both paths
+(Magic's, with each transistor's fingers merged) and the schematics of the LNA, the comparators
+and the bias block, and "model" means the Verilog-A model, whose parameters are characterised on
+the extracted cores at the same corner and sample in each run. Limits are those of the
 *orrery-downmix specification*, section "Acceptance", and the project's own rows that carry the
-design review's findings. In the Source column, "extracted" means transistors with the extraction
-of the drawn core (Magic's, with each transistor's fingers merged) and the schematics of the LNA,
-comparator and bias block, "schematic" means the named block's schematic, and "model" means the
-Verilog-A model. Every figure comes from the CI run listed under Runs.
+design review's findings (signoff/orrery.toml says what each row measures).
 
-.. list-table::
-   :header-rows: 1
+The table below is generated from the run's ``spec/values.csv`` of each configuration. Least and
+greatest are taken over a row's corners, or over its mismatch samples where it has them.
 
-   * - Parameter
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Limit
-     - Source
-   * - Conversion gain, zero IF
-     - 16.45
-     - 17.29
-     - 18.36
-     - dB
-     - at least 14
-     - extracted
-   * - LNA noise figure at 2.44 GHz
-     - 1.55
-     - 2.11
-     - 2.75
-     - dB
-     - at most 4.5 (stretch 3.5)
-     - schematic LNA, estimate from .noise
-   * - S11, highest from 2.400 to 2.4835 GHz
-     - -20.56
-     - -20.56
-     - -13.70
-     - dB
-     - at most -9
-     - schematic LNA with package models
-   * - Supply current, 1.8 V and 27 C, LO on, calibration idle
-     -
-     - 9.56
-     -
-     - mA
-     - at most 13
-     - extracted
-   * - Baseband pole, LO on
-     - 127.0
-     - 250.9
-     - 339.6
-     - MHz
-     - at least 80
-     - extracted
-   * - Trim step (LSB), LO on
-     - 1.49
-     - 1.74
-     - 2.44
-     - mV
-     - none
-     - extracted
-   * - Common-mode loop phase margin
-     - 67.9
-     - 69.1
-     - 70.8
-     - deg
-     - at least 45
-     - extracted
-   * - Common-mode loop gain margin
-     - 18.6
-     - 19.2
-     - 19.8
-     - dB
-     - at least 10
-     - extracted
-   * - Common-mode error after power-up
-     - 3.00
-     - 3.98
-     - 5.53
-     - mV
-     - at most 20
-     - extracted
-   * - Residual offset, code held at the model's calibration code
-     - 0.05
-     - 1.68
-     - 2.50
-     - mV
-     - at most 6
-     - extracted
-   * - Residual offset after calibration, whole receiver
-     - 0.007
-     - 0.007
-     - 2.07
-     - mV
-     - at most 6
-     - extracted, logic in d_cosim
-   * - Residual offset after calibration, five mismatch samples at tt
-     - 0.003
-     -
-     - 0.71
-     - mV
-     - at most 6
-     - extracted, logic in d_cosim
-   * - Residual offset after calibration, logic clock 0.61 ns late (ss_cold, ff_cold)
-     - 0.11
-     -
-     - 2.07
-     - mV
-     - at most 6
-     - extracted, logic in d_cosim
-   * - Calibration time, enable to DONE, whole receiver
-     - 316.06
-     - 316.06
-     - 316.07
-     - ns
-     - none (the limit is held on the model)
-     - extracted, logic in d_cosim
-   * - Trim coverage margin, worst sample at each corner
-     - 23.7
-     - 31.3
-     - 51.0
-     - mV
-     - at least 0
-     - extracted, 20 samples at tt, 10 elsewhere
-   * - Comparator offset that SWAP does not reverse, worst sample
-     - 0.015
-     - 0.015
-     - 0.073
-     - mV
-     - at most 1
-     - schematic comparator, 20 samples at tt, 10 elsewhere
-   * - Comparator memory band, worst sample
-     - 0
-     - 0.25
-     - 0.25
-     - mV
-     - at most 0.5
-     - schematic comparator, 20 samples at tt, 10 elsewhere
-   * - LO ripple at the comparator's filtered input, idle
-     - 0.032
-     - 0.115
-     - 0.120
-     - mV
-     - at most 0.3
-     - extracted
-   * - Comparator input ripple at a decision
-     - 0.044
-     - 0.044
-     - 0.118
-     - LSB
-     - at most 0.25
-     - extracted, logic in d_cosim
-   * - Switch on-resistance spread over VCM +- 0.2 V
-     - 5.0
-     - 6.6
-     - 17.0
-     - %
-     - at most 25
-     - schematic mixer devices
-   * - Conversion gain, model less transistors (magnitude)
-     - 0.028
-     - 0.091
-     - 0.109
-     - dB
-     - at most 1
-     - model against extracted
-   * - Calibration time, enable to DONE
-     - 316.06
-     - 316.06
-     - 316.06
-     - ns
-     - at most 400
-     - model, logic in d_cosim
-   * - Calibration bench self-check failures
-     - 0
-     - 0
-     - 0
-     -
-     - 0
-     - model, logic in d_cosim
-   * - Distance of each search's final code from 0 and 63
-     - 25
-     - 25
-     - 28
-     - codes
-     - at least 1
-     - model, logic in d_cosim
-   * - Distance of each search's final code from 0 and 63, mismatch set at tt
-     - 19
-     -
-     - 25
-     - codes
-     - at least 1
-     - model, 20 samples
-   * - Residual offset after calibration, mismatch set at tt
-     - 0.020
-     -
-     - 1.33
-     - mV
-     - at most 6
-     - model, logic in d_cosim, 20 samples
-   * - Two-tone IIP3, tones at 2.440 and 2.442 GHz
-     - -7.90
-     - -6.52
-     - -5.65
-     - dBm
-     - at least -18 (stretch -14)
-     - model
-   * - Calibration logic RTL bench failures, reset test included
-     -
-     - 0
-     -
-     -
-     - 0
-     - RTL in Icarus
-   * - Calibration logic outputs unknown after reset
-     -
-     - 0
-     -
-     -
-     - 0
-     - RTL in Icarus
-   * - Calibration logic route violations
-     -
-     - 0
-     -
-     -
-     - 0
-     - routed on sky130_fd_sc_hd
-   * - Calibration logic setup slack at 50 MHz, 5% derate
-     -
-     - 0.449
-     -
-     - ns
-     - at least 0
-     - routed, slow and fast corners
-   * - Calibration logic hold slack, 5% derate
-     -
-     - 0.097
-     -
-     - ns
-     - at least 0
-     - routed, slow and fast corners
+.. include:: datasheet_rows.rst
 
-The trim step at ss_cold (2.44 mV) is inside the 2.5 mV budgeted for it. The calibration time on
-transistors is 316.06 to 316.07 ns at every corner, and 316.67 to 316.68 ns with the logic's clock
-0.61 ns late. The specification holds calibration time on the model, which reads 316.06 ns. At tt
-the model's calibration finds code 25 and the whole receiver ends at 26, so the held code reads
-1.68 mV where the whole receiver reads 0.007 mV.
+The figures of each path come from the same run's bench logs (I / Q):
+
+.. include:: datasheet_paths.rst
+
+Path I carries nearly all of the offset before calibration, because the receiver bench's leakage
+tone, reflected from the antenna at 242 degrees, mixes down mostly on I. The two paths' trim
+steps differ because each path's commutated trim voltage reaches the LNA drain that both cores
+share, which is also the cross-path coupling of row cross_path_coupling (unmet, see the design
+notes). Calibration takes 356.06 ns at every corner (18 cycles of the 50 MHz clock).
 
 Runs
 ----
 
-Every figure above comes from one CI run of a clean clone at the commit of 2026-12-23 that
-merged the larger LO coupling capacitors (239dac4), ``HOME=$(mktemp -d) bash .ci/run``, which runs
-``signoff run`` on ``signoff/orrery.toml``, ``signoff/core.toml`` and ``signoff/crossing.toml``.
-Figures are read from its ``spec/values.csv`` and from each bench's log. The model's parameters
-are characterised on the extracted core in each of its runs (see ``doc/model.rst``). The logic's
-bench and flow have no corner, so one figure is given; the flow times the slow (1.60 V, 100 C)
-and fast (1.95 V, -40 C) Liberty corners of sky130_fd_sc_hd, and the worst is given. The plots
-were drawn from the same run's records with ``make plots RUN=FOLDER``, which names each record,
-and ``tclsh scripts/plot_two_tone.tcl``. The area comes from ``make area`` in the same clone.
+The figures above are from the CI run of f092606 named at the head of the previous section. It
+took 77 minutes on 8 cores, against the 35-minute limit, and printed "5 passed, 0 failed": core
+and crossing ended SIGNOFF PASS, and orrery SIGNOFF OPEN, with 50 of its 51 rows met and row
+cross_path_coupling (2.78 to 3.30 steps against 0.18) on the pending list. The logic's bench and flow have no
+corner, so one figure is given; the flow times the slow (1.60 V, 100 C) and fast (1.95 V, -40 C)
+Liberty corners of sky130_fd_sc_hd, and the worst is given. The tables are generated by
+``scripts/datasheet_rows.tcl`` and ``scripts/datasheet_paths.tcl`` from that run's folder. The
+plots were drawn from the same run's records with ``make plots RUN=FOLDER``, except the two-tone
+plot, which is from an earlier run (see Plots). The area comes from ``make area`` in the same
+clone.
 
 Pre-calibration offset
 ----------------------
 
 The offset that the calibration must remove comes from the test tone of the receiver bench, which
 stands for LO leakage reflected from the antenna, and from mismatch. The receiver bench prints it
-as the mean of V(BBP) - V(BBN) over the 20 ns before CAL_EN rises at 80 ns, with the static code
-at 32. Over the five fixed-seed mismatch samples at tt it reads as follows (spread as the sample
-standard deviation).
+as the mean of each path's baseband difference over the 20 ns before CAL_EN rises at 80 ns, with
+the static codes at 32. Over the five fixed-seed mismatch samples at tt in the CI run of f092606 it
+reads as follows (spread as the sample standard deviation).
 
 ========================== ======== ======= =======================
 source                     mean     spread  worst sample
 ========================== ======== ======= =======================
-receiver, 5 samples at tt  10.42 mV 0.91 mV 11.33 mV (sample 1)
+receiver I, 5 samples, tt  11.44 mV 0.86 mV 12.13 mV (sample 1)
+receiver Q, 5 samples, tt  0.81 mV  0.13 mV 1.00 mV (sample 5)
 ========================== ======== ======= =======================
 
-Without mismatch the same bench prints 10.47 mV at tt, 12.68 mV at ss_cold, 8.52 mV at ss_hot and
-10.37 mV at ff_cold.
+Without mismatch the same bench prints the figures of each path in the table of the previous
+section.
 
 The trim coverage bench prints the offset at mid-scale, halfway between the baseband at code 0 and
-at code 63, over its mismatch samples.
+at code 63, over its mismatch samples, on the worse path, in the same run.
 
 ============================= ======== ======= =========================
 source                        mean     spread  worst sample
 ============================= ======== ======= =========================
-trim_coverage, 20 at tt       9.47 mV  0.75 mV 10.61 mV (sample 15)
-trim_coverage, 10 at ss_cold  10.84 mV 1.02 mV 12.28 mV (sample 8)
-trim_coverage, 10 at ss_hot   7.13 mV  0.65 mV 8.06 mV (sample 8)
-trim_coverage, 10 at ff_cold  9.55 mV  0.69 mV 10.53 mV (sample 8)
+trim_coverage, 20 at tt       10.34 mV 0.63 mV 11.14 mV (sample 14)
+trim_coverage, 10 at ss_cold  10.99 mV 0.92 mV 11.71 mV (sample 8)
+trim_coverage, 10 at ss_hot   7.54 mV  0.54 mV 7.96 mV (sample 10)
+trim_coverage, 10 at ff_cold  10.44 mV 0.63 mV 10.97 mV (sample 8)
 ============================= ======== ======= =========================
 
 Each trim_coverage sample also searches the comparator's own thresholds, in a deck of its own, so
 the comparator's offset below is drawn afresh and is not the offset of the receiver sample with the
 same number (every deck draws its mismatch in its own instance order). The two searches cancel
-this offset. Its worst
-magnitude is 10.44 mV at tt (spread 6.08 mV over 20 samples), 8.57 mV at ss_cold, 10.12 mV at
-ss_hot and 12.52 mV at ff_cold.
+this offset. Its figures were not read from this run; the comparator_offset rows in the table
+above give the part of it that the searches do not cancel.
 
 Area
 ----
 
-The drawn core is 272.9 by 235.2 um. The LNA, the comparator and the bias block are not drawn
-yet, so their area is an estimate. ``make area`` sums each cell's device footprints (MIM plates
-with their spacing, resistor bodies with their contact heads, transistor fingers at the contacted
-poly pitch) and scales the sum by the drawn core's own ratio of area to footprint, which is 4.2.
-The coils are off chip and are not counted, and neither are the pads.
+The drawn core is 272.9 by 236.1 um (64,443 um²), and the drawn pair of cores (core_pair) is
+569.8 by 236.1 um. The LNA, the comparators and the bias block are not drawn yet, so their area
+is an estimate. ``make area`` sums each cell's device footprints (MIM plates with their spacing,
+resistor bodies with their contact heads, transistor fingers at the contacted poly pitch) and
+scales the sum by the drawn core's own ratio of area to footprint, which is 4.0. The three coils
+are on-chip spirals outside the cores, estimated apart (155,565 um² for Lg, Ls and Ld), and the
+pads are not counted. These are the figures of ``make area`` at f092606.
 
 ============================= ============ ==========
 block                         area (um²)   basis
 ============================= ============ ==========
-core (mixer, bb_load, trim)   64,197       drawn
-lna                           13,131       estimate
-bias                          11,002       estimate
-comparator                    1,750        estimate
-total                         90,080       
+core pair (I and Q)           134,553      drawn
+lna                           12,381       estimate
+bias                          11,602       estimate
+comparator, two               3,366        estimate
+total without coils           161,902
+coils Lg, Ls, Ld              155,565      estimate
 ============================= ============ ==========
 
 The LNA's share is mostly its 45 by 45 um input DC block, and the bias block's is its three
@@ -520,7 +299,8 @@ The calibration at tt on transistors, from the receiver bench's record. The top 
 V(BBP) - V(BBN) as simulated and as its mean over one LO period. The trace starts 20 ns before
 CAL_EN rises, after the first clock edge has set the static code. The code is read from D5 to D0
 at half the supply, and a code that lasts less than 0.5 ns while the bits cross is drawn as the
-code before it. Both searches end at code 26, and 0.007 mV of offset is left.
+code before it. The trace is path I of the CI run of f092606. Both of its searches end at code 25, and
+-1.54 mV of offset is left (path Q ends at code 30 with -1.50 mV).
 
 .. image:: calibration_trace.png
    :width: 620

@@ -29,64 +29,49 @@ series resistance of a Q of 10; `make area` estimates their size from their indu
 
 ## Results
 
-Every figure below is from one CI run of a clean clone at 4a92d74 (2026-12-23, `HOME=$(mktemp -d)
-bash .ci/run`, which runs `signoff run` on `signoff/orrery.toml`, `signoff/core.toml` and
-`signoff/crossing.toml`), read from each configuration's `spec/values.csv`, unless a row says
-otherwise. That run did not pass: it printed "3 passed, 2 failed". core ended SIGNOFF PASS, and
-orrery and crossing ended SIGNOFF FAIL, because switch_bench still placed the single-path bias
-block (mended since, see the design notes, "Quadrature pair: integration") and because
-image_rejection_mismatch was not yet on the pending list. All four planted faults of orrery were
-caught. The run took 97 minutes on 8 cores, far over the 35-minute limit (see the CPU note below).
-Each figure is the worse of the I and Q paths. The cores are their extraction and the LNA,
-comparators and bias block are schematics, so "extracted" means transistors with the extracted
-cores. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold
-(1.98 V, -40 C).
+Every figure below is from one CI run of a clean clone at f092606 (2026-12-23,
+`HOME=$(mktemp -d) bash .ci/run`, which runs `signoff run` on `signoff/orrery.toml`,
+`signoff/core.toml` and `signoff/crossing.toml`), read from each configuration's
+`spec/values.csv`. It printed "5 passed, 0 failed": core and crossing ended SIGNOFF PASS, and
+orrery SIGNOFF OPEN with 50 of its 51 rows met, all four of its planted faults caught, and row
+cross_path_coupling, which is on the pending list, unmet. The run took 77 minutes on 8 cores,
+over the 35-minute limit (see the CPU table below). Each figure is the worse of the I and Q paths,
+and "extracted" means transistors with the extracted cores and the schematics of the LNA,
+comparators and bias block. Every row with its limit, and each path's figures, are in the
+datasheet (doc/datasheet.rst, section Electrical characteristics), generated from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| conversion gain, zero IF | >= 14 dB | 17.42 | 18.76 | 17.41 | 16.68 | extracted |
-| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.14 | 1.86 | 2.80 | 1.58 | schematic LNA, .noise estimate |
-| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.18 | -14.48 | -13.66 | -18.06 | schematic LNA with package |
-| supply current, whole I/Q receiver | <= 13 mA | 12.10 | | | | extracted |
-| baseband pole, LO on | >= 80 MHz | 214.9 | 141.8 | 157.9 | 293.7 | extracted |
-| CM loop phase margin | >= 45 deg | 69.4 | 68.0 | 71.7 | 68.4 | extracted |
-| CM loop gain margin | >= 10 dB | 32.4 | 32.0 | 32.4 | 31.8 | extracted |
-| the same, 5 samples at ss_cold | >= 45 deg, >= 10 dB (own rows) | | 66.3, 30.7 worst | | | extracted |
-| power-up CM error | <= 20 mV | 2.95 | 5.48 | 5.57 | 1.24 | extracted |
-| the same, 5 samples at ss_cold | <= 20 mV (own row) | | 18.23 worst | | | extracted |
-| residual offset, code held at the model's code | <= 6 mV | 0.58 | 2.05 | 1.56 | 0.82 | extracted, offset_held |
-| residual offset, whole receiver | <= 6 mV | 1.40 | 2.02 | 1.60 | 1.20 | extracted, cal_iq in d_cosim |
-| residual offset, five samples | <= 6 mV (own row) | 0.12 to 1.39 | | | | extracted, cal_iq in d_cosim |
-| residual offset, logic clock 0.61 ns late | <= 6 mV (own row) | | 2.02 | | 1.20 | extracted, cal_iq in d_cosim |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.056 | 0.090 | 0.103 | 0.064 | extracted |
-| the same, logic clock 0.61 ns late | <= 0.25 step (own row) | | 0.128 | | 0.063 | extracted |
-| LO ripple at the comparator's filtered input | <= 0.3 mV (own row) | 0.139 | 0.046 | 0.100 | 0.107 | extracted |
-| I/Q gain imbalance | <= 0.2 dB (own row) | 0.059 | 0.096 | 0.045 | 0.045 | extracted |
-| the same, 5 samples at tt | <= 0.2 dB (own row) | 0.015 to 0.320, unmet | | | | extracted |
-| I/Q phase error | <= 1.5 deg (own row) | 0.35 | 0.01 | 0.54 | 0.34 | extracted; 0.20 to 0.68 over 5 samples at tt |
-| image rejection | >= 35 dB (own row) | 46.9 | 45.2 | 45.5 | 48.0 | extracted |
-| the same, 5 samples at tt | >= 35 dB (own row) | 34.66 to 45.15, unmet | | | | extracted |
-| cross-path shift, other path at 0 and 63 | <= 0.18 step (own row) | | 2.86, unmet | | 3.28, unmet | extracted |
-| switch on-resistance spread | <= 25% (own row) | 6.1 | 18.9 | 4.5 | 7.9 | extracted, `signoff sim` after the repair |
-| trim coverage margin, worst sample | >= 0 mV | 32.6 worst of 20 | 49.3 worst of 10 | | | extracted |
-| trim DNL, worst sample | <= 0.5 step (own row) | 0.20 worst of 20 | 0.23 worst of 10 | | | extracted |
-| comparator hold errors, trim weight errors | 0 (own rows) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | schematic comparator, extracted |
-| model less transistors, zero-IF gain | <= 1 dB | 0.100 | 0.188 | 0.176 | 0.028 | model against extracted |
-| calibration time | <= 400 ns | 356.06 | 356.06 | 356.06 | 356.06 | model, cal_iq in d_cosim |
-| calibration bench failures | 0 | 0 | 0 | 0 | 0 | model, cal_iq in d_cosim |
-| search end from codes 0 and 63 | >= 1 | 26 | 26 | 28 | 25 | model; 20 at least over 20 samples at tt |
-| residual offset on the model, 20 samples | <= 6 mV | 1.11 worst | | | | model |
-| IIP3 | >= -18 dBm (stretch -14) | -8.04 | -10.08 | -8.58 | -7.20 | model |
-| 1 dB compression | >= -25 dBm (own row) | -17.42 | -19.41 | -17.84 | -16.57 | model; transistors within 0.68 dB at tt |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | | RTL in Icarus |
-| logic route violations, setup and hold slack | 0, >= 0 ns | 0, 0.297, 0.098 | | | | stock flow on sky130_fd_sc_hd, cal_iq |
+| conversion gain, zero IF | >= 14 dB | 17.49 | 18.85 | 17.47 | 16.75 | extracted |
+| LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.17 | 1.88 | 2.82 | 1.59 | schematic LNA, .noise estimate |
+| S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.2 | -14.5 | -13.7 | -18.1 | schematic LNA with package |
+| supply current, whole I/Q receiver | <= 13 mA | 12.62 | | | | extracted |
+| baseband pole, LO on | >= 80 MHz | 210.8 | 139.3 | 155.3 | 289.3 | extracted |
+| CM loop phase margin, gain margin | >= 45 deg, >= 10 dB | 69.4, 32.4 | 68.0, 32.0 | 71.7, 32.5 | 68.4, 31.9 | extracted; 67.0 and 31.0 worst of 5 samples at ss_cold |
+| power-up CM error | <= 20 mV | 2.94 | 5.45 | 5.52 | 1.23 | extracted; 14.7 worst of 5 samples at ss_cold |
+| residual offset, code held | <= 6 mV | 0.45 | 2.07 | 1.63 | 0.67 | extracted |
+| residual offset, whole receiver | <= 6 mV | 1.54 | 2.05 | 1.66 | 1.28 | extracted, cal_iq in d_cosim; 0.13 to 1.60 over 5 samples at tt |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.057 | 0.090 | 0.107 | 0.061 | extracted; 0.131 at ss_cold with the logic clock 0.61 ns late |
+| switch on-resistance spread | <= 25% (own row) | 6.3 | 19.5 | 4.5 | 8.1 | extracted; 23.5 at ss, -40 C, 1.62 V, low R and C |
+| I/Q gain imbalance | <= 0.2 dB (own row) | 0.054 | 0.078 | 0.035 | 0.042 | extracted; 0.030 to 0.113 over 5 samples at tt |
+| I/Q phase error | <= 1.5 deg (own row) | 0.41 | 0.14 | 0.63 | 0.39 | extracted; 0.29 to 0.47 over 5 samples at tt |
+| image rejection | >= 35 dB (own row) | 46.5 | 46.6 | 44.7 | 47.6 | extracted; 42.3 to 47.8 over 5 samples at tt |
+| cross-path shift, other path at 0 and 63 | <= 0.18 step (own row) | | 2.78, unmet | | 3.30, unmet | extracted; out of reach after three attempts |
+| trim coverage margin, worst sample | >= 0 mV | 32.7 worst of 20 | 23.2 worst of 30 at the extreme corners | | | extracted |
+| trim DNL, worst sample | <= 0.5 step (own row) | 0.33 worst of 20 | 0.39 worst of 30 at the extreme corners | | | extracted |
+| model less transistors, zero-IF gain | <= 1 dB | 0.092 | 0.141 | 0.140 | 0.050 | model against extracted |
+| calibration time | <= 400 ns | 356.1 | 356.1 | 356.1 | 356.1 | model, cal_iq in d_cosim |
+| residual offset on the model, 20 samples | <= 6 mV | 1.81 worst | | | | model |
+| IIP3 | >= -18 dBm (stretch -14) | -8.25 | -10.2 | -8.64 | -7.39 | model |
+| 1 dB compression | >= -25 dBm (own row) | -17.5 | -19.5 | -17.9 | -16.7 | model; transistors within 0.64 dB at tt |
+| logic setup and hold slack | >= 0 ns | 0.297, 0.098 | | | | stock flow on sky130_fd_sc_hd, cal_iq |
 
-The crossing configuration read 15.01 dB of conversion gain at ff, 85 C, 1.62 V with low R and C
-(row of our own, review R28), and 9.73 mV of power-up error and 80.0 degrees and 30.4 dB of CM
-margin at ff, 85 C, 1.62 V with high R and C. Its switch_flatness row at the slow, cold, low-RC
-crossing failed in that run for the reason above, and reads 22.9% after the repair (`signoff sim
-signoff/crossing.toml switch_bench --corner ss_cold_low_rc`, 2026-12-23). The pending list
-`signoff/pending` holds the three unmet rows above and the LNA gain step, which is not built.
+The crossing configuration read 15.07 dB of conversion gain at ff, 85 C, 1.62 V with low R and C
+(row of our own, review R28), and 9.6 mV of power-up error and 80.0 degrees and 30.4 dB of CM
+margin at ff, 85 C, 1.62 V with high R and C. The pending list `signoff/pending` holds
+cross_path_coupling, with its three attempts recorded under `doc/attempts`, and the LNA gain step,
+which is not built. `make`, the main job, ran in a fresh clone with an empty HOME in 16 minutes
+beside that CI run (build about 2 minutes, the rest the receiver bench at tt).
 
 ### CPU of a whole run
 
@@ -176,8 +161,9 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh and `signoff`, the project's sig
 (gnuplot for `make plots` only, which installs Debian's gnuplot-nox when it is missing). signoff
 judges every bench against the locked limits; its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list in `signoff/pending`, which CI prints before it builds. The list holds three rows of the
-quadrature pair that are not met yet and the LNA gain step, which is not built yet (see Results).
+list in `signoff/pending`, which CI prints before it builds. The list holds the cross-path row of the
+quadrature pair, unmet and out of reach today, and the LNA gain step, which is not built yet
+(see Results).
 
 ```
 make                       # netlists, logic, the drawn core and its extraction, and the receiver bench at tt
