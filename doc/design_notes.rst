@@ -950,3 +950,16 @@ The LO's breakpoints set the time step of every whole-receiver run (2a80d96, 202
    ceiling changed). The smooth form also saved little there: the receiver bench ran no faster.
    A whole run was estimated at about 606 CPU-minutes before and 494 after, from each bench's
    time at tt times its runs; the CPU table is in the README.
+
+Whole CI run of f092606 (f092606, 2026-12-23)
+   A clean clone with an empty HOME ran ``.ci/run`` in 77 minutes on 8 cores, against the
+   35-minute limit and close to the 75 minutes estimated from the CPU table, and printed "5 passed,
+   0 failed". core and crossing ended SIGNOFF PASS. orrery ended SIGNOFF OPEN: 50 of its 51 rows
+   were met, among them the I/Q mismatch rows after the follower mirror's repair (0.030 to
+   0.113 dB of imbalance, 42.3 to 47.8 dB of image rejection over five samples at tt) and
+   power_up_mismatch (14.7 mV worst at ss_cold), and its four planted faults were caught. Row
+   cross_path_coupling read 2.78 to 3.30 steps. Its out_of_reach key named the three attempts
+   in words, which signoff reads as file names ("there is no file ..."), so the attempts are now
+   records of their own under ``doc/attempts`` and the key names those files. That change came
+   after the run and was checked with ``signoff validate`` only. ``make`` in a fresh clone with
+   an empty HOME took 16 minutes beside the CI run.

@@ -433,7 +433,8 @@ finding was accepted and none eases a limit.
        8 cores allows. The offset-reading benches keep the PULSE for accuracy and hold most of
        what is left (design notes, "The LO's breakpoints set the time step of every
        whole-receiver run").
-     - The CPU table in the README, and the time of the whole CI run there.
+     - The CPU table in the README, and the time of the whole CI run there (77 minutes at
+       f092606).
 
 The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
 stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two
