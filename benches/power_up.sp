@@ -13,22 +13,10 @@ ireference 0 iref pwl(0 0 10n 0 {10n+tramp} 50u)
 rreference iref 0 1Meg
 creference iref 0 1p
 
-* LO, Q a quarter period behind I, and comparator clock running from the start. The LO is the
-* environment's breakpoint-free trapezoid, each line driven through a 0 V source for KLU.
-.param lo_edge=40p
-.func lo_high(t) {max(0, min(1, 0.5 + period/(2*pi*lo_edge)*asin(sin(2*pi/period*(t - lo_edge/2)))))}
-blo_i_plus lo_drive_i_plus 0 v={vdd}*lo_high(time)
-blo_i_minus lo_drive_i_minus 0 v={vdd}*(1 - lo_high(time))
-blo_q_plus lo_drive_q_plus 0 v={vdd}*lo_high(time - {period/4})
-blo_q_minus lo_drive_q_minus 0 v={vdd}*(1 - lo_high(time - {period/4}))
-vlo_i_plus lo_drive_i_plus lo_i_plus 0
-vlo_i_minus lo_drive_i_minus lo_i_minus 0
-vlo_q_plus lo_drive_q_plus lo_q_plus 0
-vlo_q_minus lo_drive_q_minus lo_q_minus 0
-rlo_i_plus lo_i_plus loip 50
-rlo_i_minus lo_i_minus loin 50
-rlo_q_plus lo_q_plus loqp 50
-rlo_q_minus lo_q_minus loqn 50
+* LO running from the start
+.include benches/common/lo.spice
+
+* comparator clock running from the start
 vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
 rclock clock_src clk 50
 
