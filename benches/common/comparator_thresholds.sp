@@ -3,7 +3,9 @@ orrery-downmix comparator alone: thresholds by bisection with SWAP low and high
 * The composing bench sets common_mode, the input common mode of the search
 .param trial_mv=0 previous_mv=0 swap_level=0
 
-* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV
+* At the default tolerances the simulator's own error moves a decision by 1 to 3 mV. Under these
+* tolerances the step control resolves the regeneration by itself, so the step ceiling is 100 ps;
+* a 20 ps ceiling took twice as long and moved a threshold by one bisection step at most.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 * KLU, which the configuration sets for the extracted core, fails this deck's operating point at
@@ -58,7 +60,7 @@ while state lt 2
     alterparam trial_mv = $&trial
     alterparam previous_mv = $&previous
     reset
-    tran 20p 34.8n 0 20p
+    tran 20p 34.8n 0 100p
     let dout = v(dout)
     let supply = v(vdd)
     let ends[end] = dout[length(dout) - 1] gt 0.5 * supply[0]
@@ -85,7 +87,7 @@ while state lt 2
     alterparam trial_mv = $&trial
     alterparam previous_mv = $&previous
     reset
-    tran 20p 34.8n 0 20p
+    tran 20p 34.8n 0 100p
     let dout = v(dout)
     let supply = v(vdd)
     let decision = dout[length(dout) - 1] gt 0.5 * supply[0]

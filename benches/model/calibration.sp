@@ -61,6 +61,9 @@ rswapq swapq_drive swapq 1k
 
 .control
 set num_threads=1
+
+* as in the receiver bench, the analog default trtol of 7 rather than XSPICE's 1
+set xtrtol=7
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(clk) v(cal_en) v(done) v(swapi) v(douti) v(swapq) v(doutq)
 + v(di5) v(di4) v(di3) v(di2) v(di1) v(di0) v(dq5) v(dq4) v(dq3) v(dq2) v(dq1) v(dq0)
 tran 10p 460n 0 10p

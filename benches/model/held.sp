@@ -3,8 +3,6 @@ orrery-downmix offset held: the I/Q receiver on transistors with each path's cod
 .include spice/coil.spice
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
-* PULSE LO, for the offsets
-.param lo_breaks=1
 
 * the receiver bench's leakage tone
 .param leak_amplitude=3.7m leak_phase=242
@@ -46,8 +44,9 @@ rswapq 0 swapq 1k
 .control
 set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
+* 30 points an LO period, as in the offset run, so the two read alike
 let period = 1/2.43e9
-let step = period/40
+let step = period/30
 tran $&step 130n 0 $&step
 linearize v(bbip) v(bbin) v(bbqp) v(bbqn)
 let vdiff_i = v(bbip) - v(bbin)

@@ -3,8 +3,6 @@ orrery-downmix trim coverage, range run: the whole I/Q receiver with the LO on, 
 .include spice/coil.spice
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
-* PULSE LO, for the offsets
-.param lo_breaks=1
 
 * the receiver bench's leakage tone
 .param leak_amplitude=3.7m leak_phase=242
@@ -40,13 +38,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(bbip) v(bbin)
-tran 10p 90n 0 10p
+
+* 30 points an LO period, as in the offset run of the model
+let step = 1/2.43e9/30
+tran $&step 90n 0 $&step
 linearize
 let vdiff = v(bbip) - v(bbin)
 wrdata coverage_range.dat vdiff
 * baseband common mode at code 0 (50 to 60 ns), for the threshold run
 let vsum = v(bbip) + v(bbin)
-let common = 0.5 * mean(vsum[5000,5999])
+let common = 1e30
+meas tran common avg vsum from=50n to=60n
+if common gt 1e29
+  echo "ERROR: the common mode was not measured"
+  quit 1
+end
+let common = 0.5 * common
 echo "range_common_mode_v = $&common"
 quit 0
 .endc
