@@ -37,7 +37,7 @@ namespace eval bb_load {
     variable shift_strips {RSD RSD RRA RRA RRA RRB RRB RRB RRB RRB RRB RRB RRB RRB}
     # Resistor strips left to right, mirrored about the axis
     variable strips {RSP RSP RLP RLN RSN RSN}
-    # Amplifier rows, bottom up, each mirrored about the axis: part names left to right
+    # Amplifier rows, each mirrored about the amplifier's own axis: part names left to right
     variable pair_row {MIS MIR MIR MIS}
     variable mirror_row {MLO MLD MLD MLO}
 
@@ -147,24 +147,24 @@ namespace eval bb_load {
         }
     }
 
-    # Ring taps on the top edge tied by metal2 down to the device's own upper bar
-    proc well_to_upper_bar {place} {
-        set ring_y [dict get $place ring_top]
+    # Ring taps on the bottom edge tied by metal2 up to the device's own lower bar
+    proc well_to_lower_bar {place} {
+        set ring_y [dict get $place ring_bottom]
         set strips [dict get $place strips]
         set span [expr {[lindex $strips end] - [lindex $strips 0]}]
         set count [expr {max(1, int($span / 3.0))}]
-        lassign [bar $place upper] u1 u2
+        lassign [bar $place lower] l1 l2
         for {set i 0} {$i < $count} {incr i} {
             set x [expr {[lindex $strips 0] + ($i + 0.5) * $span / $count}]
             tap_pad $x $ring_y
-            via via1 [expr {$x - 0.13}] [expr {$ring_y + 0.05}] [expr {$x + 0.13}] [expr {$ring_y + 0.31}]
-            area metal2 [expr {$x - 0.15}] [expr {$u2 - 0.2}] [expr {$x + 0.15}] [expr {$ring_y + 0.31}]
+            via via1 [expr {$x - 0.13}] [expr {$ring_y - 0.31}] [expr {$x + 0.13}] [expr {$ring_y - 0.05}]
+            area metal2 [expr {$x - 0.15}] [expr {$ring_y - 0.31}] [expr {$x + 0.15}] [expr {$l1 + 0.2}]
         }
     }
-    # A row of parts mirrored about the axis, gap apart; returns name -> place
-    # lists in drawing order, left to right
-    proc mirrored_row {names labels y gap} {
-        variable axis
+
+    # A row of parts mirrored about a vertical axis, gap apart; returns the
+    # places in drawing order, left to right
+    proc mirrored_row {names labels y gap axis} {
         set width [expr {-$gap}]
         foreach name $names { set width [expr {$width + [mos_width $name] + $gap}] }
         set cursor [expr {$axis - $width / 2.0}]
@@ -208,16 +208,31 @@ namespace eval bb_load {
         set group_left [expr {$cap_right + 3.8}]
         variable axis [expr {$group_left + $group_width / 2.0}]
 
-        # rails and channel heights
+        # MIM band on the VSS rail, and VCM and CMO just above it. The two run side by side
+        # for 120 um, so they are kept 0.6 um apart.
         set vss_low [expr {$y + 0.9}]
         set band_base [expr {$y + 2.5}]
         set band_top [expr {$band_base + $cap_height}]
-        set sense_y [expr {$band_top + 1.0}]
-        set vcm_y [expr {$sense_y + 0.9}]
-        set ref_y [expr {$vcm_y + 0.9}]
-        set ibcm_y [expr {$ref_y + 0.9}]
-        set vdd_rail [list [expr {$ibcm_y + 0.8}] [expr {$ibcm_y + 2.2}]]
-        set pair_base [expr {[lindex $vdd_rail 1] + 0.6}]
+        set vcm_y [expr {$band_top + 0.7}]
+        set cmo_high_y [expr {$vcm_y + 1.2}]
+
+        # Amplifier rows right of the band, from the VSS rail up: NMOS mirror, cascodes, PMOS
+        # row. Each channel holds the tracks of the rows on both sides of it.
+        set mirror_base [expr {$vss_low + 0.9}]
+        set mirror_y [expr {$mirror_base + [mos_height MLD] + 1.0}]
+        set cmo_y [expr {$mirror_y + 0.9}]
+        set vss_gate_y [expr {$cmo_y + 0.9}]
+        set cascode_base [expr {$vss_gate_y + 0.9}]
+        set casr_y [expr {$cascode_base + [mos_height MCS] + 1.0}]
+        set cass_y [expr {$casr_y + 0.9}]
+        set pair_base [expr {$cass_y + 0.9}]
+
+        # top channel over the band and the PMOS row
+        set vdd_rail [list [expr {$pair_base + [mos_height MT] + 0.6}] [expr {$pair_base + [mos_height MT] + 2.0}]]
+        set ibcm_y [expr {[lindex $vdd_rail 1] + 0.8}]
+        set ref_y [expr {$ibcm_y + 0.9}]
+        set sense_y [expr {$ref_y + 0.9}]
+        if {$cmo_high_y + 0.6 > [lindex $vdd_rail 0]} { error "VCM and CMO do not fit under the VDD rail" }
 
         # MIM pair: bottom-plate via3 strips outboard, top plates towards the axis
         set clp [cap_mim_m3_1 CLP $cap_w $cap_l $cap_left $band_base 1]
@@ -348,10 +363,14 @@ namespace eval bb_load {
             tap_pad $ux [dict get $unit ring_top]
             area metal1 [expr {$ux - 0.15}] [dict get $unit terminal_top] [expr {$ux + 0.15}] [dict get $unit ring_top]
         }
-        # REF: the foot join of RRA and RRB, up between them on metal2 to its track
+        # REF: the foot join of RRA and RRB, up between them on metal2 and over the
+        # channel's lower tracks on metal3
         set ref_x [expr {([dict get [lindex $shift 4] cx] + [dict get [lindex $shift 5] cx]) / 2.0}]
         via via1 [expr {$ref_x - 0.13}] [expr {$foot - 0.13}] [expr {$ref_x + 0.13}] [expr {$foot + 0.13}]
-        area metal2 [expr {$ref_x - 0.15}] [expr {$foot - 0.16}] [expr {$ref_x + 0.15}] [expr {$ref_y + 0.3}]
+        area metal2 [expr {$ref_x - 0.15}] [expr {$foot - 0.16}] [expr {$ref_x + 0.15}] [expr {$band_top + 0.25}]
+        via via2 [expr {$ref_x - 0.2}] [expr {$band_top - 0.2}] [expr {$ref_x + 0.2}] [expr {$band_top + 0.2}]
+        area metal3 [expr {$ref_x - 0.25}] [expr {$band_top - 0.25}] [expr {$ref_x + 0.25}] [expr {$ref_y + 0.25}]
+        via via2 [expr {$ref_x - 0.2}] [expr {$ref_y - 0.2}] [expr {$ref_x + 0.2}] [expr {$ref_y + 0.2}]
         # rings to the VSS rail, each on the side away from its foot join
         for {set i 0} {$i <= $end} {incr i} {
             set unit [lindex $shift $i]
@@ -381,8 +400,16 @@ namespace eval bb_load {
         }
         port_pin CT 8 signal bidirectional metal3 [expr {$axis - 0.5}] $y [expr {$axis + 0.5}] [expr {$y + 1.0}]
 
-        # PMOS row: MBD and MT's first half left of the pair, the second half right of it
-        set pair [mirrored_row $pair_row {MIS0 MIR0 MIR1 MIS1} $pair_base 0.6]
+        # Amplifier's own axis: CMO's riser, then the PMOS row from MBD on the left
+        set shift_right [dict get [lindex $shift end] right]
+        set cmo_x [expr {$shift_right + 1.5}]
+        set pair_width -0.6
+        foreach name $pair_row { set pair_width [expr {$pair_width + [mos_width $name] + 0.6}] }
+        set amp_axis [expr {$cmo_x + 2.0 + [mos_width MBD] + 0.6 + [mos_width MT] + 2.0 + $pair_width / 2.0}]
+
+        # PMOS row: MBD and MT's first half left of the pair, the second half right of it.
+        # The row faces the top channel, so VDD and the drains are on the upper bars.
+        set pair [mirrored_row $pair_row {MIS0 MIR0 MIR1 MIS1} $pair_base 0.6 $amp_axis]
         set pair_left [dict get [lindex $pair 0] left]
         set pair_right [dict get [lindex $pair end] right]
         set mt0 [device MT MT0 [expr {$pair_left - 2.0 - [mos_width MT]}] $pair_base]
@@ -395,43 +422,40 @@ namespace eval bb_load {
 
         lassign [mos_part MT] - - - mt_nf
         lassign [mos_part MIS] - - - pair_nf
-        bar_paint $mbd $mt0 lower
-        bar_paint $mt1 $mt1 lower
-        bar_paint $mbd $mbd upper
-        bar_paint $mt0 $mt1 upper
-        strip_vias $mbd {VDD IBCM VDD} VDD lower
-        strip_vias $mbd {VDD IBCM VDD} IBCM upper
+        set vdd_y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+        bar_paint $mbd $mt0 upper
+        bar_paint $mt1 $mt1 upper
+        bar_paint $mbd $mbd lower
+        bar_paint $mt0 $mt1 lower
+        strip_vias $mbd {VDD IBCM VDD} VDD upper
+        strip_vias $mbd {VDD IBCM VDD} IBCM lower
         foreach unit [list $mt0 $mt1] {
-            strip_vias $unit [alternate $mt_nf VDD TAIL] VDD lower
-            strip_vias $unit [alternate $mt_nf VDD TAIL] TAIL upper
+            strip_vias $unit [alternate $mt_nf VDD TAIL] VDD upper
+            strip_vias $unit [alternate $mt_nf VDD TAIL] TAIL lower
             gate_drops $unit $ibcm_y
-            ring_taps $unit bottom [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+            ring_taps $unit top $vdd_y
             foreach fraction {0.25 0.75} {
                 set sx [expr {[dict get $unit left] + $fraction * ([dict get $unit right] - [dict get $unit left])}]
-                strap $unit lower $sx [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+                strap $unit upper $sx $vdd_y
             }
         }
         gate_drops $mbd $ibcm_y
-        strap $mbd upper [dict get $mbd cx] $ibcm_y 0.5
+        strap $mbd lower [dict get $mbd cx] $ibcm_y 0.5
         area metal2 [expr {[dict get $mbd left] - 0.5}] [lindex $vdd_rail 0] [expr {[dict get $mt1 right] - 0.3}] [lindex $vdd_rail 1]
 
-        # pair: lower bars to the cascodes, sources on the tail bar, gates to SENSE and VCM
-        set cass_y [expr {[dict get $mt0 top] + 0.9}]
-        set casr_y [expr {$cass_y + 0.9}]
-        set cascode_base [expr {$casr_y + 1.0}]
+        # pair: upper bars to the cascodes, sources on the tail bar, gates to SENSE and REF
         foreach unit $pair name $pair_row {
             set drain [expr {$name eq "MIS" ? "CASS" : "CASR"}]
-            bar_paint $unit $unit lower
-            strip_vias $unit [alternate $pair_nf TAIL $drain] $drain lower
-            strip_vias $unit [alternate $pair_nf TAIL $drain] TAIL upper
+            bar_paint $unit $unit upper
+            strip_vias $unit [alternate $pair_nf TAIL $drain] $drain upper
+            strip_vias $unit [alternate $pair_nf TAIL $drain] TAIL lower
             gate_drops $unit [expr {$name eq "MIS" ? $sense_y : $ref_y}]
-            well_to_upper_bar $unit
-            strap $unit lower [dict get $unit cx] [expr {$name eq "MIS" ? $cass_y : $casr_y}]
+            well_to_lower_bar $unit
+            strap $unit upper [dict get $unit cx] [expr {$name eq "MIS" ? $cass_y : $casr_y}]
         }
-        track [expr {min($pair_left, [dict get [lindex $strip(RSP) 0] cx]) - 0.5}] \
-            [expr {[dict get [lindex $shift 0] cx] + 0.5}] $sense_y
+        track [expr {[dict get [lindex $strip(RSP) 0] cx] - 0.5}] $pair_right $sense_y
         spine_track VCM $vcm_y [expr {[dict get [lindex $shift 2] cx] + 0.3}]
-        track [expr {[dict get [lindex $pair 1] left]}] [expr {$ref_x + 0.15}] $ref_y
+        track [expr {$ref_x - 0.3}] [dict get [lindex $pair 2] right] $ref_y
         spine_track IBCM $ibcm_y [expr {[dict get $mt1 right]}]
         lassign [spine VDD] vdd_left vdd_width
         area metal2 [expr {$x + $vdd_left}] [lindex $vdd_rail 0] [dict get $mbd left] [lindex $vdd_rail 1]
@@ -439,63 +463,73 @@ namespace eval bb_load {
             [expr {$x + $vdd_left + $vdd_width - 0.1}] [expr {[lindex $vdd_rail 1] - 0.1}]
 
         # cascodes, each on its own well tied to its source
-        set mcs [device MCS MCS [expr {$axis - 1.0 - [mos_width MCS]}] $cascode_base]
-        set mcr [device MCR MCR [expr {$axis + 1.0}] $cascode_base]
-        set vss_gate_y [expr {[dict get $mcs top] + 0.9}]
-        set cmo_y [expr {$vss_gate_y + 0.9}]
-        set mirror_y [expr {$cmo_y + 0.9}]
-        set mirror_base [expr {$mirror_y + 1.0}]
+        set mcs [device MCS MCS [expr {$amp_axis - 1.0 - [mos_width MCS]}] $cascode_base]
+        set mcr [device MCR MCR [expr {$amp_axis + 1.0}] $cascode_base]
         lassign [mos_part MCS] - - - cascode_nf
         # straps mirrored between the two, clear of the pair's and the mirror's straps
-        foreach {unit source drain source_y drain_y lower upper} [list \
+        foreach {unit source drain source_y drain_y upper lower} [list \
                 $mcs CASS CMO $cass_y $cmo_y {0.2 0.6} {0.4 0.8} \
                 $mcr CASR MIRROR $casr_y $mirror_y {0.8 0.4} {0.6 0.2}] {
             bar_paint $unit $unit lower
             bar_paint $unit $unit upper
-            strip_vias $unit [alternate $cascode_nf $source $drain] $source lower
-            strip_vias $unit [alternate $cascode_nf $source $drain] $drain upper
+            strip_vias $unit [alternate $cascode_nf $source $drain] $source upper
+            strip_vias $unit [alternate $cascode_nf $source $drain] $drain lower
             gate_drops $unit $vss_gate_y
-            ring_taps $unit bottom $source_y
+            ring_taps $unit top $source_y
             set left [dict get $unit left]
             set width [expr {[dict get $unit right] - $left}]
-            foreach fraction $lower { strap $unit lower [expr {$left + $fraction * $width}] $source_y }
-            foreach fraction $upper { strap $unit upper [expr {$left + $fraction * $width}] $drain_y }
+            foreach fraction $upper { strap $unit upper [expr {$left + $fraction * $width}] $source_y }
+            foreach fraction $lower { strap $unit lower [expr {$left + $fraction * $width}] $drain_y }
         }
         track [expr {min([dict get [lindex $pair 0] cx], [dict get $mcs left]) - 0.8}] \
             [expr {[dict get [lindex $pair end] cx] + 0.8}] $cass_y
         track [expr {[dict get [lindex $pair 1] cx] - 0.8}] \
             [expr {max([dict get [lindex $pair 2] cx], [dict get $mcr right]) + 0.8}] $casr_y
 
-        # NMOS mirror: drains below to CMO and MIRROR, sources and ring up to the VSS rail
-        set mirror_parts [mirrored_row $mirror_row {MLO0 MLD0 MLD1 MLO1} $mirror_base 0.6]
-        set vss_top_y [expr {[dict get [lindex $mirror_parts 0] top] + 0.9}]
+        # NMOS mirror: drains above to CMO and MIRROR, sources and ring down to the VSS rail
+        set mirror_parts [mirrored_row $mirror_row {MLO0 MLD0 MLD1 MLO1} $mirror_base 0.6 $amp_axis]
         lassign [mos_part MLD] - - - mirror_nf
         foreach unit $mirror_parts name $mirror_row {
             set drain [expr {$name eq "MLD" ? "MIRROR" : "CMO"}]
             bar_paint $unit $unit lower
             bar_paint $unit $unit upper
-            strip_vias $unit [alternate $mirror_nf VSS $drain] $drain lower
-            strip_vias $unit [alternate $mirror_nf VSS $drain] VSS upper
+            strip_vias $unit [alternate $mirror_nf VSS $drain] $drain upper
+            strip_vias $unit [alternate $mirror_nf VSS $drain] VSS lower
             gate_drops $unit $mirror_y
-            ring_taps $unit top $vss_top_y
+            ring_taps $unit bottom $vss_low
             set cx [dict get $unit cx]
-            strap $unit lower [expr {$cx - 2.5}] [expr {$drain eq "CMO" ? $cmo_y : $mirror_y}]
-            strap $unit upper [expr {$cx + 2.5}] $vss_top_y
+            strap $unit upper [expr {$cx - 2.5}] [expr {$drain eq "CMO" ? $cmo_y : $mirror_y}]
+            strap $unit lower [expr {$cx + 2.5}] $vss_low
         }
         set mirror_right [dict get [lindex $mirror_parts end] right]
-        spine_track VSS $vss_gate_y [expr {[lindex [dict get $mcr straps] end] + 0.3}]
-        spine_track CMO $cmo_y [expr {$mirror_right - 1.0}]
         track [expr {min([dict get $mcs left], [dict get [lindex $mirror_parts 0] left])}] \
             [expr {max([dict get $mcr right], $mirror_right)}] $mirror_y
-        spine_track VSS $vss_top_y $mirror_right
-        spine_track VSS $vss_low [expr {[dict get [lindex $shift end] right]}]
+
+        # The cascode gates reach VSS through a metal3 riser down to the rail, right of
+        # both rows, since the band leaves no room for a track from the spine.
+        set vss_x [expr {max([dict get $mcr right], $mirror_right) + 1.0}]
+        track [expr {[lindex [dict get $mcs straps] 0] - 0.3}] [expr {$vss_x + 0.3}] $vss_gate_y
+        spine_track VSS $vss_low [expr {$vss_x + 0.3}]
+        area metal3 [expr {$vss_x - 0.3}] [expr {$vss_low - 0.3}] [expr {$vss_x + 0.3}] [expr {$vss_gate_y + 0.3}]
+        foreach level [list $vss_low $vss_gate_y] {
+            via via2 [expr {$vss_x - 0.2}] [expr {$level - 0.2}] [expr {$vss_x + 0.2}] [expr {$level + 0.2}]
+        }
+
+        # CMO: from the mirror's channel up a metal3 riser left of the PMOS row to its
+        # own track over the band, and on to the spine
+        track [expr {$cmo_x - 0.3}] [expr {$mirror_right - 1.0}] $cmo_y
+        spine_track CMO $cmo_high_y [expr {$cmo_x + 0.3}]
+        area metal3 [expr {$cmo_x - 0.3}] [expr {$cmo_y - 0.3}] [expr {$cmo_x + 0.3}] [expr {$cmo_high_y + 0.3}]
+        foreach level [list $cmo_y $cmo_high_y] {
+            via via2 [expr {$cmo_x - 0.2}] [expr {$level - 0.2}] [expr {$cmo_x + 0.2}] [expr {$level + 0.2}]
+        }
 
         # spines and their ports
         set index 2
         foreach {net use class} {VCM signal input VDD power bidirectional VSS ground bidirectional
                                  IBCM signal bidirectional CMO signal output} {
             lassign [spine $net] left width
-            set high [dict get [list VCM $vcm_y VDD [lindex $vdd_rail 1] VSS $vss_top_y IBCM $ibcm_y CMO $cmo_y] $net]
+            set high [dict get [list VCM $vcm_y VDD [lindex $vdd_rail 1] VSS $vss_low IBCM $ibcm_y CMO $cmo_high_y] $net]
             area metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$high + 0.3}]
             port_pin $net [incr index] $use $class metal3 [expr {$x + $left}] $y [expr {$x + $left + $width}] [expr {$y + 1.0}]
         }

@@ -11,8 +11,8 @@ foreach block {trim_dac mixer bb_load} {
 
 namespace eval core {
     # Floorplan: lower left corner of each block's bounding box, in um. The
-    # mixer and the trim DAC stand on the bottom channel, and bb_load sits
-    # above the mixer with its BBP/BBN axis over the mixer's.
+    # mixer and the trim DAC stand on the bottom channel, and bb_load lies
+    # across both, with its BBP/BBN axis over the mixer's.
     variable floorplan {
         mixer    {0 7.5}
         trim_dac {127.3 7.5}
