@@ -63,16 +63,16 @@ namespace eval bb_load {
     }
 
     # Metal2 track at y from a spine to x, with its via2
-    proc spine_track {net y x} {
+    proc spine_track {net y x {half 0.3}} {
         variable origin
         lassign [spine $net] left width
         set left [expr {$origin + $left}]
-        area metal2 $left [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+        area metal2 $left [expr {$y - $half}] $x [expr {$y + $half}]
         via via2 [expr {$left + 0.1}] [expr {$y - 0.25}] [expr {$left + $width - 0.1}] [expr {$y + 0.25}]
     }
 
-    proc track {x1 x2 y} {
-        area metal2 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    proc track {x1 x2 y {half 0.3}} {
+        area metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
     }
 
     # Source and drain bars over the diffusion: lower and upper half
@@ -208,13 +208,11 @@ namespace eval bb_load {
         set group_left [expr {$cap_right + 3.8}]
         variable axis [expr {$group_left + $group_width / 2.0}]
 
-        # MIM band on the VSS rail, and VCM and CMO just above it. The two run side by side
-        # for 120 um, so they are kept 0.6 um apart.
+        # MIM band on the VSS rail, and CMO alone above it, halfway to the VDD rail
         set vss_low [expr {$y + 0.9}]
         set band_base [expr {$y + 2.5}]
         set band_top [expr {$band_base + $cap_height}]
-        set vcm_y [expr {$band_top + 0.7}]
-        set cmo_high_y [expr {$vcm_y + 1.2}]
+        set cmo_high_y [expr {$band_top + 1.45}]
 
         # Amplifier rows right of the band, from the VSS rail up: NMOS mirror, cascodes, PMOS
         # row. Each channel holds the tracks of the rows on both sides of it.
@@ -227,12 +225,14 @@ namespace eval bb_load {
         set cass_y [expr {$casr_y + 0.9}]
         set pair_base [expr {$cass_y + 0.9}]
 
-        # top channel over the band and the PMOS row
+        # Top channel over the band and the PMOS row. VCM runs between REF and SENSE as far as
+        # the pair, because the two inputs of the amplifier would otherwise share 90 um of edge.
         set vdd_rail [list [expr {$pair_base + [mos_height MT] + 0.6}] [expr {$pair_base + [mos_height MT] + 2.0}]]
         set ibcm_y [expr {[lindex $vdd_rail 1] + 0.8}]
         set ref_y [expr {$ibcm_y + 0.9}]
-        set sense_y [expr {$ref_y + 0.9}]
-        if {$cmo_high_y + 0.6 > [lindex $vdd_rail 0]} { error "VCM and CMO do not fit under the VDD rail" }
+        set vcm_y [expr {$ref_y + 0.9}]
+        set sense_y [expr {$vcm_y + 0.9}]
+        if {$cmo_high_y + 0.9 > [lindex $vdd_rail 0]} { error "CMO does not fit under the VDD rail" }
 
         # MIM pair: bottom-plate via3 strips outboard, top plates towards the axis
         set clp [cap_mim_m3_1 CLP $cap_w $cap_l $cap_left $band_base 1]
@@ -453,8 +453,9 @@ namespace eval bb_load {
             well_to_lower_bar $unit
             strap $unit upper [dict get $unit cx] [expr {$name eq "MIS" ? $cass_y : $casr_y}]
         }
-        track [expr {[dict get [lindex $strip(RSP) 0] cx] - 0.5}] $pair_right $sense_y
-        spine_track VCM $vcm_y [expr {[dict get [lindex $shift 2] cx] + 0.3}]
+        # the long tracks over the band are 0.3 um wide, to keep SENSE and CMO light
+        track [expr {[dict get [lindex $strip(RSP) 0] cx] - 0.5}] $pair_right $sense_y 0.15
+        spine_track VCM $vcm_y $pair_right 0.15
         track [expr {$ref_x - 0.3}] [dict get [lindex $pair 2] right] $ref_y
         spine_track IBCM $ibcm_y [expr {[dict get $mt1 right]}]
         lassign [spine VDD] vdd_left vdd_width
@@ -518,7 +519,7 @@ namespace eval bb_load {
         # CMO: from the mirror's channel up a metal3 riser left of the PMOS row to its
         # own track over the band, and on to the spine
         track [expr {$cmo_x - 0.3}] [expr {$mirror_right - 1.0}] $cmo_y
-        spine_track CMO $cmo_high_y [expr {$cmo_x + 0.3}]
+        spine_track CMO $cmo_high_y [expr {$cmo_x + 0.3}] 0.15
         area metal3 [expr {$cmo_x - 0.3}] [expr {$cmo_y - 0.3}] [expr {$cmo_x + 0.3}] [expr {$cmo_high_y + 0.3}]
         foreach level [list $cmo_y $cmo_high_y] {
             via via2 [expr {$cmo_x - 0.2}] [expr {$level - 0.2}] [expr {$cmo_x + 0.2}] [expr {$level + 0.2}]
