@@ -6,10 +6,15 @@ and the mixer. Every device comes from the kit's generators (``magic::gencell
 sky130::sky130_fd_pr__pfet_01v8``, ``..._nfet_01v8``, ``..._res_high_po_0p69``,
 ``..._res_high_po_1p41`` and ``..._cap_mim_m3_1``) through one procedure per kind in
 ``layout/devices.tcl``, and the wires are plain boxes and vias. ``make layout`` writes
-``build/layout/bb_load.gds``. The cell is 155.6 by 91.0 um (14,163 um²).
+``build/layout/bb_load.gds``. The cell is 238.9 by 49.4 um (11,793 um²), a wide, low block that
+lies across the top of the core.
 
 .. image:: bb_load_layout.png
    :width: 600
+
+The picture is of the first cell (155.6 by 91.0 um), which had the amplifier rows above the MIM
+band. The Makefile draws no picture of the block alone, and the core's picture (Core layout)
+shows the cell as it is now.
 
 The sizes sit as data at the top of the script: one line per transistor (with the number of
 equal parallel parts it is drawn as), one per MIM and one per resistor (with the number of equal
@@ -19,15 +24,26 @@ change in ``xschem/bb_load.sch`` is a one-line edit there.
 Floorplan
 ---------
 
-The cell is mirrored about a vertical axis, with BBP's half on the left. From the bottom up:
+The MIM band fills the left 156 um of the cell, and the amplifier stands beside it on the right.
+Above both runs one channel of tracks, and below both the VSS rail.
 
-1. The MIM band. CLP and CLN are mirror images, with their bottom-plate via3 strips on the outer
-   edges and their top-plate tabs facing the axis. The resistor strips sit between them, and the
-   amplifier's level-shift dividers stand in a row of their own right of CLN.
-2. The PMOS row: MBD and one half of the tail MT on the left, the input pair in the middle and the
-   other half of MT on the right.
-3. The cascodes MCS (left) and MCR (right), each in its own n-well.
-4. The NMOS mirror.
+The band is mirrored about the BBP/BBN axis, with BBP's half on the left. CLP and CLN are mirror
+images, with their bottom-plate via3 strips on the outer edges and their top-plate tabs facing
+the axis. The resistor strips sit between them, and the amplifier's level-shift dividers stand in
+a row of their own right of CLN.
+
+The amplifier has an axis of its own, 45 um right of the last divider strip. Its rows are
+mirrored about that axis and stacked from the VSS rail up:
+
+1. The NMOS mirror, whose sources and rings go straight down to the VSS rail.
+2. The cascodes MCS (left) and MCR (right), each in its own n-well.
+3. The PMOS row: MBD and one half of the tail MT on the left, the input pair in the middle and the
+   other half of MT on the right. It is the widest row (80 um), and its top edge is 2.3 um above
+   the MIMs'.
+
+This is the order of the first cell turned upside down, so the PMOS row faces the top channel,
+where its gates, VDD and IBCM come from the left spines, and the mirror sits on the VSS rail.
+Every strap keeps its position across the row, and only its direction changed.
 
 The resistor strips are placed from a pattern string, read left to right::
 
@@ -81,19 +97,29 @@ Each row has metal2 tracks in the channel below or above it. Gates reach their t
 metal1 drops from both sides of the frame, and bars reach theirs through metal3 straps with via2
 at both ends. The global nets run on metal3 spines at the left edge.
 
-=========== ==============================================================================
-channel     tracks, bottom up
-=========== ==============================================================================
-bottom      VSS rail (MIM bottom plates, resistor rings)
-above MIMs  SENSE, VCM, REF, IBCM, VDD rail (1.4 um)
-above PMOS  CASS, CASR
-above MCS   VSS (cascode gates), CMO, MIRROR
-top         VSS rail (mirror sources and rings)
-=========== ==============================================================================
+=============== ==========================================================================
+channel         tracks, bottom up
+=============== ==========================================================================
+bottom          VSS rail (MIM bottom plates, resistor rings, mirror sources and rings)
+above mirror    MIRROR, CMO, VSS (cascode gates)
+above MCS       CASR, CASS
+above MIMs      CMO, left of the amplifier only
+top             VDD rail (1.4 um), IBCM, REF, VCM, SENSE
+=============== ==========================================================================
 
-TAIL needs no track. The upper bar runs unbroken from the left half of MT across the pair to the
+TAIL needs no track. The lower bar runs unbroken from the left half of MT across the pair to the
 right half, and the pair's ring taps are tied to it by short metal2 straps. The cascodes' wells
-are tied to their CASS and CASR tracks through ring taps on the lower edge.
+are tied to their CASS and CASR tracks through ring taps on the upper edge.
+
+Three nets cross from the band to the amplifier. SENSE and REF, the amplifier's two inputs, run in
+the top channel. VCM runs on between them as far as the pair's right end, because REF and SENSE
+side by side shared 7.5 fF over 90 um, and with that the CM loop's phase margin was 1.5 degrees
+lower. REF leaves the foot join of RRA and RRB on metal2 and steps onto metal3 at the band's top
+edge, so it crosses the CMO track, and lands on its own track. CMO leaves the mirror's channel on a
+metal3 riser between the dividers and MBD, and runs to its spine over the band, halfway between
+the MIMs' top edge and the VDD rail. SENSE, VCM and that CMO track are 0.3 um wide, the other
+tracks 0.6 um. The cascode gates' VSS track has no room to reach the spine, so it drops onto the
+VSS rail on a metal3 riser right of the mirror.
 
 BBP and BBN are drawn alike. A metal4 tab leaves the top plate towards the axis, drops by via3 onto
 a metal3 landing 1.5 um outside the MIM and runs on metal2 to the top of the load strip and the
@@ -132,35 +158,36 @@ The core script places the block as it does the other two::
 Checks
 ------
 
-The figures of this section are from the first cut, before the level-shift dividers. The cell with
-the dividers is checked inside the core (Core layout, section Checks).
+The cell is also checked inside the core (Core layout, section Checks).
 
 A throw-away analog configuration (``build/check/bb_load.toml``, not committed) holds the cell's
 GDS and schematic, the corners tt, ss_cold and ff_cold and one row on ``bb_load.area_um2``.
-``signoff run build/check/bb_load.toml --only drc,lvs`` gives:
+``signoff run build/check/bb_load.toml --only drc,lvs -j 1`` at 9a4278b (2026-12-24) gives:
 
 ==================================== ======================================================
 check                                result
 ==================================== ======================================================
 DRC, KLayout deck and Magic rules    no violation
-LVS against build/sch/bb_load.spice  14 devices and 8 ports match uniquely (parts merged)
-area                                 10,425 um²
+LVS against build/sch/bb_load.spice  17 devices and 8 ports match uniquely (parts merged)
+area                                 11,793 um²
 ==================================== ======================================================
 
 Wiring capacitance in ``build/extracted/bb_load.spice`` from ``signoff extract
-build/check/bb_load.toml bb_load`` (the sum of every ``Cw`` element on the net, in fF):
+build/check/bb_load.toml bb_load`` at the same commit (the sum of every ``Cw`` element on the net,
+in fF), beside the first cut's, which had neither the dividers nor the amplifier beside the band:
 
-======== ====== ==============================================================
-net      total  largest parts
-======== ====== ==============================================================
-BBP      141.2  139.9 to VSS, 0.6 to SENSE
-BBN      141.1  140.1 to VSS, 0.6 to SENSE
-CT       5.1    5.0 to VSS
-CMO      130.6  57.0 to CASS, 44.6 to VSS, 24.3 to MIRROR, 4.2 to IBCM
-======== ====== ==============================================================
+======== ====== ========= ========================================================
+net      total  first cut largest parts
+======== ====== ========= ========================================================
+BBP      141.1  141.2     140.2 to VSS, 0.3 to CMO, 0.2 to SENSE
+BBN      141.1  141.1     140.2 to VSS, 0.3 to CMO, 0.2 to SENSE
+CT       5.1    5.1       5.0 to VSS
+CMO      141.9  130.6     57.0 to CASS, 50.5 to VSS, 24.3 to MIRROR, 4.8 to VDD,
+                          4.2 to IBCM
+======== ====== ========= ========================================================
 
 Most of BBP and BBN is the MIM itself. As in the mixer, Magic extracts metal4 over metal3
 across the whole capacitor on top of the device: a bare 38.5 by 38.5 kit MIM extracted alone
 in Magic gets 128.9 fF between its plates. The wiring proper is therefore about 12 fF on each
 side. CMO's share to CASS is MCS's own drain and source bars, one over each half of the
-diffusion.
+diffusion. CMO gained 11 fF on its way back over the band to its spine.

@@ -4,8 +4,8 @@ Core layout
 The core holds the mixer, the baseband load and the trim DAC, as in ``spice/core.spice``.
 ``layout/core.tcl`` sources the three block scripts, draws each block into its own cell, places
 the cells in the top cell ``core`` and wires them with painted metal and vias only. ``make layout``
-writes ``build/layout/core.gds`` and the ``.mag`` files beside it. The core is 272.9 by 236.1 um
-(64,443 um²), of which the three blocks take 49,278 um² (76%).
+writes ``build/layout/core.gds`` and the ``.mag`` files beside it. The core is 272.9 by 194.5 um
+(53,079 um²), of which the three blocks' bounding boxes take 46,908 um² (88%).
 
 .. image:: core_layout.png
    :width: 600
@@ -21,14 +21,19 @@ block     origin       placement
 ========= ============ ============================================================
 mixer     0, 7.5       bottom left, LO lines on the core's left edge
 trim_dac  127.3, 7.5   bottom right, its spines facing the mixer across a 5 um gap
-bb_load   2.72, 145.14 above the mixer, 7 um higher than the mixer's top edge, its
-                       level-shift dividers reaching over the trim DAC's left edge
+bb_load   2.72, 145.14 across the top, 7 um higher than the mixer's top edge, its
+                       MIM band over the mixer and its amplifier over the trim DAC
 ========= ============ ============================================================
 
 Both mirrored blocks share one axis. bb_load is shifted so that its BBP and BBN ports land
 straight above the mixer's BBP and BBN bars, and the script stops if either port is off its bar.
-The region above the rest of the trim DAC (about 115 by 91 um) is still empty. The
-floorplan has not been compacted yet (see Open items).
+bb_load is a wide, low cell (238.9 by 49.4 um), with its amplifier rows beside the MIM band
+rather than above it (Baseband load layout, section Floorplan). It leaves about 31 by 49 um free
+at the right end of the top row.
+
+The mixer and its LO pins sit where they did before bb_load was redrawn, at the same distance
+from the core's left edge, so the pair's LO channel did not move. Only the core's height changed,
+from 236.1 um.
 
 Below the mixer and the trim DAC, a 7.5 um channel holds the VSS and VDD rails on metal4. Every
 block's supply spine reaches them on metal3 and a via3. Between the mixer's top edge and bb_load
@@ -76,7 +81,7 @@ Core pair
 
 The receiver uses the core twice. ``layout/core_pair.tcl`` places the core cell as ``xi`` and,
 mirrored about a vertical line, as ``xq`` to its left, in the top cell ``core_pair`` (569.8 by
-236.1 um, 134,553 um²). The two cores' left edges face each other across a 24 um channel, which
+194.5 um, 110,826 um²). The two cores' left edges face each other across a 24 um channel, which
 holds only the four LO lines. Each line leaves its core's LOP or LON pin on metal5, 2 um wide like
 the pin, and turns up the channel to the top edge, where it is the pair's port. RF enters each core
 at its bottom edge, so no LO line runs beside the RF feed.
@@ -106,7 +111,8 @@ the two cores' VSS meet through the substrate.
 into Magic, flattens it and runs the kit's full rule set (``drc(full)``), extracts the pair
 hierarchically with every capacitance, and runs netgen with the kit's setup
 (``sky130A_setup.tcl``) against a schematic that places ``core`` twice, written by
-``scripts/core_pair_netlist.tcl`` from ``build/sch/core.spice``. At 2dbed86 (2026-12-23) it gave:
+``scripts/core_pair_netlist.tcl`` from ``build/sch/core.spice``. ``make layout`` at 9a4278b
+(2026-12-24) gave:
 
 ======================================= ===================================================
 check                                   result
@@ -132,21 +138,24 @@ devices and are not counted.
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =======
 line   ground LOIP   LOIN   LOQP   LOQN   I BBP  I BBN  Q BBP  Q BBN  rest   total
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =======
-LOIP   8.51          27.87  0      0      0.002  0.002  0      0      138.76 175.13
-LOIN   8.59   27.87         0      4.12   0      0      0      0      138.83 179.41
-LOQP   8.51   0      0             27.87  0      0      0.002  0.002  138.76 175.13
-LOQN   8.59   0      4.12   27.87         0      0      0      0      138.83 179.41
+LOIP   7.14          25.29  0      0      0.002  0.002  0      0      138.75 171.17
+LOIN   7.82   25.29         0      3.13   0      0      0      0      138.83 175.06
+LOQP   7.14   0      0             25.29  0      0      0.002  0.002  138.75 171.17
+LOQN   7.82   0      3.13   25.29         0      0      0      0      138.83 175.06
 ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== ====== =======
+
+The lines are shorter than in the first pair (236.1 um high), which gave 175.13 and 179.41 fF a
+line and 4.12 fF between LOIN and LOQN.
 
 Most of the rest (about 134 fF a line) is between the line and the far plates of its own two LO
 capacitors, in parallel with the MIMs, and CMO takes 1.5 fF. LOIP and LOQP agree to the printed
 digit, as do LOIN and LOQN, against the 34 fF that 1.5 degrees allows at 2.43 GHz. The extraction
 covers the pair alone, so the LO buffers' own routes to the top edge will add to this and have
-to be matched the same way. The one path-to-path term is 4.12 fF between LOIN and LOQN across the
+to be matched the same way. The one path-to-path term is 3.13 fF between LOIN and LOQN across the
 centre of the channel. By hand, through the 50 ohm source, it moves each N line by at most
-about 0.2 degrees (2π · 2.43 GHz · 50 ohm · 4.12 fF); this was not simulated. LOIP and LOIN see
-27.87 fF between them, where the core's own extraction gives 19.4 fF, so the channel's 2 um gap
-adds about 8.5 fF.
+about 0.14 degrees (2π · 2.43 GHz · 50 ohm · 3.13 fF); this was not simulated. LOIP and LOIN see
+25.29 fF between them, where the core's own extraction gives 19.4 fF, so the channel's 2 um gap
+adds about 5.9 fF.
 
 Ports
 -----
@@ -208,6 +217,11 @@ It fits inside the mixer's outline, so the core keeps its size and its ports. At
 (2026-12-23), ``signoff run signoff/core.toml --only drc,lvs -j 1`` gave no DRC violation, and
 its LVS item read "398 devices and 21 ports match", with the core at 64,443 um².
 
+With bb_load redrawn wide and low, the same command at 9a4278b (2026-12-24) again gave no DRC
+violation and "398 devices and 21 ports match", with the core at 53,079 um². The whole
+``signoff run signoff/core.toml -j 1`` at that commit ended SIGNOFF PASS, with 0 weight errors at
+the four corners and the planted fault caught by LVS.
+
 ``signoff extract signoff/core.toml core`` writes ``build/extracted/core.spice``. It holds 105
 pfet_01v8 of 4/2, each its own instance: 63 units and 2 reference units (gate IBDAC) and 40
 dummies (gate VDD). Its wiring capacitance (the sum of every ``Cw`` element on the net, in fF),
@@ -225,6 +239,22 @@ Before the tracks were ordered, BBP read 539.7 fF (81.9 to VDD) and BBN 516.0 fF
 because each unit row ran its tracks in name order (local, BBN, BBP, VDD) and only BBP lay beside
 VDD. The one difference left is to the sinks' gate line NB (15.2 fF on BBP, 29.9 fF on BBN),
 whose spine lies beside BBN's and not BBP's. NB is a quiet bias line, so this was left.
+
+The extraction of the compacted core (9a4278b, 2026-12-24) gives BBP 534.9 fF (190.3 to VSS,
+105.2 to VDD) and BBN 541.9 fF (191.9 to VSS, 108.1 to VDD), within 0.3 fF of the table. The
+amplifier's own nets grew, because the amplifier now stands about 125 um right of the sense
+resistors and its output runs back over the MIM band to the left spines:
+
+============== ============ ============ ==============================================
+net            before (fF)  after (fF)   largest change
+============== ============ ============ ==============================================
+CMO            152.6        163.8        to VSS 50.4 to 56.2, to VDD 0.7 to 5.2
+xload_sense    39.3         47.5         to VSS 10.9 to 15.8, to VCM 6.6 to 9.6
+xload_ref      40.3         41.7         to IBCM 4.3 to 7.1
+============== ============ ============ ==============================================
+
+The benches that read the CM loop and the baseband pole were run on it (Design notes, section
+Drawn core).
 
 LO lines
 --------
@@ -256,7 +286,8 @@ metal3 with an effective ratio of 472.9 against 400: the gates of the trim DAC's
 MIP0 to MIP3 (the smallest, 2 um wide) hung on their code spines D0 to D3, 119 um of metal3 from
 the core's bottom edge. Each code spine now steps onto metal4 for 1 um just below the driver row,
 so the long metal3 is not joined to the gates until metal4 is etched. ``make antenna`` then reports
-no violation (at 53b2e1e, 2026-12-23).
+no violation (at 53b2e1e, 2026-12-23), and so it does for the compacted core (at 9a4278b,
+2026-12-24).
 
 What is not checked
 -------------------
@@ -332,9 +363,8 @@ simulate the extracted core.
 Open items
 ----------
 
-The floorplan has not been compacted. The mixer and the trim DAC now stand equally tall (130.6
-and 131.5 um) side by side, and bb_load (155.6 by 91.0 um) leaves a quarter of the row above them
-empty. A compact core needs bb_load redrawn as a wide, low block, with its amplifier rows beside
-the MIM band rather than above it (about 270 by 50 um). By the same channels the core would then
-be about 272.9 by 196 um (53,500 um², 92% used), and the pair 569.8 by 196 um (about
-111,700 um²). The mixer and its LO pins would not move, so the pair's channel stays as it is.
+* ``spice/orrery_rx.spice`` and the cm_loop and switch_bench decks still add the LO channel
+  couplings of the first, taller pair (8.5 fF between the lines of a path, 4.1 fF from LOIN to
+  LOQN). The compacted pair's extraction gives 5.9 and 3.1 fF. The larger figures were kept.
+* The datasheet's area section is from the whole CI run of f092606 and gives the taller core
+  until the next whole run.

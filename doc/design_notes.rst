@@ -569,6 +569,39 @@ Benches rerun at tt after the drawn core's changes (53b2e1e, 2026-12-23)
    model and transistors. These are from ``signoff sim signoff/orrery.toml BENCH --corner tt``, and
    none of them misses its limit.
 
+A quarter of the core was empty (9a4278b, 2026-12-24)
+   bb_load stood 155.6 by 91.0 um above the mixer, with its amplifier rows stacked over the MIM
+   band, and the row left about 115 by 91 um above the trim DAC empty. The core was 272.9 by
+   236.1 um (64,443 um²). bb_load is now 238.9 by 49.4 um, with the amplifier beside the band and
+   its rows in the reverse order, so that the PMOS row meets the top channel. The core is 272.9 by
+   194.5 um (53,079 um², 88% of it in the blocks' bounding boxes) and the pair 569.8 by 194.5 um
+   (110,826 um²). The devices and their sizes are the schematic's, and the mixer did not move
+   against the core's left edge, so the LO channel is the same with shorter lines (LOIN to LOQN
+   3.13 fF, 4.12 before). BBP and BBN read 105.2 and 108.1 fF to VDD (105.1 and 108.0 before).
+
+   The first cut (5ffc9fb) ran REF beside SENSE for 90 um (7.5 fF) and CMO beside VCM over the
+   band, and the CM loop's phase margin fell to 67.9 degrees at tt and 66.4 at ss_cold. VCM now
+   runs between REF and SENSE as a shield, CMO runs alone, and the long tracks over the band are
+   0.3 um wide. The figures below are on the extracted core, from ``signoff sim
+   signoff/orrery.toml BENCH --corner CORNER --samples 0 -j 1``, before at c504c29 and after at
+   9a4278b (both 2026-12-24). conversion_gain's row reads the I path, the lower of the two.
+
+   ============================ ========= ======== ============== =============
+   figure                       tt before tt after ss_cold before ss_cold after
+   ============================ ========= ======== ============== =============
+   baseband_pole (MHz)          210.83    209.99   139.26         138.78
+   cm_loop phase margin (deg)   69.45     69.13    68.05          67.71
+   cm_loop gain margin (dB)     32.40     31.64    32.00          31.17
+   conversion_gain (dB)         17.489    17.489   18.854         18.853
+   image_rejection (dB)         46.46     46.47    46.63          46.64
+   ============================ ========= ======== ============== =============
+
+   The loop's phase crossover moved from 235 to 219 MHz at tt, with CMO 11 fF and SENSE 8 fF
+   heavier. ``make layout`` (DRC and LVS of the pair), ``make antenna`` and each block's own DRC
+   and LVS (Baseband load layout, section Checks) are clean at 9a4278b, and ``signoff run
+   signoff/core.toml -j 1`` ends SIGNOFF PASS. The other benches, ss_hot and ff_cold, and the
+   mismatch samples were not run.
+
 Quadrature pair
 ---------------
 

@@ -333,14 +333,17 @@ finding was accepted and none eases a limit.
        tracks sat beside VDD (81.9 against 44.3 fF).
      - minor
      - The trim DAC's centroid is checked on drawn coordinates and its unit rows now sit at one
-       pitch. BBP and BBN run alike beside VDD (105.1 and 108.0 fF). Core Q is drawn beside
+       pitch. BBP and BBN run alike beside VDD (105.2 and 108.1 fF). Core Q is drawn beside
        core I in the cell core_pair, as I's mirror image, with the four LO lines in a channel
-       between them. The extracted I and Q LO lines agree to 0.001 fF (175.13 and 179.41 fF a
-       line) against the 34 fF allowed, and LOIN and LOQN couple 4.12 fF. The core is still not
-       compacted (64,443 um², about 43,600 used): the baseband load grew for case R26, and a
-       wide, low redraw of it, for a core of about 273 by 196 um, is still to do.
-     - ``make pair`` (DRC, LVS against two cores and the LO table, in ``make layout``); the
-       core's layout notes, sections Core pair and Open items.
+       between them. The baseband load is drawn wide and low (238.9 by 49.4 um), with its
+       amplifier beside the MIM band, so the core is 272.9 by 194.5 um (53,079 um², 88% in the
+       blocks) and the pair 569.8 by 194.5 um. The mixer and the LO channel did not move. The
+       extracted I and Q LO lines agree to 0.001 fF (171.17 and 175.06 fF a line) against the
+       34 fF allowed, and LOIN and LOQN couple 3.13 fF.
+     - ``make pair`` (DRC, LVS against two cores and the LO table, in ``make layout``),
+       ``make antenna`` and the core's DRC and LVS in ``signoff/core.toml``. The core's layout
+       notes, sections Floorplan, Core pair and Checks, and the design notes' entry on the
+       empty quarter give the figures and the benches run.
    * - R23
      - Antennas, density and voltage across devices were unchecked, and the layout notes did not
        say so.

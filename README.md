@@ -121,7 +121,7 @@ open work.
 | trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, two NMOS sinks of 31.5 units |
 | comparator | xschem/comparator.sch | swap network, RC low-pass per gate, PMOS-input StrongARM, NOR SR latch |
 | bias | xschem/bias.sch | IREF mirrors, a mixer, CM and DAC branch for each path, VCM, VBN and VBP from one res_high_po divider |
-| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 236.1 um), placed twice |
+| core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 194.5 um), placed twice |
 | orrery_rx | spice/orrery_rx.spice | coils, lna, core I, core Q, two comparators, bias, estimated top-level wire loads |
 | cal_fsm | rtl/cal_fsm.sv | one path's start-up search, with a redundant decision at the end of each search |
 | cal_iq | rtl/cal_iq.sv | two cal_fsm on one clock and enable synchroniser, co-simulated in ngspice through d_cosim and Icarus |
