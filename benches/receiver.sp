@@ -4,8 +4,6 @@ orrery-downmix receiver: start-up calibration of the I/Q pair on transistors, lo
 .include spice/core.spice
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
-* PULSE LO, for the offsets
-.param lo_breaks=1
 
 * antenna port: a zero-IF tone that stands for LO leakage reflected from the antenna
 .param leak_amplitude=3.7m leak_phase=242
@@ -69,10 +67,17 @@ rswapq swapq_drive swapq 1k
 
 .control
 set num_threads=1
+
+* ngspice drops trtol from 7 to 1 in a deck with XSPICE devices, which tripled this run's time
+* points. The bridges only carry logic levels, so the analog default is kept.
+set xtrtol=7
 save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq.fp)
 + v(xrx.xcmpq.fn) v(clk) v(cal_en) v(done) v(swapi) v(douti) v(swapq) v(doutq)
 + v(di5) v(di4) v(di3) v(di2) v(di1) v(di0) v(dq5) v(dq4) v(dq3) v(dq2) v(dq1) v(dq0)
-tran 10p 500n 0 10p
+
+* 30 points an LO period, as in the offset run of the model
+let step = 1/2.43e9/30
+tran $&step 500n 0 $&step
 linearize
 let clk = v(clk)
 let cal_en = v(cal_en)
