@@ -29,9 +29,9 @@ cwire_loip loip 0 24f
 cwire_loin loin 0 24f
 cwire_loqp loqp 0 24f
 cwire_loqn loqn 0 24f
-cchannel_lo_i loip loin 8.5f
-cchannel_lo_q loqp loqn 8.5f
-cchannel_lo_iq loin loqn 4.1f
+cchannel_lo_i loip loin 5.9f
+cchannel_lo_q loqp loqn 5.9f
+cchannel_lo_iq loin loqn 3.1f
 
 * trim at mid-scale on both paths
 rcode5 dvdd d5 1k

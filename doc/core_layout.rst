@@ -363,8 +363,5 @@ simulate the extracted core.
 Open items
 ----------
 
-* ``spice/orrery_rx.spice`` and the cm_loop and switch_bench decks still add the LO channel
-  couplings of the first, taller pair (8.5 fF between the lines of a path, 4.1 fF from LOIN to
-  LOQN). The compacted pair's extraction gives 5.9 and 3.1 fF. The larger figures were kept.
 * The datasheet's area section is from the whole CI run of f092606 and gives the taller core
   until the next whole run.

@@ -1007,3 +1007,58 @@ A test deck could not find the LO include (e970316, 2026-12-24)
    own folder. The environment now names ``lo.spice`` beside itself, which ngspice looks up
    first (``tclsh tests/run.tcl``: 200 passed, 0 failed; supply_current at tt reads 12.622 mA as
    before).
+
+XSPICE cut the receiver's tolerance, and the offset runs gave up the PULSE (8e6af7d, 2026-12-24)
+   The receiver bench took 488 s at tt against 64 s for a trim-coverage range run of the same
+   receiver, and the smooth LO saved it nothing. The reason is in ngspice rather than in the
+   circuit. A deck with XSPICE devices (here the bridges and ``d_cosim``) gets its truncation
+   tolerance cut from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in every receiver
+   log). Over 100 ns of the receiver with the smooth LO at 20 ps, that meant 14,419 accepted and
+   5,795 rejected time points, against 5,760 and 1,461 with ``set xtrtol=7``, and 5,742 and
+   1,402 with the bridges taken out. The bridges only carry logic levels at clock edges, so the
+   receiver bench and the model's calibration deck now set ``xtrtol=7``, which is the analog
+   default of every other bench.
+
+   The offset runs then lost most of the PULSE LO's cost by taking the smooth LO at 30 points an
+   LO period. The composed offset deck at tt (``ngspice -b``, only the LO and the ceiling
+   changed, on the core of c504c29) gave:
+
+   ====== ======== ===== ============= ============= =============== ===============
+   LO     points a CPU s offset I (mV) offset Q (mV) level 48, Q (mV) largest change
+          period                                                       (mV)
+   ====== ======== ===== ============= ============= =============== ===============
+   PULSE  160      318   11.456        0.741         26.536          reference
+   smooth 160      264   11.458        0.747         26.550          0.015
+   PULSE  40       108   11.416        0.815         26.601          0.09
+   smooth 40       71    11.413        0.945         26.798          0.26
+   smooth 30       57    11.401        1.120         27.010          0.47
+   smooth 20       57    11.317        1.343         27.237          0.70
+   ====== ======== ===== ============= ============= =============== ===============
+
+   The two LO forms agree at a fine step, so the smooth form is the same drive and the changes
+   are the step control's error, which is largest on path Q. The offset and held runs of the
+   model, the trim coverage range run and the receiver bench now use the smooth LO at 30 points
+   a period. At tt the receiver took 217 s instead of 488 s through ``signoff sim`` and kept its
+   codes (25 and 30). Its residuals read 1.611 and 1.165 mV against 1.536 and 1.498 mV, and
+   path Q's pre-calibration offset 1.154 against 0.799 mV, a shift of about 0.2 step. The trim
+   coverage run at tt took 48 s instead of 77 s (half range 56.573 mV against 56.490 mV on the
+   PULSE at 2.5 ps, mid-scale offset 10.386 against 10.324 mV), and model_calibration 104 s
+   instead of 172 s. The shifts are a few tenths of a millivolt against margins of several
+   millivolts. A figure that must be read to better than 0.5 mV needs the finer step again.
+
+   The comparator's threshold search keeps its tight tolerances (reltol 1e-5), under which the
+   step control resolves the regeneration without a ceiling of 20 ps. At 100 ps the search takes
+   half the time. Over mismatch seeds 3 and 7 at tt, ss_cold and ff_cold (``ngspice -b`` on the
+   composed threshold decks), six of the eight thresholds came out the same and two moved by one
+   bisection step (0.029 mV). The comparator's memory deck gained only 25% from a coarser
+   ceiling and kept its 100 ps.
+
+   A DC sweep of the code in trim_dac_dc, in place of an operating point a code, ran no faster,
+   because every code still needed gmin stepping. It was not kept. Sign-off now takes every core
+   in CI, since the small configurations end within the first quarter of its run.
+
+The pair's LO channel couplings from the compact pair (8e6af7d, 2026-12-24)
+   orrery_rx, cm_loop and switch_bench add to the core's own extraction what the pair's LO
+   channel adds. After the core was compacted the pair extracts 25.3 fF between the LO lines of
+   a path (the core alone 19.4 fF) and 3.1 fF from LOIN to LOQN (``make pair``), so the added
+   capacitors are now 5.9 and 3.1 fF, down from 8.5 and 4.1 fF.

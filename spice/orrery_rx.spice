@@ -32,11 +32,11 @@ cwire_loip LOIP VSS 24f
 cwire_loin LOIN VSS 24f
 cwire_loqp LOQP VSS 24f
 cwire_loqn LOQN VSS 24f
-* Couplings that the pair's LO channel adds to the core's own extraction (make pair): 27.9 fF
+* Couplings that the pair's LO channel adds to the core's own extraction (make pair): 25.3 fF
 * between the lines of a path less the core's 19.4 fF, and LOIN to LOQN across the channel
-cchannel_lo_i LOIP LOIN 8.5f
-cchannel_lo_q LOQP LOQN 8.5f
-cchannel_lo_iq LOIN LOQN 4.1f
+cchannel_lo_i LOIP LOIN 5.9f
+cchannel_lo_q LOQP LOQN 5.9f
+cchannel_lo_iq LOIN LOQN 3.1f
 * common-mode feedback, joined outside the core
 cwire_cmfbi CMFBI VSS 2f
 cwire_cmfbq CMFBQ VSS 2f
