@@ -1057,7 +1057,7 @@ XSPICE cut the receiver's tolerance, and the offset runs gave up the PULSE (8e6a
    because every code still needed gmin stepping. It was not kept. Sign-off now takes every core
    in CI, since the small configurations end within the first quarter of its run.
 
-The pair's LO channel couplings from the compact pair (8e6af7d, 2026-12-24)
+The pair's LO channel couplings from the compact pair (c496967, 2026-12-24)
    orrery_rx, cm_loop and switch_bench add to the core's own extraction what the pair's LO
    channel adds. After the core was compacted the pair extracts 25.3 fF between the LO lines of
    a path (the core alone 19.4 fF) and 3.1 fF from LOIN to LOQN (``make pair``), so the added
