@@ -17,15 +17,10 @@ creference iref 0 1p
 .include benches/common/lo.spice
 
 * comparator clock running from the start
-vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
-rclock clock_src clk 50
+.include benches/common/clock.spice
 
 * antenna port idle, package between it and the pad
-.subckt package PORT PAD
-lbond PORT wire 1n
-rbond wire PAD 0.3
-cpad PAD 0 150f
-.ends package
+.include benches/common/package.spice
 rantenna port 0 50
 xpackage port pad package
 xrx pad loip loin loqp loqn bbip bbin bbqp bbqn clk di5 di4 di3 di2 di1 di0 swapi douti

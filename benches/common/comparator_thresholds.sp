@@ -13,9 +13,8 @@ orrery-downmix comparator alone: thresholds by bisection with SWAP low and high
 .options sparse
 vsupply vdd 0 {vdd}
 
-* clock as in the receiver environment: 50 MHz through 50 ohm, 100 ps edges, rising at 5 and 25 ns
-vclock clock_src 0 pulse(0 {dvdd} 5n 100p 100p 9.9n 20n)
-rclock clock_src clk 50
+* the receiver environment's clock, rising at 5 and 25 ns
+.include benches/common/clock.spice
 
 vswap swap_src 0 {swap_level*dvdd}
 rswap swap_src swap 1k
