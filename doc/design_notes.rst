@@ -1062,3 +1062,10 @@ The pair's LO channel couplings from the compact pair (c496967, 2026-12-24)
    channel adds. After the core was compacted the pair extracts 25.3 fF between the LO lines of
    a path (the core alone 19.4 fF) and 3.1 fF from LOIN to LOQN (``make pair``), so the added
    capacitors are now 5.9 and 3.1 fF, down from 8.5 and 4.1 fF.
+
+The power-up bench kept its own package and clock (5e4b313, 2026-12-24)
+   power_up.sp cannot take the bench environment, whose supplies stand from time zero, so it
+   carried copies of the package subcircuit and the clock, and the comparator decks carried the
+   clock. The clock and the package are now includes of their own beside the LO, which the
+   environment, power_up and the comparator decks all read. power_up read 2.934 mV at tt as
+   before, supply_current 12.622 mA, and the tests 200 passed.
