@@ -1067,5 +1067,5 @@ The power-up bench kept its own package and clock (5e4b313, 2026-12-24)
    power_up.sp cannot take the bench environment, whose supplies stand from time zero, so it
    carried copies of the package subcircuit and the clock, and the comparator decks carried the
    clock. The clock and the package are now includes of their own beside the LO, which the
-   environment, power_up and the comparator decks all read. power_up read 2.934 mV at tt as
-   before, supply_current 12.622 mA, and the tests 200 passed.
+   environment, power_up and the comparator decks all read. power_up read 2.934 mV at tt on the
+   compact core, supply_current 12.622 mA, and the tests 200 passed.
