@@ -994,14 +994,14 @@ Whole CI run of f092606 (f092606, 2026-12-23)
    cross_path_coupling read 2.78 to 3.30 steps. ``make`` in a fresh clone with
    an empty HOME took 16 minutes beside the CI run.
 
-The out_of_reach key belongs to the locked limits (e970316, 2026-12-24)
+The out_of_reach key belongs to the locked limits (c504c29, 2026-12-24)
    Row cross_path_coupling carried an ``out_of_reach`` key that named the three attempts. The
    tool notes give that key to the locked limits file, which the project does not write, so the
    key was taken out of our configuration. The row stays unmet in the pending list with its best
    figure, and its three attempts stay recorded under ``doc/attempts`` and in the section
    Cross-path coupling of the pair, three attempts.
 
-A test deck could not find the LO include (e970316, 2026-12-24)
+A test deck could not find the LO include (bee1685, 2026-12-24)
    The CI run of e970316 failed two tests, cm_loop_i_weaker and cm_loop_q_weaker: the bench
    environment named its LO include from the project's root, and the test decks run in their
    own folder. The environment now names ``lo.spice`` beside itself, which ngspice looks up
