@@ -1,4 +1,4 @@
-lna_noise: LNA noise figure at 2.44 GHz at each half's drain, loaded by its mixer, and baseband noise of the I and Q paths with the LO stopped
+lna_noise: LNA noise figure at 2.44 GHz at each LNA drain, loaded by its mixer, and baseband noise of the I and Q paths with the LO stopped
 
 .include spice/coil.spice
 .include spice/core.spice

@@ -22,19 +22,21 @@ each drain. Gain is the worse path's zero-IF conversion gain at ff_cold, and the
 Result (cross_path in steps, limit 0.18; noise figure at ss_hot, the worst corner, limit 4.5 dB;
 S11 the worst of the four corners unless marked):
 
-== ========================================== ======= ======= ======= ============ ======== =======
-.  variant                                    ss_cold ff_cold NF      S11          gain     supply
-== ========================================== ======= ======= ======= ============ ======== =======
-a  80/0.15 with 40 ohm, Rdamp 5/1.8, Ct 13    0.239   0.432   4.09 dB -11.08 dB    --       --
-b  halves, cascodes 80/0.15, Rdamp 4/1.8      0.044   0.058   4.48 dB -13.45 dB    --       --
-b  halves, cascodes 100/0.15, retuned input,  0.037   0.045   3.97 dB -13.70 dB    16.84 dB 12.67 mA
-   Rbias 20 kohm, Rdamp 5/1.8 (signoff)
-c  40/0.3, Rdamp 4/1.8, input as before       --      0.166   4.31 dB -10.84 dB    --       --
-                                                                      (ss_hot)
-c  80/0.5, Rdamp 20/14, Ct 12, Rbias 20 kohm  0.129   0.104   4.10 dB -13.91 dB    --       --
-c  the same, Rbias 10 kohm (signoff)          0.130   0.105   4.19 dB -13.80 dB    16.54 dB 12.22 mA
-c  the same, Rdamp 20/15, Ct 12.3 (signoff)   0.143   0.115   4.17 dB -13.78 dB    17.06 dB 12.22 mA
-== ========================================== ======= ======= ======= ============ ======== =======
+==== ========================================== ======= ======= ======= ========= ======== =======
+form variant                                    ss_cold ff_cold NF      S11       gain     supply
+==== ========================================== ======= ======= ======= ========= ======== =======
+a    80/0.15 with 40 ohm, Rdamp 5/1.8, Ctank 13 0.239   0.432   4.09 dB -11.08 dB --       --
+b    cascodes 80/0.15, Rdamp 4/1.8              0.044   0.058   4.48 dB -13.45 dB --       --
+b    cascodes 100/0.15, retuned input, Rbias    0.037   0.045   3.97 dB -13.70 dB 16.84 dB 12.67 mA
+     20 kohm, Rdamp 5/1.8 (signoff)
+c    40/0.3, Rdamp 4/1.8, input as before       --      0.166   4.31 dB -10.84 dB --       --
+     (S11 at ss_hot only)
+c    80/0.5, Rdamp 20/14, Ctank 12, Rbias 20    0.129   0.104   4.10 dB -13.91 dB --       --
+     kohm
+c    the same, Rbias 10 kohm (signoff)          0.130   0.105   4.19 dB -13.80 dB 16.54 dB 12.22 mA
+c    the same, Rdamp 20/15, Ctank 12.3          0.143   0.115   4.17 dB -13.78 dB 17.06 dB 12.22 mA
+     (signoff)
+==== ========================================== ======= ======= ======= ========= ======== =======
 
 The degeneration of form a halved the cascodes' own noise at the drains, but the two resistors
 added nearly as much, and the higher impedance of the shared node cost 1.3 dB of drain gain and
