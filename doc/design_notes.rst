@@ -842,10 +842,12 @@ Each core on its own LNA drain (d15d522, 2026-12-24)
    The LNA has two more on-chip coils. ``tclsh scripts/coil_area.tcl`` with the coils of orrery_rx
    estimates 0.263 mm2 of spirals against 0.156 mm2 before. Of the other benches that include the
    LNA, cm_loop reads 69.4 degrees and 32.4 dB on both paths at tt, switch_bench 19.52% at ss_cold,
-   baseband_pole 159.1 and 160.5 MHz with steps of 2.40 and 2.37 mV (I, Q) at ss_cold, and power_up
-   5.49 mV at ss_cold, each one run of the command above. Not run on d15d522: those benches at the
-   other corners and in mismatch, trim_dac_dc, trim_coverage, the receiver benches, the model's
-   characterisation and the whole CI. The datasheet and README tables predate this change.
+   baseband_pole 159.1 and 160.5 MHz with steps of 2.40 and 2.37 mV (I, Q) at ss_cold, power_up 5.49
+   mV at ss_cold, and model_gain 0.197 dB of model error at tt, its characterisation now reading the
+   LNA gain of each path at that path's drain (20.63 and 20.64 dB). Each is one run of the command
+   above. Not run on d15d522: those benches at the other corners and in mismatch, trim_dac_dc,
+   trim_coverage, the receiver benches, the other model benches and the whole CI. The datasheet and
+   README tables predate this change.
 
 Quadrature pair: calibration logic and model
 --------------------------------------------
