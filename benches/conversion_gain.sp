@@ -5,9 +5,11 @@ orrery-downmix zero-IF conversion gain of the I and Q paths, RF tone at the LO f
 .include spice/orrery_rx.spice
 .include benches/common/environment.spice
 
-* About -35 dBm available from the port. The tone's phase steps by 180 degrees at 40 ns, so half of
-* each run's baseband difference is the signal and the offset drops out.
-.param tone_amplitude=11.2m tone_phase=0 flip_time=40n
+* About -35 dBm available from the port. The tone's phase steps by 180 degrees at 150 ns, so half
+* of each run's baseband difference is the signal and the offset drops out. Each path's LNA drain
+* settles from start-up with a time constant of about 40 ns, and a flip at 40 ns read path I 0.12 dB
+* low at tt, so the windows wait for it.
+.param tone_amplitude=11.2m tone_phase=0 flip_time=150n
 btone antenna 0 v = {tone_amplitude} * sin(2*pi*2.43e9*time + pi/180*{tone_phase} + (time >= {flip_time} ? pi : 0))
 rantenna antenna port 50
 xpackage port pad package
@@ -37,8 +39,9 @@ set wr_singlescale
 set wr_vecnames
 save v(port) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
-* The gains and phases are correlations over 40 ns of baseband, so a 10 ps ceiling is enough.
-tran 5p 60n 0 10p
+* The gains and phases are correlations over 10 ns windows of baseband, so a 10 ps ceiling is
+* enough.
+tran 5p 170n 0 10p
 linearize
 let vport = v(port)
 let vdiffi = v(bbip) - v(bbin)
@@ -47,7 +50,7 @@ wrdata gain_0.dat vport vdiffi vdiffq
 
 alterparam tone_phase=90
 reset
-tran 5p 60n 0 10p
+tran 5p 170n 0 10p
 linearize
 let vport = v(port)
 let vdiffi = v(bbip) - v(bbin)

@@ -403,17 +403,17 @@ finding was accepted and none eases a limit.
      - The searches run in lockstep, so one path's code is a static offset on the other's
        decisions, and a wrong early decision cannot be undone by a binary search.
      - serious
-     - Each search ends with one redundant decision on the side of its result that bit 0 did not
-       test, made with both codes within a code of their results (18 cycles, 360 ns). The coupling
-       itself is 2 to 3 steps over the forced range, far above the 0.18 step that the plan
-       allowed, because each path's commutated trim current reaches the LNA drain that both cores
-       share. Three attempts to isolate the cores were simulated (more follower current, an
-       antiphase cancelling network, a split cascode with a drain a core). The split cascode meets
-       the row but raises the LNA's noise figure above its row at ss_hot, so none is built (design
-       notes, Cross-path coupling of the pair, three attempts).
-     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold, unmet and out of reach with
-       the three attempts recorded, on the pending list; rows ``receiver`` and ``receiver_mismatch`` with both paths calibrating at once;
-       ``logic_rtl``'s coupled cases.
+     - Each core now has its own LNA drain: one input device feeds two 80/0.5 um cascodes, each
+       with its own tank, and the input is retuned for the split (Cex 9 um, Lg 10.5 nH). With the
+       shared drain the coupling was 2 to 3 steps over the forced range, because each path's
+       commutated trim current reached the drain that both cores shared. Three earlier attempts
+       failed (more follower current, an antiphase cancelling network, a split cascode whose
+       0.15 um cascodes broke the noise row), and the fourth meets the row with 0.33 dB of noise
+       margin left at ss_hot (design notes, Each core on its own LNA drain). Each search also
+       keeps its redundant decision on the side of its result that bit 0 did not test, made with
+       both codes within a code of their results (18 cycles, 360 ns).
+     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold; rows ``receiver`` and
+       ``receiver_mismatch`` with both paths calibrating at once; ``logic_rtl``'s coupled cases.
    * - Q3
      - The supply split used budgets for the CM amplifier and the trim DAC that the built blocks
        do not draw.
