@@ -1124,3 +1124,33 @@ The power-up bench kept its own package and clock (5e4b313, 2026-12-24)
    clock. The clock and the package are now includes of their own beside the LO, which the
    environment, power_up and the comparator decks all read. power_up read 2.934 mV at tt on the
    compact core, supply_current 12.622 mA, and the tests 200 passed.
+
+The conversion_gain windows fell inside the LNA's start-up (a2b115c, 2026-12-24)
+   With both merges in (the compact core, and each core on its own LNA drain), ``signoff sim
+   signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 3`` read 0.2111 dB of I/Q gain
+   imbalance in sample 3, against the 0.2 dB of row iq_gain_imbalance_mismatch. The bench flipped
+   its tone at 40 ns and read its windows 30 to 40 and 50 to 60 ns after start-up, while each
+   LNA drain's gain was still rising, more slowly on path I than on Q. The same composed decks run
+   to 170 ns with the flip at 150 ns (``ngspice -b``) read 18.191 and 18.197 dB at tt, an
+   imbalance of 0.005 dB against 0.108 dB at 40 ns, and 0.108 dB in sample 3 against 0.211 dB.
+   The shared drain had hidden this, because both paths settled together.
+
+   The bench now flips at 150 ns and runs to 170 ns, 2.8 times as long a run. On a2b115c, ``signoff
+   sim signoff/orrery.toml conversion_gain --corner CORNER`` (``--samples 5 -j 5`` at tt, 2026-12-24)
+   reads:
+
+   ========== ============ ========= =========== =========
+   corner     worse gain   imbalance phase error IRR
+   ========== ============ ========= =========== =========
+   tt         18.191 dB    0.005 dB  0.112 deg   59.8 dB
+   ss_cold    20.579 dB    0.015 dB  0.172 deg   55.3 dB
+   ss_hot     18.884 dB    0.016 dB  0.089 deg   58.4 dB
+   ff_cold    17.127 dB    0.002 dB  0.071 deg   64.1 dB
+   ========== ============ ========= =========== =========
+
+   Over the five samples at tt the imbalance reads 0.013 to 0.108 dB, the phase error 0.05 to
+   0.435 degrees and the image rejection 43.1 to 58.8 dB. cross_path reads 0.143 steps at
+   ss_cold and 0.115 at ff_cold on the merged tree, and the receiver 0.259 mV of residual at tt.
+   model_gain's transistor run still flips at 40 ns, so its model error (0.197 dB at tt) carries
+   part of the same start-up. The gate bias of the LNA settles through its 10 kohm feed and the
+   4 pF input block, about 40 ns, which is also what a receiver sees after power-up.
