@@ -1152,5 +1152,6 @@ The conversion_gain windows fell inside the LNA's start-up (a2b115c, 2026-12-24)
    0.435 degrees and the image rejection 43.1 to 58.8 dB. cross_path reads 0.143 steps at
    ss_cold and 0.115 at ff_cold on the merged tree, and the receiver 0.259 mV of residual at tt.
    model_gain's transistor run still flips at 40 ns, so its model error (0.197 dB at tt) carries
-   part of the same start-up. The gate bias of the LNA settles through its 10 kohm feed and the
-   4 pF input block, about 40 ns, which is also what a receiver sees after power-up.
+   part of the same start-up. The slow part is most likely the LNA's gate bias, which settles
+   through its 10 kohm feed and the 4 pF input block (40 ns), since a 20 kohm feed slowed it
+   further (section Each core on its own LNA drain). It was not probed.
