@@ -108,7 +108,7 @@ CORE_AREA = $(PYTHON_EXE) -c "import klayout.db as db; layout = db.Layout(); \
   layout.read('build/layout/core.gds'); box = layout.top_cell().dbbox(); print(box.width() * box.height())"
 
 # The coils are on-chip spirals outside the drawn core, estimated from the inductances in orrery_rx
-COILS = $(shell sed -n 's/^x\(l[gsd][iq]*\) .* coil l=\([0-9.]*\)n.*/\1=\2e-9/p' spice/orrery_rx.spice)
+COILS = $(shell sed -n 's/^x\(l[gsd]\) .* coil l=\([0-9.]*\)n.*/\1=\2e-9/p' spice/orrery_rx.spice)
 
 area: netlist layout
 	tclsh scripts/area_estimate.tcl core "$$($(CORE_AREA))" "lna comparator bias" \

@@ -9,20 +9,19 @@ orrery-downmix baseband common-mode loop margins and step response of the I and 
 * I/Q receiver as in orrery_rx, with each path's loop open at its core's CMO and CT pins
 rantenna port 0 50
 xpackage port pad package
-xlg pad rfg coil l=10.5n
+xlg pad rfg coil l=9n
 xls src 0 coil l=0.5n
-xldi vddlna drni coil l=6n
-xldq vddlna drnq coil l=6n
-xlna rfg src drni drnq vddlna 0 iblna lna
-xcorei drni loip loin bbip bbin di5 di4 di3 di2 di1 di0 vcm vbn vbp vddi 0 ibmixi ibcmi ibdaci
+xld vddlna drn coil l=3n
+xlna rfg src drn vddlna 0 iblna lna
+xcorei drn loip loin bbip bbin di5 di4 di3 di2 di1 di0 vcm vbn vbp vddi 0 ibmixi ibcmi ibdaci
 + cmoi cti core
-xcoreq drnq loqp loqn bbqp bbqn dq5 dq4 dq3 dq2 dq1 dq0 vcm vbn vbp vddq 0 ibmixq ibcmq ibdacq
+xcoreq drn loqp loqn bbqp bbqn dq5 dq4 dq3 dq2 dq1 dq0 vcm vbn vbp vddq 0 ibmixq ibcmq ibdacq
 + cmoq ctq core
 xcmpi bbip bbin swapi clk douti vddcmp 0 comparator
 xcmpq bbqp bbqn swapq clk doutq vddcmp 0 comparator
 xbias iref vddbias 0 iblna ibmixi ibcmi ibdaci ibmixq ibcmq ibdacq vcm vbn vbp bias
-cwire_drain_i drni 0 15f
-cwire_drain_q drnq 0 15f
+cwire_drain_i drn 0 15f
+cwire_drain_q drn 0 15f
 cwire_loip loip 0 24f
 cwire_loin loin 0 24f
 cwire_loqp loqp 0 24f

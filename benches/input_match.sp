@@ -31,10 +31,10 @@ rswapq 0 swapq 1k
 
 .control
 set num_threads=1
-save port xrx.drni xrx.drnq
+save port xrx.drn
 
 op
-let drain = v(xrx.drni)
+let drain = v(xrx.drn)
 if length(drain) <> 1
   echo "input_match: no operating point"
   quit 1
@@ -51,13 +51,11 @@ let s11_worst = vecmax(s11)
 set s11_text = "$&s11_worst"
 
 ac lin 1 2.44e9 2.44e9
-let gain_i = db(v(xrx.drni)/v(port))
-let gain_q = db(v(xrx.drnq)/v(port))
-if length(gain_i) <> 1 or length(gain_q) <> 1
+let gain = db(v(xrx.drn)/v(port))
+if length(gain) <> 1
   echo "input_match: no gain point"
   quit 1
 end
-let gain = min(gain_i, gain_q)
 set gain_text = "$&gain"
 
 * S11 over 2.3 to 2.6 GHz for the datasheet's plot

@@ -1,4 +1,4 @@
-lna_noise: LNA noise figure at 2.44 GHz at each LNA drain, loaded by its mixer, and baseband noise of the I and Q paths with the LO stopped
+lna_noise: LNA noise figure at 2.44 GHz, loaded by both mixers, and baseband noise of the I and Q paths with the LO stopped
 
 .include spice/coil.spice
 .include spice/core.spice
@@ -40,32 +40,21 @@ let noise_i = 0
 let noise_q = 0
 let noise_worse = 0
 
-* Schematic estimate from .noise at each LNA drain, the worse of the two
-let nf_i = 0
-let nf_q = 0
-let source_noise = 4*1.380649e-23*290*50
-noise v(xrx.drni) vport lin 1 2.44e9 2.44e9 1
+* Schematic estimate from .noise at the LNA drain
+noise v(xrx.drn) vport lin 1 2.44e9 2.44e9 1
 let input_noise = inoise_spectrum
 if length(input_noise) <> 1
-  echo "lna_noise: no noise point at the I drain"
+  echo "lna_noise: no noise point"
   quit 1
 end
-let nf_i = 10*log10(1 + input_noise^2/source_noise)
+let source_noise = 4*1.380649e-23*290*50
+let nf = 10*log10(1 + input_noise^2/source_noise)
 
 * Poly resistors must make noise, so the damping resistor's share is checked
-if onoise_r.xrx.xlna.xrdampi.rbody <= 0
+if onoise_r.xrx.xlna.xrdamp.rbody <= 0
   echo "lna_noise: poly resistors are silent"
   quit 1
 end
-
-noise v(xrx.drnq) vport lin 1 2.44e9 2.44e9 1
-let input_noise = inoise_spectrum
-if length(input_noise) <> 1
-  echo "lna_noise: no noise point at the Q drain"
-  quit 1
-end
-let nf_q = 10*log10(1 + input_noise^2/source_noise)
-let nf = max(nf_i, nf_q)
 
 * Baseband noise of each path at 5 MHz in the operating point, where the LO is stopped and the
 * switches are off. Holding one switch of each pair on changes it by less than 0.01%, since Cy
@@ -87,8 +76,6 @@ let noise_q = 1e9*onoise_spectrum
 let noise_worse = max(noise_i, noise_q)
 
 echo "nf_db = $&nf"
-echo "nf_i_db = $&nf_i"
-echo "nf_q_db = $&nf_q"
 echo "baseband_noise_lo_stopped_i_nv = $&noise_i"
 echo "baseband_noise_lo_stopped_q_nv = $&noise_q"
 echo "baseband_noise_lo_stopped_nv = $&noise_worse"

@@ -59,7 +59,6 @@ let ripple_tone_q = vector(2)
 let filtered_tone_i = vector(2)
 let filtered_tone_q = vector(2)
 let rfamp = 0
-let rfamp_q = 0
 let k = 0
 let follow_i = 0
 let source_i = 0
@@ -99,40 +98,33 @@ let rdmoff_q = (vdoff[1] - vdoff[0])/10u
 
 * two runs 90 degrees apart, each flipped halfway. They read means over windows of many LO
 * periods, so they take a 10 ps ceiling, while the ripple run below keeps 5 ps.
-save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.drni) v(xrx.drnq) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq.fp) v(xrx.xcmpq.fn)
+save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.drn) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq.fp) v(xrx.xcmpq.fn)
 foreach ph 0 90
   alterparam phi=$ph
   reset
   tran 5p 100n 0 10p
   let vdi = v(bbip) - v(bbin)
   let vdq = v(bbqp) - v(bbqn)
-  let rc = v(xrx.drni)*cos(2*pi*fl*time)
-  let rs = v(xrx.drni)*sin(2*pi*fl*time)
-  let rcq = v(xrx.drnq)*cos(2*pi*fl*time)
-  let rsq = v(xrx.drnq)*sin(2*pi*fl*time)
+  let rc = v(xrx.drn)*cos(2*pi*fl*time)
+  let rs = v(xrx.drn)*sin(2*pi*fl*time)
   let dai = 1e30
   let dbi = 1e30
   let daq = 1e30
   let dbq = 1e30
   let ra = 1e30
   let rb = 1e30
-  let raq = 1e30
-  let rbq = 1e30
   meas tran dai avg vdi from=$&t1 to=$&t2
   meas tran dbi avg vdi from=$&t3 to=$&t4
   meas tran daq avg vdq from=$&t1 to=$&t2
   meas tran dbq avg vdq from=$&t3 to=$&t4
   meas tran ra avg rc from=$&t1 to=$&t2
   meas tran rb avg rs from=$&t1 to=$&t2
-  meas tran raq avg rcq from=$&t1 to=$&t2
-  meas tran rbq avg rsq from=$&t1 to=$&t2
-  if dai gt 1e29 or dbi gt 1e29 or daq gt 1e29 or dbq gt 1e29 or ra gt 1e29 or rb gt 1e29 or raq gt 1e29 or rbq gt 1e29
+  if dai gt 1e29 or dbi gt 1e29 or daq gt 1e29 or dbq gt 1e29 or ra gt 1e29 or rb gt 1e29
     let fail = 1
   end
   let sig_i[k] = (dai - dbi)/2
   let sig_q[k] = (daq - dbq)/2
   let rfamp = 2*sqrt(ra^2 + rb^2)
-  let rfamp_q = 2*sqrt(raq^2 + rbq^2)
   linearize v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq.fp) v(xrx.xcmpq.fn)
 
   * LO-rate ripple: the differential less its one-period running mean, peak to peak
@@ -159,7 +151,7 @@ foreach ph 0 90
   let k = k + 1
 end
 let gain_i = sqrt(sig_i[0]^2 + sig_i[1]^2)/rfamp
-let gain_q = sqrt(sig_q[0]^2 + sig_q[1]^2)/rfamp_q
+let gain_q = sqrt(sig_q[0]^2 + sig_q[1]^2)/rfamp
 let tonemv_i = 1000*max(abs(sig_i[0]), abs(sig_i[1]))
 let tonemv_q = 1000*max(abs(sig_q[0]), abs(sig_q[1]))
 
@@ -235,9 +227,7 @@ if fail gt 0
   quit 1
 end
 let rfmv = rfamp*1000
-let rfmv_q = rfamp_q*1000
 echo "rf_amplitude_mv = $&rfmv"
-echo "rf_amplitude_q_mv = $&rfmv_q"
 let gaindb_i = 20*log10(gain_i)
 let polemhz_i = 1/(2*pi*tau_i)/1e6
 let idlemv_i = ripple_idle_i*1000

@@ -11,21 +11,20 @@ orrery-downmix composite switch on-resistance over the switch-node range, on the
 * the I/Q receiver's blocks around core I, whose switch is measured
 rantenna port 0 50
 xpackage port pad package
-xlg pad rfg coil l=10.5n
+xlg pad rfg coil l=9n
 xls src 0 coil l=0.5n
-xldi vdd drni coil l=6n
-xldq vdd drnq coil l=6n
-xlna rfg src drni drnq vdd 0 iblna lna
-xcore drni loip loin bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmo cmo core
-xcoreq drnq loqp loqn bbqp bbqn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmixq ibcmq ibdacq cmoq cmoq
+xld vdd drn coil l=3n
+xlna rfg src drn vdd 0 iblna lna
+xcore drn loip loin bbp bbn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmix ibcm ibdac cmo cmo core
+xcoreq drn loqp loqn bbqp bbqn d5 d4 d3 d2 d1 d0 vcm vbn vbp vdd 0 ibmixq ibcmq ibdacq cmoq cmoq
 + core
 xcmp bbp bbn swap clk dout vdd 0 comparator
 xcmpq bbqp bbqn swap clk doutq vdd 0 comparator
 xbias iref vdd 0 iblna ibmix ibcm ibdac ibmixq ibcmq ibdacq vcm vbn vbp bias
 
 * top-level wire loads as in orrery_rx
-cwire_drain_i drni 0 15f
-cwire_drain_q drnq 0 15f
+cwire_drain_i drn 0 15f
+cwire_drain_q drn 0 15f
 cwire_loip loip 0 24f
 cwire_loin loin 0 24f
 cwire_loqp loqp 0 24f

@@ -827,61 +827,6 @@ Core Q drawn beside core I (2dbed86, 2026-12-23)
    compacted, which needs the baseband load redrawn with its amplifier beside the MIM band (Core
    layout, section Open items).
 
-Each core on its own LNA drain (d15d522, 2026-12-24)
-   Both cores used to sit on one LNA drain. Each path's trim voltage, commutated at its switch node,
-   returned through Cy, the follower and Cc into that drain and was mixed down by the other path's
-   LO as an offset that moved with the code (section Cross-path coupling of the pair, three
-   attempts). The LNA now has one input device and two cascodes of 80/0.5 um, each with its own
-   drain and tank (Ld 6 nH, Ctank 12.3 by 12.3 um, Rdamp 20/15 um) for one core. The long cascodes'
-   output resistance keeps one drain's swing from reaching the other through the shared cascode
-   node. The split moved the input's Miller load, so Cex went from 11.2 to 9 um and Lg from 9 to
-   10.5 nH. The variants tried on the way are recorded in Cross-path coupling, attempt 4.
-
-   Every figure below comes from ``signoff sim signoff/orrery.toml BENCH --corner CORNER --samples 0
-   -j 1`` on d15d522 (2026-12-24), except conversion_gain at tt, which is the nominal run of
-   ``--samples 5 -j 2``. lna_noise and input_match now read both drains and print the worse. The
-   shift is row cross_path_coupling, and the gain, imbalance (I less Q), phase error and image
-   rejection come from conversion_gain:
-
-   ========== ========= ======== ========= ================ ========= =========== ========
-   corner     shift     LNA NF   S11       gain I, Q        imbalance phase error IRR
-   ========== ========= ======== ========= ================ ========= =========== ========
-   tt         --        3.32 dB  -17.43 dB 18.08, 18.19 dB  -0.108 dB -0.10 deg   44.1 dB
-   ss_cold    0.143     2.85 dB  -14.44 dB 20.37, 20.52 dB  -0.151 dB +0.25 deg   41.0 dB
-   ss_hot     --        4.17 dB  -13.78 dB 18.75, 18.87 dB  -0.121 dB +0.29 deg   42.6 dB
-   ff_cold    0.115     2.52 dB  -16.59 dB 17.06, 17.11 dB  -0.048 dB -0.35 deg   47.7 dB
-   ========== ========= ======== ========= ================ ========= =========== ========
-
-   Before the change the shift read 2.86 and 3.28 steps at ss_cold and ff_cold and the noise figure
-   at ss_hot 2.82 dB. Row lna_noise_figure keeps 0.33 dB of margin while the stretch row (3.5 dB) is
-   now missed at ss_hot. The crossing reads 15.11 and 15.17 dB (``signoff sim signoff/crossing.toml
-   conversion_gain --corner ff_hot_low_rc``, 15.07 dB before). Five mismatch samples at tt
-   (``--samples 5 -j 2``) read 0.059 to 0.188 dB of imbalance, 0.04 to 0.48 degrees of phase error
-   and 39.2 to 49.1 dB of image rejection. supply_current reads 12.22 mA at tt. The LNA draws 5.16
-   mA against 5.56 mA in the supply table above, because the 0.5 um cascodes leave M1 a lower drain
-   (0.69 V against 0.84 V at tt, 0.55 V at ss_cold). With the shared drain gone the two paths read
-   the same trim step (2.339 and 2.330 mV at ss_cold in cross_path), and mixer_gain at tt reads
-   292.9 and 294.9 ohm of LO-on resistance and 0.121 mV of LO feedthrough. ``tclsh tests/run.tcl``
-   passes all 200 tests, and the fault lna_ls_to_vss, rewritten for the new schematic, still lifts
-   S11 to -5.7 to -7.4 dB (composed input_match decks with M1's source on VSS).
-
-   The imbalance is the thin margin. Each bench run starts from power-up, and the conversion_gain
-   windows end 40 and 60 ns after it, while the gains are still rising and the I path's rises more.
-   In the composed ss_cold deck of a variant with a 20 kohm gate feed (``ngspice -b``, the flip and
-   the end of the run moved), I read 19.78, 19.96 and 20.01 dB and Q 19.97, 20.06 and 20.05 dB with
-   the flip at 40, 80 and 150 ns, so the imbalance fell from 0.190 to 0.047 dB. The gate feed stays
-   at 10 kohm, since 20 kohm slowed the settling further.
-
-   The LNA has two more on-chip coils. ``tclsh scripts/coil_area.tcl`` with the coils of orrery_rx
-   estimates 0.263 mm2 of spirals against 0.156 mm2 before. Of the other benches that include the
-   LNA, cm_loop reads 69.4 degrees and 32.4 dB on both paths at tt, switch_bench 19.52% at ss_cold,
-   baseband_pole 159.1 and 160.5 MHz with steps of 2.40 and 2.37 mV (I, Q) at ss_cold, power_up 5.49
-   mV at ss_cold, and model_gain 0.197 dB of model error at tt, its characterisation now reading the
-   LNA gain of each path at that path's drain (20.63 and 20.64 dB). Each is one run of the command
-   above. Not run on d15d522: those benches at the other corners and in mismatch, trim_dac_dc,
-   trim_coverage, the receiver benches, the other model benches and the whole CI. The datasheet and
-   README tables predate this change.
-
 Quadrature pair: calibration logic and model
 --------------------------------------------
 

@@ -5,20 +5,17 @@
 + DOUTI DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 SWAPQ DOUTQ IREF VDD VSS
 
 * off-core coils, Q of 10
-xlg RFIN RFG coil l=10.5n
+xlg RFIN RFG coil l=9n
 xls SRC VSS coil l=0.5n
-xldi VDDLNA DRNI coil l=6n
-xldq VDDLNA DRNQ coil l=6n
+xld VDDLNA DRN coil l=3n
 
-* Each core has its own LNA cascode and drain. A shared drain carried each path's commutated trim
-* voltage to the other path's mixer, where it was mixed down as a code-dependent offset.
-xlna RFG SRC DRNI DRNQ VDDLNA VSS IBLNA lna
+xlna RFG SRC DRN VDDLNA VSS IBLNA lna
 
 * Core Q is the same drawn cell as core I, mirrored about the LNA's axis, so the drain tracks to
 * the two cores have the same length and the LO lines of each path enter it alike.
-xcorei DRNI LOIP LOIN BBIP BBIN DI5 DI4 DI3 DI2 DI1 DI0 VCM VBN VBP VDDI VSS IBMIXI IBCMI IBDACI
+xcorei DRN LOIP LOIN BBIP BBIN DI5 DI4 DI3 DI2 DI1 DI0 VCM VBN VBP VDDI VSS IBMIXI IBCMI IBDACI
 + CMFBI CMFBI core
-xcoreq DRNQ LOQP LOQN BBQP BBQN DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 VCM VBN VBP VDDQ VSS IBMIXQ IBCMQ IBDACQ
+xcoreq DRN LOQP LOQN BBQP BBQN DQ5 DQ4 DQ3 DQ2 DQ1 DQ0 VCM VBN VBP VDDQ VSS IBMIXQ IBCMQ IBDACQ
 + CMFBQ CMFBQ core
 
 xcmpi BBIP BBIN SWAPI CLK DOUTI VDDCMP VSS comparator
@@ -27,9 +24,9 @@ xcmpq BBQP BBQN SWAPQ CLK DOUTQ VDDCMP VSS comparator
 xbias IREF VDDBIAS VSS IBLNA IBMIXI IBCMI IBDACI IBMIXQ IBCMQ IBDACQ VCM VBN VBP bias
 
 * wire loads of the top level, estimated at 0.1 fF/um on met2 and 0.06 fF/um on met3
-* each drain to its core, 150 um of met2, equal by placement
-cwire_drain_i DRNI VSS 15f
-cwire_drain_q DRNQ VSS 15f
+* drain to each core, 150 um of met2, equal by placement
+cwire_drain_i DRN VSS 15f
+cwire_drain_q DRN VSS 15f
 * LO pads to the pair's channel, 400 um of met3 each; the four lines have one length
 cwire_loip LOIP VSS 24f
 cwire_loin LOIN VSS 24f

@@ -38,11 +38,11 @@ proc baseband {gain pole multiple drain} {
     global offset
     return [expr {$gain * $drain / sqrt(1 + ($multiple * $offset / $pole) ** 2)}]
 }
-set tones [dict create port_upper 3e-3 port_lower 2e-3 port_far 1e-3]
+set tones [dict create port_upper 3e-3 port_lower 2e-3 port_far 1e-3 \
+    drain_upper 30e-3 drain_lower 20e-3 drain_far 10e-3]
 foreach path {i q} gain {2.0 1.5} pole {100e6 300e6} {
-    foreach tone {upper lower far} multiple {1 2 10} drain {30e-3 20e-3 10e-3} {
-        dict set tones drain_${path}_$tone $drain
-        dict set tones baseband_${path}_$tone [baseband $gain $pole $multiple $drain]
+    foreach tone {upper lower far} multiple {1 2 10} {
+        dict set tones baseband_${path}_$tone [baseband $gain $pole $multiple [dict get $tones drain_$tone]]
     }
 }
 foreach path {i q} gain {2.0 1.5} pole {100e6 300e6} {
@@ -53,7 +53,7 @@ foreach path {i q} gain {2.0 1.5} pole {100e6 300e6} {
 }
 
 # LNA tilt: 12 at the upper tone and 9 at the lower one interpolate to 11 at the LO
-set tilted [dict replace $tones drain_i_upper 36e-3 drain_i_lower 18e-3 \
+set tilted [dict replace $tones drain_upper 36e-3 drain_lower 18e-3 \
     baseband_i_upper [baseband 2.0 100e6 1 36e-3] baseband_i_lower [baseband 2.0 100e6 2 18e-3]]
 set gains [model::gains $tilted i]
 report model_gains_tilt [expr {[close_to [dict get $gains lna_gain] 11 1e-9] \

@@ -4,30 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {Inductively degenerated LNA with one cascode and drain for each mixer, coils outside} -100 -640 0 0 0.4 0.4 {}
+T {Inductively degenerated cascode LNA, coils outside} -100 -640 0 0 0.4 0.4 {}
 T {DC block} 130 -330 0 0 0.25 0.25 {}
-T {input device, 5.2 mA at tt
-126 fingers of 1.33 um} 340 -140 0 0 0.25 0.25 {}
-T {cascodes, gates at VDD, half the current each
-L of 0.5 um gives the output resistance that keeps
-one drain's swing from the other, and W of 80 um
-trades noise against S11} 340 -400 0 0 0.25 0.25 {}
+T {input device, 6 mA at tt
+126 fingers of 1.33 um} 340 -200 0 0 0.25 0.25 {}
+T {cascode, gate at VDD} 340 -320 0 0 0.25 0.25 {}
 T {gate-source extra C
-lowers the input Q, sized with Lg 10.5 nH} 730 -140 0 0 0.25 0.25 {}
+lowers the input Q} 530 -210 0 0 0.25 0.25 {}
 T {one M1 finger, 1:126
-equal finger width keeps one model bin} 930 -140 0 0 0.25 0.25 {}
-T {gate feed, about 10 kohm} 1130 -140 0 0 0.25 0.25 {}
-T {tank damping, about 260 ohm each, wide
-so its mismatch between the drains stays small} 340 -580 0 0 0.25 0.25 {}
-T {tank C with Ld 6 nH and one mixer,
-drain peak near 2.44 GHz} 740 -580 0 0 0.25 0.25 {}
+equal finger width keeps one model bin} 740 -210 0 0 0.25 0.25 {}
+T {gate feed, about 10 kohm} 930 -210 0 0 0.25 0.25 {}
+T {tank damping, about 100 ohm
+sets the gain near 19 dB} 530 -410 0 0 0.25 0.25 {}
+T {tank C, drain peak at 2.385 GHz with both mixers on DRN} 730 -410 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -80 -560 0 0 {name=p1 lab=RFG}
 C {devices/iopin.sym} -80 -530 0 0 {name=p2 lab=SRC}
-C {devices/iopin.sym} -80 -500 0 0 {name=p3 lab=DRNI}
-C {devices/iopin.sym} -80 -470 0 0 {name=p4 lab=DRNQ}
-C {devices/iopin.sym} -80 -440 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -80 -410 0 0 {name=p6 lab=VSS}
-C {devices/iopin.sym} -80 -380 0 0 {name=p7 lab=IBLNA}
+C {devices/iopin.sym} -80 -500 0 0 {name=p3 lab=DRN}
+C {devices/iopin.sym} -80 -470 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -80 -440 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -80 -410 0 0 {name=p6 lab=IBLNA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -300 0 0 {name=Cblock model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -330 0 0 {name=l1 sig_type=std_logic lab=RFG}
 C {devices/lab_pin.sym} 100 -270 0 0 {name=l2 sig_type=std_logic lab=gate}
@@ -49,46 +44,28 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l3 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l4 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l5 sig_type=std_logic lab=SRC}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M2I
-L=0.5
-W=80
-nf=16
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M2
+L=0.15
+W=160
+nf=32
 mult=1
-ad=11.6000
-as=13.0500
-pd=84.64
-ps=95.22
+ad=23.2
+as=24.65
+pd=169.28
+ps=179.86
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -330 0 0 {name=l7 sig_type=std_logic lab=DRNI}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l7 sig_type=std_logic lab=DRN}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l9 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M2Q
-L=0.5
-W=80
-nf=16
-mult=1
-ad=11.6000
-as=13.0500
-pd=84.64
-ps=95.22
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -330 0 0 {name=l11 sig_type=std_logic lab=DRNQ}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 -270 0 0 {name=l13 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 520 -300 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -230 0 0 {name=l15 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 700 -170 0 0 {name=l16 sig_type=std_logic lab=SRC}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=Mbias
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -200 0 0 {name=Cex model=cap_mim_m3_1 W=11.2 L=11.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -230 0 0 {name=l11 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 500 -170 0 0 {name=l12 sig_type=std_logic lab=SRC}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=Mbias
 L=0.15
 W=1.33
 nf=1
@@ -102,43 +79,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -230 0 0 {name=l17 sig_type=std_logic lab=IBLNA}
-C {devices/lab_pin.sym} 880 -200 0 0 {name=l18 sig_type=std_logic lab=IBLNA}
-C {devices/lab_pin.sym} 920 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=Rbias 
+C {devices/lab_pin.sym} 720 -230 0 0 {name=l13 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l14 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 720 -170 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=Rbias
 W=0.35
 L=9.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1100 -230 0 0 {name=l21 sig_type=std_logic lab=IBLNA}
-C {devices/lab_pin.sym} 1100 -170 0 0 {name=l22 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RdampI 
-W=20
-L=15
+C {devices/lab_pin.sym} 900 -230 0 0 {name=l17 sig_type=std_logic lab=IBLNA}
+C {devices/lab_pin.sym} 900 -170 0 0 {name=l18 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 500 -400 0 0 {name=Rdamp
+W=10
+L=1.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 -530 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 300 -470 0 0 {name=l25 sig_type=std_logic lab=DRNI}
-C {devices/lab_pin.sym} 280 -500 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 500 -500 0 0 {name=RdampQ 
-W=20
-L=15
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 500 -530 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 -470 0 0 {name=l28 sig_type=std_logic lab=DRNQ}
-C {devices/lab_pin.sym} 480 -500 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CtankI model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -530 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 -470 0 0 {name=l31 sig_type=std_logic lab=DRNI}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -500 0 0 {name=CtankQ model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -530 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 -470 0 0 {name=l33 sig_type=std_logic lab=DRNQ}
+C {devices/lab_pin.sym} 500 -430 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 -370 0 0 {name=l21 sig_type=std_logic lab=DRN}
+C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -400 0 0 {name=Ctank model=cap_mim_m3_1 W=20.5 L=20.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -430 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 -370 0 0 {name=l24 sig_type=std_logic lab=DRN}
 T {wire loads, estimated at 0.1 fF/um on met1 and met2, 0.06 fF/um on met3} -100 -890 0 0 0.3 0.3 {}
 C {devices/capa.sym} -100 -800 0 0 {name=Cwire_RFG m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -100 -830 0 1 {name=lw1 sig_type=std_logic lab=RFG}
@@ -155,16 +120,12 @@ T {80 um 2 um met2 source bus} 280 -755 0 0 0.2 0.2 {}
 C {devices/capa.sym} 440 -800 0 0 {name=Cwire_cascode m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 440 -830 0 1 {name=lw4 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 440 -770 0 1 {name=lwg4 sig_type=std_logic lab=VSS}
-T {80 um met1 M1 to both cascodes} 460 -755 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 -800 0 0 {name=Cwire_DRNI m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 -830 0 1 {name=lw5 sig_type=std_logic lab=DRNI}
+T {60 um met1 M1 to M2} 460 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 620 -800 0 0 {name=Cwire_DRN m=1 value=15f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 620 -830 0 1 {name=lw5 sig_type=std_logic lab=DRN}
 C {devices/lab_pin.sym} 620 -770 0 1 {name=lwg5 sig_type=std_logic lab=VSS}
-T {100 um met2 to tank I and core I} 640 -755 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -800 0 0 {name=Cwire_DRNQ m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -830 0 1 {name=lw6 sig_type=std_logic lab=DRNQ}
+T {120 um met3 to tank and the two cores} 640 -755 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -800 0 0 {name=Cwire_IBLNA m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 -830 0 1 {name=lw6 sig_type=std_logic lab=IBLNA}
 C {devices/lab_pin.sym} 800 -770 0 1 {name=lwg6 sig_type=std_logic lab=VSS}
-T {100 um met2 to tank Q and core Q} 820 -755 0 0 0.2 0.2 {}
-C {devices/capa.sym} 980 -800 0 0 {name=Cwire_IBLNA m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 -830 0 1 {name=lw7 sig_type=std_logic lab=IBLNA}
-C {devices/lab_pin.sym} 980 -770 0 1 {name=lwg7 sig_type=std_logic lab=VSS}
-T {100 um met1 from bias} 1000 -755 0 0 0.2 0.2 {}
+T {100 um met1 from bias} 820 -755 0 0 0.2 0.2 {}

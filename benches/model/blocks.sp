@@ -41,20 +41,19 @@ rswapq 0 swapq 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(port) v(xrx.drni) v(xrx.drnq) v(bbip) v(bbin) v(bbqp) v(bbqn)
+save v(port) v(xrx.drn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 
 * 40 points an LO period, 100 periods of window after 40 ns of start-up
 let period = 1/2.43e9
 let step = period/40
 let stop = 40n + 100*period
 tran $&step $&stop 0 $&step
-linearize v(port) v(xrx.drni) v(xrx.drnq) v(bbip) v(bbin) v(bbqp) v(bbqn)
+linearize v(port) v(xrx.drn) v(bbip) v(bbin) v(bbqp) v(bbqn)
 let port = v(port)
-let drain_i = v(xrx.drni)
-let drain_q = v(xrx.drnq)
+let drain = v(xrx.drn)
 let vdiff_i = v(bbip) - v(bbin)
 let vdiff_q = v(bbqp) - v(bbqn)
-wrdata blocks.dat port drain_i drain_q vdiff_i vdiff_q
+wrdata blocks.dat port drain vdiff_i vdiff_q
 quit 0
 .endc
 .end

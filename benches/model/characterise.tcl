@@ -185,10 +185,10 @@ proc model::print {parameters path} {
 }
 
 # LNA and mixer on transistors: three tones beside the LO at AMPLITUDE each from the port, read at
-# the port, each path's LNA drain and each path's baseband. NAME keeps each run's files apart.
+# the port, the LNA drain and each path's baseband. NAME keeps each run's files apart.
 proc model::blocks {amplitude name} {
     run benches/model/blocks.sp blocks_$name blocks.dat [list ".param tone_amplitude=$amplitude"]
-    set record [waveform::read blocks_$name.dat {time port drain_i drain_q vdiff_i vdiff_q}]
+    set record [waveform::read blocks_$name.dat {time port drain vdiff_i vdiff_q}]
     set times [dict get $record time]
     set lo 2.43e9
     set offset [expr {$lo / 100}]
@@ -198,7 +198,7 @@ proc model::blocks {amplitude name} {
     foreach {tone multiple} {upper 1 lower -2 far 10} {
         set rf [expr {$lo + $multiple * $offset}]
         set baseband [expr {abs($multiple) * $offset}]
-        foreach {key column frequency} [list port port $rf drain_i drain_i $rf drain_q drain_q $rf \
+        foreach {key column frequency} [list port port $rf drain drain $rf \
                 baseband_i vdiff_i $baseband baseband_q vdiff_q $baseband] {
             lassign [waveform::phasor $times [dict get $record $column] $frequency $start $stop] real imaginary
             dict set tones ${key}_$tone [expr {hypot($real, $imaginary)}]
@@ -218,10 +218,10 @@ proc model::blocks {amplitude name} {
 # 80% in power.
 proc model::gains {tones path} {
     set offset [expr {2.43e9 / 100}]
-    set lna_upper [expr {[dict get $tones drain_${path}_upper] / [dict get $tones port_upper]}]
-    set lna_lower [expr {[dict get $tones drain_${path}_lower] / [dict get $tones port_lower]}]
-    set mixer_upper [expr {[dict get $tones baseband_${path}_upper] / [dict get $tones drain_${path}_upper]}]
-    set mixer_far [expr {[dict get $tones baseband_${path}_far] / [dict get $tones drain_${path}_far]}]
+    set lna_upper [expr {[dict get $tones drain_upper] / [dict get $tones port_upper]}]
+    set lna_lower [expr {[dict get $tones drain_lower] / [dict get $tones port_lower]}]
+    set mixer_upper [expr {[dict get $tones baseband_${path}_upper] / [dict get $tones drain_upper]}]
+    set mixer_far [expr {[dict get $tones baseband_${path}_far] / [dict get $tones drain_far]}]
     set ratio [expr {($mixer_upper / $mixer_far) ** 2}]
     if {$ratio < 1.02 || $ratio >= 100.0} {
         error [format "path %s: the mixer's gain at 24.3 and 243 MHz (ratio %.4f in power) fits no single pole" \
@@ -279,8 +279,8 @@ proc model::linear_parameters {small large} {
         if {[catch {gains $small $path} parameters]} {
             command::fail $::bench $parameters
         }
-        dict set parameters lna_cubic [cubic $small $large port drain_$path]
-        dict set parameters mixer_cubic [cubic $small $large drain_$path baseband_$path]
+        dict set parameters lna_cubic [cubic $small $large port drain]
+        dict set parameters mixer_cubic [cubic $small $large drain baseband_$path]
         dict set paths $path $parameters
     }
     return $paths

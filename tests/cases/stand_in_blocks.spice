@@ -1,9 +1,8 @@
 * Stand-ins for the LNA, comparator and bias block around a stand-in core: plain loads and the
 * bias block's three voltages
-.subckt lna RFG SRC DRNI DRNQ VDD VSS IBLNA
+.subckt lna RFG SRC DRN VDD VSS IBLNA
 rgate RFG VSS 50
-rdrain_i DRNI VSS 1k
-rdrain_q DRNQ VSS 1k
+rdrain DRN VSS 1k
 riblna IBLNA VSS 1k
 .ends lna
 .subckt comparator INP INN SWAP CLK DOUT VDD VSS
