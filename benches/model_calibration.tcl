@@ -67,7 +67,12 @@ foreach first $names second [concat [lrange $names 1 end] [lindex $names 0]] {
             threshold_swapped [expr {-$comparator * $step}]]]
         dict set shifted $path $case
     }
-    set result [model::calibrate $shifted ${first}_$second]
+    # A search that runs into the end of the range is a failed case, not a failed bench
+    set result [model::calibrate $shifted ${first}_$second 1]
+    if {[dict exists $result error]} {
+        lappend failures "${first} and $second: [dict get $result error]"
+        continue
+    }
     foreach path {i q} name [list $first $second] {
         set final [dict get $result code_$path]
         set error [expr {$final - [model::crossing [dict get $shifted $path] 0.0]}]

@@ -363,5 +363,4 @@ simulate the extracted core.
 Open items
 ----------
 
-* The datasheet's area section is from the whole CI run of f092606 and gives the taller core
-  until the next whole run.
+* Nothing is open in the floorplan. The LNA, the comparators and the bias block are not drawn.

@@ -264,22 +264,23 @@ above give the part of it that the searches do not cancel.
 Area
 ----
 
-The drawn core is 272.9 by 236.1 um (64,443 um²), and the drawn pair of cores (core_pair) is
-569.8 by 236.1 um. The LNA, the comparators and the bias block are not drawn yet, so their area
+The drawn core is 272.9 by 194.5 um (53,079 um²), and the drawn pair of cores (core_pair) is
+569.8 by 194.5 um. The LNA, the comparators and the bias block are not drawn yet, so their area
 is an estimate. ``make area`` sums each cell's device footprints (MIM plates with their spacing,
 resistor bodies with their contact heads, transistor fingers at the contacted poly pitch) and
-scales the sum by the drawn core's own ratio of area to footprint, which is 4.0. The three coils
+scales the sum by the drawn core's own ratio of area to footprint, which is 3.3. The three coils
 are on-chip spirals outside the cores, estimated apart (155,565 um² for Lg, Ls and Ld), and the
-pads are not counted. These are the figures of ``make area`` at f092606.
+pads are not counted. These are the figures of ``make area`` at 4f62a34, after the core was
+compacted, so they are newer than the electrical figures above.
 
 ============================= ============ ==========
 block                         area (um²)   basis
 ============================= ============ ==========
-core pair (I and Q)           134,553      drawn
-lna                           12,381       estimate
-bias                          11,602       estimate
-comparator, two               3,366        estimate
-total without coils           161,902
+core pair (I and Q)           110,826      drawn
+lna                           10,198       estimate
+bias                          9,556        estimate
+comparator, two               2,772        estimate
+total without coils           133,352
 coils Lg, Ls, Ld              155,565      estimate
 ============================= ============ ==========
 

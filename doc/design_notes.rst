@@ -1099,4 +1099,47 @@ The conversion_gain windows fell inside the LNA's start-up (a2b115c, 2026-12-24)
    model_gain's transistor run still flips at 40 ns, so its model error (0.197 dB at tt) carries
    part of the same start-up. The slow part is most likely the LNA's gate bias, which settles
    through its 10 kohm feed and the 4 pF input block (40 ns), since a 20 kohm feed slowed it
-   further (section Each core on its own LNA drain). It was not probed.
+   further (Cross-path coupling, attempt 4). It was not probed.
+
+   The split LNA was backed out afterwards (section The LNA with a drain for each core was backed
+   out), and the window stays. With the shared drain and the flip at 150 ns, ``signoff sim
+   signoff/orrery.toml conversion_gain --corner tt --samples 5 -j 6`` on 4f62a34 reads 17.524 dB
+   of gain, 0.006 dB of imbalance and 60.9 dB of image rejection at tt, and over the five
+   samples 0.015 to 0.034 dB of imbalance (0.030 to 0.113 dB with the flip at 40 ns in the CI run
+   of f092606), 0.024 to 0.179 degrees of phase error and 52.1 to 59.0 dB of image rejection. The
+   crossing reads 15.10 dB (``signoff sim signoff/crossing.toml conversion_gain --corner
+   ff_hot_low_rc``) and model_compression_agreement 0.646 dB at tt.
+
+Whole CI run of 1a01e5c (1a01e5c, 2026-12-24)
+   A clean clone with an empty HOME ran ``.ci/run`` in 71 minutes on 8 cores (4,255 s) and
+   printed "4 passed, 1 failed". core and crossing ended SIGNOFF PASS. orrery ended SIGNOFF FAIL:
+   50 of its 51 rows were met, cross_path_coupling among them, and row
+   model_compression_agreement read 1.73 dB against 1 dB at tt. Two of the four planted faults
+   were not caught. lo_q_swapped's patch no longer applied to the orrery_rx of the split LNA. The
+   trim DAC's MSB fault made model_calibration stop at three corners, because a model-only case
+   of the faulty DAC ran into the end of the range and the extraction's error ended the bench, so
+   the row gave no value there. The spec check took 3,797 s and the faults 333 s.
+
+   Under eight runs at once each run took 1.4 to 2 times its time alone (the receiver 381 s
+   against 217 s, power_up 451 s against 228 s), so the CPU table of single runs underestimates a
+   whole run. The cross_path runs were the last to start and ran with little beside them for
+   about 10 minutes.
+
+The LNA with a drain for each core was backed out (4f62a34, 2026-12-24)
+   The LNA of attempt 4 (a cascode, drain and tank for each core) met cross_path_coupling in the
+   whole run above (0.143 and 0.115 steps), but the transistors' 1 dB compression point at tt
+   fell to -19.25 dBm (-17.99 dBm with the shared drain) while the model's stayed at -17.52 dBm.
+   Read later in the run, after the LNA's start-up, the gap grew to 2.17 dB (``signoff sim
+   signoff/orrery.toml model_compression --corner tt`` on a copy with blocks.sp and stepped.sp
+   starting at 150 ns). The 0.5 um cascodes leave M1's drain about 0.15 V lower, so M1 compresses
+   harder than the model's cubic terms allow. Rather than leave a row that was met failing, the
+   merge was reverted. The circuit stays on branch xpath4 and in the attempt record (Cross-path
+   coupling, attempt 4), with its figures, and row cross_path_coupling is back on the pending
+   list. What it still needs is either a model that follows that compression or the LNA's
+   headroom back.
+
+   Two fixes found by the same run stay. model_calibration now counts a model-only case whose
+   search runs into the end of the range as a failed case, not a failed bench. Under the MSB
+   fault ``signoff run signoff/orrery.toml --only faults -j 6`` then read 7, 7, 10 and 7
+   failures at tt, ss_cold, ss_hot and ff_cold (that run was stopped before its end, after
+   model_calibration's runs). lo_q_swapped's patch is again the one for the shared drain.

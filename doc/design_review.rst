@@ -403,17 +403,19 @@ finding was accepted and none eases a limit.
      - The searches run in lockstep, so one path's code is a static offset on the other's
        decisions, and a wrong early decision cannot be undone by a binary search.
      - serious
-     - Each core now has its own LNA drain: one input device feeds two 80/0.5 um cascodes, each
-       with its own tank, and the input is retuned for the split (Cex 9 um, Lg 10.5 nH). With the
-       shared drain the coupling was 2 to 3 steps over the forced range, because each path's
-       commutated trim current reached the drain that both cores shared. Three earlier attempts
-       failed (more follower current, an antiphase cancelling network, a split cascode whose
-       0.15 um cascodes broke the noise row), and the fourth meets the row with 0.33 dB of noise
-       margin left at ss_hot (design notes, Each core on its own LNA drain). Each search also
-       keeps its redundant decision on the side of its result that bit 0 did not test, made with
-       both codes within a code of their results (18 cycles, 360 ns).
-     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold; rows ``receiver`` and
-       ``receiver_mismatch`` with both paths calibrating at once; ``logic_rtl``'s coupled cases.
+     - Each search ends with one redundant decision on the side of its result that bit 0 did not
+       test, made with both codes within a code of their results (18 cycles, 360 ns). The coupling
+       itself is 2 to 3 steps over the forced range, far above the 0.18 step that the plan
+       allowed, because each path's commutated trim current reaches the LNA drain that both cores
+       share. Four attempts to isolate the cores were simulated (more follower current, an
+       antiphase cancelling network, a split cascode with 0.15 um cascodes, and a cascode, drain
+       and tank for each core with 0.5 um cascodes and a retuned input). The fourth meets the row
+       and every other row but one in a whole CI run: the transistors then compress 1.7 dB below
+       the model's fit, against the 1 dB of row model_compression_agreement. It was backed out
+       (design notes, The LNA with a drain for each core was backed out).
+     - Row ``cross_path_coupling`` of our own at ss_cold and ff_cold, unmet with four attempts
+       recorded, on the pending list; rows ``receiver`` and ``receiver_mismatch`` with both paths
+       calibrating at once; ``logic_rtl``'s coupled cases.
    * - Q3
      - The supply split used budgets for the CM amplifier and the trim DAC that the built blocks
        do not draw.
@@ -429,15 +431,16 @@ finding was accepted and none eases a limit.
    * - Q5
      - Two cores make the whole-receiver benches dearer, about 5 more minutes of CI.
      - minor
-     - Partly met. The LO's PULSE corners set a breakpoint eight times a period, so the benches
-       now drive the same trapezoid from a B source that sets none, with coarser step ceilings
-       where the figures allow, and sign-off runs one simulation a core. The estimate for a
-       whole run fell from about 606 to 494 CPU-minutes, still about twice what 35 minutes on
-       8 cores allows. The offset-reading benches keep the PULSE for accuracy and hold most of
-       what is left (design notes, "The LO's breakpoints set the time step of every
-       whole-receiver run").
-     - The CPU table in the README, and the time of the whole CI run there (77 minutes at
-       f092606).
+     - Partly met. The benches drive the LO from a B source that sets no breakpoints, the
+       offset-reading benches step at 30 points a period, the receiver bench keeps the analog
+       trtol that XSPICE would cut to 1, and the threshold search steps at up to 100 ps. Alone,
+       the receiver run fell from 488 to 217 s, model_calibration from 172 to 104 s and
+       trim_coverage from 77 to 48 s at tt. In a whole run, with eight simulations at once, each
+       run takes 1.4 to 2 times as long as alone, and the spec check of the run of 1a01e5c took
+       3,797 s against 3,923 s at f092606. The whole run took 71 minutes, against 35.
+     - The CPU table in the README, from the run folders of the CI run of 1a01e5c
+       (``scripts/run_times.tcl``), and the design notes, XSPICE cut the receiver's tolerance,
+       and the offset runs gave up the PULSE.
 
 The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
 stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two

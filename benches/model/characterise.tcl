@@ -328,13 +328,17 @@ proc model::p1db {points} {
 }
 
 # One calibration of the receiver model's two paths in d_cosim, from a dict of each path's
-# parameters. Returns the figures of scripts/receiver_extract.tcl as a dict; a failed run or
-# extraction fails the bench.
-proc model::calibrate {paths name} {
+# parameters. Returns the figures of scripts/receiver_extract.tcl as a dict; a failed run fails
+# the bench, and so does a failed extraction unless TOLERANT is 1, when the dict holds only the
+# extraction's message under 'error'.
+proc model::calibrate {paths name {tolerant 0}} {
     global root
     set lines [concat [parameter_lines [dict get $paths i] i] [parameter_lines [dict get $paths q] q]]
     run benches/model/calibration.sp calibration_$name calibration.dat $lines
     if {[catch {exec tclsh [file join $root scripts receiver_extract.tcl] calibration_$name.dat calibration_$name.log} text]} {
+        if {$tolerant} {
+            return [dict create error [string trim $text]]
+        }
         command::fail $::bench "$name: $text"
     }
     set figures {}
