@@ -73,6 +73,10 @@ cross_path_coupling, with its attempts recorded under `doc/attempts`, and the LN
 which is not built. `make`, the main job, ran in a fresh clone with an empty HOME in 16 minutes
 beside that CI run (build about 2 minutes, the rest the receiver bench at tt).
 
+`make` in a fresh clone with an empty HOME at cddcaf4 took 6 minutes (352 s, beside a
+faults-only sign-off run), and its receiver bench read 1.589 mV of residual at tt and 0.574 to
+1.143 mV over the five mismatch samples.
+
 The table predates three changes that no passing whole run has read yet: the core was compacted
 (bb_load drawn wide and low, 272.9 by 194.5 um), the offset-reading benches run on the smooth LO
 at 30 points a period, and conversion_gain reads its windows after the LNA's start-up (flip at
