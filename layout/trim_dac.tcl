@@ -25,6 +25,13 @@ namespace eval trim_dac {
         {D N P N P N P N M D}
     }
 
+    # Drain buses: the height of each bit's metal4 track above a unit's drain segment, and the
+    # slot boundary where its metal3 strap joins the rows (boundary n lies left of slot column n,
+    # the dummy column being 0). The tracks of bits 5 and 4 run the full row, so the short ones of
+    # bits 3 to 1 lie between them. Bit 0 is one unit and has no bus.
+    variable bus_levels {5 0.94 3 1.64 1 2.34 2 3.04 4 3.74}
+    variable bus_straps {5 9 4 8 3 5 2 7 1 6}
+
     variable spines {VDD VSS IBDAC BBP BBN NB D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 DT5 DT4 DT3 DT2 DT1 DT0}
 
     # Instances are numbered from 0 in the order drawn
@@ -56,6 +63,7 @@ namespace eval trim_dac {
             }
             default {
                 set index [next MU$code]
+                # a name of its own, or the row would draw one segment across every unit of the bit
                 set node U$code\[$index\]
                 return [list \
                     [list pfet MSP$code\[$index\] 4 0.15 1 [list BBP $node] DB$code] \
@@ -166,6 +174,7 @@ namespace eval trim_dac {
         }
 
         centroid_check
+        drain_buses
 
         # one well across the unit rows and the tracks between them
         area nwell [expr {$left - 1.6}] $well_bottom [expr {$right + 0.5}] $well_top
@@ -232,6 +241,55 @@ namespace eval trim_dac {
             }
         }
         set ::trim_dac_centroid [list $centre_x $centre_y [lsort [array names xs]]]
+    }
+
+    # A metal3 stub from each unit's drain segment up to its bit's metal4 track in that row, and
+    # a metal3 strap per bit that joins the rows at a slot boundary. The boundaries lie between
+    # two steering devices, clear of every drain segment.
+    proc drain_buses {} {
+        variable bus_levels
+        variable bus_straps
+        set columns {}
+        foreach name [array names ::drawn] {
+            if {![regexp {^M(U[0-5]|R|DU)\[} $name]} continue
+            lassign $::drawn($name) x y
+            lappend columns [format %.3f $x]
+            # the stub stands over the unit's own drain strip, l / 2 + 0.145 right of its centre
+            if {[regexp {^MU([1-5])\[} $name -> bit]} {
+                set row [format %.3f $y]
+                lappend units($bit,$row) [expr {$x + 1.145}]
+                lappend rows($bit) $row
+            }
+        }
+        set columns [lsort -real -unique $columns]
+
+        foreach {bit level} $bus_levels {
+            set boundary [dict get $bus_straps $bit]
+            set strap_x [expr {([lindex $columns [expr {$boundary - 1}]] + [lindex $columns $boundary]) / 2.0}]
+            set heights {}
+            foreach row [lsort -real -unique $rows($bit)] {
+                # a unit's drain segment lies 0.88 um below its centre
+                set drain_y [expr {$row - 0.88}]
+                set track_y [expr {$drain_y + $level}]
+                lappend heights $track_y
+                set xs [concat $units($bit,$row) $strap_x]
+                area metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track_y - 0.18}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$track_y + 0.18}]
+                # Each stub reaches down over the BBP track too, so that it loads BBP as it loads BBN.
+                foreach x $units($bit,$row) {
+                    area metal3 [expr {$x - 0.2}] [expr {$drain_y - 0.7}] [expr {$x + 0.2}] [expr {$track_y + 0.2}]
+                    square via2 $x $drain_y 0.3
+                    square via3 $x $track_y 0.34
+                }
+                square via3 $strap_x $track_y 0.34
+            }
+            set low [expr {[tcl::mathfunc::min {*}$heights] - 0.2}]
+            set high [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
+            area metal3 [expr {$strap_x - 0.2}] $low [expr {$strap_x + 0.2}] $high
+            box values [grid [expr {$strap_x - 0.2}]] [grid [expr {($low + $high) / 2.0 - 0.2}]] \
+                [grid [expr {$strap_x + 0.2}]] [grid [expr {($low + $high) / 2.0 + 0.2}]]
+            label U$bit c metal3
+        }
     }
 
     proc cell {x y} { block_cell trim_dac $x $y }

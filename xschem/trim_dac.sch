@@ -42,6 +42,8 @@ C {lab_pin.sym} 620 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
 T {sink diode, 2 Iu in 4 fingers} 670 -25 0 0 0.2 0.2 {}
 T {To change Iu, change the width of MD only. The sinks are biased from two unit copies and follow.} 0 150 0 0 0.25 0.25 {}
 T {Long pfet_01v8 has a high Vt, so IBDAC sits near 0.23 V at ss_cold.} 0 190 0 0 0.25 0.25 {}
+T {The units of a bit share one drain node (U0 to U5), so each bit is one source of parallel parts
+and its steering pairs switch together. The extraction then merges them into one instance each.} 0 230 0 0 0.25 0.25 {}
 T {Sinks of 31.5 Iu} 900 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MKP[6:0] W=9 L=1 nf=9 mult=1 ad=1.45 as=1.45 pd=12.9 ps=12.9 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l28 sig_type=std_logic lab=BBP}
@@ -78,7 +80,7 @@ C {lab_pin.sym} 1880 400 0 0 {name=l49 sig_type=std_logic lab=DB0}
 C {lab_pin.sym} 1920 430 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 400 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MU0[0:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -70 0 1 {name=l52 sig_type=std_logic lab=U0[0:0]}
+C {lab_pin.sym} 1620 -70 0 1 {name=l52 sig_type=std_logic lab=U0}
 C {lab_pin.sym} 1580 -100 0 0 {name=l53 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 1620 -130 0 1 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -100 0 1 {name=l55 sig_type=std_logic lab=VDD}
@@ -86,13 +88,13 @@ T {unit, 4 / 2 for about 1.2% sigma} 1670 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MSP0[0:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 1 {name=l56 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 1580 0 0 0 {name=l57 sig_type=std_logic lab=DB0}
-C {lab_pin.sym} 1620 -30 0 1 {name=l58 sig_type=std_logic lab=U0[0:0]}
+C {lab_pin.sym} 1620 -30 0 1 {name=l58 sig_type=std_logic lab=U0}
 C {lab_pin.sym} 1620 0 0 1 {name=l59 sig_type=std_logic lab=VDD}
 T {short, for headroom at ss_cold} 1670 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MSN0[0:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 30 0 1 {name=l60 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1880 0 0 0 {name=l61 sig_type=std_logic lab=DT0}
-C {lab_pin.sym} 1920 -30 0 1 {name=l62 sig_type=std_logic lab=U0[0:0]}
+C {lab_pin.sym} 1920 -30 0 1 {name=l62 sig_type=std_logic lab=U0}
 C {lab_pin.sym} 1920 0 0 1 {name=l63 sig_type=std_logic lab=VDD}
 T {Bit 1, 2 units} 2400 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MIP1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -116,19 +118,19 @@ C {lab_pin.sym} 2680 400 0 0 {name=l77 sig_type=std_logic lab=DB1}
 C {lab_pin.sym} 2720 430 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2720 400 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=MU1[1:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -70 0 1 {name=l80 sig_type=std_logic lab=U1[1:0]}
+C {lab_pin.sym} 2420 -70 0 1 {name=l80 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 2380 -100 0 0 {name=l81 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 2420 -130 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -100 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MSP1[1:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l84 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 2380 0 0 0 {name=l85 sig_type=std_logic lab=DB1}
-C {lab_pin.sym} 2420 -30 0 1 {name=l86 sig_type=std_logic lab=U1[1:0]}
+C {lab_pin.sym} 2420 -30 0 1 {name=l86 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 2420 0 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MSN1[1:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 30 0 1 {name=l88 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 2680 0 0 0 {name=l89 sig_type=std_logic lab=DT1}
-C {lab_pin.sym} 2720 -30 0 1 {name=l90 sig_type=std_logic lab=U1[1:0]}
+C {lab_pin.sym} 2720 -30 0 1 {name=l90 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 2720 0 0 1 {name=l91 sig_type=std_logic lab=VDD}
 T {Bit 2, 4 units} 3200 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=MIP2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -152,19 +154,19 @@ C {lab_pin.sym} 3480 400 0 0 {name=l105 sig_type=std_logic lab=DB2}
 C {lab_pin.sym} 3520 430 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3520 400 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MU2[3:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 -70 0 1 {name=l108 sig_type=std_logic lab=U2[3:0]}
+C {lab_pin.sym} 3220 -70 0 1 {name=l108 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 3180 -100 0 0 {name=l109 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 3220 -130 0 1 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3220 -100 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MSP2[3:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 1 {name=l112 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 3180 0 0 0 {name=l113 sig_type=std_logic lab=DB2}
-C {lab_pin.sym} 3220 -30 0 1 {name=l114 sig_type=std_logic lab=U2[3:0]}
+C {lab_pin.sym} 3220 -30 0 1 {name=l114 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 3220 0 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MSN2[3:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 1 {name=l116 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 3480 0 0 0 {name=l117 sig_type=std_logic lab=DT2}
-C {lab_pin.sym} 3520 -30 0 1 {name=l118 sig_type=std_logic lab=U2[3:0]}
+C {lab_pin.sym} 3520 -30 0 1 {name=l118 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 3520 0 0 1 {name=l119 sig_type=std_logic lab=VDD}
 T {Bit 3, 8 units} 4000 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 300 0 0 {name=MIP3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -188,19 +190,19 @@ C {lab_pin.sym} 4280 400 0 0 {name=l133 sig_type=std_logic lab=DB3}
 C {lab_pin.sym} 4320 430 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4320 400 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MU3[7:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 -70 0 1 {name=l136 sig_type=std_logic lab=U3[7:0]}
+C {lab_pin.sym} 4020 -70 0 1 {name=l136 sig_type=std_logic lab=U3}
 C {lab_pin.sym} 3980 -100 0 0 {name=l137 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 4020 -130 0 1 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4020 -100 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=MSP3[7:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 30 0 1 {name=l140 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 3980 0 0 0 {name=l141 sig_type=std_logic lab=DB3}
-C {lab_pin.sym} 4020 -30 0 1 {name=l142 sig_type=std_logic lab=U3[7:0]}
+C {lab_pin.sym} 4020 -30 0 1 {name=l142 sig_type=std_logic lab=U3}
 C {lab_pin.sym} 4020 0 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 0 0 0 {name=MSN3[7:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4320 30 0 1 {name=l144 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 4280 0 0 0 {name=l145 sig_type=std_logic lab=DT3}
-C {lab_pin.sym} 4320 -30 0 1 {name=l146 sig_type=std_logic lab=U3[7:0]}
+C {lab_pin.sym} 4320 -30 0 1 {name=l146 sig_type=std_logic lab=U3}
 C {lab_pin.sym} 4320 0 0 1 {name=l147 sig_type=std_logic lab=VDD}
 T {Bit 4, 16 units} 4800 -250 0 0 0.4 0.4 {}
 T {drivers 4 / 2 for 16 steering gates} 4800 470 0 0 0.2 0.2 {}
@@ -225,19 +227,19 @@ C {lab_pin.sym} 5080 400 0 0 {name=l161 sig_type=std_logic lab=DB4}
 C {lab_pin.sym} 5120 430 0 1 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5120 400 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 -100 0 0 {name=MU4[15:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 -70 0 1 {name=l164 sig_type=std_logic lab=U4[15:0]}
+C {lab_pin.sym} 4820 -70 0 1 {name=l164 sig_type=std_logic lab=U4}
 C {lab_pin.sym} 4780 -100 0 0 {name=l165 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 4820 -130 0 1 {name=l166 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4820 -100 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=MSP4[15:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 30 0 1 {name=l168 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 4780 0 0 0 {name=l169 sig_type=std_logic lab=DB4}
-C {lab_pin.sym} 4820 -30 0 1 {name=l170 sig_type=std_logic lab=U4[15:0]}
+C {lab_pin.sym} 4820 -30 0 1 {name=l170 sig_type=std_logic lab=U4}
 C {lab_pin.sym} 4820 0 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 0 0 0 {name=MSN4[15:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5120 30 0 1 {name=l172 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 5080 0 0 0 {name=l173 sig_type=std_logic lab=DT4}
-C {lab_pin.sym} 5120 -30 0 1 {name=l174 sig_type=std_logic lab=U4[15:0]}
+C {lab_pin.sym} 5120 -30 0 1 {name=l174 sig_type=std_logic lab=U4}
 C {lab_pin.sym} 5120 0 0 1 {name=l175 sig_type=std_logic lab=VDD}
 T {Bit 5, 32 units} 5600 -250 0 0 0.4 0.4 {}
 T {drivers 8 / 4: DB5 and DT5 carry 32 steering gates and an array-wide track,
@@ -263,19 +265,19 @@ C {lab_pin.sym} 5880 400 0 0 {name=l189 sig_type=std_logic lab=DB5}
 C {lab_pin.sym} 5920 430 0 1 {name=l190 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5920 400 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 -100 0 0 {name=MU5[31:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5620 -70 0 1 {name=l192 sig_type=std_logic lab=U5[31:0]}
+C {lab_pin.sym} 5620 -70 0 1 {name=l192 sig_type=std_logic lab=U5}
 C {lab_pin.sym} 5580 -100 0 0 {name=l193 sig_type=std_logic lab=IBDAC}
 C {lab_pin.sym} 5620 -130 0 1 {name=l194 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5620 -100 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=MSP5[31:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5620 30 0 1 {name=l196 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 5580 0 0 0 {name=l197 sig_type=std_logic lab=DB5}
-C {lab_pin.sym} 5620 -30 0 1 {name=l198 sig_type=std_logic lab=U5[31:0]}
+C {lab_pin.sym} 5620 -30 0 1 {name=l198 sig_type=std_logic lab=U5}
 C {lab_pin.sym} 5620 0 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 5900 0 0 0 {name=MSN5[31:0] W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5920 30 0 1 {name=l200 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 5880 0 0 0 {name=l201 sig_type=std_logic lab=DT5}
-C {lab_pin.sym} 5920 -30 0 1 {name=l202 sig_type=std_logic lab=U5[31:0]}
+C {lab_pin.sym} 5920 -30 0 1 {name=l202 sig_type=std_logic lab=U5}
 C {lab_pin.sym} 5920 0 0 1 {name=l203 sig_type=std_logic lab=VDD}
 T {Dummies} 0 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MDU[39:0] W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
