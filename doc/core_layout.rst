@@ -256,6 +256,24 @@ xload_ref      40.3         41.7         to IBCM 4.3 to 7.1
 The benches that read the CM loop and the baseband pole were run on it (Design notes, section
 Drawn core).
 
+The trim DAC's units now share one drain node per bit, joined in the layout by a drain bus per bit
+(Trim DAC layout, section Drain buses). The buses use metal3 and metal4 over the unit array, so
+the core keeps its outline and its ports. ``signoff run signoff/core.toml -j 1`` on the branch
+dacbus at 1f15404 (2026-12-24) ended SIGNOFF PASS, with no DRC violation, "398 devices and 21
+ports match", 0 weight errors at the four corners and the planted fault caught by LVS. ``make
+antenna`` there reports no violation. The buses add 6.4 fF to BBP (541.3 fF) and 7.5 fF to BBN
+(549.4 fF), both through the drain nodes, and the trim DAC's notes give each drain node's own
+figures.
+
+Magic's netlist still lists every unit and switch as its own transistor, but the units of a bit,
+its switches to BBP and its switches to BBN now each sit on one set of four nets, so ``make pex``
+merges them (``mult=32`` for bit 5, down to a single device for bit 0). The merged core comes to
+69 instances from 744 transistors, where it had 240 with a drain node per unit (``grep -c
+fet_01v8 build/pex/core.spice``). On the deck that trim_coverage composes for its range run at tt
+(the whole receiver, both cores), ngspice counts 1509 circuit equations where it counted 3333,
+and its analysis time fell from 32.2 to 14.1 s. These were measured by running that deck once
+more by hand with ``rusage all`` added, one thread, on the same machine.
+
 LO lines
 --------
 

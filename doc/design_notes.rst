@@ -312,6 +312,25 @@ The extracted core's fingers set the cost of CI (7f543cc, 2026-12-23)
    sample's chance. The whole CI run of a clean clone then took 27.6 minutes with the model's
    rows in it (239dac4, 2026-12-23).
 
+A drain node per trim DAC unit kept the core from merging (1f15404, 2026-12-24)
+   Each of the DAC's 63 units had its own drain node, so no two of its units or switches shared
+   four nets and the merge left the array as drawn: 240 instances on the merged core, and 3333
+   circuit equations on trim_coverage's range run at tt, which took 32.2 s of analysis. The units
+   of each bit now share one drain node (U0 to U5), in the schematic and through a metal3 and
+   metal4 bus per bit in the layout. The DAC is then an ordinary binary-weighted one built of
+   parallel units, with the same bit currents. The merged core has 69 instances, and the same
+   deck has 1509 equations and runs in 14.1 s (both decks run by hand with ``rusage all``). The
+   buses add 2.4 fF a unit to bit 5's drain node and up to 6.8 fF a unit to bit 3's, and 6.4 fF
+   to BBP and 7.5 fF to BBN (Trim DAC layout, section Drain buses). On the extracted core at tt,
+   trim_dac_dc reads the same to every printed digit, and trim_coverage moves only in its last
+   digits (half_range_mv 56.454 to 56.450, midscale_offset_mv 10.379 to 10.376,
+   range_common_mode_v 0.51696 to 0.51695). In baseband_pole at tt the pole that sets the row
+   went from 212.35 to 207.80 MHz (the rise on I), the falls on I and Q from 468.4 to 532.7 MHz
+   and 698.4 to 724.8 MHz, and lsb_i_mv from 1.990 to 1.961. A bit now gets one mismatch draw with the kit's spread for its
+   whole area, so sampled DNL moves by a sample's chance. Three samples at ss_cold read 0.113 to
+   0.266 LSB of DNL with no falling step (``signoff sim signoff/orrery.toml trim_dac_dc --corner
+   ss_cold --samples 3``).
+
 Calibration logic
 -----------------
 
