@@ -326,8 +326,8 @@ A drain node per trim DAC unit kept the core from merging (1f15404, 2026-12-24)
    digits (half_range_mv 56.454 to 56.450, midscale_offset_mv 10.379 to 10.376,
    range_common_mode_v 0.51696 to 0.51695). In baseband_pole at tt the pole that sets the row
    went from 212.35 to 207.80 MHz (the rise on I), the falls on I and Q from 468.4 to 532.7 MHz
-   and 698.4 to 724.8 MHz, and lsb_i_mv from 1.990 to 1.961. A bit now gets one mismatch draw with the kit's spread for its
-   whole area, so sampled DNL moves by a sample's chance. Three samples at ss_cold read 0.113 to
+   and 698.4 to 724.8 MHz, and lsb_i_mv from 1.990 to 1.961. A bit now gets one mismatch draw
+   with the kit's spread for its whole area, so sampled DNL moves by a sample's chance. Three samples at ss_cold read 0.113 to
    0.266 LSB of DNL with no falling step (``signoff sim signoff/orrery.toml trim_dac_dc --corner
    ss_cold --samples 3``).
 

@@ -211,6 +211,9 @@ by every CI run, and their figures are in the README's results table.
        alone by bisection, bit
        weights are DC currents on the core, and the core's benches run on its extraction with
        each transistor's fingers merged (about 4.8 times faster than Magic's netlist as it is).
+       The units of each trim bit now share a drain bus, so they and their steering devices
+       merge too: 69 instances a core in place of 240, and trim_coverage's range run at tt took
+       14.1 s in place of 29.3 s (design notes, The trim bits' units share a drain).
      - The CPU table of the whole run in the README.
 
 Review of the signed-off receiver and of the quadrature plan

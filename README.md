@@ -132,7 +132,7 @@ up the PULSE). The 35-minute limit is still far off.
 | coil | spice/coil.spice | lumped L with the series R of a Q of 10 at 2.44 GHz (Lg, Ls, Ld) |
 | mixer | xschem/mixer.sch | Cc, follower gate resistor, PMOS follower and source, Cy, two composite switches with AC-coupled LO |
 | bb_load | xschem/bb_load.sch | RL to a centre tap, CL, common-mode sense and amplifier with level-shifted inputs |
-| trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, two NMOS sinks of 31.5 units |
+| trim_dac | xschem/trim_dac.sch | 63 unit PMOS sources with steering pairs, the units of a bit on one drain bus, two NMOS sinks of 31.5 units |
 | comparator | xschem/comparator.sch | swap network, RC low-pass per gate, PMOS-input StrongARM, NOR SR latch |
 | bias | xschem/bias.sch | IREF mirrors, a mixer, CM and DAC branch for each path, VCM, VBN and VBP from one res_high_po divider |
 | core | spice/core.spice, layout/core.tcl | mixer, bb_load and trim_dac, drawn in Magic Tcl as one cell (272.9 by 194.5 um), placed twice |
@@ -148,9 +148,9 @@ transistor bench of `signoff/orrery.toml` and `signoff/crossing.toml` runs on th
 
 That extraction is the project's own, named by the core's `extracted` key: `make layout` (or
 `make pex`) takes Magic's extraction as `signoff extract signoff/core.toml core` writes it, with the
-schematic's net names, and `scripts/merge_parallel.tcl` merges the fingers of each transistor, which
-Magic lists one by one on the same four nets, into one instance with the kit's multiplier
-(`mult=n m=n`), drops the transistors whose four terminals are one net, and takes off a shorted
+schematic's net names, and `scripts/merge_parallel.tcl` merges the transistors that share all four
+nets (each transistor's fingers, and the units and steering devices of each trim bit, whose
+drains meet on the bit's bus) into one instance with the kit's multiplier (`mult=n m=n`), drops the transistors whose four terminals are one net, and takes off a shorted
 dummy's source the whole-net diffusion that Magic puts there. Every wire capacitance stays.
 `make pex-compare` simulates the merged and the unmerged extraction on mixer_gain at the four
 corners; its recorded results are in `doc/core_layout.rst`. `signoff/core.toml` simulates Magic's
