@@ -75,8 +75,10 @@ save v(bbip) v(bbin) v(bbqp) v(bbqn) v(xrx.xcmpi.fp) v(xrx.xcmpi.fn) v(xrx.xcmpq
 + v(xrx.xcmpq.fn) v(clk) v(cal_en) v(done) v(swapi) v(douti) v(swapq) v(doutq)
 + v(di5) v(di4) v(di3) v(di2) v(di1) v(di0) v(dq5) v(dq4) v(dq3) v(dq2) v(dq1) v(dq0)
 
-* 30 points an LO period, as in the offset run of the model
-let step = 1/2.43e9/30
+* 60 points an LO period. At ss_cold 30 points read 0.256 step of comparator ripple and a 2.1 mV
+* residual on Q, where the PULSE LO at 10 ps reads 0.091 step and 0.24 mV, and 60 points 0.092
+* step and 0.19 mV.
+let step = 1/2.43e9/60
 tran $&step 500n 0 $&step
 linearize
 let clk = v(clk)

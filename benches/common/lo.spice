@@ -3,7 +3,8 @@
 * The trapezoid is a clipped triangle from a B source, because ngspice breaks the step at every
 * corner of a PULSE, which holds the whole receiver near 5 ps steps whatever the ceiling. Without
 * breakpoints the step control can pass a corner, so a bench that reads a baseband offset keeps
-* its ceiling at 30 points a period (within 0.5 mV of a 160-point run at tt). KLU fails cm_loop's
+* its ceiling at 60 points a period (30 points were within 0.5 mV of a 160-point run at tt, but
+* not at ss_cold). KLU fails cm_loop's
 * first time step without the 0 V series sources.
 .param lo_period={1/2.43e9} lo_swing={vdd} lo_delay_q={lo_period/4} lo_edge=40p
 .func lo_high(t) {max(0, min(1, 0.5 + lo_period/(2*pi*lo_edge)*asin(sin(2*pi/lo_period*(t - lo_edge/2)))))}

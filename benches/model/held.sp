@@ -44,9 +44,9 @@ rswapq 0 swapq 1k
 .control
 set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
-* 30 points an LO period, as in the offset run, so the two read alike
+* 60 points an LO period, as in the offset run, so the two read alike
 let period = 1/2.43e9
-let step = period/30
+let step = period/60
 tran $&step 130n 0 $&step
 linearize v(bbip) v(bbin) v(bbqp) v(bbqn)
 let vdiff_i = v(bbip) - v(bbin)

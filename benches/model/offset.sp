@@ -38,11 +38,11 @@ rswapq 0 swapq 1k
 set num_threads=1
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
 
-* 30 points an LO period, so each window and the running mean span whole periods. At tt this
-* reads each level within 0.47 mV of the PULSE LO at 160 points, in half the time of the PULSE
-* LO at 40 points (within 0.09 mV).
+* 60 points an LO period, so each window and the running mean span whole periods. At tt 30
+* points read each level within 0.47 mV of the PULSE LO at 160 points, and the receiver bench
+* needed 60 at ss_cold.
 let period = 1/2.43e9
-let step = period/30
+let step = period/60
 tran $&step 170n 0 $&step
 linearize v(bbip) v(bbin) v(bbqp) v(bbqn)
 let vdiff_i = v(bbip) - v(bbin)

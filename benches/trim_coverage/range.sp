@@ -39,8 +39,8 @@ set wr_singlescale
 set wr_vecnames
 save v(bbip) v(bbin)
 
-* 30 points an LO period, as in the offset run of the model
-let step = 1/2.43e9/30
+* 60 points an LO period, as in the offset run of the model
+let step = 1/2.43e9/60
 tran $&step 90n 0 $&step
 linearize
 let vdiff = v(bbip) - v(bbin)
