@@ -435,6 +435,24 @@ The comparator's threshold search was written three times (d626e04, 2026-12-23)
    the same with ``--corner ss_cold,ss_hot,ff_cold --samples 10``, with ``ngspice -b`` on the
    composed decks of tt sample 1, 2026-12-23.
 
+Thirty points an LO period were too coarse at ss_cold (62d742f, 2026-12-24)
+   The whole CI run of bb4bb74 read 0.2557 step of comparator ripple on path I at ss_cold,
+   against the 0.25 of row comparator_ripple and 0.090 in the run of f092606. The same composed
+   deck with the core extracted before the drain buses read 0.2580, so the buses were not the
+   cause. With the PULSE LO at a 10 ps ceiling and the default trtol, as at f092606, it read 0.0907
+   step and residuals of 2.06 mV on I and 0.24 mV on Q, and with the smooth LO at 60 points a
+   period 0.0917 step, 2.10 mV and 0.19 mV. At 30 points Q's searches ended at code 27 with
+   2.14 mV left, and the model's at 28. The 30 points had been checked at tt only (The LO's
+   breakpoints set the time step of every whole-receiver run). At ss_cold a code step settles
+   with a slower tail, which the coarse step follows with an error of a few tenths of a millivolt
+   at the decision. The four decks that read a baseband offset (the receiver, the model's offset
+   and held runs and trim_coverage's range run) now take 60 points a period. At ss_cold
+   ``signoff sim signoff/orrery.toml BENCH --corner ss_cold --samples 0 -j 1`` then reads 0.0917
+   step of ripple and codes 26 and 28 on the transistors (receiver), codes 26 and 28 on the model
+   (model_calibration), and 2.07 mV held on I (offset_held, 0.18 mV at 30 points), which is the
+   truncation of case R24 in the design review. The four runs took 138, 77, 102 and 29 s with four
+   at once.
+
 LO coupling
 -----------
 
@@ -1162,3 +1180,14 @@ The LNA with a drain for each core was backed out (4f62a34, 2026-12-24)
    fault ``signoff run signoff/orrery.toml --only faults -j 6`` then read 7, 7, 10 and 7
    failures at tt, ss_cold, ss_hot and ff_cold (that run was stopped before its end, after
    model_calibration's runs). lo_q_swapped's patch is again the one for the shared drain.
+
+Whole CI run of bb4bb74 (bb4bb74, 2026-12-24)
+   With the trim bits' units on drain buses and our longest rows first in ``signoff/orrery.toml``
+   (sign-off starts the runs in row order, and in the run of 1a01e5c the cross_path runs started
+   last), a clean clone with an empty HOME ran ``.ci/run`` in 1,386 s (23 minutes) on 8 cores,
+   against 4,255 s for 1a01e5c. The spec check took 1,114 s and the faults 176 s, and the runs of
+   the spec check took 146 CPU-minutes in all, against 478. core and crossing ended SIGNOFF PASS,
+   and all four planted faults of orrery were caught. orrery ended SIGNOFF FAIL, with
+   cross_path_coupling unmet as listed and comparator_ripple at 0.2557 step at ss_cold (section
+   Thirty points an LO period were too coarse at ss_cold).
+
