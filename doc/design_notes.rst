@@ -1191,3 +1191,12 @@ Whole CI run of bb4bb74 (bb4bb74, 2026-12-24)
    cross_path_coupling unmet as listed and comparator_ripple at 0.2557 step at ss_cold (section
    Thirty points an LO period were too coarse at ss_cold).
 
+
+Whole CI run of 9848734 (9848734, 2026-12-24)
+   With the offset-reading decks at 60 points a period, a clean clone with an empty HOME ran
+   ``.ci/run`` in 1,733 s (29 minutes) on 8 cores and printed "5 passed, 0 failed". core and
+   crossing ended SIGNOFF PASS, and orrery SIGNOFF OPEN, with 50 of its 51 rows met, all four
+   planted faults caught (241 s) and only cross_path_coupling unmet, as listed. The spec check
+   took 1,409 s and its runs 186 CPU-minutes. comparator_ripple read 0.092 step at ss_cold and
+   0.143 with the logic's clock late, and the receiver's residual 1.51 mV at tt and 2.10 mV at
+   ss_cold. The README and the datasheet take their figures from this run.

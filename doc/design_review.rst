@@ -434,16 +434,17 @@ finding was accepted and none eases a limit.
    * - Q5
      - Two cores make the whole-receiver benches dearer, about 5 more minutes of CI.
      - minor
-     - Partly met. The benches drive the LO from a B source that sets no breakpoints, the
-       offset-reading benches step at 30 points a period, the receiver bench keeps the analog
-       trtol that XSPICE would cut to 1, and the threshold search steps at up to 100 ps. Alone,
-       the receiver run fell from 488 to 217 s, model_calibration from 172 to 104 s and
-       trim_coverage from 77 to 48 s at tt. In a whole run, with eight simulations at once, each
-       run takes 1.4 to 2 times as long as alone, and the spec check of the run of 1a01e5c took
-       3,797 s against 3,923 s at f092606. The whole run took 71 minutes, against 35.
-     - The CPU table in the README, from the run folders of the CI run of 1a01e5c
-       (``scripts/run_times.tcl``), and the design notes, XSPICE cut the receiver's tolerance,
-       and the offset runs gave up the PULSE.
+     - Met. The units of each trim bit share a drain bus, so the extracted core merges to 69
+       instances from 240 and each whole-receiver run takes about half the time. The benches drive
+       the LO from a B source that sets no breakpoints, the offset-reading benches step at 60
+       points a period (30 misread ss_cold), the receiver bench keeps the analog trtol that
+       XSPICE would cut to 1, the threshold search steps at up to 100 ps, and our rows on the
+       longest runs come first, because sign-off starts runs in row order. The CI run of 9848734
+       took 29 minutes on 8 cores (1,733 s), against 71 minutes at 1a01e5c, with 186 CPU-minutes
+       in the spec check's runs against 478.
+     - The CPU table in the README, from the run folders of the CI run of 9848734
+       (``scripts/run_times.tcl``), and the design notes, Whole CI run of bb4bb74 and Thirty
+       points an LO period were too coarse at ss_cold.
 
 The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
 stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two

@@ -29,100 +29,91 @@ series resistance of a Q of 10; `make area` estimates their size from their indu
 
 ## Results
 
-Every figure below is from one CI run of a clean clone at f092606 (2026-12-23,
+Every figure below is from one CI run of a clean clone at 9848734 (2026-12-24,
 `HOME=$(mktemp -d) bash .ci/run`, which runs `signoff run` on `signoff/orrery.toml`,
 `signoff/core.toml` and `signoff/crossing.toml`), read from each configuration's
-`spec/values.csv`. It printed "5 passed, 0 failed": core and crossing ended SIGNOFF PASS, and
-orrery SIGNOFF OPEN with 50 of its 51 rows met, all four of its planted faults caught, and row
-cross_path_coupling, which is on the pending list, unmet. The run took 77 minutes on 8 cores,
-over the 35-minute limit (see the CPU table below). Each figure is the worse of the I and Q paths,
-and "extracted" means transistors with the extracted cores and the schematics of the LNA,
-comparators and bias block. Every row with its limit, and each path's figures, are in the
-datasheet (doc/datasheet.rst, section Electrical characteristics), generated from the same run.
+`spec/values.csv`. It printed "5 passed, 0 failed" after 1,733 s (29 minutes) on 8 cores: core
+and crossing ended SIGNOFF PASS, and orrery SIGNOFF OPEN with 50 of its 51 rows met, all four of
+its planted faults caught, and row cross_path_coupling, which is on the pending list, unmet. Each
+figure is the worse of the I and Q paths, and "extracted" means transistors with the extracted
+cores and the schematics of the LNA, comparators and bias block. Every row with its limit, and
+each path's figures, are in the datasheet (doc/datasheet.rst, section Electrical
+characteristics), generated from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| conversion gain, zero IF | >= 14 dB | 17.49 | 18.85 | 17.47 | 16.75 | extracted |
+| conversion gain, zero IF | >= 14 dB | 17.52 | 18.97 | 17.49 | 16.79 | extracted |
 | LNA noise figure | <= 4.5 dB (stretch 3.5) | 2.17 | 1.88 | 2.82 | 1.59 | schematic LNA, .noise estimate |
 | S11, 2.400 to 2.4835 GHz | <= -9 dB | -20.2 | -14.5 | -13.7 | -18.1 | schematic LNA with package |
-| supply current, whole I/Q receiver | <= 13 mA | 12.62 | | | | extracted |
-| baseband pole, LO on | >= 80 MHz | 210.8 | 139.3 | 155.3 | 289.3 | extracted |
-| CM loop phase margin, gain margin | >= 45 deg, >= 10 dB | 69.4, 32.4 | 68.0, 32.0 | 71.7, 32.5 | 68.4, 31.9 | extracted; 67.0 and 31.0 worst of 5 samples at ss_cold |
-| power-up CM error | <= 20 mV | 2.94 | 5.45 | 5.52 | 1.23 | extracted; 14.7 worst of 5 samples at ss_cold |
-| residual offset, code held | <= 6 mV | 0.45 | 2.07 | 1.63 | 0.67 | extracted |
-| residual offset, whole receiver | <= 6 mV | 1.54 | 2.05 | 1.66 | 1.28 | extracted, cal_iq in d_cosim; 0.13 to 1.60 over 5 samples at tt |
-| comparator ripple at decision | <= 0.25 step (own row) | 0.057 | 0.090 | 0.107 | 0.061 | extracted; 0.131 at ss_cold with the logic clock 0.61 ns late |
-| switch on-resistance spread | <= 25% (own row) | 6.3 | 19.5 | 4.5 | 8.1 | extracted; 23.5 at ss, -40 C, 1.62 V, low R and C |
-| I/Q gain imbalance | <= 0.2 dB (own row) | 0.054 | 0.078 | 0.035 | 0.042 | extracted; 0.030 to 0.113 over 5 samples at tt |
-| I/Q phase error | <= 1.5 deg (own row) | 0.41 | 0.14 | 0.63 | 0.39 | extracted; 0.29 to 0.47 over 5 samples at tt |
-| image rejection | >= 35 dB (own row) | 46.5 | 46.6 | 44.7 | 47.6 | extracted; 42.3 to 47.8 over 5 samples at tt |
-| cross-path shift, other path at 0 and 63 | <= 0.18 step (own row) | | 2.78, unmet | | 3.30, unmet | extracted; out of reach after three attempts |
-| trim coverage margin, worst sample | >= 0 mV | 32.7 worst of 20 | 23.2 worst of 30 at the extreme corners | | | extracted |
-| trim DNL, worst sample | <= 0.5 step (own row) | 0.33 worst of 20 | 0.39 worst of 30 at the extreme corners | | | extracted |
-| model less transistors, zero-IF gain | <= 1 dB | 0.092 | 0.141 | 0.140 | 0.050 | model against extracted |
+| supply current, whole I/Q receiver | <= 13 mA | 12.62 |  |  |  | extracted |
+| baseband pole, LO on | >= 80 MHz | 207.8 | 138.7 | 155.2 | 279.9 | extracted |
+| CM loop phase margin, gain margin | >= 45 deg, >= 10 dB | 69.1, 31.7 | 67.7, 31.2 | 71.4, 31.7 | 68.1, 31.1 | extracted; 66.3 and 30.7 worst of 5 samples at ss_cold |
+| power-up CM error | <= 20 mV | 2.94 | 5.48 | 5.48 | 1.21 | extracted; 10.6 worst of 5 samples at ss_cold |
+| residual offset, code held | <= 6 mV | 0.49 | 2.07 | 1.59 | 0.71 | extracted |
+| residual offset, whole receiver | <= 6 mV | 1.51 | 2.10 | 1.59 | 1.22 | extracted, cal_iq in d_cosim; 0.37 to 1.66 over 5 samples at tt |
+| comparator ripple at decision | <= 0.25 step (own row) | 0.051 | 0.092 | 0.117 | 0.084 | extracted; 0.143 worst with the logic clock 0.61 ns late |
+| switch on-resistance spread | <= 25% (own row) | 6.3 | 19.4 | 4.5 | 8.0 | extracted; 23.5 at ss, -40 C, 1.62 V, low R and C |
+| I/Q gain imbalance | <= 0.2 dB (own row) | 0.006 | 0.015 | 0.015 | 0.001 | extracted; 0.006 to 0.051 over 5 samples at tt |
+| I/Q phase error | <= 1.5 deg (own row) | 0.10 | 0.10 | 0.06 | 0.06 | extracted; 0.02 to 0.10 over 5 samples at tt |
+| image rejection | >= 35 dB (own row) | 60.9 | 57.9 | 59.9 | 65.0 | extracted; 50.2 to 63.5 over 5 samples at tt |
+| cross-path shift, other path at 0 and 63 | <= 0.18 step (own row) |  | 2.79 |  | 3.30 | extracted; pending, out of reach after four attempts |
+| trim coverage margin, worst sample | >= 0 mV | 33.3 worst of 20 | 23.8 worst of 30 at the extreme corners |  |  | extracted |
+| trim DNL, worst sample | <= 0.5 step (own row) | 0.38 worst of 20 | 0.27 worst of 30 at the extreme corners |  |  | extracted |
+| model less transistors, zero-IF gain | <= 1 dB | 0.082 | 0.129 | 0.138 | 0.047 | model against extracted |
 | calibration time | <= 400 ns | 356.1 | 356.1 | 356.1 | 356.1 | model, cal_iq in d_cosim |
-| residual offset on the model, 20 samples | <= 6 mV | 1.81 worst | | | | model |
-| IIP3 | >= -18 dBm (stretch -14) | -8.25 | -10.2 | -8.64 | -7.39 | model |
-| 1 dB compression | >= -25 dBm (own row) | -17.5 | -19.5 | -17.9 | -16.7 | model; transistors within 0.64 dB at tt |
-| logic setup and hold slack | >= 0 ns | 0.297, 0.098 | | | | stock flow on sky130_fd_sc_hd, cal_iq |
+| residual offset on the model, 20 samples | <= 6 mV | 1.44 worst |  |  |  | model |
+| IIP3 | >= -18 dBm (stretch -14) | -8.18 | -10.25 | -8.66 | -7.34 | model |
+| 1 dB compression | >= -25 dBm (own row) | -17.6 | -19.5 | -17.9 | -16.7 | model; transistors within 0.62 dB at tt |
+| logic setup and hold slack | >= 0 ns | 0.297, 0.098 |  |  |  | stock flow on sky130_fd_sc_hd, cal_iq |
 
-The crossing configuration read 15.07 dB of conversion gain at ff, 85 C, 1.62 V with low R and C
-(row of our own, review R28), and 9.6 mV of power-up error and 80.0 degrees and 30.4 dB of CM
+The crossing configuration read 15.10 dB of conversion gain at ff, 85 C, 1.62 V with low R and C
+(row of our own, review R28), and 9.58 mV of power-up error and 79.7 degrees and 29.9 dB of CM
 margin at ff, 85 C, 1.62 V with high R and C. The pending list `signoff/pending` holds
-cross_path_coupling, with its attempts recorded under `doc/attempts`, and the LNA gain step,
-which is not built. `make`, the main job, ran in a fresh clone with an empty HOME in 16 minutes
-beside that CI run (build about 2 minutes, the rest the receiver bench at tt).
+cross_path_coupling, with its four attempts recorded under `doc/attempts`, and the LNA gain step,
+which is not built.
 
-`make` in a fresh clone with an empty HOME at cddcaf4 took 6 minutes (352 s, beside a
-faults-only sign-off run), and its receiver bench read 1.589 mV of residual at tt and 0.574 to
-1.143 mV over the five mismatch samples.
-
-The table predates three changes that no passing whole run has read yet: the core was compacted
-(bb_load drawn wide and low, 272.9 by 194.5 um), the offset-reading benches run on the smooth LO
-at 30 points a period, and conversion_gain reads its windows after the LNA's start-up (flip at
-150 ns). Single runs of the changed benches are in the design notes, each with its command. The
-next whole run, of 1a01e5c, carried an LNA with a drain for each core, which met
-cross_path_coupling but missed model_compression_agreement (1.73 dB against 1 dB); it printed
-"4 passed, 1 failed", and that LNA was backed out (design notes, The LNA with a drain for each
-core was backed out).
+`make`, the main job, builds the netlists, the logic, the drawn core and its extraction, and then
+runs the receiver bench at tt with its five mismatch samples. In a fresh clone at da6eee0 with an
+empty HOME it took 6 minutes (358 s, beside other simulations) and read the same 1.51 mV of
+residual at tt as the CI run, and 0.37 to 1.66 mV over the five samples.
 
 ### CPU of a whole run
 
-The table below is the orrery configuration of the CI run of 1a01e5c (2026-12-24, 8 cores, 71
-minutes in all), generated by `tclsh scripts/run_times.tcl build/signoff/orrery/spec` in that
-clone. Each run's time is its folder's span of file times, with eight runs at once, and the
-planted faults (333 s) come on top. Under that load a run takes 1.4 to 2 times as long as alone
-(the receiver 387 s against 217 s, power_up 451 s against 228 s), so the run's 3,797 s of spec
-check were only 3% less than at f092606 (3,923 s), although the cheaper benches take about a
-third less time alone (design notes, XSPICE cut the receiver's tolerance, and the offset runs gave
-up the PULSE). The 35-minute limit is still far off.
+The table below is the orrery configuration of the same run, generated by `tclsh
+scripts/run_times.tcl build/signoff/orrery/spec` in that clone. Each run's time is its folder's
+span of file times, with eight runs at once. The spec check took 1,409 s and the planted faults
+241 s. Against the run of 1a01e5c (4,255 s in all, 478 CPU-minutes of spec runs) two changes
+did most: the units of each trim bit share a drain bus, so the extracted core merges to 69
+instances from 240 and every whole-receiver run takes about half the time, and our rows on the
+longest runs come first, since sign-off starts runs in row order (design notes, Whole CI run of
+bb4bb74).
 
 | bench | runs | longest run, s | CPU-min |
 |---|---:|---:|---:|
-| power_up | 9 | 451 | 63.3 |
-| model_calibration | 24 | 190 | 60.0 |
-| trim_coverage | 50 | 84 | 57.5 |
-| receiver | 9 | 387 | 52.3 |
-| cm_loop | 9 | 330 | 43.4 |
-| conversion_gain | 9 | 297 | 38.4 |
-| comparator_offset | 50 | 33 | 22.7 |
-| model_gain | 4 | 295 | 19.3 |
-| mixer_gain | 4 | 294 | 18.9 |
-| switch_bench | 4 | 303 | 17.9 |
-| offset_held | 4 | 210 | 13.5 |
-| baseband_pole | 4 | 204 | 12.6 |
-| trim_dac_dc | 54 | 25 | 12.6 |
-| cross_path | 2 | 338 | 11.0 |
-| receiver_latency | 2 | 341 | 10.7 |
-| model_linearity | 4 | 173 | 10.6 |
-| model_compression | 1 | 388 | 6.5 |
-| logic_flow | 1 | 271 | 4.5 |
-| comparator | 4 | 21 | 1.3 |
-| supply_current | 1 | 43 | 0.7 |
-| lna_noise | 4 | 7 | 0.3 |
-| logic_rtl | 1 | 13 | 0.2 |
-| input_match | 4 | 4 | 0.2 |
-| total | | | 478.4 |
+| model_calibration | 24 | 97 | 34.0 |
+| trim_coverage | 50 | 41 | 30.6 |
+| receiver | 9 | 163 | 23.1 |
+| comparator_offset | 50 | 25 | 18.1 |
+| power_up | 9 | 100 | 13.6 |
+| conversion_gain | 9 | 72 | 10.4 |
+| cm_loop | 9 | 72 | 9.9 |
+| offset_held | 4 | 120 | 7.9 |
+| model_gain | 4 | 91 | 6.0 |
+| mixer_gain | 4 | 81 | 5.3 |
+| receiver_latency | 2 | 150 | 4.9 |
+| switch_bench | 4 | 72 | 4.2 |
+| logic_flow | 1 | 205 | 3.4 |
+| trim_dac_dc | 54 | 7 | 3.2 |
+| model_linearity | 4 | 48 | 3.1 |
+| baseband_pole | 4 | 44 | 2.7 |
+| cross_path | 2 | 65 | 2.1 |
+| model_compression | 1 | 92 | 1.5 |
+| comparator | 4 | 16 | 0.9 |
+| supply_current | 1 | 15 | 0.2 |
+| logic_rtl | 1 | 8 | 0.1 |
+| lna_noise | 4 | 2 | 0.1 |
+| input_match | 4 | 2 | 0.1 |
+| total | | | 185.6 |
 
 ## Blocks
 
