@@ -391,7 +391,8 @@ finding was accepted and none eases a limit.
      - serious
      - A corner of ``signoff/crossing.toml`` at that crossing, with the conversion gain row on each
        path.
-     - ``conversion_gain`` at that crossing in every CI run.
+     - ``conversion_gain`` at that crossing in every CI run (15.10 dB at 9848734), and
+       ``make crossings`` with the whole I/Q receiver's rows at three more crossings (Crossings).
    * - Q1
      - With P = atan2(D90, D0) from the flip runs, a perfect pair reads P_I = 0 and P_Q = -90
        degrees, so "Q's phase less I's, less 90" read -180 on a perfect pair and 0 with LOQP and

@@ -176,7 +176,7 @@ make layout                # the drawn core, its blocks, its merged extraction a
 make pair                  # the core pair's DRC, LVS and LO capacitance table, into build/pair
 make pex                   # the merged extraction alone, into build/pex/core.spice
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
-make crossings             # each block's shortest bench at the crossings, outside CI
+make crossings             # each block's shortest bench and the I/Q receiver at three crossings, outside CI
 make model                 # the Verilog-A model, compiled by OpenVAF into build/model
 make logic                 # the calibration logic's RTL bench and reset test in Icarus
 make flow                  # the calibration logic through the stock OpenROAD flow
