@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist model rtl layout pex test signoff receiver crossings logic flow plots area clean
+.PHONY: all netlist model rtl layout pex test signoff receiver crossings band noise logic flow plots area clean
 
 all: netlist rtl layout receiver
 
@@ -90,6 +90,24 @@ signoff: netlist rtl layout
 # crossings of the specification's ranges, outside CI; results go into doc/crossings.rst
 crossings: netlist rtl layout
 	signoff run sweeps/crossings.toml | tee build/crossings.log
+
+# Zero-IF gain at tt over the band, the LO following each channel, outside CI: a table in
+# build/band.txt and the plot doc/gain_band.png. The plot is drawn even when a channel misses.
+band: netlist pex
+	@mkdir -p build
+	signoff run -j 4 sweeps/band.toml | tee build/band.log
+	tclsh scripts/plot_band.tcl build/signoff/band/spec/conversion_gain doc/gain_band.png | tee build/band.txt
+	@grep -q '^SIGNOFF PASS' build/band.log || { echo "band: a row missed, see build/band.log"; exit 1; }
+
+# Receiver noise figure estimated from lna_noise, mixer_gain and conversion_gain, outside CI, into
+# build/noise.txt: make noise NOISE_CORNERS=tt,ss_cold for more corners
+NOISE_CORNERS ?= tt
+
+noise: netlist model pex
+	@mkdir -p build
+	signoff sim signoff/orrery.toml lna_noise mixer_gain conversion_gain --corner $(NOISE_CORNERS) \
+	  --samples 0 -j 3 --out build/noise | tee build/noise.log
+	tclsh scripts/noise_estimate.tcl build/noise/spec | tee build/noise.txt
 
 # Datasheet plots from one run's records: make plots RUN=build/signoff/orrery/spec
 # (a single-bench run keeps its records in build/signoff/orrery.sim.BENCH/spec)

@@ -8,9 +8,10 @@ orrery-downmix zero-IF conversion gain of the I and Q paths, RF tone at the LO f
 * About -35 dBm available from the port. The tone's phase steps by 180 degrees at 150 ns, so half
 * of each run's baseband difference is the signal and the offset drops out. Each path's LNA drain
 * settles from start-up with a time constant of about 40 ns, and a flip at 40 ns read path I 0.12 dB
-* low at tt, so the windows wait for it.
+* low at tt, so the windows wait for it. The tone runs at rf_frequency from lo.spice, so it
+* follows the LO when a sweep moves the channel.
 .param tone_amplitude=11.2m tone_phase=0 flip_time=150n
-btone antenna 0 v = {tone_amplitude} * sin(2*pi*2.43e9*time + pi/180*{tone_phase} + (time >= {flip_time} ? pi : 0))
+btone antenna 0 v = {tone_amplitude} * sin(2*pi*{rf_frequency}*time + pi/180*{tone_phase} + (time >= {flip_time} ? pi : 0))
 rantenna antenna port 50
 xpackage port pad package
 

@@ -287,6 +287,53 @@ coils Lg, Ls, Ld              155,565      estimate
 The LNA's share is mostly its 45 by 45 um input DC block, and the bias block's is its three
 decoupling capacitors on VCM, VBN and VBP.
 
+Gain over the band and noise
+----------------------------
+
+In a direct-conversion receiver the LO follows the channel, so the gain over the band is the
+zero-IF gain with the LO and the tone moved together. ``make band`` runs the conversion_gain bench
+at tt on the extracted cores with both at each channel (``signoff run -j 4 sweeps/band.toml``),
+and ``scripts/plot_band.tcl`` reads the four runs. The figures below are from that run at the
+commit of branch band, 2026-12-24. Every channel meets the specification's 14 dB on the worse
+path, and the 2.4300 GHz channel reads the same figures as conversion_gain in the CI run. The other
+corners were not run over the band.
+
+============= ========= ========= ============== =========== ===============
+channel (GHz) gain I    gain Q    imbalance, I-Q phase error image rejection
+============= ========= ========= ============== =========== ===============
+2.4000        17.671 dB 17.678 dB -0.0076 dB     -0.119 deg  58.99 dB
+2.4300        17.524 dB 17.530 dB -0.0060 dB     -0.096 deg  60.88 dB
+2.4415        17.450 dB 17.459 dB -0.0082 dB     -0.091 deg  60.69 dB
+2.4835        17.122 dB 17.131 dB -0.0092 dB     -0.075 deg  61.48 dB
+============= ========= ========= ============== =========== ===============
+
+The gain falls by 0.55 dB from the lowest channel to the highest, and the two paths stay within
+0.01 dB and 0.12 degrees of each other over the band.
+
+.. image:: gain_band.png
+   :width: 560
+
+The receiver's noise figure is an estimate, not a simulation. ngspice has no periodic noise
+analysis and its devices make no noise in a transient run, so ``make noise`` puts the figure
+together from three benches at the same corner (design notes, Receiver noise, an estimate).
+lna_noise gives the LNA's noise figure and each path's baseband noise with the LO stopped,
+mixer_gain the baseband resistance with the LO stopped and running, and conversion_gain the gain
+through which the baseband noise is referred to the port. The figure is double-sideband. The noise
+that the LO folds down from its harmonics and the switches' own noise are left out, so the real
+figure will be somewhat higher. It was run at tt only (``signoff sim signoff/orrery.toml lna_noise
+mixer_gain conversion_gain --corner tt --samples 0 -j 3``, then ``tclsh
+scripts/noise_estimate.tcl``), at the commit of branch band, 2026-12-24.
+
+==== ======= ======== ======= ======== ======= ======== =======
+path LNA NF  R_off    R_on    v_off    v_on    gain     NF, DSB
+==== ======= ======== ======= ======== ======= ======== =======
+I    2.17 dB 3356 ohm 351 ohm 28.27 nV 3.74 nV 17.52 dB 3.55 dB
+Q    2.17 dB 3356 ohm 283 ohm 28.27 nV 3.16 nV 17.53 dB 3.20 dB
+==== ======= ======== ======= ======== ======= ======== =======
+
+The noise densities are per root hertz, v_off at 5 MHz. Path I is the noisier because its R_on is
+the higher of the two.
+
 Plots
 -----
 

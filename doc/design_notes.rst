@@ -1200,3 +1200,21 @@ Whole CI run of 9848734 (9848734, 2026-12-24)
    took 1,409 s and its runs 186 CPU-minutes. comparator_ripple read 0.092 step at ss_cold and
    0.143 with the logic's clock late, and the receiver's residual 1.51 mV at tt and 2.10 mV at
    ss_cold. The README and the datasheet take their figures from this run.
+
+Gain over the band and the noise estimate as make targets (branch band, 2026-12-24)
+   The LO and the tone of conversion_gain now share one parameter, ``rf_frequency``, which
+   ``benches/common/lo.spice`` sets to 2.43 GHz. ``sweeps/band.toml`` moves it with a row's
+   ``at``, and signoff writes its value after the deck's default. We checked on a small deck
+   that ngspice then takes the later value for ``lo_period`` and for the LO function too, so the
+   LO and the tone stay on one channel. The post script takes the channel from
+   ``SIGNOFF_RF_FREQUENCY`` and its window as 24 periods of it. ``make band`` read 17.67, 17.52,
+   17.45 and 17.12 dB on the worse path at 2.4000, 2.4300, 2.4415 and 2.4835 GHz, and 59.0 to
+   61.5 dB of image rejection, against 46.5 to 47.4 dB in the hand-run table above, whose pair
+   was 0.05 dB and about 0.45 degrees apart.
+
+   With the default unchanged, ``signoff sim signoff/orrery.toml conversion_gain --corner tt
+   --samples 0 -j 1`` reads 17.524 dB, 0.006 dB of imbalance and 60.88 dB of image rejection, as
+   in the CI run of 9848734, and in the noise run mixer_gain's LO ripple (0.138 and 0.137 mV) and
+   lna_noise (2.17 dB) read as in that run too. ``make noise`` (``scripts/noise_estimate.tcl``)
+   gives 3.55 and 3.20 dB of double-sideband NF on I and Q at tt, against 3.63 and 3.25 dB in the
+   table above. The other corners were not run.

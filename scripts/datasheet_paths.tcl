@@ -4,6 +4,8 @@
 # SPEC_FOLDER is a run's spec/ folder, with BENCH/CORNER/ holding run.log, post.log or
 # command.log, where the bench printed "name = value".
 
+source [file join [file dirname [info script]] run_figures.tcl]
+
 set corners {tt ss_cold ss_hot ff_cold}
 
 # label, bench, figure of path I, figure of path Q, format
@@ -27,26 +29,6 @@ proc fail {message} {
     exit 1
 }
 
-# every "name = number" line of a run folder's logs
-proc printed {folder} {
-    set values [dict create]
-    set logs [glob -nocomplain -directory $folder run.log post.log command.log]
-    if {[llength $logs] == 0} {
-        fail "no log in $folder"
-    }
-    foreach log $logs {
-        set channel [open $log]
-        foreach line [split [read $channel] "\n"] {
-            if {[regexp {^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$} $line -> name value]
-                    && [string is double -strict $value]} {
-                dict set values $name $value
-            }
-        }
-        close $channel
-    }
-    return $values
-}
-
 if {$argc != 3} {
     fail "usage: datasheet_paths.tcl RUN_LABEL SPEC_FOLDER OUTPUT"
 }
@@ -61,13 +43,8 @@ foreach figure $figures {
         if {![file isdirectory $folder]} {
             fail "no run folder $folder"
         }
-        set values [printed $folder]
-        foreach key [list $path_i $path_q] {
-            if {![dict exists $values $key]} {
-                fail "$folder printed no $key"
-            }
-        }
-        lappend cells "[format $format [dict get $values $path_i]] / [format $format [dict get $values $path_q]]"
+        lassign [figures::needed $folder [list $path_i $path_q]] value_i value_q
+        lappend cells "[format $format $value_i] / [format $format $value_q]"
     }
     lappend rows [list $name {*}$cells]
 }

@@ -90,3 +90,8 @@ proc plot::terminal {png width height} {
         "set grid lc rgb '#d8d8d8'" \
         "set key top right opaque box lc rgb '#ffffff'"] \n]
 }
+
+# A band shaded behind the curves, on an x axis in GHz
+proc plot::band_shading {low_ghz high_ghz} {
+    return "set object 1 rect from $low_ghz, graph 0 to $high_ghz, graph 1 fc rgb '#e8eef8' fs solid noborder behind"
+}

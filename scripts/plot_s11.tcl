@@ -30,7 +30,7 @@ plot::finish [join [list \
     "set ylabel 'S11 (dB)'" \
     "set xrange \[[lindex $rows 0 0]:[lindex $rows end 0]\]" \
     "set yrange \[*:0\]" \
-    "set object 1 rect from $low_ghz, graph 0 to $high_ghz, graph 1 fc rgb '#e8eef8' fs solid noborder behind" \
+    [plot::band_shading $low_ghz $high_ghz] \
     "set label 1 'band' at [expr {0.5 * ($low_ghz + $high_ghz)}], -2 center" \
     "plot '$table' using 1:2 with lines lw 2 lc rgb '#1f4e9c' title 'S11', \\" \
     "     $limit_db with lines dt 2 lc rgb '#c03020' title 'limit'"] \n] $output $table

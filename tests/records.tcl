@@ -11,6 +11,16 @@ proc records::write {path names rows} {
     close $channel
 }
 
+# A run folder as signoff sim leaves it: {file text ...}
+proc records::run_folder {folder files} {
+    file mkdir $folder
+    foreach {name text} $files {
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
+}
+
 # A zero-IF run: the tone at the port steps from phase to phase + step at flip, and the baseband
 # settles to gain * amplitude * cos(phase + conversion phase) + offset, with LO-rate ripple.
 proc records::conversion {path case phase} {

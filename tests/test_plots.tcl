@@ -165,3 +165,38 @@ check_error plot_compression_garbled \
     "not a compression record"
 check_error plot_compression_missing \
     [run_script plot_compression.tcl [list --table [file join $build absent.dat] $table]] "no compression record"
+
+# Gain over the band from three channels' run folders. Each deck holds the 2.43 GHz default
+# before the channel's own value, as signoff composes it.
+proc band_runs {name channels} {
+    global build
+    set folder [file join $build $name]
+    file delete -force $folder
+    foreach {frequency gain_i gain_q post} $channels {
+        records::run_folder [file join $folder tt_rf_frequency_$frequency] [list \
+            run.sp ".param rf_frequency=2.43e9\n.param rf_frequency=$frequency" \
+            post.log "gain_i_db = $gain_i\ngain_q_db = $gain_q\ngain_imbalance_signed_db = [expr {$gain_i - $gain_q}]\n$post"]
+    }
+    return $folder
+}
+
+set folder [band_runs plot_band_known {
+    2.4835e9 17.12 17.13 "phase_error_deg = -0.08\nimage_rejection_db = 61.5"
+    2.4e9 17.67 17.68 "phase_error_deg = -0.12\nimage_rejection_db = 59.0"
+    2.43e9 17.52 17.53 "phase_error_deg = -0.10\nimage_rejection_db = 60.9"
+}]
+set table [file join $build plot_band_known.table]
+check_table plot_band_known [run_script plot_band.tcl [list --table $folder $table]] $table {
+    gain_i_db 2.4 17.67 0.001
+    gain_q_db 2.4 17.68 0.001
+    gain_i_db 2.43 17.52 0.001
+    gain_q_db 2.4835 17.13 0.001
+}
+set folder [band_runs plot_band_missing_figure {
+    2.4e9 17.67 17.68 "phase_error_deg = -0.12"
+    2.43e9 17.52 17.53 "phase_error_deg = -0.10\nimage_rejection_db = 60.9"
+}]
+check_error plot_band_missing_figure \
+    [run_script plot_band.tcl [list --table $folder $table]] "printed no image_rejection_db"
+check_error plot_band_one_channel \
+    [run_script plot_band.tcl [list --table [file join $build absent] $table]] "the plot needs two or more channels"

@@ -177,6 +177,8 @@ make pair                  # the core pair's DRC, LVS and LO capacitance table, 
 make pex                   # the merged extraction alone, into build/pex/core.spice
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
 make crossings             # each block's shortest bench at the crossings, outside CI
+make band                  # zero-IF gain at tt over the band, the LO following each channel, outside CI
+make noise                 # the receiver's noise figure estimated at tt from three benches, outside CI
 make model                 # the Verilog-A model, compiled by OpenVAF into build/model
 make logic                 # the calibration logic's RTL bench and reset test in Icarus
 make flow                  # the calibration logic through the stock OpenROAD flow
