@@ -293,9 +293,8 @@ Gain over the band and noise
 In a direct-conversion receiver the LO follows the channel, so the gain over the band is the
 zero-IF gain with the LO and the tone moved together. ``make band`` runs the conversion_gain bench
 at tt on the extracted cores with both at each channel (``signoff run -j 4 sweeps/band.toml``),
-and ``scripts/plot_band.tcl`` reads the four runs. The figures below are from that run at the
-commit of branch band, 2026-12-24. Every channel meets the specification's 14 dB on the worse
-path, and the 2.4300 GHz channel reads the same figures as conversion_gain in the CI run. The other
+and ``scripts/plot_band.tcl`` reads the four runs. The figures below are from that run at
+62db7e6 (2026-12-24). Every channel meets the specification's 14 dB on the worse path, and the 2.4300 GHz channel reads the same figures as conversion_gain in the CI run. The other
 corners were not run over the band.
 
 ============= ========= ========= ============== =========== ===============
@@ -322,7 +321,7 @@ through which the baseband noise is referred to the port. The figure is double-s
 that the LO folds down from its harmonics and the switches' own noise are left out, so the real
 figure will be somewhat higher. It was run at tt only (``signoff sim signoff/orrery.toml lna_noise
 mixer_gain conversion_gain --corner tt --samples 0 -j 3``, then ``tclsh
-scripts/noise_estimate.tcl``), at the commit of branch band, 2026-12-24.
+scripts/noise_estimate.tcl``), at 62db7e6 (2026-12-24).
 
 ==== ======= ======== ======= ======== ======= ======== =======
 path LNA NF  R_off    R_on    v_off    v_on    gain     NF, DSB

@@ -1201,7 +1201,7 @@ Whole CI run of 9848734 (9848734, 2026-12-24)
    0.143 with the logic's clock late, and the receiver's residual 1.51 mV at tt and 2.10 mV at
    ss_cold. The README and the datasheet take their figures from this run.
 
-Gain over the band and the noise estimate as make targets (branch band, 2026-12-24)
+Gain over the band and the noise estimate as make targets (62db7e6, 2026-12-24)
    The LO and the tone of conversion_gain now share one parameter, ``rf_frequency``, which
    ``benches/common/lo.spice`` sets to 2.43 GHz. ``sweeps/band.toml`` moves it with a row's
    ``at``, and signoff writes its value after the deck's default. We checked on a small deck
