@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist model rtl layout pex test signoff receiver crossings logic flow plots area clean
+.PHONY: all netlist model rtl layout pex test signoff receiver crossings lo-load logic flow plots area clean
 
 all: netlist rtl layout receiver
 
@@ -90,6 +90,10 @@ signoff: netlist rtl layout
 # crossings of the specification's ranges, outside CI; results go into doc/crossings.rst
 crossings: netlist rtl layout
 	signoff run sweeps/crossings.toml | tee build/crossings.log
+
+# load of each LO pin at the four corners, outside CI; results go into the datasheet
+lo-load: netlist pex
+	signoff run sweeps/lo_load.toml | tee build/lo-load.log
 
 # Datasheet plots from one run's records: make plots RUN=build/signoff/orrery/spec
 # (a single-bench run keeps its records in build/signoff/orrery.sim.BENCH/spec)

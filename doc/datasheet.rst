@@ -140,6 +140,85 @@ first search clears the trial bit when its comparator says 1, the second when it
 search ends with one redundant decision on the other side of its result (see the calibration
 logic page), and the result is (c1 + c2 + 1) >> 1.
 
+LO input load
+-------------
+
+Each LO pin drives the switch gates of one core through two MIM coupling capacitors of about
+1.5 pF, behind each of which a high-resistance poly resistor of about 6 kohm holds the gate at its
+bias. The pin also carries about 24 fF of track and the couplings of the pair's LO channel. At
+2.43 GHz each pin therefore looks like 0.40 to 0.43 pF in parallel with 2.9 to 5.5 kohm, an
+impedance of 152 to 165 ohm at -87.0 to -88.4 degrees. An LO buffer must deliver about 6 mA rms
+into each line at 1.8 V.
+
+The figures come from the bench ``benches/lo_load.sp``, which runs the whole receiver with the LO
+of Operating conditions (0 to VDD, 40 ps edges, each line through 50 ohm), the antenna port
+terminated in 50 ohm, no RF, the trim at mid-scale and the calibration idle. R and C are the
+equivalent parallel elements of the pin's admittance at the fundamental, from the pin voltage and
+the current into the pin over 97 whole LO periods from 100 ns. I rms is the rms of the whole
+current into the pin, I1 rms that of its fundamental alone, and P the average power into the pin.
+Because the edges are fast and the load is mostly capacitive, much of the current flows at the
+harmonics, and I rms is about 1.28 times I1 rms. A sine drive with the same fundamental amplitude
+would draw about I1 rms, but this was not simulated. The four pins together take 0.62 mW at tt,
+0.45 mW at ss_hot and 0.85 mW at ff_cold.
+
+LOIN and LOQN differ in R because of the 3.1 fF between them across the pair's LO channel. LOQN
+lags LOIN by a quarter period, so the current through that capacitance is in phase with the
+voltage at LOQN and against it at LOIN. It adds 2 pi x 2.43 GHz x 3.1 fF = 47 uS to the
+conductance of LOQN and takes the same from LOIN, and the two pins' 1/R differ by 95 uS at every
+corner. LOIP and LOQP have no such coupling and agree within 0.6%.
+
+The tables are from ``make lo-load`` (``signoff run sweeps/lo_load.toml``) at the commit of
+branch loload, 2026-12-24, at the four corners listed under Operating conditions, with the
+extracted cores and the schematics of the LNA, the comparators and the bias block. The bench
+reads at 60 points an LO period. At tt, 120 points read R about 2% higher and P 4% lower, and
+moved C, the impedance and the currents by 0.1% or less. R is the least certain figure because
+the load's phase is within 3 degrees of -90. Mismatch samples, the crossings, other LO swings and
+edges, and the load during a calibration were not run.
+
+.. table:: tt, 1.8 V, 27 C
+
+   ===== ======== ====== =========== ============ ======
+   pin   R (kohm) C (fF) I rms (mA)  I1 rms (mA)  P (mW)
+   ===== ======== ====== =========== ============ ======
+   LOIP  3.64     415.1  6.08        4.76         0.161
+   LOIN  4.74     429.1  6.24        4.92         0.124
+   LOQP  3.65     414.8  6.07        4.76         0.161
+   LOQN  3.26     429.2  6.24        4.91         0.170
+   ===== ======== ====== =========== ============ ======
+
+.. table:: ss_cold, 1.62 V, -40 C
+
+   ===== ======== ====== =========== ============ ======
+   pin   R (kohm) C (fF) I rms (mA)  I1 rms (mA)  P (mW)
+   ===== ======== ====== =========== ============ ======
+   LOIP  3.73     397.6  5.29        4.12         0.127
+   LOIN  4.89     411.9  5.45        4.27         0.096
+   LOQP  3.74     397.3  5.29        4.12         0.127
+   LOQN  3.34     412.0  5.44        4.26         0.132
+   ===== ======== ====== =========== ============ ======
+
+.. table:: ss_hot, 1.62 V, 85 C
+
+   ===== ======== ====== =========== ============ ======
+   pin   R (kohm) C (fF) I rms (mA)  I1 rms (mA)  P (mW)
+   ===== ======== ====== =========== ============ ======
+   LOIP  4.06     415.9  5.49        4.30         0.118
+   LOIN  5.48     430.1  5.64        4.44         0.088
+   LOQP  4.08     415.6  5.48        4.30         0.118
+   LOQN  3.60     430.3  5.63        4.43         0.125
+   ===== ======== ====== =========== ============ ======
+
+.. table:: ff_cold, 1.98 V, -40 C
+
+   ===== ======== ====== =========== ============ ======
+   pin   R (kohm) C (fF) I rms (mA)  I1 rms (mA)  P (mW)
+   ===== ======== ====== =========== ============ ======
+   LOIP  3.19     412.0  6.64        5.20         0.222
+   LOIN  4.02     425.8  6.82        5.37         0.177
+   LOQP  3.21     411.7  6.63        5.20         0.222
+   LOQN  2.90     425.9  6.81        5.35         0.232
+   ===== ======== ====== =========== ============ ======
+
 Operating conditions
 --------------------
 

@@ -1200,3 +1200,23 @@ Whole CI run of 9848734 (9848734, 2026-12-24)
    took 1,409 s and its runs 186 CPU-minutes. comparator_ripple read 0.092 step at ss_cold and
    0.143 with the logic's clock late, and the receiver's residual 1.51 mV at tt and 2.10 mV at
    ss_cold. The README and the datasheet take their figures from this run.
+
+LO input load (the commit of branch loload, 2026-12-24)
+   The datasheet gave no load for the LO pins, so ``benches/lo_load.sp`` runs the whole receiver
+   with the LO on and no RF, and reads each pin's admittance at 2.43 GHz from the fundamentals of
+   the pin voltage and of the current through the line's 0 V source. ``make lo-load`` runs it at
+   the four corners from its own configuration, ``sweeps/lo_load.toml``, whose only rows hold each
+   pin's capacitance under 1 pF, a sanity bound of ours. Each pin reads 0.40 to 0.43 pF in
+   parallel with 2.9 to 5.5 kohm and about 6 mA rms at 1.8 V. The datasheet gives the tables.
+
+   We checked the figures in three ways. The same reading on plain R and C loads behind the LO
+   lines returned their values within 1% (2 kohm and 600 fF read 1980 ohm and 600.2 fF). At tt,
+   48-period windows starting at 20, 40, 60, 80, 100 and 120 ns showed R up to 3% and C up to 1%
+   off at 20 ns, and within 0.6% and 0.1% from 60 ns on. At 120 points an LO period R read about
+   2% higher and the power 4% lower, with C and the currents within 0.1%, so R carries the
+   largest error of the bench. As a rough check of R, each gate resistor (13 um of high-resistance
+   poly, about 6 kohm) appears at the pin scaled up by the square of the coupling divider. With
+   gate capacitances of roughly 0.1 and 0.3 pF behind the 1.5 pF capacitors, that gives about
+   4 kohm for the two gates of a pin. LOIN reads a higher R than LOQN at every
+   corner, by 95 uS in 1/R. That is twice the 47 uS that the 3.1 fF between the two lines carries
+   in quadrature, which one pin sees as added conductance and the other as a negative one.

@@ -177,6 +177,7 @@ make pair                  # the core pair's DRC, LVS and LO capacitance table, 
 make pex                   # the merged extraction alone, into build/pex/core.spice
 bash .ci/run               # everything CI does: build, make test, signoff run on each configuration
 make crossings             # each block's shortest bench at the crossings, outside CI
+make lo-load               # each LO pin's input load at the four corners, outside CI
 make model                 # the Verilog-A model, compiled by OpenVAF into build/model
 make logic                 # the calibration logic's RTL bench and reset test in Icarus
 make flow                  # the calibration logic through the stock OpenROAD flow
