@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/sch/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist model rtl layout pex test signoff receiver crossings band noise logic flow plots area clean
+.PHONY: all netlist model rtl layout pex test signoff receiver crossings band noise lo-load logic flow plots area clean
 
 all: netlist rtl layout receiver
 
@@ -108,6 +108,10 @@ noise: netlist model pex
 	signoff sim signoff/orrery.toml lna_noise mixer_gain conversion_gain --corner $(NOISE_CORNERS) \
 	  --samples 0 -j 3 --out build/noise | tee build/noise.log
 	tclsh scripts/noise_estimate.tcl build/noise/spec | tee build/noise.txt
+
+# load of each LO pin at the four corners, outside CI; results go into the datasheet
+lo-load: netlist pex
+	signoff run sweeps/lo_load.toml | tee build/lo-load.log
 
 # Datasheet plots from one run's records: make plots RUN=build/signoff/orrery/spec
 # (a single-bench run keeps its records in build/signoff/orrery.sim.BENCH/spec)

@@ -179,6 +179,7 @@ bash .ci/run               # everything CI does: build, make test, signoff run o
 make crossings             # each block's shortest bench and the I/Q receiver at three crossings, outside CI
 make band                  # zero-IF gain at tt over the band, the LO following each channel, outside CI
 make noise                 # the receiver's noise figure estimated at tt from three benches, outside CI
+make lo-load               # each LO pin's input load at the four corners, outside CI
 make model                 # the Verilog-A model, compiled by OpenVAF into build/model
 make logic                 # the calibration logic's RTL bench and reset test in Icarus
 make flow                  # the calibration logic through the stock OpenROAD flow
