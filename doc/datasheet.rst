@@ -167,8 +167,8 @@ voltage at LOQN and against it at LOIN. It adds 2 pi x 2.43 GHz x 3.1 fF = 47 uS
 conductance of LOQN and takes the same from LOIN, and the two pins' 1/R differ by 95 uS at every
 corner. LOIP and LOQP have no such coupling and agree within 0.6%.
 
-The tables are from ``make lo-load`` (``signoff run sweeps/lo_load.toml``) at the commit of
-branch loload, 2026-12-24, at the four corners listed under Operating conditions, with the
+The tables are from ``make lo-load`` (``signoff run sweeps/lo_load.toml``) at 52ff669
+(2026-12-24), at the four corners listed under Operating conditions, with the
 extracted cores and the schematics of the LNA, the comparators and the bias block. The bench
 reads at 60 points an LO period. At tt, 120 points read R about 2% higher and P 4% lower, and
 moved C, the impedance and the currents by 0.1% or less. R is the least certain figure because

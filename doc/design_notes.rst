@@ -1219,7 +1219,7 @@ Gain over the band and the noise estimate as make targets (62db7e6, 2026-12-24)
    gives 3.55 and 3.20 dB of double-sideband NF on I and Q at tt, against 3.63 and 3.25 dB in the
    table above. The other corners were not run.
 
-LO input load (the commit of branch loload, 2026-12-24)
+LO input load (52ff669, 2026-12-24)
    The datasheet gave no load for the LO pins, so ``benches/lo_load.sp`` runs the whole receiver
    with the LO on and no RF, and reads each pin's admittance at 2.43 GHz from the fundamentals of
    the pin voltage and of the current through the line's 0 V source. ``make lo-load`` runs it at

@@ -290,10 +290,14 @@ finding was accepted and none eases a limit.
      - Row ``model_compression`` of our own at every corner (input-referred 1 dB compression of the
        worse path on the model, at least 10 dB above the gain benches' tone) and
        ``model_compression_agreement`` at tt (model less a transistor point, 1 dB at most), with a
-       compression plot. The receiver noise and the gain over the band are estimates made outside
-       CI and recorded in the design notes ("Quadrature pair"); no bench prints them yet, and the
-       LO input load is not characterised.
-     - Rows of our own and the datasheet's plots.
+       compression plot. Outside CI, ``make band`` reads the zero-IF gain at tt over the band with
+       the LO following each channel (17.12 to 17.67 dB, with a plot), ``make noise`` estimates
+       the receiver's double-sideband noise figure from three benches (3.55 dB on I at tt,
+       labelled as an estimate), and ``make lo-load`` reads each LO pin's load at the four
+       corners (0.40 to 0.43 pF in parallel with 2.9 to 5.5 kohm). The datasheet gives all three
+       with their runs.
+     - Rows of our own, ``make band``, ``make noise`` and ``make lo-load``, and the datasheet's
+       sections Gain over the band and noise and LO input load.
    * - R18
      - trim_weights promised monotonicity but judged only the 25% ratios, DNL was never sampled in
        mismatch, and a coverage threshold inside the last step counted as covered.
