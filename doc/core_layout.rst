@@ -360,6 +360,26 @@ drawn diffusion once, where Magic's carries 105.7 um² of p-diffusion and 19.1 u
 n-diffusion more on each side. Gain and the tone's DC
 agree within 0.03 dB and 0.03 mV, and the follower's bias is the same to every printed digit.
 
+With the trim bits' units on drain buses the merge also joins each bit's units and switches, so
+the comparison was run again. ``make pex-compare`` at da6eee0 (2026-12-24, the same layout as the
+CI run of 9848734) gave:
+
+====================================== ======= ======= ======= =======
+mixer_gain figure, merged / unmerged   tt      ss_cold ss_hot  ff_cold
+====================================== ======= ======= ======= =======
+step_pole_mhz, merged                  206.7   140.8   156.0   276.8
+step_pole_mhz, unmerged                198.9   135.5   149.4   267.5
+rdm_ohm, merged                        351.3   488.3   443.8   287.7
+rdm_ohm, unmerged                      352.7   491.9   448.2   287.2
+ripple_idle_filtered_pp_mv, merged     0.138   0.046   0.100   0.106
+ripple_idle_filtered_pp_mv, unmerged   0.135   0.045   0.096   0.106
+gain_db, merged less unmerged          +0.000  +0.006  +0.003  +0.004
+tone_offset_mv, merged less unmerged   -0.004  +0.001  -0.006  -0.018
+====================================== ======= ======= ======= =======
+
+The merged pole still reads 3 to 4% high for the diffusion reason above, and gain and the tone's
+DC agree within 0.006 dB and 0.02 mV. The unmerged runs took about 12 minutes a corner.
+
 Benches that reach into the mixer
 ---------------------------------
 

@@ -1238,3 +1238,8 @@ LO input load (52ff669, 2026-12-24)
    4 kohm for the two gates of a pin. LOIN reads a higher R than LOQN at every
    corner, by 95 uS in 1/R. That is twice the 47 uS that the 3.1 fF between the two lines carries
    in quadrature, which one pin sees as added conductance and the other as a negative one.
+
+The merged against the unmerged extraction with the drain buses (da6eee0, 2026-12-24)
+   ``make pex-compare`` ran mixer_gain at the four corners on both netlists after the trim bits'
+   units were joined. Gain agrees within 0.006 dB and the tone's DC within 0.02 mV, and the
+   merged pole reads 3 to 4% high, as before the buses (Core layout, section Junction areas of the merged extraction).

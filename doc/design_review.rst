@@ -334,7 +334,8 @@ finding was accepted and none eases a limit.
        ``make pex-compare`` simulates the unmerged and merged extractions on mixer_gain at the
        four corners.
      - Tests of the merge with the total on the first and on the last finger; the comparison's
-       results, recorded in the core's layout notes.
+       results, recorded in the core's layout notes, last at da6eee0 with the trim DAC's drain
+       buses (gain within 0.006 dB, the pole 3 to 4% high on the merged netlist).
    * - R22
      - A quarter of the core was empty, the trim centroid was checked on slot indices, and BBP's
        tracks sat beside VDD (81.9 against 44.3 fF).
