@@ -1243,3 +1243,13 @@ The merged against the unmerged extraction with the drain buses (da6eee0, 2026-1
    ``make pex-compare`` ran mixer_gain at the four corners on both netlists after the trim bits'
    units were joined. Gain agrees within 0.006 dB and the tone's DC within 0.02 mV, and the
    merged pole reads 3 to 4% high, as before the buses (Core layout, section Junction areas of the merged extraction).
+
+Whole CI run of 62af3ec (62af3ec, 2026-12-24)
+   A clean clone with an empty HOME ran ``.ci/run`` at 62af3ec and printed "5 passed, 0 failed",
+   with every row figure of orrery and crossing the same to the last digit as at 9848734 and
+   orrery SIGNOFF OPEN on cross_path_coupling alone. It took 2,227 s (37 minutes), against 1,733 s
+   at 9848734: the spec check took 1,805 s and its runs 237 CPU-minutes against 186, and every
+   bench took 14 to 60% longer (logic_flow 233 against 205 s, comparator_offset 20.8 against 18.1
+   CPU-minutes), although nothing of those two had changed. No other process of ours ran beside
+   it. The 35-minute limit was met in one run and missed in the next on the same benches, so it
+   has too little margin on this machine.

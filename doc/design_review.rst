@@ -440,7 +440,9 @@ finding was accepted and none eases a limit.
    * - Q5
      - Two cores make the whole-receiver benches dearer, about 5 more minutes of CI.
      - minor
-     - Met. The units of each trim bit share a drain bus, so the extracted core merges to 69
+     - Met in the CI run of 9848734 and missed in the next, of 62af3ec (2,227 s, 37 minutes),
+       in which every bench, the untouched logic flow too, took 14 to 60% longer, with the same
+       figures. The units of each trim bit share a drain bus, so the extracted core merges to 69
        instances from 240 and each whole-receiver run takes about half the time. The benches drive
        the LO from a B source that sets no breakpoints, the offset-reading benches step at 60
        points a period (30 misread ss_cold), the receiver bench keeps the analog trtol that

@@ -40,6 +40,14 @@ cores and the schematics of the LNA, comparators and bias block. Every row with 
 each path's figures, are in the datasheet (doc/datasheet.rst, section Electrical
 characteristics), generated from the same run.
 
+The last CI run, of a clean clone at 62af3ec (2026-12-24, which adds `make band`, `make noise`
+and `make lo-load` and a frequency parameter that the benches leave at 2.43 GHz), printed every
+row figure of the table to the last digit again and "5 passed, 0 failed", but took 2,227 s (37
+minutes), over the 35-minute limit. Every bench ran 14 to 60% longer than in the run of 9848734,
+logic_flow and comparator_offset among them, which no change touched (237 CPU-minutes of spec
+runs against 186), so the machine itself was slower during that run; CI time stays open (design
+review, case Q5).
+
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
 | conversion gain, zero IF | >= 14 dB | 17.52 | 18.97 | 17.49 | 16.79 | extracted |
