@@ -81,8 +81,8 @@ cross_path_coupling, with its four attempts recorded under `doc/attempts`, and t
 which is not built.
 
 `make`, the main job, builds the netlists, the logic, the drawn core and its extraction, and then
-runs the receiver bench at tt with its five mismatch samples. In a fresh clone at da6eee0 with an
-empty HOME it took 6 minutes (358 s, beside other simulations) and read the same 1.51 mV of
+runs the receiver bench at tt with its five mismatch samples. In a fresh clone at 6b22645 with an
+empty HOME it took 5 minutes (284 s) and read the same 1.51 mV of
 residual at tt as the CI run, and 0.37 to 1.66 mV over the five samples.
 
 ### CPU of a whole run
