@@ -90,7 +90,8 @@ The receiver cell ``orrery_rx`` has these pins, in netlist order.
    * - IREF
      - input
      - reference
-     - 50 uA reference current into the bias block.
+     - 50 uA reference current into the bias block. The receiver's bias currents are mirrored
+       from it, so the supply current follows the current that reaches IREF.
    * - VDD
      - supply
      - analog
@@ -243,7 +244,7 @@ Operating conditions
      - at DVDD with 100 ps edges; each code reaches DI and DQ through about 1 kohm of
        standard-cell output resistance (an estimate)
    * - Reference
-     - 50 uA from a source with 1 Mohm and 1 pF across it
+     - 50 uA into IREF, from a current source whose 1 Mohm and 1 pF run from IREF to VSS
    * - Antenna port
      - 50 ohm source, bond wire of 1.0 nH with 0.3 ohm, pad and ESD of 150 fF to VSS
    * - Coils

@@ -453,6 +453,12 @@ finding was accepted and none eases a limit.
      - The CPU table in the README, from the run folders of the CI run of 9848734
        (``scripts/run_times.tcl``), and the design notes, Whole CI run of bb4bb74 and Thirty
        points an LO period were too coarse at ss_cold.
+   * - Q6
+     - The datasheet did not say where the reference source's 1 Mohm and 1 pF return; returned to
+       VDD, they raise the IREF current and the supply current.
+     - minor
+     - Operating conditions and pin IREF name the source.
+     - Row ``supply_current``.
 
 The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
 stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two
