@@ -454,11 +454,11 @@ finding was accepted and none eases a limit.
        (``scripts/run_times.tcl``), and the design notes, Whole CI run of bb4bb74 and Thirty
        points an LO period were too coarse at ss_cold.
    * - Q6
-     - The datasheet did not say where the reference source's 1 Mohm and 1 pF return; returned to
-       VDD, they raise the IREF current and the supply current.
+     - The datasheet omitted where the reference's 1 Mohm and 1 pF return; to VDD, they raise the
+       supply current.
      - minor
-     - Operating conditions and pin IREF name the source.
-     - Row ``supply_current``.
+     - Operating conditions name their return, pin IREF the supply current's dependence on it.
+     - Row ``supply_current``, with that source.
 
 The gain-step findings G1 to G5 concern the switched LNA gain step, which is not built yet and
 stands on the pending list. Their fixes are in the plan: a valid bit for each mode's code (G1), two
