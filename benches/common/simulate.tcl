@@ -6,7 +6,9 @@ set root [pwd]
 set dir $env(SIGNOFF_DIR)
 
 # Writes DECK: the body's title line, the header, the netlist, any extra lines, then the body with
-# its includes made absolute and $ROOT set to the project's root. The body's own include of the
+# its includes made absolute. ngspice lowercases a d_cosim's sim_args, so a root with capitals in
+# it would name no file there: a '$ROOT/PATH' in sim_args is copied into the run folder and named
+# by its file name in lower case, and a missing file fails the bench. The body's own include of the
 # core is dropped, since the netlist carries the core that the run simulates. An extra line
 # '.param NAME=VALUE' takes the place of the body's own '.param NAME=...' line, since ngspice
 # keeps the last value given.
@@ -44,7 +46,14 @@ proc compose {body deck extra} {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file join $root $path]"
         }
-        puts $out [string map [list {$ROOT} $root] $line]
+        if {[regexp {^(.*sim_args=\[")\$ROOT/([^"]+)("\].*)$} $line -> before path after]} {
+            set local [string tolower [file tail $path]]
+            if {[catch {file copy -force [file join $root $path] $local} message]} {
+                command::fail $::bench "the logic for d_cosim could not be copied: $message"
+            }
+            set line "$before./$local$after"
+        }
+        puts $out $line
     }
     close $out
 }
