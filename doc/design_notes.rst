@@ -453,6 +453,19 @@ Thirty points an LO period were too coarse at ss_cold (62d742f, 2026-12-24)
    truncation of case R24 in the design review. The four runs took 138, 77, 102 and 29 s with four
    at once.
 
+A project root with capitals broke the logic's d_cosim runs (e8ef725, 2026-12-25)
+   ``.ci/run`` in a clean clone under a ``mktemp -d`` folder with capitals in its name, at ccd83e1,
+   ended "4 passed, 1 failed": model_calibration and receiver_latency failed on 'Unable to open
+   input file' with the clone's path in lower case, offset_held's ngspice had not finished after
+   30 minutes, and the planted fault trim_dac_msb_16_units could not be judged. ngspice lowercases
+   a d_cosim's sim_args, and the command benches' deck composition wrote the project's root into
+   them; the earlier clean-clone runs had lower-case paths. The composition now copies the
+   compiled logic into the run folder and names it there in lower case, as signoff does for the
+   .sp benches, and a missing file fails the bench (tests compose_cosim_copied and
+   compose_cosim_missing). ``signoff sim signoff/orrery.toml BENCH --corner tt`` for
+   model_calibration, offset_held and receiver_latency then ran in a clone under such a folder:
+   residual 0.4866 mV held (offset_held), 1.509 mV (receiver_latency).
+
 LO coupling
 -----------
 
