@@ -1074,7 +1074,7 @@ XSPICE cut the receiver's tolerance, and the offset runs gave up the PULSE (8e6a
    changed, on the core of c504c29) gave:
 
    ====== ======== ===== ============= ============= =============== ===============
-   LO     points a CPU s offset I (mV) offset Q (mV) level 48, Q (mV) largest change
+   LO     points a CPU s offset I (mV) offset Q (mV) Q level 48 (mV)  largest change
           period                                                       (mV)
    ====== ======== ===== ============= ============= =============== ===============
    PULSE  160      318   11.456        0.741         26.536          reference
